@@ -1,0 +1,103 @@
+# ---------------------------------------------------------------------------
+# cells.py  Parameters of the drawn cells, shared by layout and schematic
+# ---------------------------------------------------------------------------
+
+import dataclasses
+
+from .layout import tech
+
+DEVICES = {"n": "nfet_g5v0d10v5", "p": "pfet_g5v0d10v5"}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Mos:
+    """A thick-oxide transistor: total width w and length l in um, split into fingers, with one dummy at each end."""
+
+    kind: str
+    w: float
+    l: float
+    fingers: int = 1
+    kit: str = "sky130A"
+
+    def __post_init__(self):
+        tech.kit_root(self.kit)
+        if self.kind not in DEVICES:
+            raise ParameterError(f"kind must be 'n' or 'p', not {self.kind!r}")
+        if not isinstance(self.fingers, int) or self.fingers < 1:
+            raise ParameterError(f"fingers must be a whole number of at least 1, not {self.fingers!r}")
+        limits = tech.device_range(self.device, self.kit)
+        low, high = limits["l"]
+        if not low <= self.l <= high:
+            raise ParameterError(f"L = {self.l} um is outside the kit's range for {self.device} ({low} to {high} um)")
+        low, high = limits["w"]
+        if not low <= self.finger_w <= high:
+            raise ParameterError(f"W = {self.w} um over {self.fingers} fingers gives {self.finger_w:g} um a finger, "
+                                 f"outside the kit's range for {self.device} ({low} to {high} um)")
+        for name, value in (("W", self.finger_w), ("L", self.l)):
+            if abs(value * 1000 / tech.GRID - round(value * 1000 / tech.GRID)) > 1e-6:
+                raise ParameterError(f"{name} of a finger ({value:g} um) is off the {tech.GRID} nm grid")
+
+    @property
+    def device(self):
+        return DEVICES[self.kind]
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.device}"
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
+
+    @property
+    def dummy_net(self):
+        """The net that the right-hand dummy shares: source for an even finger count, else drain."""
+        return "s" if self.fingers % 2 == 0 else "d"
+
+
+@dataclasses.dataclass(frozen=True)
+class Inverter:
+    """A thick-oxide inverter on vddd, the driver of a transmission gate."""
+
+    n: Mos
+    p: Mos
+
+
+@dataclasses.dataclass(frozen=True)
+class TGate:
+    """A transmission gate: nfet and pfet in parallel between a and b, en high closes it."""
+
+    n: Mos
+    p: Mos
+    driver: Inverter
+
+
+@dataclasses.dataclass(frozen=True)
+class SwapSwitch:
+    """The switches of one capacitor bottom plate in phase 2: to the output, vrefp, vrefn and vcm."""
+
+    gate: TGate
+    throws: tuple = ("out", "vrefp", "vrefn", "vcm")
+
+
+# ---------------------------------------------------------------------------
+# Catalogue
+# ---------------------------------------------------------------------------
+
+def tgate(w=10.0, l=0.5, fingers=2, kit="sky130A"):
+    driver = Inverter(Mos("n", 1.0, 0.5, 1, kit), Mos("p", 2.0, 0.5, 1, kit))
+    return TGate(Mos("n", w, l, fingers, kit), Mos("p", w, l, fingers, kit), driver)
+
+
+def catalogue(kit="sky130A"):
+    """Every primitive cell that is signed off, by name."""
+    return {
+        "hvnfet_gr": Mos("n", 40.0, 1.0, 4, kit),
+        "hvpfet_gr": Mos("p", 40.0, 1.0, 4, kit),
+        "tgate": tgate(kit=kit),
+        "swapsw": SwapSwitch(tgate(kit=kit)),
+    }

@@ -1,0 +1,50 @@
+# ---------------------------------------------------------------------------
+# build.py  Draws every primitive cell into its own GDS
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import cells
+from . import draw, mos, tgate
+
+
+def draw_cell(name, cell, kit="sky130A"):
+    """A fresh layout holding cell, moved so that its bounding box starts at the origin."""
+    library = tgate.Library(kit)
+    if isinstance(cell, cells.Mos):
+        drawn = mos.draw_mos(library.layout, name, cell)
+    elif isinstance(cell, cells.TGate):
+        drawn = tgate.draw_tgate(library, name, cell)
+    elif isinstance(cell, cells.SwapSwitch):
+        drawn = tgate.draw_swapsw(library, name, cell)
+    else:
+        raise TypeError(f"no layout generator for a {type(cell).__name__}")
+    box = drawn.cell.bbox()
+    drawn.cell.transform(db.Trans(-box.left, -box.bottom))
+    return library.layout, drawn.cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="anistage.layout.build")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"))
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("names", nargs="*", help="cells to draw (default: every cell)")
+    args = parser.parse_args(argv)
+
+    catalogue = cells.catalogue(args.kit)
+    unknown = [name for name in args.names if name not in catalogue]
+    if unknown:
+        parser.error(f"no cell {', '.join(unknown)}; the cells are {', '.join(catalogue)}")
+    for name in args.names or catalogue:
+        layout, cell = draw_cell(name, catalogue[name], args.kit)
+        draw.write(layout, cell, args.gds / f"{name}.gds")
+        print(f"drew {name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
