@@ -7,7 +7,7 @@ VENV   := .venv
 RUN    := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 CONFIG := signoff/mdac15.toml
 
-.PHONY: all build test layouts netlists views check-layout signoff clean
+.PHONY: all build test tables layouts netlists views check-layout signoff clean
 
 all: $(VENV)/installed
 	$(MAKE) build
@@ -26,7 +26,10 @@ $(VENV)/installed: pyproject.toml
 # Build: everything up to views
 # ---------------------------------------------------------------------------
 
-build: netlists layouts views
+build: tables netlists layouts views
+
+tables: | $(VENV)/installed
+	$(RUN) -m anistage.gmid.sweep --out build/gmid
 
 netlists: | $(VENV)/installed
 	$(RUN) -m anistage.schematic.spice --out build/netlist

@@ -27,6 +27,11 @@ def ring_width(rules):
     return rules.licon_size + 2 * rules.tap_licon
 
 
+def strip_width(rules):
+    """Width of a source or drain strip in nm: one contact and its gate spacing each side."""
+    return tech.snap(max(rules.licon_size + 2 * rules.licon_gate, rules.hv_diff_width))
+
+
 def draw_mos(layout, name, mos, labels=True):
     """Draw mos into a new cell of layout, inside its own tap ring."""
     canvas = draw.Canvas(layout, name, mos.kit)
@@ -34,7 +39,7 @@ def draw_mos(layout, name, mos, labels=True):
     n_type = mos.kind == "n"
     l = round(mos.l * 1000)
     wf = round(mos.finger_w * 1000)
-    sd = tech.snap(max(r.licon_size + 2 * r.licon_gate, r.hv_diff_width))
+    sd = strip_width(r)
     count = mos.fingers + 2                      # gates, dummies included
     pitch = sd + l
 

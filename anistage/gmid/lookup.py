@@ -1,0 +1,330 @@
+# ---------------------------------------------------------------------------
+# lookup.py  Interpolation and gm/ID look-ups in the sweep tables
+# ---------------------------------------------------------------------------
+
+import argparse
+import functools
+import math
+import sys
+import zipfile
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from ..layout import tech
+from .sweep import CORNERS, DEVICES, KIT, NOISE, QUANTITIES, table_name
+
+ROOT = Path(__file__).resolve().parents[2] / "build" / "gmid"
+
+AXES    = ("L", "VGS", "VDS", "VSB")
+UNITS   = {"L": "um", "VGS": "V", "VDS": "V", "VSB": "V"}
+ARRAYS  = ("kit", "corner", "device", *AXES, "TEMP", "W", *QUANTITIES)
+TOLERANCE = 1e-9
+
+
+class TableError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Loading
+# ---------------------------------------------------------------------------
+
+def load(corner="tt", device="nfet_g5v0d10v5", kit=KIT, root=None):
+    """The table of one device at one corner, as built by `make tables`."""
+    tech.kit_root(kit)
+    if corner not in CORNERS:
+        raise TableError(f"unknown corner '{corner}'; the corners are {', '.join(CORNERS)}")
+    if device not in DEVICES:
+        raise TableError(f"unknown device '{device}'; the devices are {', '.join(DEVICES)}")
+    path = Path(root or ROOT) / table_name(corner, device)
+    if not path.is_file():
+        raise TableError(f"there is no gm/ID table {path}; run `make tables` to build it")
+    stat = path.stat()
+    return _read(str(path), stat.st_mtime_ns, stat.st_size, corner, device, kit)
+
+
+# mtime and size are part of the cache key, so a rebuilt table is read again
+@functools.lru_cache(maxsize=32)
+def _read(path, mtime, size, corner, device, kit):
+    return Table(Path(path), corner, device, kit)
+
+
+class Table:
+    def __init__(self, path, corner, device, kit):
+        try:
+            with np.load(path, allow_pickle=False) as stored:
+                data = {name: stored[name] for name in stored.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{path} is not a readable gm/ID table ({error}); run `make tables`") from None
+        missing = [name for name in ARRAYS if name not in data]
+        if missing:
+            raise TableError(f"{path} lacks {', '.join(missing)}; run `make tables` to rebuild it")
+        for name, expected in (("kit", kit), ("corner", corner), ("device", device)):
+            if str(data[name]) != expected:
+                raise TableError(f"{path} holds {name} {data[name]}, not {expected}")
+        shape = tuple(data[name].size for name in ("TEMP", *AXES))
+        for name in QUANTITIES:
+            if data[name].shape != shape:
+                raise TableError(f"{path}: {name} has shape {data[name].shape}, the axes give {shape}")
+        self.noise = all(name in data for name in (*NOISE, "FNOISE", "EF"))
+        for name in NOISE if self.noise else ():
+            if data[name].shape != shape:
+                raise TableError(f"{path}: {name} has shape {data[name].shape}, the axes give {shape}")
+        self.path = path
+        self.corner = corner
+        self.device = device
+        self.kit = kit
+        self.data = data
+        self.width = float(data["W"])
+        self.temperatures = tuple(float(value) for value in data["TEMP"])
+
+    def __repr__(self):
+        return f"Table({self.corner}, {self.device}, {self.path})"
+
+    # -----------------------------------------------------------------------
+    # Interpolation
+    # -----------------------------------------------------------------------
+
+    def temperature_index(self, temp):
+        if temp is None:
+            if len(self.temperatures) == 1:
+                return 0
+            raise TableError(f"the {self.corner} table holds {self._temperature_list()}; "
+                             f"a temperature must be named")
+        for index, stored in enumerate(self.temperatures):
+            if abs(stored - temp) < TOLERANCE:
+                return index
+        raise TableError(f"the {self.corner} table holds {self._temperature_list()}, not {temp:g} C; "
+                         f"temperatures are not interpolated")
+
+    def _temperature_list(self):
+        return " and ".join(f"{value:g}" for value in self.temperatures) + " C"
+
+    def _bracket(self, name, value):
+        """Indices and weights of linear interpolation along one axis."""
+        axis = self.data[name]
+        low, high = axis[0], axis[-1]
+        if not (low - TOLERANCE <= value <= high + TOLERANCE):
+            raise TableError(f"{name} = {value:g} {UNITS[name]} is outside the swept range "
+                             f"{low:g} to {high:g} {UNITS[name]} of {self.corner} {self.device}")
+        if axis.size == 1:
+            return [0], np.array([1.0])
+        index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, axis.size - 2))
+        fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
+        fraction = min(max(fraction, 0.0), 1.0)
+        return [index, index + 1], np.array([1.0 - fraction, fraction])
+
+    def curve(self, name, l, vds, vsb=0.0, temp=None):
+        """A stored quantity over the VGS axis at one L, VDS and VSB, linear in L, VDS and VSB."""
+        t = self.temperature_index(temp)
+        if name in NOISE and not self.noise:
+            raise TableError(f"{self.path} holds no noise")
+        if name not in QUANTITIES + NOISE:
+            raise TableError(f"no quantity '{name}'; the table holds {', '.join(QUANTITIES + NOISE)}")
+        lengths, length_weights = self._bracket("L", l)
+        drains, drain_weights = self._bracket("VDS", vds)
+        bulks, bulk_weights = self._bracket("VSB", vsb)
+        block = self.data[name][t][np.ix_(lengths, range(self.data["VGS"].size), drains, bulks)]
+        return np.einsum("lgdb,l,d,b->g", block, length_weights, drain_weights, bulk_weights)
+
+    def _at(self, curve, vgs):
+        self._bracket("VGS", vgs)
+        return float(PchipInterpolator(self.data["VGS"], curve)(vgs))
+
+    def value(self, name, l, vgs, vds, vsb=0.0, temp=None):
+        """A stored quantity (per um where it scales with W), or id_w, gm_id, gm_gds or ft (Hz), at one bias."""
+        bias = (l, vgs, vds, vsb, temp)
+        if name == "id_w":
+            name = "id"
+        if name == "gm_id":
+            return self.value("gm", *bias) / self.value("id", *bias)
+        if name == "gm_gds":
+            return self.value("gm", *bias) / self.value("gds", *bias)
+        if name == "ft":
+            return self.value("gm", *bias) / (2 * math.pi * self.value("cgg", *bias))
+        return self._at(self.curve(name, l, vds, vsb, temp), vgs)
+
+    # -----------------------------------------------------------------------
+    # gm/ID look-ups
+    # -----------------------------------------------------------------------
+
+    def inversion_branch(self, l, vds, vsb=0.0, temp=None):
+        """VGS and gm/ID from the last gm/ID peak up to full VGS, where gm/ID falls steadily.
+
+        Below that peak gm/ID is flat with a bump near VT and, for L of 2 um and
+        more, climbs again toward VGS = 0, so a gm/ID there has several VGS.
+        """
+        gm = self.curve("gm", l, vds, vsb, temp)
+        current = self.curve("id", l, vds, vsb, temp)
+        valid = (current > 0) & (gm > 0)
+        where = f"L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+        if not valid[-1]:
+            raise TableError(f"gm/ID is undefined at full VGS at {where}")
+        ratio = np.where(valid, gm / np.where(valid, current, 1.0), -np.inf)
+        start = ratio.size - 1
+        while start > 0 and valid[start - 1] and ratio[start - 1] > ratio[start]:
+            start -= 1
+        if start == ratio.size - 1:
+            raise TableError(f"gm/ID does not fall with VGS at {where}")
+        return self.data["VGS"][start:], ratio[start:], gm, current
+
+    def vgs(self, gm_id, l, vds, vsb=0.0, temp=None):
+        """VGS at which the device runs at gm_id (1/V), on the moderate/strong-inversion branch."""
+        gates, ratios, gm, current = self.inversion_branch(l, vds, vsb, temp)
+        if not (ratios[-1] - TOLERANCE <= gm_id <= ratios[0] + TOLERANCE):
+            raise TableError(f"gm/ID = {gm_id:g} 1/V is outside the reachable range {ratios[-1]:.4g} to "
+                             f"{ratios[0]:.4g} 1/V at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+        exact = np.nonzero(np.abs(ratios - gm_id) <= TOLERANCE)[0]
+        if exact.size:
+            return float(gates[exact[0]])
+        index = int(np.nonzero(ratios > gm_id)[0][-1])
+        gm_curve = PchipInterpolator(self.data["VGS"], gm)
+        id_curve = PchipInterpolator(self.data["VGS"], current)
+        return brentq(lambda vgs: gm_curve(vgs) / id_curve(vgs) - gm_id, gates[index], gates[index + 1],
+                      xtol=1e-12, rtol=1e-12)
+
+    def at_gm_id(self, gm_id, l, vds, vsb=0.0, temp=None):
+        """{vgs, id_w (A/um), gm_gds, ft (Hz), and every stored quantity} at one gm/ID."""
+        vgs = self.vgs(gm_id, l, vds, vsb, temp)
+        found = {"vgs": vgs}
+        for name in QUANTITIES:
+            found[name] = self.value(name, l, vgs, vds, vsb, temp)
+        found["id_w"] = found["id"]
+        found["gm_id"] = found["gm"] / found["id"]
+        found["gm_gds"] = found["gm"] / found["gds"]
+        found["ft"] = found["gm"] / (2 * math.pi * found["cgg"])
+        return found
+
+    def quantity_at_gm_id(self, name, gm_id, l, vds, vsb=0.0, temp=None):
+        vgs = self.vgs(gm_id, l, vds, vsb, temp)
+        return self.value(name, l, vgs, vds, vsb, temp)
+
+
+# ---------------------------------------------------------------------------
+# Transmission-gate switches
+# ---------------------------------------------------------------------------
+
+SWITCH_ARRAYS = ("kit", "corner", "LEVEL", "TEMP", "W", "L", "g_n", "g_p", "c_n_on", "c_p_on", "c_n_off", "c_p_off")
+
+
+def load_switch(corner="tt", kit=KIT, root=None):
+    """The transmission-gate table of one corner, as built by `make tables`."""
+    tech.kit_root(kit)
+    if corner not in CORNERS:
+        raise TableError(f"unknown corner '{corner}'; the corners are {', '.join(CORNERS)}")
+    path = Path(root or ROOT) / table_name(corner, "switch")
+    if not path.is_file():
+        raise TableError(f"there is no switch table {path}; run `make tables` to build it")
+    stat = path.stat()
+    return _read_switch(str(path), stat.st_mtime_ns, stat.st_size, corner, kit)
+
+
+@functools.lru_cache(maxsize=16)
+def _read_switch(path, mtime, size, corner, kit):
+    return SwitchTable(Path(path), corner, kit)
+
+
+class SwitchTable:
+    """On-conductance and drain capacitance per um of a gate of equal nfet and pfet widths."""
+
+    def __init__(self, path, corner, kit):
+        try:
+            with np.load(path, allow_pickle=False) as stored:
+                data = {name: stored[name] for name in stored.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{path} is not a readable switch table ({error}); run `make tables`") from None
+        missing = [name for name in SWITCH_ARRAYS if name not in data]
+        if missing:
+            raise TableError(f"{path} lacks {', '.join(missing)}; run `make tables` to rebuild it")
+        for name, expected in (("kit", kit), ("corner", corner)):
+            if str(data[name]) != expected:
+                raise TableError(f"{path} holds {name} {data[name]}, not {expected}")
+        self.path, self.corner, self.data = path, corner, data
+        self.temperatures = tuple(float(value) for value in data["TEMP"])
+        self.length = float(data["L"])
+
+    def _row(self, name, temp, level):
+        matches = [index for index, stored in enumerate(self.temperatures) if abs(stored - temp) < TOLERANCE]
+        if not matches:
+            raise TableError(f"the {self.corner} switch table holds {', '.join(f'{t:g}' for t in self.temperatures)} C, "
+                             f"not {temp:g} C")
+        levels = self.data["LEVEL"]
+        if not levels[0] - TOLERANCE <= level <= levels[-1] + TOLERANCE:
+            raise TableError(f"level {level:g} V is outside the swept range {levels[0]:g} to {levels[-1]:g} V")
+        return float(np.interp(level, levels, self.data[name][matches[0]]))
+
+    def conductance(self, temp, level):
+        """S per um of each device's width, both devices on."""
+        return self._row("g_n", temp, level) + self._row("g_p", temp, level)
+
+    def capacitance(self, temp, level, state):
+        """F per um of each device's width at one side of the gate, state 'on' or 'off'."""
+        if state not in ("on", "off"):
+            raise TableError(f"a switch is 'on' or 'off', not {state!r}")
+        return self._row(f"c_n_{state}", temp, level) + self._row(f"c_p_{state}", temp, level)
+
+    def worst_conductance(self, temp, low, high):
+        """The least conductance over a span of levels, and the level where it falls."""
+        levels = self.data["LEVEL"]
+        low, high = sorted((low, high))
+        inside = [level for level in levels if low - TOLERANCE <= level <= high + TOLERANCE]
+        chosen = min([low, high, *inside], key=lambda level: self.conductance(temp, level))
+        return self.conductance(temp, chosen), float(chosen)
+
+
+# ---------------------------------------------------------------------------
+# Curve table
+# ---------------------------------------------------------------------------
+
+CURVE_GM_ID = (20, 18, 16, 14, 12, 10, 8, 6, 5, 4, 3)
+
+
+def curve_rows(table, l, vds, vsb=0.0, temp=None, points=CURVE_GM_ID):
+    _, ratios, _, _ = table.inversion_branch(l, vds, vsb, temp)
+    rows = []
+    for gm_id in points:
+        if ratios[-1] <= gm_id <= ratios[0]:
+            found = table.at_gm_id(gm_id, l, vds, vsb, temp)
+            rows.append((found["vgs"], found["gm_id"], found["id_w"] * 1e6, found["gm_gds"], found["ft"] / 1e9))
+    return rows
+
+
+def format_curve(table, l, vds, vsb=0.0, temp=None):
+    t = table.temperature_index(temp)
+    magnitudes = " (magnitudes)" if table.device.startswith("pfet") else ""
+    lines = [f"{table.corner} {table.device}, {table.temperatures[t]:g} C, L = {l:g} um, "
+             f"VDS = {vds:g} V, VSB = {vsb:g} V{magnitudes}",
+             "",
+             "| VGS (V) | gm/ID (1/V) | ID/W (uA/um) | gm/gds | fT (GHz) |",
+             "|--------:|------------:|-------------:|-------:|---------:|"]
+    for vgs, gm_id, id_w, gain, ft in curve_rows(table, l, vds, vsb, temp):
+        lines.append(f"| {vgs:7.3f} | {gm_id:11.1f} | {id_w:#12.4g} | {gain:6.1f} | {ft:#8.3g} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m anistage.gmid.lookup",
+                                     description="Print a gm/ID curve from the gm/ID tables.")
+    parser.add_argument("--curve", nargs=2, metavar=("CORNER", "DEVICE"), required=True)
+    parser.add_argument("--l", type=float, required=True, help="gate length (um)")
+    parser.add_argument("--vds", type=float, default=1.65, help="V, a magnitude for the pfet")
+    parser.add_argument("--vsb", type=float, default=0.0, help="V, a magnitude for the pfet")
+    parser.add_argument("--temp", type=float, default=None, help="C, one of the stored temperatures")
+    parser.add_argument("--kit", default=KIT)
+    parser.add_argument("--root", type=Path, default=None, help="table folder (build/gmid)")
+    args = parser.parse_args(argv)
+    corner, device = args.curve
+    try:
+        table = load(corner, device, args.kit, args.root)
+        print(format_curve(table, args.l, args.vds, args.vsb, args.temp))
+    except (TableError, tech.KitError) as error:
+        print(f"gmid: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,349 @@
+# ---------------------------------------------------------------------------
+# test_gmid.py  gm/ID tables, their look-ups and a direct simulation
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+import scipy.io
+
+from anistage.gmid import lookup, sweep
+from anistage.layout import tech
+
+GRID = sweep.Grid(lengths=(1.0, 2.0), vgs=sweep.Axis(0.0, 3.3, 0.1), vds=sweep.Axis(0.0, 3.3, 0.3),
+                  vsb=(0.0, 0.5))
+BIAS = {"l": 1.0, "vgs": 1.2, "vds": 1.8, "vsb": 0.5}
+AC_FREQUENCY = 1e5  # Hz
+SWITCH_LEVEL = 2.15  # V, where the transmission gate is weakest in its range
+SWITCH_STEP = 1e-3   # V across the reference switches
+
+REFERENCE = """\
+* operating point of one nfet and one pfet for test_gmid
+.lib {library} tt
+.option temp=27
+vgn gn 0 dc {vgs} ac 0
+vdn dn 0 dc {vds}
+vbn bn 0 dc {vbn}
+vgp gp 0 dc {vgs_p} ac 0
+vdp dp 0 dc {vds_p}
+vbp bp 0 dc {vsb}
+xn dn gn 0 bn sky130_fd_pr__nfet_g5v0d10v5 w={width} l={l} nf=1 {geometry}
+xp dp gp 0 bp sky130_fd_pr__pfet_g5v0d10v5 w={width} l={l} nf=1 {geometry}
+vls ls 0 dc {level}
+vld ld 0 dc {level_drain}
+vrail rail 0 dc 3.3
+xsn ld rail ls 0 sky130_fd_pr__nfet_g5v0d10v5 w={width} l={switch_length} nf=1 {geometry}
+xsp ld 0 ls rail sky130_fd_pr__pfet_g5v0d10v5 w={width} l={switch_length} nf=1 {geometry}
+.control
+set num_threads=1
+op
+print i(vdn) i(vdp) i(vld)
+print @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]
+print @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds]
+alter vgn ac=1
+alter vgp ac=1
+ac lin 1 {frequency} {frequency}
+print imag(i(vgn)) imag(i(vgp))
+alter vgn ac=0
+alter vgp ac=0
+alter vdn ac=1
+alter vdp ac=1
+ac lin 1 {frequency} {frequency}
+print imag(i(vdn)) imag(i(vdp))
+quit
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------------------
+# Fixtures
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gmid")
+    summary = sweep.run_corner("tt", out, GRID)
+    return out, summary
+
+
+@pytest.fixture(scope="session")
+def tables(built):
+    out, _ = built
+    return {device: lookup.load("tt", device, root=out) for device in sweep.DEVICES}
+
+
+@pytest.fixture(scope="session")
+def reference(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("reference")
+    (folder / ".spiceinit").write_text(sweep.spinit())
+    (folder / "reference.sp").write_text(REFERENCE.format(
+        library=tech.kit_file(sweep.KIT, sweep.LIBRARY), width=sweep.WIDTH, l=BIAS["l"],
+        vgs=BIAS["vgs"], vds=BIAS["vds"], vbn=-BIAS["vsb"], vgs_p=-BIAS["vgs"], vds_p=-BIAS["vds"],
+        vsb=BIAS["vsb"], frequency=AC_FREQUENCY, level=SWITCH_LEVEL, level_drain=SWITCH_LEVEL + SWITCH_STEP,
+        switch_length=sweep.SWITCH_LENGTH,
+        geometry=f"ad={sweep.WIDTH * sweep.STRIP:g} as={sweep.WIDTH * sweep.STRIP:g} "
+                 f"pd={2 * (sweep.WIDTH + sweep.STRIP):g} ps={2 * (sweep.WIDTH + sweep.STRIP):g}"))
+    result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = {}
+    for name, value in re.findall(r"^(\S+)\s+=\s+(\S+)\s*$", result.stdout, re.M):
+        found.setdefault(name.lower(), []).append(float(value))
+    found = {name: values[0] if len(values) == 1 else values for name, values in found.items()}
+    expected = ("i(vdn)", "i(vdp)", "i(vld)", "imag(i(vgn))", "imag(i(vgp))",
+                *(f"@m.x{kind}.msky130_fd_pr__{kind}fet_g5v0d10v5[{name}]" for kind in "np" for name in ("gm", "gds")))
+    assert all(name in found for name in expected), result.stdout
+    assert isinstance(found["imag(i(vdn))"], float), "the drain admittance was printed twice"
+    omega = 2 * math.pi * AC_FREQUENCY
+    return {
+        "nfet_g5v0d10v5": {"id": -found["i(vdn)"],
+                           "gm": found["@m.xn.msky130_fd_pr__nfet_g5v0d10v5[gm]"],
+                           "gds": found["@m.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]"],
+                           "cgg": -found["imag(i(vgn))"] / omega,
+                           "cdd": -found["imag(i(vdn))"] / omega},
+        "pfet_g5v0d10v5": {"id": found["i(vdp)"],
+                           "gm": found["@m.xp.msky130_fd_pr__pfet_g5v0d10v5[gm]"],
+                           "gds": found["@m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds]"],
+                           "cgg": -found["imag(i(vgp))"] / omega,
+                           "cdd": -found["imag(i(vdp))"] / omega},
+        "switch": {"conductance": -found["i(vld)"] / SWITCH_STEP},
+    }
+
+
+def stored(table, name, l, vgs, vds, vsb, t=0):
+    data = table.data
+    index = [int(np.argmin(np.abs(data[axis] - value))) for axis, value in
+             (("L", l), ("VGS", vgs), ("VDS", vds), ("VSB", vsb))]
+    for axis, position, value in zip(lookup.AXES, index, (l, vgs, vds, vsb)):
+        assert abs(data[axis][position] - value) < 1e-9, f"{axis} = {value} is not a grid point"
+    return float(data[name][t][tuple(index)])
+
+
+# ---------------------------------------------------------------------------
+# Table against a direct simulation
+# ---------------------------------------------------------------------------
+
+def test_corner_summary(built):
+    _, summary = built
+    assert summary.points == 2 * len(GRID.lengths) * GRID.vgs.count * GRID.vds.count * len(GRID.vsb)
+    assert summary.noise == summary.points
+
+
+@pytest.mark.parametrize("device", sweep.DEVICES)
+@pytest.mark.parametrize("name", ["id", "gm", "gds"])
+def test_table_matches_operating_point(tables, reference, device, name):
+    table = tables[device]
+    value = table.value(name, **BIAS) * table.width
+    assert reference[device][name] > 0
+    assert value == pytest.approx(reference[device][name], rel=0.01)
+
+
+@pytest.mark.parametrize("device", sweep.DEVICES)
+def test_gate_capacitance_matches_ac(tables, reference, device):
+    table = tables[device]
+    value = table.value("cgg", **BIAS) * table.width
+    assert value == pytest.approx(reference[device]["cgg"], rel=0.01)
+    parts = sum(table.value(name, **BIAS) for name in ("cgs", "cgd", "cgb"))
+    assert parts * table.width == pytest.approx(value, rel=1e-6)
+
+
+@pytest.mark.parametrize("device", sweep.DEVICES)
+def test_drain_capacitance_matches_ac(tables, reference, device):
+    table = tables[device]
+    assert table.value("cdd", **BIAS) * table.width == pytest.approx(reference[device]["cdd"], rel=0.01)
+
+
+def test_switch_conductance_matches_direct_current(built, reference):
+    out, _ = built
+    table = lookup.load_switch("tt", root=out)
+    assert table.length == sweep.SWITCH_LENGTH
+    value = table.conductance(27.0, SWITCH_LEVEL) * sweep.WIDTH
+    assert reference["switch"]["conductance"] > 0
+    assert value == pytest.approx(reference["switch"]["conductance"], rel=0.01)
+
+
+def test_weakest_switch_level_is_picked_in_both_orders(built):
+    out, _ = built
+    table = lookup.load_switch("tt", root=out)
+    levels = [level for level in table.data["LEVEL"] if 1.15 - 1e-9 <= level <= 2.15 + 1e-9]
+    weakest = min(levels, key=lambda level: table.conductance(27.0, level))
+    assert table.worst_conductance(27.0, 1.15, 2.15) == table.worst_conductance(27.0, 2.15, 1.15)
+    assert table.worst_conductance(27.0, 1.15, 2.15)[1] == pytest.approx(weakest)
+    assert table.conductance(27.0, 1.15) != table.conductance(27.0, 2.15)
+
+
+def test_switch_table_refuses_what_it_lacks(built, tmp_path):
+    out, _ = built
+    table = lookup.load_switch("tt", root=out)
+    with pytest.raises(lookup.TableError, match="not 125 C"):
+        table.conductance(125.0, 1.0)
+    with pytest.raises(lookup.TableError, match="outside the swept range"):
+        table.conductance(27.0, 3.4)
+    with pytest.raises(lookup.TableError, match="make tables"):
+        lookup.load_switch("tt", root=tmp_path)
+
+
+def test_starter_kit_file(built, tables):
+    out, _ = built
+    table = tables["nfet_g5v0d10v5"]
+    struct = scipy.io.loadmat(out / "tt_nfet_g5v0d10v5_27C.mat", squeeze_me=True)["nch"]
+    shape = (len(GRID.lengths), GRID.vgs.count, GRID.vds.count, len(GRID.vsb))
+    assert struct["ID"].item().shape == shape
+    assert np.allclose(struct["ID"].item(), table.data["id"][0] * sweep.WIDTH, rtol=1e-12, atol=0)
+    assert np.allclose(struct["VGS"].item(), GRID.vgs.values())
+    assert struct["TEMP"].item() == pytest.approx(300.15)
+    assert struct["W"].item() == sweep.WIDTH
+
+
+# ---------------------------------------------------------------------------
+# Interpolation
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["id", "gm", "gds", "cgg", "vth", "sth", "sfl"])
+def test_grid_point_returns_stored_value(tables, name):
+    table = tables["pfet_g5v0d10v5"]
+    expected = table.data[name][0, 1, 14, 7, 1]
+    found = table.value(name, l=2.0, vgs=1.4, vds=2.1, vsb=0.5)
+    assert expected != 0
+    assert abs(found - expected) <= 1e-9 * abs(expected)
+
+
+@pytest.mark.parametrize("name, low, high, direction", [
+    ("id", {"vgs": 1.2}, {"vgs": 1.3}, "rising"),
+    ("gm", {"vgs": 2.0, "vds": 0.3}, {"vgs": 2.1, "vds": 0.3}, "falling"),
+    ("id", {"vds": 1.8}, {"vds": 2.1}, "rising"),
+    ("id", {"l": 1.0}, {"l": 2.0}, "falling"),
+    ("id", {"vsb": 0.0}, {"vsb": 0.5}, "falling"),
+])
+def test_between_grid_points(tables, name, low, high, direction):
+    table = tables["nfet_g5v0d10v5"]
+    base = {"l": 1.0, "vgs": 1.2, "vds": 1.8, "vsb": 0.0}
+    first = table.value(name, **{**base, **low})
+    second = table.value(name, **{**base, **high})
+    assert (second > first) if direction == "rising" else (second < first)
+    middle = {key: (low[key] + high[key]) / 2 for key in low}
+    found = table.value(name, **{**base, **middle})
+    assert min(first, second) < found < max(first, second)
+
+
+def test_gm_id_at_grid_point_returns_its_vgs(tables):
+    table = tables["nfet_g5v0d10v5"]
+    point = {"l": 1.0, "vds": 1.8, "vsb": 0.5}
+    gm_id = stored(table, "gm", vgs=1.0, **point) / stored(table, "id", vgs=1.0, **point)
+    assert table.vgs(gm_id, **point) == pytest.approx(1.0, abs=1e-9)
+    found = table.at_gm_id(gm_id, **point)
+    assert found["id_w"] == pytest.approx(stored(table, "id", vgs=1.0, **point), rel=1e-9)
+
+
+def test_gm_id_between_grid_points_is_consistent(tables):
+    table = tables["pfet_g5v0d10v5"]
+    point = {"l": 1.5, "vds": 1.65, "vsb": 0.25}
+    vgs = table.vgs(10.0, **point)
+    assert table.value("gm_id", vgs=vgs, **point) == pytest.approx(10.0, rel=1e-6)
+    assert table.at_gm_id(12.0, **point)["vgs"] < vgs
+
+
+# ---------------------------------------------------------------------------
+# Errors
+# ---------------------------------------------------------------------------
+
+def test_outside_range_names_axis(tables):
+    table = tables["nfet_g5v0d10v5"]
+    with pytest.raises(lookup.TableError, match=r"L = 4 um is outside the swept range 1 to 2 um"):
+        table.value("id", l=4.0, vgs=1.0, vds=1.8)
+    with pytest.raises(lookup.TableError, match=r"VDS = 3.5 V is outside the swept range 0 to 3.3 V"):
+        table.value("id", l=1.0, vgs=1.0, vds=3.5)
+
+
+def test_gm_id_beyond_peak_refused(tables):
+    with pytest.raises(lookup.TableError, match=r"gm/ID = 60 1/V is outside the reachable range"):
+        tables["nfet_g5v0d10v5"].vgs(60.0, l=1.0, vds=1.8)
+
+
+def test_temperature_not_stored(tables):
+    with pytest.raises(lookup.TableError, match=r"holds 27 C, not 125 C"):
+        tables["nfet_g5v0d10v5"].value("id", l=1.0, vgs=1.0, vds=1.8, temp=125)
+
+
+def test_missing_table_names_make_target(tmp_path):
+    with pytest.raises(lookup.TableError, match=r"make tables"):
+        lookup.load("tt", "nfet_g5v0d10v5", root=tmp_path)
+
+
+def test_garbled_table(tmp_path):
+    (tmp_path / "tt_nfet_g5v0d10v5.npz").write_text("not a table\n")
+    with pytest.raises(lookup.TableError, match=r"is not a readable gm/ID table"):
+        lookup.load("tt", "nfet_g5v0d10v5", root=tmp_path)
+    np.savez(tmp_path / "tt_pfet_g5v0d10v5.npz", L=np.array([1.0]))
+    with pytest.raises(lookup.TableError, match=r"lacks kit, corner, device"):
+        lookup.load("tt", "pfet_g5v0d10v5", root=tmp_path)
+
+
+def test_unknown_corner(built):
+    out, _ = built
+    with pytest.raises(lookup.TableError, match=r"unknown corner 'typical'"):
+        lookup.load("typical", "nfet_g5v0d10v5", root=out)
+
+
+def test_unknown_device(built):
+    out, _ = built
+    with pytest.raises(lookup.TableError, match=r"unknown device 'nfet_01v8'"):
+        lookup.load("tt", "nfet_01v8", root=out)
+
+
+def test_wrong_kit_refused(built):
+    out, _ = built
+    with pytest.raises(tech.KitError, match=r"kit 'nokit' is not supported"):
+        lookup.load("tt", "nfet_g5v0d10v5", kit="nokit", root=out)
+
+
+def test_sweep_refuses_incomplete_results():
+    with pytest.raises(sweep.SweepError, match=r"lacks the vector"):
+        sweep.take({}, "@m.xn0.msky130_fd_pr__nfet_g5v0d10v5[gm]", 4, Path("dc_0_0.raw"))
+    table = {"id": np.ones((1, 1, 2, 2, 1)), "gm": np.array([[[[[1.0], [np.nan]]]]])}
+    with pytest.raises(sweep.SweepError, match=r"gm holds 1 points that are not finite"):
+        sweep.check_table(table, "tt nfet_g5v0d10v5")
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    def install(script):
+        path = folder / "ngspice"
+        path.write_text("#!/bin/sh\n" + script)
+        path.chmod(0o755)
+    return install
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'Error: unknown subckt'\nexit 1\n", r"ngspice exited with 1"),
+    ("exit 0\n", r"ngspice stopped before the end of the deck"),
+    (f"echo 'Warning: singular matrix'\necho '{sweep.DONE}'\n", r"ngspice reported .*singular matrix"),
+    (f"echo '{sweep.DONE}'\n", r"ngspice wrote no dc_0_0.raw"),
+])
+def test_failed_ngspice_run_writes_no_table(tmp_path, fake_ngspice, script, message):
+    fake_ngspice(script)
+    out = tmp_path / "out"
+    with pytest.raises(sweep.SweepError, match=message):
+        sweep.run_corner("tt", out, GRID)
+    assert not list(out.glob("*.npz")) and not list(out.glob("*.mat"))
+
+
+def test_sweep_command_fails_on_failed_corner(tmp_path, fake_ngspice, capsys):
+    fake_ngspice("exit 3\n")
+    assert sweep.main(["--out", str(tmp_path / "out"), "--corners", "tt"]) == 1
+    assert "tt  FAILED  ngspice exited with 3" in capsys.readouterr().err
+
+
+def test_sweep_command_refuses_wrong_kit(tmp_path, capsys):
+    assert sweep.main(["--out", str(tmp_path), "--kit", "nokit"]) == 2
+    assert "kit 'nokit' is not supported" in capsys.readouterr().err

@@ -32,7 +32,39 @@ In tgate, en high closes the switch. The nfet bodies are tied to vss and the pfe
 
 A removed guard ring is not seen by DRC, LVS or extraction, so the project has its own check. `make check-layout` runs it on every GDS in build/gds. It finds each thick-oxide transistor (poly over diffusion under hvi) and requires it to lie inside a hole of a closed tap region of the right type, and it prints every transistor that lacks one. The planted fault guard_ring_removed leaves the tap out of the driver pfet rings, and sign-off requires this check to catch it.
 
-## 4. CI times
+## 4. gm/ID tables
+
+`make tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the corners tt, ss, ff, sf and fs, one ngspice process a corner on one thread each, and writes build/gmid/CORNER_DEVICE.npz with a MATLAB file a temperature in the layout that the gm/ID starter kit reads. tt is swept at 27 °C and the other corners at −40 and 125 °C. One finger of W = 10 um is swept at eleven lengths from 0.5 to 4 um, over VGS and VDS from 0 to 3.3 V in 25 mV and 100 mV steps and VSB of 0, 0.5 and 1 V. pfet voltages are stored as magnitudes. Every quantity is stored per um of width: id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cgb and cdd (with the drain junction of one whole strip), and the thermal and flicker noise densities of the drain current. A third table a corner, CORNER_switch.npz, holds the on-conductance and drain capacitance of both devices as 0.5 um switches over the signal level. Tables are never committed.
+
+The look-ups in anistage.gmid.lookup interpolate any quantity at (L, VGS, VDS, VSB) at a stored temperature, and find VGS, ID/W, gm/gds, fT and every other quantity at a given gm/ID on the branch above the last gm/ID peak. A table point agrees with a separate ngspice operating point within 1 % in id, gm and gds, and the switch conductance with a direct current measurement, in the tests.
+
+The curves below are from `python -m anistage.gmid.lookup --curve tt DEVICE --l 1`, on the tables of the `make tables` run of 2026-12-20, at 27 °C, L = 1 um, VDS = 1.65 V and VSB = 0.
+
+| nfet VGS (V) | gm/ID (1/V) | ID/W (uA/um) | gm/gds | fT (GHz) |
+|---:|---:|---:|---:|---:|
+| 0.809 | 18.0 | 0.213 | 424 | 0.24 |
+| 0.893 | 14.0 | 0.823 | 403 | 0.73 |
+| 0.929 | 12.0 | 1.31 | 370 | 0.99 |
+| 0.970 | 10.0 | 2.06 | 327 | 1.29 |
+| 1.024 | 8.0 | 3.33 | 276 | 1.66 |
+| 1.104 | 6.0 | 5.79 | 218 | 2.16 |
+| 1.252 | 4.0 | 11.9 | 152 | 2.94 |
+| 1.393 | 3.0 | 19.3 | 115 | 3.56 |
+
+| pfet VSG (V) | gm/ID (1/V) | ID/W (uA/um) | gm/gds | fT (GHz) |
+|---:|---:|---:|---:|---:|
+| 1.023 | 18.0 | 0.090 | 221 | 0.15 |
+| 1.107 | 14.0 | 0.349 | 205 | 0.42 |
+| 1.145 | 12.0 | 0.567 | 185 | 0.56 |
+| 1.187 | 10.0 | 0.895 | 161 | 0.72 |
+| 1.239 | 8.0 | 1.42 | 133 | 0.88 |
+| 1.313 | 6.0 | 2.38 | 101 | 1.06 |
+| 1.450 | 4.0 | 4.62 | 67 | 1.30 |
+| 1.586 | 3.0 | 7.37 | 49 | 1.51 |
+
+The `make tables` run of 2026-12-20 on 8 cores took 1 min 57 s (tt 61 s, the other corners 107 to 116 s), 548 MB of tables. The largest ngspice process peaked at 261 MB resident and all five together near 1 GB. About three quarters of the time is the noise, a .noise analysis at every bias point. Note that the kit's nfet gives negative channel thermal noise in triode (VGS above 1.75 V, VDS below 0.7 V), which the sweep stores as simulated and reports.
+
+## 5. CI times
 
 .ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. The steps below were timed on a clean clone with an empty HOME, on 8 cores, on 2026-12-20.
 
