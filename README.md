@@ -70,11 +70,12 @@ The `make tables` run of 2026-12-20 on 8 cores took 1 min 57 s (tt 61 s, the oth
 
 | Step | Time |
 |---|---|
-| Python environment (pip into .venv) | 67 s |
-| pytest (29 tests) | 1 s |
+| Python environment (pip into .venv) | 49 s |
+| pytest (73 tests, ngspice runs included) | 15 s |
 | make check-layout | 1 s |
-| make build (netlists, layouts, LEF) | 2 s |
-| signoff run, whole | 17 s |
-| of which drc, pex, lvs, lef | 11 s, 6 s, 3 s, 1 s, partly in parallel |
+| make tables | 114 s |
+| make build, the rest (netlists, layouts, LEF) | 2 s |
+| signoff run, whole | 10 s |
+| of which drc, pex, lvs, lef | 6 s, 4 s, 1 s, 0 s, partly in parallel |
 | of which faults (guard_ring_removed) | 4 s |
-| Whole .ci/run | 86 s |
+| Whole .ci/run | 3 min 10 s |
