@@ -4,10 +4,11 @@
 
 PYTHON ?= python3
 VENV   := .venv
-RUN    := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+# one thread for BLAS, so that sizing gives the same result on every machine
+RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python
 CONFIG := signoff/mdac15.toml
 
-.PHONY: all build test tables layouts netlists views check-layout signoff clean
+.PHONY: all build test tables sizing layouts netlists views check-layout signoff clean
 
 all: $(VENV)/installed
 	$(MAKE) build
@@ -26,10 +27,17 @@ $(VENV)/installed: pyproject.toml
 # Build: everything up to views
 # ---------------------------------------------------------------------------
 
-build: tables netlists layouts views
+build: tables sizing netlists layouts views
 
-tables: | $(VENV)/installed
+tables: build/gmid/complete
+
+build/gmid/complete: anistage/gmid/sweep.py anistage/gmid/sweep.sp.j2 | $(VENV)/installed
+	rm -f $@
 	$(RUN) -m anistage.gmid.sweep --out build/gmid
+	touch $@
+
+sizing: build/gmid/complete
+	$(RUN) -m anistage.budget.sizing --out build/design/mdac15.json
 
 netlists: | $(VENV)/installed
 	$(RUN) -m anistage.schematic.spice --out build/netlist
@@ -47,7 +55,8 @@ views: layouts
 check-layout: layouts
 	$(RUN) -m anistage.checks.guard_ring --all build/gds
 
-test: $(VENV)/installed
+# The budget's tests read the gm/ID tables, so they are built first.
+test: $(VENV)/installed build/gmid/complete
 	$(RUN) -m pytest -q
 	$(MAKE) check-layout
 

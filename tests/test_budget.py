@@ -1,0 +1,170 @@
+# ---------------------------------------------------------------------------
+# test_budget.py  Residue budget, constraints and sizing
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import json
+import math
+
+import pytest
+
+from anistage.budget import mim, ota, residue, sizing, stage as stage_module
+from anistage.gmid import lookup
+
+STAGE = stage_module.Stage()
+CORNERS, LIMITS = stage_module.read_spec()
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return ota.Tables()
+
+
+# ---------------------------------------------------------------------------
+# Hand calculations
+# ---------------------------------------------------------------------------
+
+def test_feedback_factor_and_sampled_noise_by_hand():
+    # Cs = Cf = 1 pF and Cp = 0.3 pF, at 125 C (398.15 K):
+    #   beta = Cf / (Cs + Cf + Cp) = 1 / 2.3 = 0.4348
+    #   v^2  = 2kT (Cs + Cf + Cp) / (Cs + Cf)^2
+    #        = 2 * 1.381e-23 * 398.15 * 2.3e-12 / (2e-12)^2 = 6.32e-9 V^2, so 79.5 uVrms
+    assert residue.feedback_factor(1e-12, 1e-12, 0.3e-12) == pytest.approx(0.4348, rel=0.10)
+    assert math.sqrt(residue.sampled_noise(1e-12, 1e-12, 0.3e-12, 125.0)) == pytest.approx(79.5e-6, rel=0.10)
+
+
+def test_static_error_by_hand():
+    # A = 2000 and beta = 0.43 give 1 / 860 = 0.116 %
+    assert residue.static_error(2000, 0.43) == pytest.approx(1.163e-3, rel=0.01)
+
+
+def test_phase_margin_of_one_pole_at_unity_by_hand():
+    # |L(jw)| = 1 with p = wu: x^2 (1 + x^2) = 1, so x^2 = 0.618, x = 0.786, PM = 90 - atan(0.786) = 51.8 deg
+    omega, margin = residue.crossover(1e8, [1e8])
+    assert omega == pytest.approx(0.786e8, rel=0.01)
+    assert margin == pytest.approx(51.8, abs=0.2)
+
+
+def test_two_pole_step_tends_to_one_pole():
+    # with the second pole far out, the error after 5 time constants is exp(-5) = 0.674 %
+    assert residue.step_error(1e8, 1e14, 5e-8) == pytest.approx(math.exp(-5), rel=0.01)
+
+
+def test_settling_time_matches_settling_error():
+    error, _ = residue.settling_error(0.5, 30e6, 2e8, 5e8, 40e-9)
+    assert residue.settling_time(0.5, 30e6, 2e8, 5e8, error) == pytest.approx(40e-9, rel=1e-3)
+
+
+def test_mim_density_from_kit():
+    # the kit's cap_mim_m3_1: 2 fF/um2 and 0.15 um grown on each side at the nominal corner
+    unit = mim.mim("nom").capacitance(6.0)
+    assert unit == pytest.approx(2e-15 * 6.15 ** 2, rel=1e-9)
+    assert mim.mim("low").capacitance(6.0) < unit < mim.mim("high").capacitance(6.0)
+
+
+def test_unknown_passive_corner_refused():
+    with pytest.raises(mim.MimError, match="typical"):
+        mim.mim("typical")
+
+
+# ---------------------------------------------------------------------------
+# Constraints and corners
+# ---------------------------------------------------------------------------
+
+RULES = sizing.constraints(LIMITS, STAGE)
+
+
+@pytest.mark.parametrize("rule", RULES, ids=[rule.name for rule in RULES])
+def test_just_past_each_limit_is_refused(rule):
+    step = 1e-6 * rule.scale
+    outside = rule.target - step if rule.bound == "min" else rule.target + step
+    inside = rule.target + step if rule.bound == "min" else rule.target - step
+    assert not rule.met(outside)
+    assert rule.met(inside)
+    figures = {"tt": {rule.figure: inside}, "ss_hot": {rule.figure: outside}}
+    assert sizing.misses(figures, [rule]) == [(rule, "ss_hot", outside)]
+
+
+@pytest.mark.parametrize("rule", [RULES[0], RULES[2]], ids=["min", "max"])
+def test_worst_corner_in_both_orders(rule):
+    good, bad = (rule.target + rule.scale, rule.target - rule.scale)
+    if rule.bound == "max":
+        good, bad = bad, good
+    forward = {"tt": {rule.figure: good}, "ff_hot": {rule.figure: bad}}
+    backward = {"ff_hot": {rule.figure: bad}, "tt": {rule.figure: good}}
+    assert sizing.worst(forward, rule) == ("ff_hot", bad)
+    assert sizing.worst(backward, rule) == ("ff_hot", bad)
+
+
+def test_limits_are_the_locked_ones():
+    assert (LIMITS.gain_db, LIMITS.phase_deg, LIMITS.settle_pct, LIMITS.noise_uv, LIMITS.current_ma) == (66, 60, 0.1, 150, 2)
+    assert [corner.passive for corner in CORNERS] == ["nom", "high", "high", "low", "low"]
+
+
+# ---------------------------------------------------------------------------
+# Sizing on the tables
+# ---------------------------------------------------------------------------
+
+def test_start_design_evaluates_everywhere(tables):
+    found = sizing.evaluate(STAGE, sizing.start_design(), tables, CORNERS)
+    assert set(found.figures) == {corner.name for corner in CORNERS}
+    tt = found.figures["tt"]
+    cs = sizing.start_design().units * mim.mim("nom").capacitance(ota.UNIT_SIDE)
+    assert tt["beta"] == pytest.approx(residue.feedback_factor(cs, cs, tt["cp_ff"] * 1e-15), rel=1e-6)
+    assert 0 < tt["static_pct"] < 1 and 40 < tt["gain_db"] < 100
+
+
+def test_slow_corner_is_slowest(tables):
+    found = sizing.evaluate(STAGE, sizing.start_design(), tables, CORNERS)
+    unity = {name: figures["unity_mhz"] for name, figures in found.figures.items()}
+    assert min(unity, key=unity.get) == "ss_hot"
+
+
+def test_infeasible_specification_names_its_cause(tables):
+    strict = dataclasses.replace(LIMITS, current_ma=0.2)
+    with pytest.raises(sizing.InfeasibleError, match="current"):
+        sizing.size(STAGE, strict, CORNERS, tables, iterations=10)
+
+
+def test_missing_table_names_make_target(tmp_path):
+    with pytest.raises(lookup.TableError, match="make tables"):
+        sizing.evaluate(STAGE, sizing.start_design(), ota.Tables(tmp_path), CORNERS)
+
+
+def test_garbled_design_file_refused(tmp_path):
+    path = tmp_path / "mdac15.json"
+    path.write_text("{ not json")
+    with pytest.raises(ValueError, match="not a sizing result"):
+        sizing.read_design(path)
+    path.write_text(json.dumps({"generator": "anistage.budget.sizing"}))
+    with pytest.raises(ValueError, match="lacks devices"):
+        sizing.read_design(path)
+    with pytest.raises(FileNotFoundError, match="make sizing"):
+        sizing.read_design(tmp_path / "absent.json")
+
+
+def test_garbled_limits_refused(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "ota_gain"\n')
+    with pytest.raises(stage_module.SpecError, match="corner"):
+        stage_module.read_spec(path)
+    path.write_text("not = [toml")
+    with pytest.raises(stage_module.SpecError, match="not TOML"):
+        stage_module.read_spec(path)
+
+
+ROWS = sizing.rows(LIMITS, STAGE)
+
+
+@pytest.mark.parametrize("row, rule", ROWS, ids=[rule.name for _, rule in ROWS])
+def test_prediction_crosses_a_row_just_past_its_limit(row, rule):
+    step = 1e-6 * rule.scale
+    past = rule.limit - step if rule.bound == "min" else rule.limit + step
+    within = rule.limit + step if rule.bound == "min" else rule.limit - step
+    figures = {name: {other.figure: (other.limit + other.scale if other.bound == "min" else other.limit - other.scale)
+                      for _, other in ROWS} for name in ("tt", "ss_hot")}
+    assert sizing.crossed(figures, LIMITS, STAGE) == {}
+    figures["ss_hot"][rule.figure] = within
+    assert sizing.crossed(figures, LIMITS, STAGE) == {}
+    figures["ss_hot"][rule.figure] = past
+    assert sizing.crossed(figures, LIMITS, STAGE) == {row: (rule.figure, past, "ss_hot")}

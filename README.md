@@ -64,7 +64,47 @@ The curves below are from `python -m anistage.gmid.lookup --curve tt DEVICE --l 
 
 The `make tables` run of 2026-12-20 on 8 cores took 1 min 57 s (tt 61 s, the other corners 107 to 116 s), 548 MB of tables. The largest ngspice process peaked at 261 MB resident and all five together near 1 GB. About three quarters of the time is the noise, a .noise analysis at every bias point. Note that the kit's nfet gives negative channel thermal noise in triode (VGS above 1.75 V, VDS below 0.7 V), which the sweep stores as simulated and reports.
 
-## 5. CI times
+## 5. Budget and sizing
+
+The budget starts from the residue of the flip-over stage, r = [2x(1 + N·δC/2) − D1(1 + N·δC)·Vref](1 + δg), and maps it onto three quantities: the capacitor size (kT/C with the summing-node parasitic, and MiM mismatch read from the kit's models), the OTA gain (static error 1/(A·β), with β taking the input-pair Cgg, the switch junctions and top-plate wiring) and the settling time (slewing from the branch currents, then a two-pole step response at the loop's phase margin, with every switch pole in it). Noise adds the sampled kT/C, the thermal and flicker noise of the folded cascode through the hold-phase loop and the hold-phase switches. Each Ron·C in the loop is held to 0.3 ns at ss_cold and 2.15 V, which sizes the transmission gates.
+
+`make sizing` minimises the vdda current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. The unit count is sized as a real number first and then rounded up and the rest sized again. The result is written to build/design/mdac15.json, and the same tables give a byte-identical file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
+
+The table below is from the `make sizing` run of 2026-12-20 on the tables of the `make tables` run of that day.
+
+| Constraint | Value | Limit | Margin | Binding corner |
+|---|---:|---:|---:|---|
+| gain (dB) | 69.01 | ≥ 66 | 3 | ff_hot |
+| phase margin (deg) | 71.65 | ≥ 60 | 5 | ss_cold |
+| settling time to 0.05 % (ns) | 39.99 | ≤ 40 | half the error limit | ss_hot |
+| noise (uVrms) | 129.9 | ≤ 150 | 20 | ff_hot |
+| output low end (V) | 0.773 | ≤ 1.15 | 0.05 | ss_hot |
+| output high end (V) | 2.394 | ≥ 2.15 | 0.05 | ss_hot |
+| input pair headroom (V) | 1.752 | ≥ 0 | 100 mV in each device | ff_hot |
+| tail headroom (V) | 0.263 | ≥ 0 | 100 mV in each device | ss_cold |
+| supply current (mA) | 0.398 | ≤ 2 | 0.2 | tt |
+
+At their worst corners the static residue error is 0.087 %, the dynamic error 0.050 % and their sum 0.130 %. The feedback factor is 0.41 to 0.43 and the sampled kT/C noise 69 to 107 uVrms (ff_hot). The sized groups of one half are listed below. Cs and Cf are 9 units of 6 × 6 um each (681 fF nominal, σ(δC) of 0.037 %), the plate switches are 34.3 um and the top-plate switch 68.7 um a device, and vcmi is 1.65 V.
+
+| Group | Device | W (um) | L (um) | gm/ID at tt (1/V) | ID (uA) |
+|---|---|---:|---:|---:|---:|
+| input pair | pfet_g5v0d10v5 | 166.8 | 0.5 | 15.2 | 77.8 |
+| tail | pfet_g5v0d10v5 | 187.2 | 1.0 | 10.0 | 155.6 |
+| nfet source | nfet_g5v0d10v5 | 35.2 | 1.5 | 5.0 | 148.8 |
+| nfet cascode | nfet_g5v0d10v5 | 33.2 | 1.2 | 8.2 | 71.0 |
+| pfet cascode | pfet_g5v0d10v5 | 38.4 | 1.0 | 6.7 | 71.0 |
+| pfet source | pfet_g5v0d10v5 | 57.1 | 2.0 | 5.0 | 71.0 |
+
+The budget also applies each planted sizing change to the sized design and evaluates it with the right tables. The sizing that reads the ff tables for the ss corners misses the settling row at ss_hot (0.104 %), which is only 4 % past the limit in the budget's own model. Halving the input pair after sizing misses the settling row at ss_hot (0.150 %) but keeps 68.1 dB of gain (ff_hot), so it is not predicted to cross the gain row.
+
+| Planted change | Least gain (dB) | Least PM (deg) | Largest settling error (%) | Largest noise (uVrms) | Rows crossed |
+|---|---:|---:|---:|---:|---|
+| ss_sized_from_ff | 69.01 (ff_hot) | 71.0 (ss_cold) | 0.1044 (ss_hot) | 128.4 (ff_hot) | settling |
+| half_input_pair | 68.05 (ff_hot) | 74.1 (ss_cold) | 0.1498 (ss_hot) | 129.1 (ff_hot) | settling |
+
+The budget takes the pfet input pair that the plan names as its default. An nfet input pair was not evaluated.
+
+## 6. CI times
 
 .ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. The steps below were timed on a clean clone with an empty HOME, on 8 cores, on 2026-12-20.
 
