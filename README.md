@@ -106,16 +106,17 @@ The budget takes the pfet input pair that the plan names as its default. An nfet
 
 ## 6. CI times
 
-.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. The steps below were timed on a clean clone with an empty HOME, on 8 cores, on 2026-12-20.
+.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. `make test` builds the gm/ID tables first, because the budget's tests read them, and `make` finds them built. The steps below were timed on a clean clone with an empty HOME, on 8 cores, on 2026-12-20.
 
 | Step | Time |
 |---|---|
-| Python environment (pip into .venv) | 49 s |
-| pytest (73 tests, ngspice runs included) | 15 s |
+| Python environment (pip into .venv) | about 50 s |
+| make tables | 147 s |
+| pytest (105 tests, ngspice runs included) | 19 s |
 | make check-layout | 1 s |
-| make tables | 114 s |
+| make sizing (two sizings side by side, the real one and the planted ff-for-ss one) | 95 s |
 | make build, the rest (netlists, layouts, LEF) | 2 s |
-| signoff run, whole | 10 s |
-| of which drc, pex, lvs, lef | 6 s, 4 s, 1 s, 0 s, partly in parallel |
+| signoff run, whole | 14 s |
+| of which drc, pex, lvs, lef | 8 s, 5 s, 2 s, 0 s, partly in parallel |
 | of which faults (guard_ring_removed) | 4 s |
-| Whole .ci/run | 3 min 10 s |
+| Whole .ci/run | 5 min 35 s |
