@@ -28,7 +28,7 @@ UNIT_SIDE  = 6.0        # um, drawn side of one square MiM unit
 CMFB_CAP   = 100e-15    # F per side, the CMFB sense capacitors seen at the output
 WIRE_TOP   = 20e-15     # F per side, summing-node wiring
 WIRE_OUT   = 30e-15     # F per side, output wiring to Cf and the next stage
-BIAS_MA    = 0.1        # mA, ibias and the bias branches, four copies of 20 uA
+BIAS_MA    = 0.1        # mA, ibias (10 uA) and four bias branches of about 20 uA
 FLICKER_LOW = 12.5e3    # Hz, 1/(800 periods): the span that the static noise check sees
 
 

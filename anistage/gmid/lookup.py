@@ -52,19 +52,25 @@ def _read(path, mtime, size, corner, device, kit):
     return Table(Path(path), corner, device, kit)
 
 
+def read_npz(path, kind, required, expected):
+    """The arrays of a table file, refused when unreadable, incomplete or of another kit, corner or device."""
+    try:
+        with np.load(path, allow_pickle=False) as stored:
+            data = {name: stored[name] for name in stored.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        raise TableError(f"{path} is not a readable {kind} table ({error}); run `make tables`") from None
+    missing = [name for name in required if name not in data]
+    if missing:
+        raise TableError(f"{path} lacks {', '.join(missing)}; run `make tables` to rebuild it")
+    for name, value in expected.items():
+        if str(data[name]) != value:
+            raise TableError(f"{path} holds {name} {data[name]}, not {value}")
+    return data
+
+
 class Table:
     def __init__(self, path, corner, device, kit):
-        try:
-            with np.load(path, allow_pickle=False) as stored:
-                data = {name: stored[name] for name in stored.files}
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-            raise TableError(f"{path} is not a readable gm/ID table ({error}); run `make tables`") from None
-        missing = [name for name in ARRAYS if name not in data]
-        if missing:
-            raise TableError(f"{path} lacks {', '.join(missing)}; run `make tables` to rebuild it")
-        for name, expected in (("kit", kit), ("corner", corner), ("device", device)):
-            if str(data[name]) != expected:
-                raise TableError(f"{path} holds {name} {data[name]}, not {expected}")
+        data = read_npz(path, "gm/ID", ARRAYS, {"kit": kit, "corner": corner, "device": device})
         shape = tuple(data[name].size for name in ("TEMP", *AXES))
         for name in QUANTITIES:
             if data[name].shape != shape:
@@ -231,17 +237,7 @@ class SwitchTable:
     """On-conductance and drain capacitance per um of a gate of equal nfet and pfet widths."""
 
     def __init__(self, path, corner, kit):
-        try:
-            with np.load(path, allow_pickle=False) as stored:
-                data = {name: stored[name] for name in stored.files}
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-            raise TableError(f"{path} is not a readable switch table ({error}); run `make tables`") from None
-        missing = [name for name in SWITCH_ARRAYS if name not in data]
-        if missing:
-            raise TableError(f"{path} lacks {', '.join(missing)}; run `make tables` to rebuild it")
-        for name, expected in (("kit", kit), ("corner", corner)):
-            if str(data[name]) != expected:
-                raise TableError(f"{path} holds {name} {data[name]}, not {expected}")
+        data = read_npz(path, "switch", SWITCH_ARRAYS, {"kit": kit, "corner": corner})
         self.path, self.corner, self.data = path, corner, data
         self.temperatures = tuple(float(value) for value in data["TEMP"])
         self.length = float(data["L"])

@@ -221,12 +221,16 @@ def take(vectors, name, count, path):
     return values
 
 
-def dc_arrays(path, grid):
-    """{(device, index, name): (VGS, VDS) array} of one dc sweep."""
+def single_plot(path):
     found = plots(path)
     if len(found) != 1:
         raise SweepError(f"{path.name} holds {len(found)} plots where one dc sweep was run")
-    vectors = found[0]
+    return found[0]
+
+
+def dc_arrays(path, grid):
+    """{(device, index, name): (VGS, VDS) array} of one dc sweep."""
+    vectors = single_plot(path)
     count = grid.vgs.count * grid.vds.count
     gate = take(vectors, "v(gn)", count, path).reshape(grid.vds.count, grid.vgs.count)
     drain = take(vectors, "v(dn)", count, path).reshape(grid.vds.count, grid.vgs.count)
@@ -244,10 +248,7 @@ def dc_arrays(path, grid):
 
 def switch_arrays(path, grid):
     """{(device, state, name): level array} of one switch sweep."""
-    found = plots(path)
-    if len(found) != 1:
-        raise SweepError(f"{path.name} holds {len(found)} plots where one dc sweep was run")
-    vectors = found[0]
+    vectors = single_plot(path)
     level = take(vectors, "v(lev)", grid.level.count, path)
     if not np.allclose(level, grid.level.values(), atol=1e-6):
         raise SweepError(f"{path.name}: the swept levels are not the grid's")
