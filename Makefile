@@ -31,7 +31,9 @@ build: tables sizing netlists layouts views
 
 tables: build/gmid/complete
 
-build/gmid/complete: anistage/gmid/sweep.py anistage/gmid/sweep.sp.j2 | $(VENV)/installed
+# The switch length and strip width of the sweep come from the cell parameters and the layout rules.
+build/gmid/complete: anistage/gmid/sweep.py anistage/gmid/sweep.sp.j2 anistage/cells.py anistage/layout/mos.py \
+                     anistage/layout/tech.py | $(VENV)/installed
 	rm -f $@
 	$(RUN) -m anistage.gmid.sweep --out build/gmid
 	touch $@
