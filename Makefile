@@ -8,7 +8,7 @@ VENV   := .venv
 RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python
 CONFIG := signoff/mdac15.toml
 
-.PHONY: all build test tables sizing layouts netlists views check-layout signoff clean
+.PHONY: all build test tables sizing design predictions schematics layouts netlists views check-layout signoff clean
 
 all: $(VENV)/installed
 	$(MAKE) build
@@ -27,7 +27,7 @@ $(VENV)/installed: pyproject.toml
 # Build: everything up to views
 # ---------------------------------------------------------------------------
 
-build: tables sizing netlists layouts views
+build: tables sizing predictions schematics netlists layouts views
 
 tables: build/gmid/complete
 
@@ -41,7 +41,20 @@ build/gmid/complete: anistage/gmid/sweep.py anistage/gmid/sweep.sp.j2 anistage/c
 sizing: build/gmid/complete
 	$(RUN) -m anistage.budget.sizing --out build/design/mdac15.json
 
-netlists: | $(VENV)/installed
+# The design file written again from its own design, sized nothing: the narrowest build of a change to the writer
+design: build/gmid/complete
+	$(RUN) -m anistage.budget.sizing --rewrite build/design/mdac15.json --out build/design/mdac15.json
+
+# Each planted sizing fault is applied to a copy under build/predict, built there and evaluated here.
+predictions: build/gmid/complete
+	$(RUN) -m anistage.budget.predict --out build/design/predictions.json
+
+# xschem schematics and symbols of the stage and its benches, their netlists and the bench decks
+schematics: | $(VENV)/installed
+	$(RUN) -m anistage.schematic.generate --design build/design/mdac15.json --out build/xschem \
+		--netlist build/netlist --benches build/bench
+
+netlists: schematics
 	$(RUN) -m anistage.schematic.spice --out build/netlist
 
 layouts: | $(VENV)/installed

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import math
 
 from .layout import tech
 
@@ -101,3 +102,21 @@ def catalogue(kit="sky130A"):
         "tgate": tgate(kit=kit),
         "swapsw": SwapSwitch(tgate(kit=kit)),
     }
+
+
+# ---------------------------------------------------------------------------
+# MiM array
+# ---------------------------------------------------------------------------
+
+def mim_array(units):
+    """(rows, columns, dummies) of the common-centroid array of Cs and Cf of both halves, units a capacitor.
+
+    The 4·units active cells fill a near-square core, and a ring of dummies and any gap in the core's last row
+    are dummies.
+    """
+    if not isinstance(units, int) or units < 1:
+        raise ParameterError(f"units must be a whole number of at least 1, not {units!r}")
+    active = 4 * units
+    columns = 2 * math.ceil(math.sqrt(active) / 2)
+    rows = math.ceil(active / columns)
+    return rows + 2, columns + 2, (rows + 2) * (columns + 2) - active

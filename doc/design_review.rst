@@ -14,12 +14,13 @@ mismatch. The review of the plan came before design work and drew only on the
 requirements and the plan. It worked cases through normal operation, through
 limits, errors and mode changes, and recomputed the budgets.
 
-Today the design holds only its first cells: the thick-oxide MOS primitives
-with guard rings, a transmission gate, the swap-switch set, and the own
-guard-ring check with its planted fault guard_ring_removed. Every other part
-that a fix below needs is not built yet. Each such part stands as a row of the
-open-items list (signoff/pending) until it is built, and the tables name that
-row.
+Today the design holds its primitive cells with their layouts, the budget and
+sizing, and the generated schematics of the stage and its cells with the loop,
+noise and supply benches, run on the schematic at every corner. The stage has
+no layout yet, so no row is met after extraction. Each part that a fix below
+still needs stands as a row of the open-items list (signoff/pending) until it
+is built, and the tables name that row. A run named below is one of
+2026-12-20, on the design of the `make sizing` run of 23:22.
 
 Plan sections refer to *anistage: 1.5-bit MDAC stage on SKY130 thick-oxide
 devices*.
@@ -56,7 +57,15 @@ now in the plan and what will cover each one.
      - The startup row at ss_cold and ff_hot (≤ 10 mV at 5 us), and a bench
        test that fails on a floating control node.
      - 2.1, 4, 11
-     - Not built yet. mdac15:spec:startup, anistage:bench:loop
+     - Built. fdota brings out cmfb; the loop and noise benches servo it and
+       stop with "operating point failed" when the output common mode is
+       more than 10 mV off
+       (test_floating_control_node_stops_the_loop_bench). The supply
+       bench starts from an .ic on cmfb and the outputs and voids its
+       figure past 10 mV
+       (test_failed_common_mode_check_stops_the_bench); its runs end 0
+       to 6 mV from vcmo. The startup bench is not built yet:
+       mdac15:spec:startup.
    * - S2
      - Load, feedback factor and switches are understated. With the
        input-pair Cgg, Cp is 0.3 pF, β is 0.43 and C_L,eff is 3.0 to 3.25 pF
@@ -71,7 +80,15 @@ now in the plan and what will cover each one.
      - A budget test against a hand-worked case, and the settling and
        phase_margin rows.
      - 3, 10, 15
-     - Not built yet. anistage:budget:residue, anistage:check:hand_noise
+     - Built in the budget. The hold loop is a nodal network in which each
+       switch is an RC branch, the input pair's gate-drain capacitance
+       is multiplied by the folding node's swing, and the margin is read
+       at the OTA output as the loop bench reads it. β and the sampled
+       kT/C agree with a hand calculation and with the loop and noise
+       benches within 10 %
+       (test_feedback_and_sampled_noise_of_the_sized_design_by_hand and
+       _against_the_benches); the README, Section 7, holds every figure
+       against the benches at every corner.
    * - S3
      - The slew relation I_tail/(2·C_L) holds only while the folded branch
        carries enough current. At 0.6 mA the branch carries about 100 uA,
@@ -82,7 +99,11 @@ now in the plan and what will cover each one.
        to about 1.1 mA, inside the current row.
      - A budget test, and the settling row at ss_hot.
      - 3, 10
-     - Not built yet. anistage:budget:sizing, mdac15:spec:settling
+     - Built. Slew is min(I_tail/2, I_branch)/C_L with the branch current a
+       sizing variable, and the sizing lands at 0.59 mA of OTA current
+       and 0.84 mA in all (make sizing). The supply bench reads 0.85 mA.
+       Settling on the schematic is not measured yet:
+       anistage:bench:settle, mdac15:spec:settling.
    * - S4
      - Static and dynamic errors share one accuracy budget. At A = 2000 and
        β = 0.43 the static error is 0.12 %, and the settling error adds to
@@ -94,7 +115,9 @@ now in the plan and what will cover each one.
        specification rows are unchanged.
      - A budget test, and the pipeline bench.
      - 3, 13
-     - Not built yet. anistage:budget:residue, anistage:pipeline:model
+     - Built in the budget: make sizing prints the static, dynamic and total
+       error (0.086, 0.050 and 0.132 %). The pipeline is not built yet:
+       anistage:pipeline:model.
    * - S5
      - A planted sizing fault can stay inside the sizing margin. With ibias
        fixed, gm of the PMOS input device moves only 1.7 % between ss and ff
@@ -109,8 +132,14 @@ now in the plan and what will cover each one.
      - The sign-off faults check, and the predictions printed in the sizing
        report.
      - 10, 12
-     - Not built yet. mdac15:faults:ss_sized_from_ff,
-       anistage:fault:half_input_pair
+     - Built. make predictions applies each planted patch to a copy, builds it
+       by the narrowest target and evaluates it with the right tables
+       (tests on a patch that does not apply and a copy whose build
+       fails). Neither change crosses a row in the budget, so both are
+       listed: anistage:miss:ss_sized_from_ff_prediction,
+       anistage:miss:half_input_pair_gain_prediction,
+       anistage:miss:half_input_pair_settling_prediction.
+       half_input_pair_gain is a fault entry on the schematic.
    * - S6
      - Sign-off would run twice and CI would not fit. make ended in signoff
        run and CI ran it again (about 93 min), and a fault rebuilt with make
@@ -123,7 +152,8 @@ now in the plan and what will cover each one.
        8 cores.
      - CI times recorded in the README at every issue.
      - 8, 17
-     - Not built yet. No open-items row.
+     - CI runs make test and then make, with sign-off once; fault builds use
+       make design and make layouts. Times in the README, Section 8.
    * - S7
      - The common-mode loop is probed in the wrong place. With the CMFB
        inside a flat fdota, a probe at its outputs leaves the common-mode
@@ -136,7 +166,10 @@ now in the plan and what will cover each one.
        pins in both phi1 and hold, and the worse margin is printed.
      - The cm_phase_margin row on the loop bench.
      - 2.1, 4, 11
-     - Not built yet. mdac15:spec:cm_phase_margin
+     - Built. fdota has sensep and sensen, joined to the outputs in mdac15. The
+       loop bench opens the common-mode loop between the OTA outputs and
+       the sense pins in hold and in phi1 and prints the worse: 78.5 to
+       81.8 deg on the schematic.
    * - S8
      - The static noise check cannot be built on the flat stage, where the
        OTA input and the summing node are one net. trnoise does not repeat,
@@ -147,7 +180,10 @@ now in the plan and what will cover each one.
        fdota's input pins and 800 held residues (2.5 % standard error).
      - The static case of the noise bench.
      - 11, 15
-     - Not built yet. anistage:bench:noise
+     - Built. The noise bench runs the static case at tt on the composed stage
+       with trrandom sources, 800 held residues: half their spread is 100.1 uVrms against input_uvrms of 108.0 uVrms (7.3 %).
+       input_uvrms is void when the two differ by more than 15 %
+       (test_static_case_voids_the_noise_figure_just_past_its_limit).
    * - S9
      - The project rows cm_phase_margin and startup had no locked open-items
        row, and a locked list takes no new rows. The review also asked for
@@ -185,7 +221,9 @@ The minor findings are listed in the table below in the same form.
        from the sizing, never from the layout.
      - The cs_unit_missing fault, which must fail lvs.
      - 6, 12
-     - Not built yet. anistage:fault:cs_unit_missing
+     - At most 50 units in the sizing's bounds, and the design file and the
+       generator refuse more (test_unit_count_above_fifty_stops). The
+       fault is not written yet: anistage:fault:cs_unit_missing.
    * - M2
      - Estimator jitter is a large share of a 0.25 % mismatch. With
        ε = 2^−22 the time constant is about 15 M samples and the jitter about
@@ -205,7 +243,8 @@ The minor findings are listed in the table below in the same form.
        time step must move settle.error_pct by less than 0.01 %.
      - That settle bench run, recorded.
      - 12
-     - Not built yet. anistage:bench:settle
+     - reltol=1e-4 is set in signoff/mdac15.toml. The settle bench and its
+       halved-step run are not built yet: anistage:bench:settle.
    * - M4
      - The DC-closing resistor of the loop bench biased the summing node at
        1.65 V instead of vcmi.
@@ -213,7 +252,8 @@ The minor findings are listed in the table below in the same form.
      - A (vcmi − vcmo) source is placed in series with the resistor.
      - The loop bench.
      - 2.1
-     - Not built yet. anistage:bench:loop
+     - Built in the loop and noise benches, where each DC-closing resistor has
+       a (vcmi - vcmo) source in series.
    * - M5
      - Magic's resistance extraction can fail on the capacitor array, a cell
        with no MOS.
@@ -231,10 +271,152 @@ The minor findings are listed in the table below in the same form.
        ff_hot.
      - The noise row.
      - 2.1, 3
-     - Not built yet. mdac15:spec:noise, anistage:bench:noise
+     - Built. The budget has the hold switches and MiM low at the ff corners
+       (127 uVrms at ff_hot); the noise bench reads 136 uVrms there and
+       reports what it left out (left_out_uvrms, 1 to 8 uVrms).
+
+-----------------------------------
+4. Findings after the first landing
+-----------------------------------
+
+The cases below came after the first landing, from a second reading of the plan
+and from measuring the design. They are listed in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 26 16 6 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Plan
+     - Status
+   * - R1
+     - The settle bench reset the next stage every cycle, while in a pipeline
+       it holds the previous residue. Its capacitors push the output
+       0.33 V the wrong way when phi2 rises, so a stage that prints 0.1
+       % settles to about 0.18 %.
+     - Serious
+     - Every transient bench clocks the next stage in antiphase, and each full-
+       scale residue is measured in the cycle after the opposite one.
+     - The settle bench.
+     - 2.1, 11
+     - The supply bench clocks the next stage in antiphase. The settle bench is
+       not built yet: anistage:bench:settle.
+   * - R2
+     - The phi1 common-mode probe loaded the outputs with a sampling next
+       stage, which is absent in phi1, and so read the margin at a
+       crossover several times too low.
+     - Serious
+     - The phi1 probe puts the next stage in hold, leaving its open input gates
+       and the comparators.
+     - The cm_phase_margin row.
+     - 2.1, 11
+     - Built. At ss_hot the phi1 crossover is 64.0 MHz with the next stage
+       holding and 13.7 MHz with it sampling, and the margin 78.5
+       against 88.2 deg (loop bench with --at next_samples=1).
+   * - R3
+     - The budget predicted settling 1.5 times faster than a second simulation
+       of its own design. Switch RC branches lumped into pure poles gave
+       a margin of 72 to 78 deg where the loop had 87 to 89, and that
+       margin turned into an equivalent second pole gave a faster closed
+       loop than the one-pole loop the circuit is.
+     - Serious
+     - The loop is a nodal network with each switch an RC branch, and settling
+       is never faster than the one-pole loop at the predicted
+       crossover. The sizing was run again.
+     - test_one_pole_settling_with_slewing_by_hand,
+       test_lower_margin_never_settles_faster_than_one_pole and the loop
+       bench.
+     - 3, 10
+     - Built. The budget reads the loop bench's crossover within 3 % and its
+       margin 0.9 to 2.4 deg high at every corner (README, Section 7).
+       Settling on the schematic is not measured yet:
+       anistage:bench:settle.
+   * - R4
+     - The planted ff-for-ss sizing was a switch in the product, a table
+       override that make sizing ran every time.
+     - Serious
+     - The override is gone. Each planted change is a patch in tests/faults
+       that make predictions applies to a copy.
+     - test_every_planted_sizing_patch_applies,
+       test_patch_that_does_not_apply_fails and
+       test_copy_whose_sizing_fails_fails.
+     - 10
+     - Built.
+   * - R5
+     - The look-up interpolated linearly between eleven stored lengths while
+       the sizing treats L as continuous. The models are binned in L and
+       step by up to 16 % at a bin edge, and between stored lengths the
+       look-up was off by up to 79 % in id.
+     - Serious
+     - 22 stored lengths, each edge from 0.6 to 2 um stored on both sides, and
+       a cubic spline in 1/L of the logarithm inside one bin. The sizing
+       holds each group's L inside one bin.
+     - 40 cases in test_gmid.py against direct operating points, within 2 % in
+       id and gm and 5 % in gds.
+     - 9
+     - Built. The worst error between stored lengths is 1.1 % in id, 1.0 % in
+       gm and 2.3 % in gds.
+   * - R6
+     - The guard_ring_removed patch dropped the tap and left the ring's
+       contacts and metal.
+     - Minor
+     - The patch removes every layer of the ring and takes the driver's source
+       and vddd to the switch pfet's ring.
+     - The faults check.
+     - 7
+     - Built. The faulted layout passes DRC in KLayout and Magic and passes
+       LVS, and only the guard-ring check reports it.
+   * - R7
+     - Found on the schematic: the input pair's gate-drain capacitance,
+       multiplied by the folding node's swing of three to four, made β
+       0.36 where the budget had 0.39.
+     - Serious
+     - The network couples the summing node to the folding node through Cgd,
+       and β is read at the crossover with the loop closed.
+     - test_feedback_and_sampled_noise_of_the_sized_design_against_the_benches.
+     - 3
+     - Built.
+   * - R8
+     - Found on the schematic: the budget's gain left out the folding node's
+       share of the signal current (1.2 dB), and assumed 100 mV of
+       headroom at every corner where the bias diodes give 40 to 95 mV
+       more at the hot corners.
+     - Serious
+     - The gain takes the current division at the folding node, and the cascode
+       levels at each corner come from the diodes that the sizing corner
+       designs.
+     - The ota_gain row and the loop bench.
+     - 3, 10
+     - Built. The budget reads the gain 0.3 dB high to 1.0 dB low.
+   * - R9
+     - Found on the schematic: the bias had narrow diodes and replicas of other
+       finger widths, outside the model bin of the tables, and slices
+       rounded to whole fingers put 17 % more current in the branch and
+       moved the CMFB balance by 14 mV.
+     - Serious
+     - Every analog finger is 7 to 15 um wide, replicas are slices of the main
+       devices' fingers, sinks are matched to their slices within 1 %,
+       and vbn comes from one nfet source finger fed as a half feeds its
+       fingers.
+     - test_bias_slices_share_the_main_fingers and the supply bench.
+     - 4
+     - Built. The supply bench ends 0 to 6 mV from vcmo at every corner.
+   * - R10
+     - Found on the schematic: 2 um CMFB gates injected enough charge into
+       2-unit capacitors to move the output common mode by 36 to 65 mV.
+     - Serious
+     - 0.5 um CMFB gates, and C1 and C2 of 4 and 2 units.
+     - The supply bench's common-mode check.
+     - 4
+     - Built. The output common mode still sits about 8 mV higher in phi1 than
+       in hold: anistage:miss:cm_phi1_offset.
 
 -------------
-4. References
+5. References
 -------------
 
 The documents below are cited by title.

@@ -8,7 +8,7 @@ import math
 
 import pytest
 
-from anistage.budget import mim, ota, residue, sizing, stage as stage_module
+from anistage.budget import loop, mim, ota, predict, residue, sizing, stage as stage_module
 from anistage.gmid import lookup
 
 STAGE = stage_module.Stage()
@@ -48,6 +48,78 @@ def test_phase_margin_of_one_pole_at_unity_by_hand():
 def test_two_pole_step_tends_to_one_pole():
     # with the second pole far out, the error after 5 time constants is exp(-5) = 0.674 %
     assert residue.step_error(1e8, 1e14, 5e-8) == pytest.approx(math.exp(-5), rel=0.01)
+
+
+def test_one_pole_settling_with_slewing_by_hand():
+    # crossover 22.2 MHz (1.395e8 rad/s), slew 25.8 V/us, 0.5 V step per side:
+    #   linear range 25.8e6 / 1.395e8 = 0.185 V, slewing (0.5 - 0.185) / 25.8e6 = 12.2 ns,
+    #   then ln(0.185 / (0.5 * 5e-4)) / 1.395e8 = 47.4 ns, so 59.6 ns to 0.05 %
+    crossover = 2 * math.pi * 22.2e6
+    _, time, slewing = residue.loop_settling(0.5, 25.8e6, crossover, crossover, 89.0, 40e-9, 5e-4)
+    assert time == pytest.approx(59.6e-9, rel=0.01)
+    assert slewing == pytest.approx(12.2e-9, rel=0.02)
+    error, _, _ = residue.loop_settling(0.5, 25.8e6, crossover, crossover, 89.0, 59.6e-9, 5e-4)
+    assert error == pytest.approx(5e-4, rel=0.02)
+
+
+@pytest.mark.parametrize("margin", [89.0, 80.0, 76.0, 72.0, 65.0, 60.0, 50.0, 40.0])
+def test_lower_margin_never_settles_faster_than_one_pole(margin):
+    unity = crossover = 2 * math.pi * 25e6
+    one_pole = residue.settling_time(0.5, 30e6, crossover, None, 5e-4)
+    _, time, _ = residue.loop_settling(0.5, 30e6, crossover, unity, margin, 40e-9, 5e-4)
+    error, _, _ = residue.loop_settling(0.5, 30e6, crossover, unity, margin, 40e-9, 5e-4)
+    one_error, _ = residue.settling_error(0.5, 30e6, crossover, None, 40e-9)
+    assert time >= one_pole * (1 - 1e-9)
+    assert error >= one_error * (1 - 1e-9)
+
+
+def test_low_margin_settles_slower_than_one_pole():
+    # a two-pole loop at 45 degrees rings, so the two-pole figure binds
+    unity = 2 * math.pi * 25e6
+    _, time, _ = residue.loop_settling(0.5, 30e6, unity, unity, 45.0, 40e-9, 5e-4)
+    assert time > residue.settling_time(0.5, 30e6, unity, None, 5e-4) * 1.05
+
+
+def hold_loop(**changes):
+    parts = dict(gm=2e-3, g_up=1e-9, g_cascode=1e3, c_fold=1e-18, c_out=1e-12, r_plate=1e-3, c_plate_f=0.0,
+                 c_plate_s=0.0, cf=1e-12, cs=1e-12, cp=0.25e-12, r_next=1e-3, c_next=0.5e-12, c_plate_next=0.0,
+                 r_top_next=1e-3, cp_next=0.0)
+    parts.update(changes)
+    return loop.HoldLoop(**parts)
+
+
+def test_hold_loop_one_pole_by_hand():
+    # beta = 1 / 2.25 = 0.444, C_L = 1 pF + Cf (1 - beta) = 0.556 pF + next stage 1 pF = 2.556 pF
+    #   crossover = beta gm / C_L = 0.444 * 2 mS / 2.556 pF = 3.48e8 rad/s, margin 90 deg
+    network = hold_loop()
+    assert network.beta(1e6) == pytest.approx(0.4444, rel=1e-3)
+    assert network.load(1e6) == pytest.approx(2.556e-12, rel=1e-3)
+    crossover, margin = loop.margin(network)
+    assert crossover == pytest.approx(3.478e8, rel=1e-3)
+    assert margin == pytest.approx(90.0, abs=0.1)
+
+
+def test_switch_branch_is_a_pole_zero_pair():
+    # Ron of the next stage's input gates with its 1 pF gives tau = 1 ns. Lumped as a pure pole at
+    # 1e9 rad/s it would cost atan(3.5e8 / 1e9) = 19 deg. As a series RC across the load its zero
+    # comes first, so it gives a little lead instead.
+    _, margin = loop.margin(hold_loop(r_next=2e3))
+    assert margin > 90.0
+    # Ron of the plate switches at 1 ns with Cf lags the returned signal and leads the load, and the
+    # two nearly cancel where three pure poles would have cost 19 deg each
+    _, margin = loop.margin(hold_loop(r_plate=1e3))
+    assert abs(margin - 90.0) < 5.0
+
+
+def test_folding_node_is_a_true_pole():
+    # the folding node at 1e9 rad/s is in the signal path: 90 - atan(3.4e8 / 1e9) = 71 deg
+    _, margin = loop.margin(hold_loop(g_cascode=1e-3, c_fold=1e-12))
+    assert margin == pytest.approx(90.0 - math.degrees(math.atan(3.4e8 / 1e9)), abs=1.5)
+
+
+def test_loop_without_gain_is_refused():
+    with pytest.raises(loop.LoopError, match="below one"):
+        loop.margin(hold_loop(gm=1e-12, g_up=1e-3))
 
 
 def test_settling_time_matches_settling_error():
@@ -168,3 +240,62 @@ def test_prediction_crosses_a_row_just_past_its_limit(row, rule):
     assert sizing.crossed(figures, LIMITS, STAGE) == {}
     figures["ss_hot"][rule.figure] = past
     assert sizing.crossed(figures, LIMITS, STAGE) == {row: (rule.figure, past, "ss_hot")}
+
+
+# ---------------------------------------------------------------------------
+# Predictions from patched copies
+# ---------------------------------------------------------------------------
+
+CASES = predict.ROOT / "tests" / "cases"
+
+
+def test_every_planted_sizing_patch_applies(tmp_path):
+    for name, (patch, _) in predict.FAULTS.items():
+        target = tmp_path / name
+        predict.copy_project(predict.ROOT, target)
+        predict.apply_patch(predict.ROOT / patch, target)
+        assert (predict.ROOT / patch).read_text().startswith("Deliberate test bug")
+
+
+def test_patch_that_does_not_apply_fails(tmp_path):
+    with pytest.raises(predict.PredictionError, match="does not apply"):
+        predict.predict("garbled", CASES / "garbled.patch", tmp_path, lookup.ROOT, predict.ROOT / ".venv",
+                        stage_module.LIMITS)
+    with pytest.raises(predict.PredictionError, match="no patch"):
+        predict.apply_patch(CASES / "absent.patch", tmp_path)
+
+
+def test_copy_whose_sizing_fails_fails(tmp_path):
+    with pytest.raises(predict.PredictionError, match="sizing of the copy failed"):
+        predict.predict("refused", CASES / "sizing_refuses.patch", tmp_path, lookup.ROOT, predict.ROOT / ".venv",
+                        stage_module.LIMITS)
+
+
+def test_evaluation_of_a_design_file_matches_the_sizing(tmp_path, tables):
+    design = sizing.start_design()
+    found = sizing.evaluate(STAGE, design, tables, CORNERS)
+    path = tmp_path / "mdac15.json"
+    path.write_text(json.dumps(sizing.document(STAGE, LIMITS, CORNERS, found, {}, tables)))
+    evaluated = sizing.evaluate_file(path)
+    for corner, figures in found.figures.items():
+        assert evaluated["figures"][corner]["gain_db"] == pytest.approx(figures["gain_db"], rel=1e-4)
+        assert evaluated["figures"][corner]["settle_ns"] == pytest.approx(figures["settle_ns"], rel=1e-3)
+    halved = json.loads(path.read_text())
+    halved["devices"]["in"]["w_um"] /= 2
+    path.write_text(json.dumps(halved))
+    assert sizing.evaluate_file(path)["figures"]["tt"]["gain_db"] < evaluated["figures"]["tt"]["gain_db"]
+
+
+def test_design_file_with_bad_sizes_refused(tmp_path, tables):
+    found = sizing.evaluate(STAGE, sizing.start_design(), tables, CORNERS)
+    good = sizing.document(STAGE, LIMITS, CORNERS, found, {}, tables)
+    path = tmp_path / "mdac15.json"
+    for change, message in ((lambda d: d["capacitors"].update(units=51), "up to 50"),
+                            (lambda d: d["devices"]["in"].update(w_um=-1.0), "positive"),
+                            (lambda d: d["devices"].pop("tail"), "tail"),
+                            (lambda d: d.pop("switches_um"), "lacks switches_um")):
+        broken = json.loads(json.dumps(good))
+        change(broken)
+        path.write_text(json.dumps(broken))
+        with pytest.raises(ValueError, match=message):
+            sizing.read_design(path)

@@ -6,12 +6,14 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 import scipy.io
 
+from anistage.budget import ota
 from anistage.gmid import lookup, sweep
 from anistage.layout import tech
 
@@ -247,6 +249,134 @@ def test_gm_id_between_grid_points_is_consistent(tables):
     vgs = table.vgs(10.0, **point)
     assert table.value("gm_id", vgs=vgs, **point) == pytest.approx(10.0, rel=1e-6)
     assert table.at_gm_id(12.0, **point)["vgs"] < vgs
+
+
+# ---------------------------------------------------------------------------
+# Built tables between the stored lengths
+# ---------------------------------------------------------------------------
+
+# Lengths off the stored ones in every model bin, at a cold and a hot corner,
+# with VDS and VSB on the table grid
+BETWEEN = (0.5625, 0.65, 0.9125, 1.75, 3.5)  # um
+EXTREMES = {"ss": (-40.0, 3.0, 1.0), "ff": (125.0, 1.5, 0.0)}  # C, VDS and VSB in V
+BETWEEN_GM_ID = (12.0, 6.0)  # 1/V, where VGS is picked
+WITHIN = {"id": 0.02, "gm": 0.02, "gds": 0.05}
+BETWEEN_CASES = [(corner, device, l, gm_id) for corner in EXTREMES for device in sweep.DEVICES
+                 for l in BETWEEN for gm_id in BETWEEN_GM_ID]
+
+OPERATING_POINTS = """\
+* operating points between the stored lengths for test_gmid
+.lib {library} {corner}
+.option temp={temp}
+{devices}
+.control
+set num_threads=1
+op
+{prints}
+quit
+.endc
+.end
+"""
+
+
+def built_table(corner, device):
+    table = lookup.load(corner, device)
+    lengths = table.data["L"]
+    if lengths.size != len(sweep.LENGTHS) or not np.allclose(lengths, sweep.LENGTHS, rtol=0, atol=1e-9):
+        pytest.fail(f"{table.path} holds other lengths than sweep.LENGTHS; run `make tables`")
+    return table
+
+
+def operating_points(folder, corner, cases):
+    """{case: {id, gm, gds}} of one ngspice .op, every case a device of its own."""
+    temp, vds, vsb = EXTREMES[corner]
+    geometry = (f"ad={sweep.WIDTH * sweep.STRIP:g} as={sweep.WIDTH * sweep.STRIP:g} "
+                f"pd={2 * (sweep.WIDTH + sweep.STRIP):g} ps={2 * (sweep.WIDTH + sweep.STRIP):g}")
+    devices, prints = [], []
+    for index, (device, l, vgs) in enumerate(cases):
+        sign = 1 if device.startswith("nfet") else -1
+        devices += [f"vg{index} g{index} 0 dc {sign * vgs:g}",
+                    f"vd{index} d{index} 0 dc {sign * vds:g}",
+                    f"vb{index} b{index} 0 dc {-sign * vsb:g}",
+                    f"x{index} d{index} g{index} 0 b{index} sky130_fd_pr__{device} "
+                    f"w={sweep.WIDTH:g} l={l:g} nf=1 {geometry}"]
+        prints.append("print " + " ".join(f"@m.x{index}.msky130_fd_pr__{device}[{name}]" for name in WITHIN))
+    (folder / ".spiceinit").write_text(sweep.spinit())
+    (folder / "between.sp").write_text(OPERATING_POINTS.format(
+        library=tech.kit_file(sweep.KIT, sweep.LIBRARY), corner=corner, temp=temp,
+        devices="\n".join(devices), prints="\n".join(prints)))
+    result = subprocess.run(["ngspice", "-b", "between.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = {name.lower(): float(value)
+             for name, value in re.findall(r"^(\S+)\s+=\s+(\S+)\s*$", result.stdout, re.M)}
+    # The tables hold the channel current. At VDS = 3 V and -40 C the drain also
+    # carries up to half as much again as impact-ionisation current to the bulk,
+    # so the device's own id is compared and not i(vd).
+    points = {}
+    for index, (device, l, vgs) in enumerate(cases):
+        names = {name: f"@m.x{index}.msky130_fd_pr__{device}[{name}]" for name in WITHIN}
+        assert all(vector in found for vector in names.values()), result.stdout
+        points[device, l, vgs] = {name: found[vector] for name, vector in names.items()}
+    return points
+
+
+@pytest.fixture(scope="module")
+def between(tmp_path_factory):
+    """{case: (VGS on the grid, {id, gm, gds} of ngspice)} of every case."""
+    gates = {}
+    for corner, device, l, gm_id in BETWEEN_CASES:
+        temp, vds, vsb = EXTREMES[corner]
+        table = built_table(corner, device)
+        grid = table.data["VGS"]
+        gates[corner, device, l, gm_id] = float(grid[np.argmin(np.abs(grid - table.vgs(gm_id, l, vds, vsb, temp)))])
+    # Both corners run at once, because ngspice takes 10 s to load the kit's library.
+    with ThreadPoolExecutor(max_workers=len(EXTREMES)) as pool:
+        jobs = {}
+        for corner in EXTREMES:
+            cases = sorted({(device, l, vgs) for (where, device, l, _), vgs in gates.items() if where == corner})
+            jobs[corner] = pool.submit(operating_points, tmp_path_factory.mktemp(f"between_{corner}"), corner, cases)
+        found = {(corner, *case): point for corner, job in jobs.items() for case, point in job.result().items()}
+    return {case: (vgs, found[case[0], case[1], case[2], vgs]) for case, vgs in gates.items()}
+
+
+@pytest.fixture(scope="module")
+def budget_tables():
+    return ota.Tables()
+
+
+@pytest.mark.parametrize("corner, device, l, gm_id", BETWEEN_CASES)
+def test_look_ups_between_lengths_match_operating_point(between, budget_tables, corner, device, l, gm_id):
+    temp, vds, vsb = EXTREMES[corner]
+    table = built_table(corner, device)
+    assert np.min(np.abs(table.data["L"] - l)) > 0.01
+    vgs, reference = between[corner, device, l, gm_id]
+    curves = budget_tables.curves(corner, device, temp, l, vds, vsb)
+    gate = int(np.argmin(np.abs(table.data["VGS"] - vgs)))
+    for name, within in WITHIN.items():
+        assert reference[name] > 0
+        value = table.value(name, l, vgs, vds, vsb, temp) * table.width
+        assert value == pytest.approx(reference[name], rel=within), f"lookup {name}"
+        assert curves[name][gate] * table.width == pytest.approx(reference[name], rel=within), f"ota {name}"
+
+
+def test_length_at_bin_edge_takes_upper_bin():
+    table = built_table("ff", "pfet_g5v0d10v5")
+    point = {"vgs": 0.8, "vds": 3.3, "vsb": 1.0}
+    t = table.temperature_index(125.0)
+    lower, upper = (stored(table, "id", l, t=t, **point) for l in (0.5999, 0.6))
+    assert abs(upper / lower - 1) > 0.05
+    assert table.value("id", l=0.6, temp=125.0, **point) == pytest.approx(upper, rel=1e-9)
+    assert table.value("id", l=0.59995, temp=125.0, **point) == pytest.approx(lower, rel=1e-3)
+
+
+@pytest.mark.parametrize("l", [0.45, 4.2])
+def test_length_outside_sweep_refused(budget_tables, l):
+    table = built_table("ss", "nfet_g5v0d10v5")
+    with pytest.raises(lookup.TableError, match=rf"L = {l:g} um is outside the swept range 0.5 to 4 um"):
+        table.value("id", l=l, vgs=1.0, vds=1.8, temp=-40.0)
+    with pytest.raises(ota.BudgetError, match=rf"L = {l:g} is outside the ss nfet_g5v0d10v5 table \(0.5 to 4\)"):
+        budget_tables.curves("ss", "nfet_g5v0d10v5", -40.0, l, 1.8, 0.0)
 
 
 # ---------------------------------------------------------------------------

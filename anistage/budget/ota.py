@@ -8,7 +8,7 @@ import math
 import numpy as np
 
 from ..gmid import lookup
-from . import residue
+from . import loop, residue
 from .mim import mim
 
 # ---------------------------------------------------------------------------
@@ -25,11 +25,16 @@ SWITCHES = ("plate", "top")
 
 HEADROOM   = 0.1        # V above vdsat that every device keeps, the plan's swing rule
 UNIT_SIDE  = 6.0        # um, drawn side of one square MiM unit
-CMFB_CAP   = 100e-15    # F per side, the CMFB sense capacitors seen at the output
+CMFB_SIDE  = 4.0        # um, drawn side of a CMFB MiM unit
+CMFB_SENSE = 4          # units of the sense capacitor C1, each side
+CMFB_REFRESH = 2        # units of the refresh capacitor C2, each side
+CMFB_FRACTION = 1.0     # share of the nfet source fingers on the CMFB node, the rest on vbn
+CMFB_SWITCH = (0.5, 0.5)  # um, W and L of each device of a CMFB gate, narrow for little charge injection
 WIRE_TOP   = 20e-15     # F per side, summing-node wiring
 WIRE_OUT   = 30e-15     # F per side, output wiring to Cf and the next stage
-BIAS_MA    = 0.1        # mA, ibias (10 uA) and four bias branches of about 20 uA
+BIAS_MA    = 0.25       # mA, ibias and the bias branches, about; the design file holds the drawn network's
 FLICKER_LOW = 12.5e3    # Hz, 1/(800 periods): the span that the static noise check sees
+STATIC_HZ  = 10.0       # Hz, where the loop gain gives the static residue error
 
 
 class BudgetError(RuntimeError):
@@ -55,7 +60,7 @@ class Design:
 # One device at one corner
 # ---------------------------------------------------------------------------
 
-NEEDED = ("id", "gm", "gds", "gmb", "vdsat", "cgg", "cdd", "sth", "sfl")
+NEEDED = ("id", "gm", "gds", "gmb", "vdsat", "cgg", "cgd", "cdd", "sth", "sfl")
 
 
 @dataclasses.dataclass
@@ -74,24 +79,21 @@ class Point:
 
 
 class Tables:
-    """The gm/ID tables that the corners read, with the quantities of each table stacked for one interpolation.
+    """The gm/ID tables that the corners read, with the quantities of each table stacked for one interpolation."""
 
-    override maps a process to the process whose tables stand in for it (a planted sizing change).
-    """
-
-    def __init__(self, root=None, override=None):
-        self.root, self.override = root, dict(override or {})
+    def __init__(self, root=None):
+        self.root = root
         self.tables, self.switches, self.stacks = {}, {}, {}
 
     def table(self, process, device):
         key = (process, device)
         if key not in self.tables:
-            self.tables[key] = lookup.load(self.override.get(process, process), device, root=self.root)
+            self.tables[key] = lookup.load(process, device, root=self.root)
         return self.tables[key]
 
     def switch(self, process):
         if process not in self.switches:
-            self.switches[process] = lookup.load_switch(self.override.get(process, process), root=self.root)
+            self.switches[process] = lookup.load_switch(process, root=self.root)
         return self.switches[process]
 
     def flicker_exponent(self, process, device, temp, l):
@@ -114,7 +116,7 @@ class Tables:
         return self.stacks[key]
 
     def curves(self, process, device, temp, l, vds, vsb):
-        """{quantity: values over VGS} at one L, VDS and VSB, linear in each."""
+        """{quantity: values over VGS} at one L, VDS and VSB, splined in L as the look-up does, linear in VDS and VSB."""
         table = self.table(process, device)
         names, stacked = self.stack(process, device, temp)
         picks = []
@@ -123,17 +125,20 @@ class Tables:
             if not points[0] - 1e-9 <= value <= points[-1] + 1e-9:
                 raise BudgetError(f"{axis} = {value:.4g} is outside the {table.corner} {device} table "
                                   f"({points[0]:g} to {points[-1]:g})")
+            if axis == "L":
+                continue
             if points.size == 1:
                 picks.append((slice(0, 1), np.array([1.0])))
                 continue
             at = min(max(int(np.searchsorted(points, value, side="right")) - 1, 0), points.size - 2)
             fraction = min(max((value - points[at]) / (points[at + 1] - points[at]), 0.0), 1.0)
             picks.append((slice(at, at + 2), np.array([1.0 - fraction, fraction])))
-        (lengths, wl), (drains, wd), (bulks, wb) = picks
-        block = stacked[lengths, drains, bulks]
-        weights = (wl[:, None, None] * wd[None, :, None] * wb[None, None, :]).ravel()
-        values = weights @ block.reshape(weights.size, -1)
-        return dict(zip(names, values.reshape(len(names), -1)))
+        (drains, wd), (bulks, wb) = picks
+        lengths = table.data["L"]
+        segment = lookup.length_segment(lengths, l)
+        block = stacked[segment, drains, bulks]
+        values = np.outer(wd, wb).ravel() @ block.reshape(block.shape[0], wd.size * wb.size, -1)
+        return dict(zip(names, lookup.across_lengths(lengths[segment], values, l).reshape(len(names), -1)))
 
 
 def at_current(tables, corner, group, l, width, current, vds, vsb):
@@ -173,10 +178,19 @@ def at_gm_id(tables, corner, group, l, gm_id, vds, vsb):
 # Bias of every group
 # ---------------------------------------------------------------------------
 
-def bias_voltages(stage, design, points):
-    """(VDS, VSB) of each group from the others' operating points, at the output common mode."""
-    fold = points["nsrc"].values["vdsat"] + HEADROOM
-    top = points["psrc"].values["vdsat"] + HEADROOM
+def bias_voltages(stage, design, points, gates=None):
+    """(VDS, VSB) of each group from the others' operating points, at the output common mode.
+
+    Without gates the cascodes keep each source HEADROOM above its vdsat, as the sizing corner is
+    designed. With gates, the cascode gate levels (vcasn above vss and vcasp below vdd) that the bias
+    diodes give at this corner, the sources sit where those levels put them.
+    """
+    if gates:
+        fold = max(gates["vcasn"] - points["ncas"].vgs, 0.05)
+        top = max(gates["vcasp"] - points["pcas"].vgs, 0.05)
+    else:
+        fold = points["nsrc"].values["vdsat"] + HEADROOM
+        top = points["psrc"].values["vdsat"] + HEADROOM
     source = design.vcmi + points["in"].vgs
     return {
         "in":   (source - fold, 0.0),
@@ -186,6 +200,14 @@ def bias_voltages(stage, design, points):
         "pcas": (stage.vdd - top - stage.vcm, top),
         "psrc": (top, 0.0),
     }
+
+
+def diode_level(tables, corner, group, width, length, current):
+    """VGS (a magnitude) of a diode-connected device of the group's type at current."""
+    vgs = 1.2
+    for _ in range(3):
+        vgs = at_current(tables, corner, group, length, width, current, clamp(vgs), 0.0).vgs
+    return vgs
 
 
 FIRST_GUESS = {"in": (0.6, 0.0), "tail": (0.6, 0.0), "nsrc": (0.35, 0.0), "ncas": (1.3, 0.35), "pcas": (1.3, 0.35),
@@ -211,12 +233,12 @@ def widths(stage, design, tables, corner):
     return found
 
 
-def operate(stage, design, sizes, tables, corner):
+def operate(stage, design, sizes, tables, corner, gates=None):
     bias, points = dict(FIRST_GUESS), {}
     for _ in range(3):
         points = {group: at_current(tables, corner, group, design.length[group], sizes[group], design.current(group),
                                     clamp(bias[group][0]), bias[group][1]) for group in GROUPS}
-        bias = bias_voltages(stage, design, points)
+        bias = bias_voltages(stage, design, points, gates)
     return points, bias
 
 
@@ -239,9 +261,13 @@ def switch_widths(stage, design, tables, corners):
 # The stage at one corner
 # ---------------------------------------------------------------------------
 
-def evaluate(stage, design, sizes, switches, tables, corner, accuracy):
-    """Every budget figure of the sized stage at one corner; settling time is taken to the relative accuracy."""
-    points, bias = operate(stage, design, sizes, tables, corner)
+def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=None):
+    """Every budget figure of the sized stage at one corner; settling time is taken to the relative accuracy.
+
+    gates are the cascode gate levels at this corner, from the bias diodes; without them each source keeps
+    its headroom above vdsat.
+    """
+    points, bias = operate(stage, design, sizes, tables, corner, gates)
     inp, nsrc, ncas, pcas, psrc = (points[group] for group in ("in", "nsrc", "ncas", "pcas", "psrc"))
     unit = mim(corner.passive).capacitance(UNIT_SIDE)
     cs = cf = design.units * unit
@@ -256,27 +282,36 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy):
     r_down = 1.0 / ncas.gds + (1.0 + (ncas.gm + ncas.gmb) / ncas.gds) * r_fold
     r_up = 1.0 / pcas.gds + (1.0 + (pcas.gm + pcas.gmb) / pcas.gds) / psrc.gds
     r_out = r_down * r_up / (r_down + r_up)
-    gain = inp.gm * r_out
+    # The folding node's own conductance takes its share of the signal current before the cascode.
+    cascode = ncas.gm + ncas.gmb + ncas.gds
+    gain = inp.gm * cascode / (cascode + inp.gds + nsrc.gds) * r_out
 
-    # feedback factor and load
-    # In hold the output carries the feedback plate with its closed out gate and four open ones, the
-    # other plate's open out gate, and the next stage's two closed input gates.
-    cp = inp.cgg + switches["top"] * opened + WIRE_TOP
-    beta = residue.feedback_factor(cs, cf, cp)
-    gates = switches["plate"] * (3 * closed + 5 * opened)
-    load = 2 * cs + gates + stage.comparator + cf * (1 - beta) + CMFB_CAP + ncas.cdd + pcas.cdd + WIRE_OUT
+    # In hold C2 of the CMFB is across C1 through one closed gate, and the other gate at the output is open.
+    cmfb = ((CMFB_SENSE + CMFB_REFRESH) * mim(corner.passive).capacitance(CMFB_SIDE)
+            + CMFB_SWITCH[0] * (closed + opened))
+
+    # hold-phase loop, next stage sampling
+    # The output carries Cf's closed out gate, the other plate's open out gate and the next stage's two
+    # closed input gates. Each plate carries its own closed gate's far side and four open gates.
+    cp = inp.cgg - inp.cgd + switches["top"] * opened + WIRE_TOP
+    plate_sides = switches["plate"] * (closed + 4 * opened)
+    network = loop.HoldLoop(
+        gm=inp.gm, g_up=1.0 / r_up, g_cascode=ncas.gm + ncas.gmb, g_cascode_ds=ncas.gds, g_fold=inp.gds + nsrc.gds,
+        c_fold=inp.cdd - inp.cgd + nsrc.cdd + ncas.cgg, c_gd=inp.cgd,
+        c_out=switches["plate"] * (3 * closed + opened) + stage.comparator + cmfb + WIRE_OUT,
+        c_ota=ncas.cdd + pcas.cdd,
+        r_plate=ron["plate"], c_plate_f=plate_sides, c_plate_s=plate_sides, cf=cf, cs=cs, cp=cp,
+        r_next=ron["plate"], c_next=cs, c_plate_next=plate_sides, r_top_next=ron["top"], cp_next=cp + inp.cgd)
+    crossover, phase = loop.margin(network)
+    beta = network.beta(crossover)
+    load = network.load(crossover / 10.0)
     unity = beta * inp.gm / load
+    static = 1.0 / abs(network.gain(2 * math.pi * STATIC_HZ))
 
-    # poles
-    fold_node = inp.cdd + nsrc.cdd + ncas.cgg
-    top_node = psrc.cdd + pcas.cgg
-    poles = [(ncas.gm + ncas.gmb) / fold_node, (pcas.gm + pcas.gmb) / top_node,
-             1.0 / (ron["plate"] * cf), 1.0 / (ron["plate"] * cs), 1.0 / (ron["plate"] * cs)]
-    _, phase = residue.crossover(unity, poles)
+    # settling
     slew = min(design.tail / 2, design.branch) / load
-    pole = residue.equivalent_pole(unity, phase) if phase > 0 else unity * 1e-3
-    dynamic, slewing = residue.settling_error(stage.step, slew, unity, pole, stage.window)
-    settling = residue.settling_time(stage.step, slew, unity, pole, accuracy)
+    dynamic, settling, slewing = residue.loop_settling(stage.step, slew, crossover, unity, phase, stage.window,
+                                                       accuracy)
 
     # noise, differential at the input
     sampled = residue.sampled_noise(cs, cf, cp, corner.temp)
@@ -297,11 +332,13 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy):
         "phase_deg": phase,
         "settle_pct": 100 * dynamic,
         "settle_ns": settling * 1e9,
-        "static_pct": 100 * residue.static_error(gain, beta),
+        "static_pct": 100 * static,
         "slewing_ns": slewing * 1e9,
         "unity_mhz": unity / (2 * math.pi) / 1e6,
+        "crossover_mhz": crossover / (2 * math.pi) / 1e6,
+        "slew_vus": slew * 1e-6,
         "beta": beta,
-        "cp_ff": cp * 1e15,
+        "cp_ff": (cf / beta - cf - cs) * 1e15,
         "load_ff": load * 1e15,
         "noise_uv": noise * 1e6,
         "sampled_uv": math.sqrt(sampled) * 1e6,

@@ -93,10 +93,12 @@ def equivalent_pole(unity, margin):
 
 
 def step_error(unity, pole, time):
-    """Relative error of the closed-loop step response of ω_u/(s(1 + s/p)) at time.
+    """Relative error of the closed-loop step response of ω_u/(s(1 + s/p)) at time, or of ω_u/s where pole is None.
 
     The underdamped case takes the envelope of the ringing, so the figure never dips at a zero crossing.
     """
+    if pole is None:
+        return math.exp(-unity * time)
     natural = math.sqrt(unity * pole)
     damping = 0.5 * math.sqrt(pole / unity)
     if damping < 1.0 - 1e-9:
@@ -130,6 +132,8 @@ def settling_time(step, slew_rate, unity, pole, accuracy):
     wanted = accuracy * step / remaining
     if wanted >= 1.0:
         return slewing
+    if pole is None:
+        return slewing + math.log(1.0 / wanted) / unity
     natural = math.sqrt(unity * pole)
     damping = 0.5 * math.sqrt(pole / unity)
     if damping < 1.0 - 1e-9:
@@ -141,3 +145,23 @@ def settling_time(step, slew_rate, unity, pole, accuracy):
         middle = 0.5 * (low + high)
         low, high = (middle, high) if step_error(unity, pole, middle) > wanted else (low, middle)
     return slewing + high
+
+
+def loop_settling(step, slew_rate, crossover, unity, margin, window, accuracy):
+    """(error at the window, time to accuracy, slewing time) of the slower of two loop models.
+
+    The first is the one-pole loop at the crossover. The second is the two-pole loop of unity-gain
+    frequency ω_u that has the predicted phase margin. A two-pole loop with a high margin settles
+    faster than one pole at its crossover, so the one-pole figure is the floor: a pessimistic margin
+    must never turn into an optimistic settling time.
+    """
+    if margin >= 90.0:
+        pole = None
+    else:
+        pole = equivalent_pole(unity, margin) if margin > 0 else unity * 1e-3
+    one_error, one_slewing = settling_error(step, slew_rate, crossover, None, window)
+    two_error, two_slewing = settling_error(step, slew_rate, unity, pole, window)
+    one_time = settling_time(step, slew_rate, crossover, None, accuracy)
+    two_time = settling_time(step, slew_rate, unity, pole, accuracy)
+    slewing = one_slewing if one_time >= two_time else two_slewing
+    return max(one_error, two_error), max(one_time, two_time), slewing

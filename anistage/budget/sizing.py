@@ -14,14 +14,13 @@ import hashlib
 import json
 import math
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize
 
 from ..gmid import lookup
-from . import ota, residue, stage as stage_module
+from . import bias, loop, ota, residue, stage as stage_module
 from .mim import mim
 
 # ---------------------------------------------------------------------------
@@ -29,19 +28,26 @@ from .mim import mim
 # ---------------------------------------------------------------------------
 
 GM_ID  = (5.0, 16.0)      # 1/V, inside the reachable range of both devices at every corner
-LENGTH = (0.5, 4.0)       # um, the tables' span
 TAIL   = (0.05e-3, 1.5e-3)
 BRANCH = (0.02e-3, 1.0e-3)
 UNITS  = (4.0, 50.0)      # at most 50 units a capacitor, so that one missing unit is more than 1 %
 VCMI   = (0.5, 1.65)
 
-START = {"gm_id": 10.0, "length": 1.0, "tail": 0.4e-3, "branch": 0.2e-3, "units": 12.0, "vcmi": 1.2}
+# Each group's L stays inside one model bin, because the models step by up to 16 % at a bin edge and the
+# optimiser needs a smooth problem. The bins are those where the groups' lengths fall: the input pair
+# short for a small gate, the sources long for output resistance.
+LENGTH = {"in": (0.5, 0.59), "tail": (1.0, 1.99), "nsrc": (1.0, 1.99), "ncas": (1.0, 1.99), "pcas": (1.0, 1.99),
+          "psrc": (2.0, 4.0)}
+
+START = {"gm_id": {"in": 14.0, "tail": 10.0, "nsrc": 5.0, "ncas": 6.0, "pcas": 5.0, "psrc": 5.0},
+         "length": {"in": 0.5, "tail": 1.0, "nsrc": 1.4, "ncas": 1.2, "pcas": 1.0, "psrc": 3.0},
+         "tail": 0.3e-3, "branch": 0.1e-3, "units": 9.0, "vcmi": 1.65}
 ITERATIONS = 150
 INSIDE     = 1e-3     # normalised slack the optimiser keeps
 
 
 def bounds():
-    return ([GM_ID] * len(ota.GROUPS) + [LENGTH] * len(ota.GROUPS) + [TAIL, BRANCH, UNITS, VCMI])
+    return ([GM_ID] * len(ota.GROUPS) + [LENGTH[group] for group in ota.GROUPS] + [TAIL, BRANCH, UNITS, VCMI])
 
 
 def to_design(vector):
@@ -57,8 +63,8 @@ def from_design(design):
 
 
 def start_design():
-    return ota.Design(gm_id=dict.fromkeys(ota.GROUPS, START["gm_id"]), length=dict.fromkeys(ota.GROUPS, START["length"]),
-                      tail=START["tail"], branch=START["branch"], units=START["units"], vcmi=START["vcmi"])
+    return ota.Design(gm_id=dict(START["gm_id"]), length=dict(START["length"]), tail=START["tail"],
+                      branch=START["branch"], units=START["units"], vcmi=START["vcmi"])
 
 
 # ---------------------------------------------------------------------------
@@ -94,10 +100,10 @@ def constraints(limits, stage):
         Constraint("gain", "gain_db", "min", limits.gain_db, 3.0, 10.0,
                    "table interpolation and extraction, and the gain falls toward the ends of the swing"),
         Constraint("phase_margin", "phase_deg", "min", limits.phase_deg, 5.0, 10.0,
-                   "non-dominant poles are lumped, and the CMFB and wiring poles are left out"),
+                   "the loop network leaves out the pfet cascode's source node, the CMFB and wiring resistance"),
         Constraint("settling", "settle_ns", "max", stage.window * 1e9, 0.0, 10.0,
-                   f"time to settle within half the limit ({ACCURACY * 100:g} %), because the two-pole step "
-                   "response leaves out the feedforward zero and unequal slewing"),
+                   f"time to settle within half the limit ({ACCURACY * 100:g} %), because the linear model leaves "
+                   "out the next stage's held charge, unequal slewing of the two sides and extraction"),
         Constraint("noise", "noise_uv", "max", limits.noise_uv, 20.0, 100.0,
                    "the extracted wiring on the summing node and the CMFB noise are left out"),
         Constraint("swing_low", "swing_low", "max", stage.vcm - half, 0.05, 0.1,
@@ -109,7 +115,7 @@ def constraints(limits, stage):
         Constraint("headroom_tail", "headroom_tail", "min", 0.0, 0.0, 0.1,
                    "the tail source already keeps 100 mV above vdsat"),
         Constraint("current", "current_ma", "max", limits.current_ma, 0.2, 1.0,
-                   "the bias network is not drawn yet, and its 0.1 mA is an estimate"),
+                   "the bias network's current is an estimate while sizing, and the drawn network's in the design file"),
     ]
 
 
@@ -131,13 +137,17 @@ class Evaluation:
     sizes:    dict
     switches: dict
     figures:  dict      # corner: {figure: value}
+    counts:   dict = dataclasses.field(default_factory=dict)   # finger counts fixed by the bias plan
 
 
-def evaluate(stage, design, tables, corners, sizing_corner="tt", sizes=None):
+def evaluate(stage, design, tables, corners, sizing_corner="tt", sizes=None, switches=None):
+    """Figures at every corner, with the cascode levels that the bias diodes, sized at the sizing corner, give."""
     corner = next(one for one in corners if one.name == sizing_corner)
     sizes = sizes or ota.widths(stage, design, tables, corner)
-    switches = ota.switch_widths(stage, design, tables, corners)
-    figures = {one.name: ota.evaluate(stage, design, sizes, switches, tables, one, ACCURACY) for one in corners}
+    switches = switches or ota.switch_widths(stage, design, tables, corners)
+    diodes = bias.cascode_diodes(stage, design, sizes, tables, corner)
+    figures = {one.name: ota.evaluate(stage, design, sizes, switches, tables, one, ACCURACY,
+                                      bias.gates(tables, one, diodes)) for one in corners}
     return Evaluation(design, sizes, switches, figures)
 
 
@@ -189,7 +199,7 @@ def optimise(stage, limits, corners, tables, start, fixed_units=None, iterations
             try:
                 found = evaluate(stage, design_of(unit), tables, corners)
                 cache[key] = (found.figures[corners[0].name]["current_ma"], slacks(found, rules))
-            except (ota.BudgetError, lookup.TableError):
+            except (ota.BudgetError, lookup.TableError, loop.LoopError, bias.BiasError):
                 cache[key] = (10.0, -np.ones(count))
             if len(cache) > 4096:
                 cache.pop(next(iter(cache)))
@@ -204,13 +214,44 @@ def optimise(stage, limits, corners, tables, start, fixed_units=None, iterations
     return design_of(result.x), result
 
 
+GRID   = 0.01          # um, drawn lengths and finger widths
+FINGER = (7.0, 10.0)   # um, finger widths inside one model bin of both devices, as the tables' 10 um is
+
+
+def fingers(width, count=None):
+    """(count, finger width) of a total width, on the grid; fingers are kept within FINGER where they can be."""
+    if count is None:
+        count = max(1, math.ceil(width / FINGER[1] - 1e-9))
+        if count > 1 and width / count < FINGER[0]:
+            count -= 1
+    return count, round(width / count / GRID) * GRID
+
+
+def drawn(widths, counts=None):
+    """Each total width as its fingers give it, with the finger counts that counts names."""
+    counts = counts or {}
+    return {name: math.prod(fingers(width, counts.get(name))) for name, width in widths.items()}
+
+
 def size(stage, limits, corners, tables, iterations=ITERATIONS):
-    """The sized design: continuous first, then the unit count rounded up and the rest sized again."""
+    """The sized design: continuous first, then the unit count rounded up and the rest sized again.
+
+    Lengths and finger widths are then put on the drawing grid, and the figures are those of the drawn sizes.
+    """
     rules = constraints(limits, stage)
     first, _ = optimise(stage, limits, corners, tables, start_design(), iterations=iterations)
     units = float(math.ceil(first.units - 1e-6))
     design, result = optimise(stage, limits, corners, tables, first, fixed_units=units, iterations=iterations)
-    found = evaluate(stage, design, tables, corners)
+    design = dataclasses.replace(design, length={
+        group: min(max(round(value / GRID) * GRID, LENGTH[group][0]), LENGTH[group][1])
+        for group, value in design.length.items()})
+    tt = next(one for one in corners if one.name == "tt")
+    widths = ota.widths(stage, design, tables, tt)
+    counts = bias.counts(widths)
+    sizes = drawn(widths, counts)
+    switches = drawn(ota.switch_widths(stage, design, tables, corners))
+    found = evaluate(stage, design, tables, corners, sizes=sizes, switches=switches)
+    found.counts = counts
     missed = misses(found.figures, rules)
     if missed:
         text = "; ".join(f"{rule.name} {value:.4g} at {corner} against {rule.target:.4g}" for rule, corner, value in missed)
@@ -221,7 +262,7 @@ def size(stage, limits, corners, tables, iterations=ITERATIONS):
 
 
 # ---------------------------------------------------------------------------
-# Planted-change predictions
+# Rows of the specification
 # ---------------------------------------------------------------------------
 
 def rows(limits, stage):
@@ -248,39 +289,14 @@ def crossed(figures, limits, stage):
     return found
 
 
-def predictions(stage, limits, corners, root, sized, from_ff):
-    """Figures of each planted sizing change, evaluated with the right tables.
-
-    from_ff is the design sized with the ff tables read for the ss corners, or None where that sizing failed.
-    """
-    right = ota.Tables(root)
-    found = {}
-    if from_ff is not None:
-        found["ss_sized_from_ff"] = evaluate(stage, from_ff.design, right, corners)
-    halved = dict(sized.sizes, **{"in": sized.sizes["in"] / 2})
-    found["half_input_pair"] = evaluate(stage, sized.design, right, corners, sizes=halved)
-    return {name: {"figures": evaluation.figures, "crossed": crossed(evaluation.figures, limits, stage)}
-            for name, evaluation in found.items()}
-
-
-def size_with(root, override, limits_path, quiet=False):
-    """A whole sizing in its own process: with the right tables, or with one process's tables standing in."""
-    corners, limits = stage_module.read_spec(limits_path)
-    try:
-        return size(stage_module.Stage(), limits, corners, ota.Tables(root, override))
-    except InfeasibleError:
-        if quiet:
-            return None
-        raise
-
-
 # ---------------------------------------------------------------------------
 # Design file
 # ---------------------------------------------------------------------------
 
 DESIGN_FILE = Path("build/design/mdac15.json")
-SHOWN = ("gain_db", "phase_deg", "settle_pct", "settle_ns", "static_pct", "noise_uv", "sampled_uv",
-         "swing_low", "swing_high", "unity_mhz", "beta", "cp_ff", "load_ff", "gm_in_ms", "current_ma")
+SHOWN = ("gain_db", "phase_deg", "settle_pct", "settle_ns", "slewing_ns", "static_pct", "noise_uv", "sampled_uv",
+         "swing_low", "swing_high", "unity_mhz", "crossover_mhz", "slew_vus", "beta", "cp_ff", "load_ff", "gm_in_ms",
+         "current_ma")
 
 
 def rounded(value, digits=6):
@@ -309,9 +325,16 @@ def errors(found):
     return static, dynamic, total
 
 
-def document(stage, limits, corners, found, predicted, digest):
+def document(stage, limits, corners, found, digest, tables):
     rules = constraints(limits, stage)
     design = found.design
+    tt = next(one for one in corners if one.name == "tt")
+    plan = found.counts or bias.counts(found.sizes)
+    # the supply current of the drawn bias network stands in for the budget's estimate
+    network = bias.document(stage, design, found.sizes, plan, tables, tt)
+    supply = (design.tail + 2 * design.branch) * 1e3 + (network["current_ua"] + network["ibias_ua"]) * 1e-3
+    for figures in found.figures.values():
+        figures["current_ma"] = supply
     table = {}
     for rule in rules:
         corner, value = worst(found.figures, rule)
@@ -323,6 +346,7 @@ def document(stage, limits, corners, found, predicted, digest):
         "generator": "anistage.budget.sizing",
         "tables": digest,
         "devices": {group: {"device": ota.DEVICE[group], "w_um": found.sizes[group], "l_um": design.length[group],
+                            "fingers": plan.get(group, fingers(found.sizes[group])[0]),
                             "gm_id_tt": design.gm_id[group], "id_ua": design.current(group) * 1e6,
                             "vgs_tt": found.figures[corners[0].name]["vgs"][group]}
                     for group in ota.GROUPS},
@@ -332,13 +356,12 @@ def document(stage, limits, corners, found, predicted, digest):
                        "sigma_dc_pct": mismatch(design.units) * 100},
         "switches_um": found.switches,
         "vcmi": design.vcmi,
+        "bias": network,
+        "cmfb": {"unit_side_um": ota.CMFB_SIDE, "sense_units": ota.CMFB_SENSE, "refresh_units": ota.CMFB_REFRESH,
+                 "fraction": ota.CMFB_FRACTION, "switch_w_um": ota.CMFB_SWITCH[0], "switch_l_um": ota.CMFB_SWITCH[1]},
         "constraints": table,
         "errors_pct": {"static": static, "dynamic": dynamic, "total": total},
         "figures": {name: {key: figures[key] for key in SHOWN} for name, figures in found.figures.items()},
-        "predictions": {name: {"crossed": entry["crossed"],
-                               "figures": {corner: {key: figures[key] for key in SHOWN}
-                                           for corner, figures in entry["figures"].items()}}
-                        for name, entry in predicted.items()},
     })
 
 
@@ -351,10 +374,48 @@ def read_design(path=DESIGN_FILE):
         found = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ValueError(f"{path} is not a sizing result: {error}") from None
-    missing = [key for key in ("generator", "devices", "currents_ua", "capacitors", "constraints") if key not in found]
+    if not isinstance(found, dict):
+        raise ValueError(f"{path} is not a sizing result: it holds no object")
+    missing = [key for key in ("generator", "devices", "currents_ua", "capacitors", "switches_um", "vcmi", "constraints")
+               if key not in found]
     if missing or found.get("generator") != "anistage.budget.sizing":
         raise ValueError(f"{path} is not a sizing result: it lacks {', '.join(missing) or 'its generator'}")
+    try:
+        design_of(found)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path} is not a sizing result: {type(error).__name__} {error}") from None
     return found
+
+
+def design_of(found):
+    """(design, sizes, switches) of a sizing result, sizes and switches in um as the file gives them."""
+    devices = found["devices"]
+    missing = [group for group in ota.GROUPS if group not in devices]
+    if missing:
+        raise KeyError(f"no device group {', '.join(missing)}")
+    design = ota.Design(gm_id={group: float(devices[group]["gm_id_tt"]) for group in ota.GROUPS},
+                        length={group: float(devices[group]["l_um"]) for group in ota.GROUPS},
+                        tail=float(found["currents_ua"]["tail"]) * 1e-6,
+                        branch=float(found["currents_ua"]["branch"]) * 1e-6,
+                        units=float(found["capacitors"]["units"]), vcmi=float(found["vcmi"]))
+    sizes = {group: float(devices[group]["w_um"]) for group in ota.GROUPS}
+    switches = {name: float(found["switches_um"][name]) for name in ota.SWITCHES}
+    for name, value in [*sizes.items(), *switches.items(), ("units", design.units), ("tail", design.tail)]:
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} is {value}, not a positive size")
+    if design.units > UNITS[1] or design.units != int(design.units):
+        raise ValueError(f"{design.units:g} MiM units a capacitor, not a whole number up to {UNITS[1]:g}")
+    return design, sizes, switches
+
+
+def evaluate_file(path, tables_root=None, limits_path=stage_module.LIMITS):
+    """Figures of a design file at every corner with the right tables, and the rows it misses."""
+    corners, limits = stage_module.read_spec(limits_path)
+    stage = stage_module.Stage()
+    design, sizes, switches = design_of(read_design(path))
+    found = evaluate(stage, design, ota.Tables(tables_root), corners, sizes=sizes, switches=switches)
+    return {"figures": {corner: {key: figures[key] for key in SHOWN} for corner, figures in found.figures.items()},
+            "crossed": crossed(found.figures, limits, stage)}
 
 
 # ---------------------------------------------------------------------------
@@ -383,39 +444,58 @@ def report(result):
                   f"({capacitors['units'] * capacitors['unit_ff']['nom']:.0f} fF nominal), "
                   f"sigma(dC) = {capacitors['sigma_dc_pct']:.3f} %. Plate switches {result['switches_um']['plate']:.3g} um, "
                   f"top-plate switch {result['switches_um']['top']:.3g} um, vcmi = {result['vcmi']:.3g} V.", ""]
-    lines += ["| Planted change | Gain (dB) | PM (deg) | Settling (%) | Noise (uV) | Rows crossed |",
-              "|---|---:|---:|---:|---:|---|"]
-    for name, entry in result["predictions"].items():
-        figures = entry["figures"]
-        low = min(figures.items(), key=lambda item: item[1]["gain_db"])
-        phase = min(figures.items(), key=lambda item: item[1]["phase_deg"])
-        slow = max(figures.items(), key=lambda item: item[1]["settle_pct"])
-        loud = max(figures.items(), key=lambda item: item[1]["noise_uv"])
-        rows_crossed = ", ".join(f"{row} ({value:.4g} at {corner})" for row, (_, value, corner) in entry["crossed"].items())
-        lines.append(f"| {name} | {low[1]['gain_db']:.2f} at {low[0]} | {phase[1]['phase_deg']:.1f} at {phase[0]} | "
-                     f"{slow[1]['settle_pct']:.4f} at {slow[0]} | {loud[1]['noise_uv']:.1f} at {loud[0]} | "
-                     f"{rows_crossed or 'none'} |")
+    return "\n".join(lines)
+
+
+def rewrite(path, tables_root=None, limits_path=stage_module.LIMITS):
+    """The design file at path written again from its own design, evaluated anew and sized nothing."""
+    corners, limits = stage_module.read_spec(limits_path)
+    stage = stage_module.Stage()
+    stored = read_design(path)
+    design, sizes, switches = design_of(stored)
+    tables = ota.Tables(tables_root)
+    found = evaluate(stage, design, tables, corners, sizes=sizes, switches=switches)
+    found.counts = {group: int(stored["devices"][group]["fingers"]) for group in ("nsrc", "tail", "psrc")}
+    return document(stage, limits, corners, found, table_digest(tables_root, corners), tables)
+
+
+def format_evaluation(name, evaluated):
+    lines = [f"{name}", "", "| Corner | Gain (dB) | PM (deg) | Crossover (MHz) | Settling (%) | Time to 0.05 % (ns) "
+             "| Noise (uV) | Current (mA) |", "|---|---:|---:|---:|---:|---:|---:|---:|"]
+    for corner, figures in evaluated["figures"].items():
+        lines.append(f"| {corner} | {figures['gain_db']:.2f} | {figures['phase_deg']:.1f} | {figures['crossover_mhz']:.1f} | "
+                     f"{figures['settle_pct']:.4f} | {figures['settle_ns']:.1f} | {figures['noise_uv']:.1f} | "
+                     f"{figures['current_ma']:.3f} |")
+    rows_crossed = ", ".join(f"{row} ({value:.4g} at {corner})" for row, (_, value, corner) in evaluated["crossed"].items())
+    lines += ["", f"Rows crossed: {rows_crossed or 'none'}"]
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m anistage.budget.sizing",
-                                     description="Size the OTA of the stage for least current over every corner.")
+                                     description="Size the OTA of the stage for least current over every corner, "
+                                                 "or evaluate a sized design file.")
     parser.add_argument("--tables", type=Path, default=None, help="gm/ID table folder (build/gmid)")
     parser.add_argument("--out", type=Path, default=DESIGN_FILE)
     parser.add_argument("--limits", type=Path, default=stage_module.LIMITS)
+    parser.add_argument("--evaluate", type=Path, metavar="FILE", help="evaluate this design file and size nothing")
+    parser.add_argument("--rewrite", type=Path, metavar="FILE",
+                        help="write this design file again to --out from its own design, and size nothing")
     args = parser.parse_args(argv)
     try:
-        corners, limits = stage_module.read_spec(args.limits)
-        stage = stage_module.Stage()
-        # the planted ff-for-ss sizing runs beside the real one, on a core of its own
-        with ProcessPoolExecutor(max_workers=2) as pool:
-            right = pool.submit(size_with, args.tables, {}, args.limits)
-            wrong = pool.submit(size_with, args.tables, {"ss": "ff"}, args.limits, True)
-            found, from_ff = right.result(), wrong.result()
-        predicted = predictions(stage, limits, corners, args.tables, found, from_ff)
-        result = document(stage, limits, corners, found, predicted, table_digest(args.tables, corners))
-    except (stage_module.SpecError, lookup.TableError, ota.BudgetError, InfeasibleError) as error:
+        if args.evaluate:
+            print(format_evaluation(args.evaluate, evaluate_file(args.evaluate, args.tables, args.limits)))
+            return 0
+        if args.rewrite:
+            result = rewrite(args.rewrite, args.tables, args.limits)
+        else:
+            corners, limits = stage_module.read_spec(args.limits)
+            stage = stage_module.Stage()
+            tables = ota.Tables(args.tables)
+            found = size(stage, limits, corners, tables)
+            result = document(stage, limits, corners, found, table_digest(args.tables, corners), tables)
+    except (stage_module.SpecError, lookup.TableError, ota.BudgetError, loop.LoopError, bias.BiasError,
+            InfeasibleError, FileNotFoundError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -10,7 +10,7 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import CubicSpline, PchipInterpolator
 from scipy.optimize import brentq
 
 from ..layout import tech
@@ -22,6 +22,9 @@ AXES    = ("L", "VGS", "VDS", "VSB")
 UNITS   = {"L": "um", "VGS": "V", "VDS": "V", "VSB": "V"}
 ARRAYS  = ("kit", "corner", "device", *AXES, "TEMP", "W", *QUANTITIES)
 TOLERANCE = 1e-9
+
+# Two stored lengths closer than this are the two sides of a model bin edge
+EDGE_GAP = 1e-3  # um
 
 
 class TableError(RuntimeError):
@@ -109,13 +112,17 @@ class Table:
     def _temperature_list(self):
         return " and ".join(f"{value:g}" for value in self.temperatures) + " C"
 
-    def _bracket(self, name, value):
-        """Indices and weights of linear interpolation along one axis."""
+    def _inside(self, name, value):
         axis = self.data[name]
         low, high = axis[0], axis[-1]
         if not (low - TOLERANCE <= value <= high + TOLERANCE):
             raise TableError(f"{name} = {value:g} {UNITS[name]} is outside the swept range "
                              f"{low:g} to {high:g} {UNITS[name]} of {self.corner} {self.device}")
+        return axis
+
+    def _bracket(self, name, value):
+        """Indices and weights of linear interpolation along one axis."""
+        axis = self._inside(name, value)
         if axis.size == 1:
             return [0], np.array([1.0])
         index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, axis.size - 2))
@@ -124,17 +131,18 @@ class Table:
         return [index, index + 1], np.array([1.0 - fraction, fraction])
 
     def curve(self, name, l, vds, vsb=0.0, temp=None):
-        """A stored quantity over the VGS axis at one L, VDS and VSB, linear in L, VDS and VSB."""
+        """A stored quantity over the VGS axis at one L, VDS and VSB, splined in L and linear in VDS and VSB."""
         t = self.temperature_index(temp)
         if name in NOISE and not self.noise:
             raise TableError(f"{self.path} holds no noise")
         if name not in QUANTITIES + NOISE:
             raise TableError(f"no quantity '{name}'; the table holds {', '.join(QUANTITIES + NOISE)}")
-        lengths, length_weights = self._bracket("L", l)
+        lengths = self._inside("L", l)
+        segment = length_segment(lengths, l)
         drains, drain_weights = self._bracket("VDS", vds)
         bulks, bulk_weights = self._bracket("VSB", vsb)
-        block = self.data[name][t][np.ix_(lengths, range(self.data["VGS"].size), drains, bulks)]
-        return np.einsum("lgdb,l,d,b->g", block, length_weights, drain_weights, bulk_weights)
+        block = self.data[name][t][segment][:, :, drains][:, :, :, bulks]
+        return across_lengths(lengths[segment], np.einsum("lgdb,d,b->lg", block, drain_weights, bulk_weights), l)
 
     def _at(self, curve, vgs):
         self._bracket("VGS", vgs)
@@ -207,6 +215,63 @@ class Table:
     def quantity_at_gm_id(self, name, gm_id, l, vds, vsb=0.0, temp=None):
         vgs = self.vgs(gm_id, l, vds, vsb, temp)
         return self.value(name, l, vgs, vds, vsb, temp)
+
+
+# ---------------------------------------------------------------------------
+# Length interpolation
+# ---------------------------------------------------------------------------
+
+def length_segment(lengths, l):
+    """The slice of stored lengths in the model bin of l.
+
+    The sweep stores each bin edge twice, just short of it and at it, and the
+    pair splits the length axis. A length at an edge belongs to the upper bin,
+    as in ngspice.
+    """
+    stored = tuple(lengths.tolist())
+    segments = _segments(stored)
+    for start, stop in reversed(segments):
+        if stored[start] <= l + TOLERANCE:
+            return slice(start, stop)
+    return slice(*segments[0])
+
+
+@functools.lru_cache(maxsize=64)
+def _segments(lengths):
+    starts = [0] + [index + 1 for index in range(len(lengths) - 1) if lengths[index + 1] - lengths[index] < EDGE_GAP]
+    return tuple(zip(starts, starts[1:] + [len(lengths)]))
+
+
+@functools.lru_cache(maxsize=64)
+def _spline_basis(lengths):
+    """1/L in rising order, and the spline coefficients (power, interval, length) that each length contributes."""
+    inverse = 1.0 / np.array(lengths[::-1])
+    return inverse, CubicSpline(inverse, np.eye(len(lengths)), bc_type="not-a-knot").c[..., ::-1]
+
+
+def across_lengths(lengths, values, l):
+    """values (stored lengths first) at the length l, a cubic spline in 1/L inside the model bin of l.
+
+    Columns that are positive at every length of the bin are splined as their
+    logarithm, the rest as they are.
+    """
+    segment = length_segment(lengths, l)
+    block = np.asarray(values)[segment]
+    if block.shape[0] == 1:
+        return block[0]
+
+    # the spline is linear in the stored values, so it reduces to one weight a length
+    inverse, coefficients = _spline_basis(tuple(lengths[segment].tolist()))
+    interval = min(max(int(np.searchsorted(inverse, 1.0 / l, side="right")) - 1, 0), inverse.size - 2)
+    step = 1.0 / l - inverse[interval]
+    cubic, square, linear, constant = coefficients[:, interval]
+    weights = ((cubic * step + square) * step + linear) * step + constant
+
+    flat = block.reshape(block.shape[0], -1)
+    positive = (flat > 0).all(axis=0)
+    shaped = np.log(flat, out=flat.astype(float), where=positive)
+    found = weights @ shaped
+    return np.exp(found, out=found, where=positive).reshape(block.shape[1:])
 
 
 # ---------------------------------------------------------------------------

@@ -44,7 +44,17 @@ STRUCT  = {"nfet_g5v0d10v5": "nch", "pfet_g5v0d10v5": "pch"}
 CORNERS      = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = {"tt": (27,), "ss": (-40, 125), "ff": (-40, 125), "sf": (-40, 125), "fs": (-40, 125)}  # C
 
-LENGTHS = (0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0)  # um
+# The models are binned in L with edges at 0.5, 0.6, 0.8, 1, 2 and 4 um, and a
+# length at an edge takes the upper bin. Currents step by up to 16 % across an
+# edge, so each edge from 0.6 to 2 um is swept 0.1 nm short as well and the
+# look-up splines only inside one bin. The step at 4 um is below 0.2 % in id.
+# Note that ngspice's save takes at most 1000 names, 30 a length, so the list
+# can hold no more than 33 lengths.
+LENGTHS = (0.5, 0.525, 0.55, 0.575, 0.5999,
+           0.6, 0.7, 0.7999,
+           0.8, 0.85, 0.9, 0.95, 0.9999,
+           1.0, 1.1, 1.2, 1.5, 1.9999,
+           2.0, 2.5, 3.0, 4.0)  # um
 
 # One finger of 10 um is swept. The model is binned in W as well as L, and the
 # OTA's fingers are several um wide, so per-um figures of a 1 um device would
@@ -82,6 +92,7 @@ CONVENTIONS = (
     "positive in normal operation for both devices. "
     + CAPACITANCES.format(cgg="cgg", cgs="cgs", cgd="cgd", cgb="cgb", cdd="cdd", strip=STRIP)
     + " sth is the channel thermal noise and sfl the flicker noise of the drain current in A^2/Hz per um, "
+    "swept at VSB = 0 on VDS steps of the noise grid, interpolated linearly in VDS and repeated at every VSB, "
     "sfl at the frequency FNOISE (Hz). The flicker density at f is sfl * (FNOISE / f)^EF, with the exponent "
     "EF (TEMP, L) measured between two frequencies.")
 SWITCH_CONVENTIONS = (
@@ -123,6 +134,11 @@ class Grid:
     vsb:               tuple = (0.0, 0.5, 1.0)
     noise:             bool  = True
     noise_frequencies: tuple = (1.0, 1e3)  # Hz, sfl at the first
+    # Noise is swept on a coarser grid, VSB = 0 alone and VDS in 0.3 V steps, because a noise point
+    # costs as much as a whole dc sweep row. The stored noise is interpolated linearly in VDS and
+    # repeated at every VSB; the budget reads noise only of devices whose source is at their bulk.
+    noise_vds:         Axis  = Axis(0.0, 3.3, 0.3)
+    noise_vsb:         tuple = (0.0,)
     exponent_bias:     float = 1.65        # V, VGS = VDS of the flicker exponent
     temperatures:      dict  = field(default_factory=lambda: dict(TEMPERATURES))
     level:             Axis  = Axis(0.0, 3.3, 0.05)
@@ -169,6 +185,7 @@ def deck(corner, grid=Grid(), kit=KIT):
         saves=[vector(device, index, name) for index in indices for device in DEVICES for name in OPERATING_POINT],
         temperatures=grid.temperatures[corner], vsb=grid.vsb, vgs=grid.vgs, vds=grid.vds,
         noise=grid.noise, noise_frequencies=grid.noise_frequencies, exponent_bias=grid.exponent_bias,
+        noise_vds=grid.noise_vds, noise_vsb=grid.noise_vsb,
         noise_vectors=[noise_vector(device, index, NOISE_SOURCES[quantity])
                        for device, index, quantity in noise_columns(grid)],
         done_marker=DONE)
@@ -310,13 +327,21 @@ def noise_rows(path, grid, count):
 
 
 def noise_arrays(path, grid):
-    """{(device, index, quantity): (VGS, VDS, VSB) array} of one temperature's noise points."""
-    shape = (len(grid.vsb), grid.vds.count, grid.vgs.count)
+    """{(device, index, quantity): (VGS, VDS, VSB) array} of one temperature's noise points.
+
+    The noise grid's VDS points are interpolated onto the table's, and its VSB = 0 values stand at every VSB.
+    """
+    shape = (len(grid.noise_vsb), grid.noise_vds.count, grid.vgs.count)
     rows = noise_rows(path, grid, int(np.prod(shape)))
     if not np.allclose(rows[:, 0], grid.noise_frequencies[0]):
         raise SweepError(f"{path.name} holds noise at other frequencies than {grid.noise_frequencies[0]:g} Hz")
-    return {key: rows[:, column + 1].reshape(shape).transpose(2, 1, 0)
-            for column, key in enumerate(noise_columns(grid))}
+    coarse, fine = grid.noise_vds.values(), grid.vds.values()
+    found = {}
+    for column, key in enumerate(noise_columns(grid)):
+        values = rows[:, column + 1].reshape(shape)[0]            # (noise VDS, VGS) at VSB = 0
+        spread = np.array([np.interp(fine, coarse, values[:, gate]) for gate in range(grid.vgs.count)])
+        found[key] = np.repeat(spread[:, :, None], len(grid.vsb), axis=2)
+    return found
 
 
 def flicker_exponents(path, grid):

@@ -78,12 +78,12 @@ save {{ noise_vectors | join(" ") }}
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-{% for bias in vsb %}
+{% for bias in noise_vsb %}
 alter vbn dc={{ -bias }}
 alter vbp dc={{ bias }}
 let j = 0
-while j < {{ vds.count }}
-let w = {{ vds.start }} + j * {{ vds.step }}
+while j < {{ noise_vds.count }}
+let w = {{ noise_vds.start }} + j * {{ noise_vds.step }}
 alter vd dc = $&w
 let k = 0
 while k < {{ vgs.count }}

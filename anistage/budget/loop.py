@@ -1,0 +1,163 @@
+# ---------------------------------------------------------------------------
+# loop.py  Hold-phase loop of the stage as a small network
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class HoldLoop:
+    """Differential half circuit of the hold phase, Cf in feedback and the next stage sampling.
+
+    Every switch is its on-resistance, so each capacitor that a switch feeds forms a pole-zero pair with
+    it rather than a pure pole. The input pair's gate-drain capacitance couples the summing node to the
+    folding node, whose swing multiplies it. Capacitances are in F, resistances in Ohm, conductances in S.
+    """
+
+    gm:         float       # input pair
+    g_up:       float       # 1/r of the pfet cascode side at the output
+    g_cascode:  float       # gm + gmb of the nfet cascode
+    c_fold:     float       # folding node to ground
+    c_out:      float       # output node: CMFB sense, wiring, comparator, switch sides
+    r_plate:    float       # plate switch of this stage
+    c_plate_f:  float       # Cf's bottom plate, switch sides
+    c_plate_s:  float       # Cs's bottom plate, switch sides
+    cf:         float
+    cs:         float
+    cp:         float       # summing node to ground, the input pair's gate-drain capacitance left out
+    r_next:     float       # one input switch of the next stage
+    c_next:     float       # one capacitor of the next stage
+    c_plate_next: float     # one bottom plate of the next stage, switch sides
+    r_top_next: float       # top-plate switch of the next stage
+    cp_next:    float       # summing node of the next stage
+    c_gd:       float = 0.0  # input pair, summing node to folding node
+    g_fold:     float = 0.0  # gds of the input pair and the nfet source, folding node to ground
+    g_cascode_ds: float = 0.0  # gds of the nfet cascode, output to folding node
+    c_ota:      float = 0.0  # the OTA's own output node: the cascode drains
+
+    NODES = ("out", "cf_plate", "sum", "cs_plate", "next_plates", "next_top", "fold", "ota")
+    JOINED = 1e3            # S, the OTA's output pin joined to the output net
+
+    def admittance(self, s, closed=False, joined=True):
+        """Nodal admittance at one complex frequency or an array of them (the matrices stacked first);
+        closed puts the input pair's gm in, joined ties the OTA's pin to the output."""
+        s = np.asarray(s, dtype=complex)
+        y = np.zeros(s.shape + (8, 8), dtype=complex)
+
+        def branch(a, b, value):
+            y[..., a, a] += value
+            if b is not None:
+                y[..., b, b] += value
+                y[..., a, b] -= value
+                y[..., b, a] -= value
+
+        branch(7, None, self.g_up + s * self.c_ota)
+        branch(0, None, s * self.c_out)
+        if joined:
+            branch(0, 7, self.JOINED)
+        branch(0, 1, 1.0 / self.r_plate)
+        branch(1, None, s * self.c_plate_f)
+        branch(1, 2, s * self.cf)
+        branch(2, None, s * self.cp)
+        branch(2, 3, s * self.cs)
+        branch(3, None, 1.0 / self.r_plate + s * self.c_plate_s)
+        branch(0, 4, 2.0 / self.r_next)
+        branch(4, None, 2.0 * s * self.c_plate_next)
+        branch(4, 5, 2.0 * s * self.c_next)
+        branch(5, None, 1.0 / self.r_top_next + s * self.cp_next)
+        branch(6, None, self.g_fold + s * self.c_fold)
+        branch(6, 2, s * self.c_gd)
+        branch(6, 7, self.g_cascode_ds)
+        # the cascode's channel current, gm + gmb times its source voltage, from the output into the folding node
+        y[..., 6, 6] += self.g_cascode
+        y[..., 7, 6] -= self.g_cascode
+        if closed:
+            y[..., 6, 2] += self.gm
+        return y
+
+    def solve(self, omega, node, closed=False):
+        """Node voltages for a unit current into one node, with the input pair's gm in the loop or left out."""
+        current = np.zeros(8, dtype=complex)
+        current[self.NODES.index(node)] = 1.0
+        return np.linalg.solve(self.admittance(1j * omega, closed), current)
+
+    def tian(self, omega):
+        """Return ratio at the OTA's output pin, as a voltage and a current injection there measure it.
+
+        With v_a = Za i_a + H v_b on the OTA side and v_b = Zb i_b + K v_a on the load side, the
+        return ratio is -(H Zb + K Za)/(Za + Zb).
+        """
+        z = np.linalg.inv(self.admittance(1j * np.asarray(omega, dtype=float), closed=True, joined=False))
+        a, b = self.NODES.index("ota"), self.NODES.index("out")
+        z11, z12, z21, z22 = z[..., a, a], z[..., a, b], z[..., b, a], z[..., b, b]
+        # voltage injection, v_b - v_a = 1 and i_b = -i_a
+        i1 = 1.0 / (z21 - z22 - z11 + z12)
+        va1, vb1 = (z11 - z12) * i1, (z21 - z22) * i1
+        # unit current into the joined node
+        i2 = (z22 - z12) / (z11 - z12 - z21 + z22)
+        v2 = z11 * i2 + z12 * (1.0 - i2)
+        return return_ratio(va1, vb1, i1, v2, i2)
+
+    def gain(self, omega):
+        """Return ratio of the input pair's gm at omega (one or an array): positive and real at DC."""
+        omega = np.asarray(omega, dtype=float)
+        current = np.zeros(omega.shape + (8,), dtype=complex)
+        current[..., self.NODES.index("fold")] = 1.0
+        voltages = np.linalg.solve(self.admittance(1j * omega), current[..., None])[..., 0]
+        return self.gm * voltages[..., self.NODES.index("sum")]
+
+    def beta(self, omega):
+        """|v(sum)/v(out)| with the loop closed, at omega."""
+        voltages = self.solve(omega, "out", closed=True)
+        return abs(voltages[2] / voltages[0])
+
+    def load(self, omega):
+        """Capacitance seen at the output with the OTA's gm taken out, at a frequency below every switch pole."""
+        voltage = self.solve(omega, "out")[0]
+        return (1.0 / voltage).imag / omega
+
+
+def return_ratio(va1, vb1, i1, v2, i2):
+    """Return ratio from a voltage injection (va1, vb1, i1) and a unit current injection (v2, i2) at one break."""
+    h = (va1 * i2 - v2 * i1) / (vb1 * i2 - v2 * i1)
+    k = (vb1 * (1 - i2) + v2 * i1) / (va1 * (1 - i2) + v2 * i1)
+    za = v2 * (1 - h) / i2
+    zb = v2 * (1 - k) / (1 - i2)
+    return -(h * zb + k * za) / (za + zb)
+
+
+# ---------------------------------------------------------------------------
+# Crossover and phase margin
+# ---------------------------------------------------------------------------
+
+POINTS_PER_DECADE = 20
+
+
+def margin(loop, low=1e2, high=1e12, probe="tian"):
+    """(crossover in rad/s, phase margin in degrees) of the loop's return ratio at the OTA's output pin
+    (probe "tian") or of the input pair's gm (probe "gm"), phase unwrapped from DC."""
+    ratio = loop.tian if probe == "tian" else loop.gain
+    omegas = np.logspace(math.log10(low), math.log10(high), int(POINTS_PER_DECADE * math.log10(high / low)) + 1)
+    values = np.asarray(ratio(omegas))
+    if abs(values[0]) <= 1.0:
+        raise LoopError(f"the loop gain is {abs(values[0]):.3g} at {low:g} rad/s, below one")
+    phases = np.degrees(np.unwrap(np.angle(values)))
+    above = np.nonzero(np.abs(values) < 1.0)[0]
+    if not above.size:
+        raise LoopError(f"the loop gain is still {abs(values[-1]):.3g} at {high:g} rad/s")
+    index = int(above[0])
+    crossover = brentq(lambda omega: math.log(abs(ratio(omega))), omegas[index - 1], omegas[index],
+                       xtol=1e-9 * omegas[index], rtol=1e-12)
+    step = math.log(crossover / omegas[index - 1]) / math.log(omegas[index] / omegas[index - 1])
+    reference = phases[index - 1] + step * (phases[index] - phases[index - 1])
+    phase = math.degrees(np.angle(ratio(crossover)))
+    phase += 360.0 * round((reference - phase) / 360.0)
+    return crossover, 180.0 + phase

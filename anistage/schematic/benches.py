@@ -1,0 +1,519 @@
+# ---------------------------------------------------------------------------
+# benches.py  Testbench schematics of the stage
+# ---------------------------------------------------------------------------
+
+from ..budget import stage as stage_module
+from . import circuits
+from .xschem import Cell, Instance
+
+NAMES = ("loop", "noise", "supply")
+STAGE = stage_module.Stage()
+
+VREFP, VREFN = STAGE.vcm + STAGE.vref / 2, STAGE.vcm - STAGE.vref / 2
+COMPARATOR   = STAGE.comparator
+SERVO_GAIN   = 1000      # V/V of the bench-only common-mode servo on the CMFB node
+PERIOD       = 100e-9
+EDGE         = 0.5e-9
+
+
+# ---------------------------------------------------------------------------
+# Bench elements
+# ---------------------------------------------------------------------------
+
+def source(name, plus, minus, value):
+    return Instance(name, "vsource.sym", {"p": plus, "m": minus}, {"value": value})
+
+
+def current(name, plus, minus, value):
+    """Current flows from plus through the source to minus."""
+    return Instance(name, "isource.sym", {"p": plus, "m": minus}, {"value": value})
+
+
+def resistor(name, plus, minus, value):
+    return Instance(name, "res.sym", {"P": plus, "M": minus}, {"value": value, "m": 1})
+
+
+def capacitor(name, plus, minus, value):
+    return Instance(name, "capa.sym", {"p": plus, "m": minus}, {"value": value, "m": 1})
+
+
+def vcvs(name, plus, minus, control_plus, control_minus, gain):
+    return Instance(name, "vcvs.sym", {"p": plus, "m": minus, "cp": control_plus, "cm": control_minus},
+                    {"value": gain})
+
+
+def clock(rise, fall, period=PERIOD):
+    """A pulse on vddd that starts to rise at rise and to fall at fall in every period (ns in, s out).
+
+    A clock that is high at the start of a period begins high, so that the operating point at t = 0 is
+    the one of that phase.
+    """
+    rise, fall, period = rise * 1e-9, fall * 1e-9, period
+    if rise <= 0:
+        return f"pulse({{vdd}} 0 {fall:.4g} {EDGE:.4g} {EDGE:.4g} {period - fall - EDGE + rise:.4g} {period:.4g})"
+    return f"pulse(0 {{vdd}} {rise:.4g} {EDGE:.4g} {EDGE:.4g} {fall - rise - EDGE:.4g} {period:.4g})"
+
+
+# phases of this stage and of the next, which runs in antiphase (ns)
+CLOCKS = {"phi1": (0, 47.5), "phi1e": (0, 46.5), "phi2": (50, 97.5)}
+NEXT_CLOCKS = {"nphi1": (50, 97.5), "nphi1e": (50, 96.5), "nphi2": (0, 47.5)}
+WARM_UP = 10     # periods before a transient bench measures
+CM_LIMIT = 0.01  # V, output common mode from vcmo when a transient measures
+
+
+def supplies():
+    return [
+        source("Vvdda", "vdda", "0", "dc {vdd}"),
+        source("Vvddd", "vddd", "0", "dc {vdd}"),
+        source("Vvrefp", "vrefp", "0", f"dc {VREFP:g}"),
+        source("Vvrefn", "vrefn", "0", f"dc {VREFN:g}"),
+        source("Vvcm", "vcm", "0", f"dc {STAGE.vcm:g}"),
+        source("Vvcmo", "vcmo", "0", f"dc {STAGE.vcm:g}"),
+        source("Vvcmi", "vcmi", "0", "dc {vcmi}"),
+        source("Vvddi", "vddi", "0", "dc {vdd}"),
+        current("Iibias", "vddi", "ibias", "dc {ibias}"),
+    ]
+
+
+def servo(outputs, cmfb, prefix=""):
+    """Bench-only DC servo of the CMFB node: the output common mode is held at vcmo in .op, .ac and .noise."""
+    average, level = f"{prefix}cmavg", f"{prefix}srv"
+    return [
+        resistor(f"R{prefix}avgp", outputs[0], average, "1Meg ac=1e15 noisy=0"),
+        resistor(f"R{prefix}avgn", outputs[1], average, "1Meg ac=1e15 noisy=0"),
+        source(f"V{prefix}srvbase", f"{prefix}srvbase", "0", "dc {vbn}"),
+        vcvs(f"E{prefix}srv", level, f"{prefix}srvbase", average, "vcmo", SERVO_GAIN),
+        resistor(f"R{prefix}srv", level, cmfb, "1k ac=1e15 noisy=0"),
+    ]
+
+
+def dc_feedback(ota_outputs, summing, prefix=""):
+    """The OTA closed for DC alone, so that each summing node sits at vcmi."""
+    found = []
+    for side, out, node in zip("pn", ota_outputs, summing):
+        found += [resistor(f"R{prefix}dc{side}", out, f"{prefix}rdc{side}", "1k ac=1e15 noisy=0"),
+                  source(f"V{prefix}dc{side}", node, f"{prefix}rdc{side}", "dc {vcmi - 1.65}")]
+    return found
+
+
+def next_stage(cells, inputs, clocks, supply="vdda"):
+    """The next stage with 50 fF per side of comparator load; clocks are its (phi1, phi1e, phi2) nets."""
+    phi1, phi1e, phi2 = clocks
+    pins = {"vinp": inputs[0], "vinn": inputs[1], "voutp": "nextp", "voutn": "nextn", "vrefp": "vrefp",
+            "vrefn": "vrefn", "vcm": "vcm", "vcmi": "vcmi", "vcmo": "vcmo", "ibias": "ibias2", "phi1": phi1,
+            "phi1e": phi1e, "phi2": phi2, "dp": "0", "dm": "0", "swap": "0", "vdda": supply, "vddd": "vddd",
+            "vss": "0"}
+    return [circuits.sub("xnext", cells["mdac15"], pins),
+            current("Iibias2", supply, "ibias2", "dc {ibias}"),
+            capacitor("Ccmpp", inputs[0], "0", f"{COMPARATOR:g}"),
+            capacitor("Ccmpn", inputs[1], "0", f"{COMPARATOR:g}")]
+
+
+def parameters(design):
+    return (f".param vcmi={design['vcmi']:.4g} ibias={design['bias']['ibias_ua'] * 1e-6:.4g} "
+            f"vbn={design['devices']['nsrc']['vgs_tt']:.4g}\n")
+
+
+def composed(cells, probes=True):
+    """This stage from its cells, with the OTA outputs and the sense pins apart from the outputs."""
+    instances = circuits.stage_parts(cells, outputs=("voutp", "voutn"), ota_outputs=("ap", "an"),
+                                     senses=("sp", "sn"), cmfb="cmfb")
+    for instance in instances:
+        if instance.name == "xota":
+            instance.pins["vss"] = "0"
+        for pin, net in instance.pins.items():
+            if net == "vss":
+                instance.pins[pin] = "0"
+    if probes:
+        instances += [
+            source("Vdmp", "voutp", "ap", "dc 0 ac 0"),
+            source("Vdmn", "voutn", "an", "dc 0 ac 0"),
+            current("Idmp", "0", "voutp", "dc 0 ac 0"),
+            current("Idmn", "0", "voutn", "dc 0 ac 0"),
+            source("Vcmp", "sp", "voutp", "dc 0 ac 0"),
+            source("Vcmn", "sn", "voutn", "dc 0 ac 0"),
+            current("Icmp", "0", "sp", "dc 0 ac 0"),
+            current("Icmn", "0", "sn", "dc 0 ac 0"),
+        ]
+    return instances
+
+
+# ---------------------------------------------------------------------------
+# Loop bench
+# ---------------------------------------------------------------------------
+
+# Return ratio from a voltage and a unit current injection at one break, for an OTA side a and a load side b:
+# v_a = Za i_a + H v_b and v_b = Zb i_b + K v_a give T = -(H Zb + K Za)/(Za + Zb).
+RETURN_RATIO = """\
+let va1 = {va1}
+let vb1 = {vb1}
+let i1 = {i1}
+let v2 = {vb2}
+let i2 = {i2}
+let h = (va1*i2 - v2*i1)/(vb1*i2 - v2*i1)
+let k = (vb1*(1 - i2) + v2*i1)/(va1*(1 - i2) + v2*i1)
+let za = v2*(1 - h)/i2
+let zb = v2*(1 - k)/(1 - i2)
+let {name} = -(h*zb + k*za)/(za + zb)
+let {name}_db = db({name})
+let {name}_ph = 180/pi*cph({name})
+meas ac {name}_ugf when {name}_db=0 fall=1
+meas ac {name}_phase find {name}_ph at={name}_ugf
+let {name}_pm = 180 + {name}_phase
+"""
+
+INJECT = {
+    "dm_v": ("Vdmp", "Vdmn", "acmag", 1, 180),
+    "dm_i": ("Idmp", "Idmn", "acmag", 1, 180),
+    "cm_v": ("Vcmp", "Vcmn", "acmag", 1, 0),
+    "cm_i": ("Icmp", "Icmn", "acmag", 1, 0),
+}
+
+
+def injection(kind):
+    lines = [f"alter @{name.lower()}[acmag]=0" for pair in INJECT.values() for name in pair[:2]]
+    lines += [f"alter @{name.lower()}[acphase]=0" for pair in INJECT.values() for name in pair[:2]]
+    plus, minus, _, magnitude, phase = INJECT[kind]
+    lines += [f"alter @{plus.lower()}[acmag]={magnitude}", f"alter @{minus.lower()}[acmag]={magnitude}",
+              f"alter @{minus.lower()}[acphase]={phase}"]
+    return "\n".join(lines)
+
+
+def half(kind, vector, plot):
+    """The half-circuit quantity of a differential (dm) or common-mode (cm) pair of vectors of one plot."""
+    plus, minus = vector
+    sign = "-" if kind == "dm" else "+"
+    return f"({plot}.{plus} {sign} {plot}.{minus})/2"
+
+
+def loop_code(design):
+    sweep = "ac dec 20 1 10G"
+    lines = [parameters(design).strip(), ".param hold=1 next_samples=0", ".control", "set num_threads=1",
+             *operating_point_check()]
+    runs = {}
+    for config in ("hold", "phi1"):
+        kinds = ("dm", "cm") if config == "hold" else ("cm",)
+        if config == "phi1":
+            lines += ["alterparam hold=0", "reset"]
+        for kind in kinds:
+            for way in ("v", "i"):
+                lines += [injection(f"{kind}_{way}"), sweep]
+                runs[config, kind, way] = f"ac{len(runs) + 1}"
+    probes = {"dm": (("v(ap)", "v(an)"), ("v(voutp)", "v(voutn)"), ("i(vdmp)", "i(vdmn)")),
+              "cm": (("v(voutp)", "v(voutn)"), ("v(sp)", "v(sn)"), ("i(vcmp)", "i(vcmn)"))}
+    for config, kind in (("hold", "dm"), ("hold", "cm"), ("phi1", "cm")):
+        a, b, i = probes[kind]
+        first, second = runs[config, kind, "v"], runs[config, kind, "i"]
+        lines.append(RETURN_RATIO.format(va1=half(kind, a, first), vb1=half(kind, b, first), i1=half(kind, i, first),
+                                         vb2=half(kind, b, second), i2=half(kind, i, second), name=f"t{kind}{config}"))
+    lines += [
+        "let ota_gain = db(mag((ac1.v(ap) - ac1.v(an))/(ac1.v(xp) - ac1.v(xn))))",
+        "meas ac ota_gain_db find ota_gain at=10",
+        f"let feedback = mag(({runs['hold', 'dm', 'i']}.v(xp) - {runs['hold', 'dm', 'i']}.v(xn))"
+        f"/({runs['hold', 'dm', 'i']}.v(voutp) - {runs['hold', 'dm', 'i']}.v(voutn)))",
+        "meas ac beta find feedback at=tdmhold_ugf",
+        "let phase_margin_deg = tdmhold_pm",
+        "let ugf_mhz = tdmhold_ugf/1e6",
+        "let cm_hold = tcmhold_pm",
+        "let cm_phi1 = tcmphi1_pm",
+        "let cm_phase_margin_deg = min(cm_hold, cm_phi1)",
+        "print phase_margin_deg ugf_mhz cm_phase_margin_deg",
+        "print cm_hold cm_phi1",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def loop_bench(design, cells):
+    """Hold (hold=1): this stage in phi2, the next sampling. phi1 (hold=0): this stage in phi1, the next in hold."""
+    # next_samples = 1 puts the next stage in its sampling phase in the phi1 probe as well, for comparison
+    levels = {"phi1": "1 - hold", "phi1e": "1 - hold", "phi2": "hold",
+              "nphi1": "hold + (1 - hold)*next_samples", "nphi1e": "hold + (1 - hold)*next_samples",
+              "nphi2": "(1 - hold)*(1 - next_samples)"}
+    instances = composed(cells)
+    instances += supplies()
+    instances += [source("Vvinp", "vinp", "0", f"dc {STAGE.vcm:g}"), source("Vvinn", "vinn", "0", f"dc {STAGE.vcm:g}")]
+    instances += [source(f"V{name}", name, "0", f"dc {{vdd*({level})}}") for name, level in levels.items()]
+    instances += [source(f"V{name}", name, "0", "dc 0") for name in ("dp", "dm", "swap")]
+    instances += dc_feedback(("ap", "an"), ("xp", "xn"))
+    instances += servo(("voutp", "voutn"), "cmfb")
+    instances += next_stage(cells, ("voutp", "voutn"), ("nphi1", "nphi1e", "nphi2"))
+    code = loop_code(design)
+    return Cell("loop", "Loop gain of the stage in hold and phi1", [], instances, code)
+
+
+# ---------------------------------------------------------------------------
+# Transient benches on the whole stage
+# ---------------------------------------------------------------------------
+
+def stage_under_test(cells, inputs=("vinp", "vinn"), digit=("dp", "dm"), swap="swap"):
+    pins = {"vinp": inputs[0], "vinn": inputs[1], "voutp": "voutp", "voutn": "voutn", "vrefp": "vrefp",
+            "vrefn": "vrefn", "vcm": "vcm", "vcmi": "vcmi", "vcmo": "vcmo", "ibias": "ibias", "phi1": "phi1",
+            "phi1e": "phi1e", "phi2": "phi2", "dp": digit[0], "dm": digit[1], "swap": swap, "vdda": "vdda",
+            "vddd": "vddd", "vss": "0"}
+    return circuits.sub("xdut", cells["mdac15"], pins)
+
+
+def clocks():
+    return [source(f"V{name}", name, "0", clock(*edges)) for name, edges in {**CLOCKS, **NEXT_CLOCKS}.items()]
+
+
+def initial(design):
+    """The CMFB nodes of both stages start at the nfet source gate level of the sizing."""
+    level = design["devices"]["nsrc"]["vgs_tt"]
+    nodes = [f"v({stage}.cmfb)={level:.4g}" for stage in ("xdut", "xnext")]
+    nodes += [f"v({node})={STAGE.vcm:g}" for node in ("voutp", "voutn", "nextp", "nextn")]
+    return ".ic " + " ".join(nodes)
+
+
+def operating_point_check():
+    """Lines that stop a small-signal bench whose output common mode is off, as it is with the CMFB node left
+    floating."""
+    return ["op",
+            "let op_cm_error_mv = 1000*abs((v(voutp) + v(voutn))/2 - 1.65)",
+            f"if op_cm_error_mv > {CM_LIMIT * 1000:g}",
+            "  echo \"operating point failed: the output common mode is $&op_cm_error_mv mV from vcmo\"",
+            "  quit 1",
+            "end"]
+
+
+def common_mode_check(start, stop, figure):
+    """Lines that measure the output common mode where the last hold phase has settled, and void the
+    figure when it is off."""
+    return [f"meas tran cm_mean avg v(cmout) from={stop - 10e-9:.4g} to={stop - 3e-9:.4g}",
+            "let cm_error_mv = 1000*abs(cm_mean - 1.65)",
+            "print cm_error_mv",
+            f"if cm_error_mv > {CM_LIMIT * 1000:g}",
+            f"  echo \"{figure} = failed, the output common mode is off by more than {CM_LIMIT * 1000:g} mV\"",
+            "  quit 1",
+            "end"]
+
+
+def supply_bench(design, cells):
+    """Mean vdda current of the stage in use: DC input, digit 0, swap toggling every period."""
+    half_input = 0.1
+    instances = [stage_under_test(cells)]
+    instances += supplies() + clocks()
+    instances += [source("Vvinp", "vinp", "0", f"dc {STAGE.vcm + half_input:g}"),
+                  source("Vvinn", "vinn", "0", f"dc {STAGE.vcm - half_input:g}"),
+                  source("Vdp", "dp", "0", "dc 0"), source("Vdm", "dm", "0", "dc 0"),
+                  source("Vswap", "swap", "0", f"pulse(0 {{vdd}} 10n {EDGE:.4g} {EDGE:.4g} {PERIOD - EDGE:.4g} "
+                                               f"{2 * PERIOD:.4g})"),
+                  source("Vvdda2", "vdda2", "0", "dc {vdd}"),
+                  resistor("Rcmp", "voutp", "cmout", "1Meg ac=1e15 noisy=0"), resistor("Rcmn", "voutn", "cmout", "1Meg ac=1e15 noisy=0")]
+    instances += next_stage(cells, ("voutp", "voutn"), ("nphi1", "nphi1e", "nphi2"), supply="vdda2")
+    start, stop = WARM_UP * PERIOD, (WARM_UP + 2) * PERIOD
+    code = "\n".join([
+        parameters(design).strip(), initial(design), ".control", "set num_threads=1",
+        f"tran 1n {stop:.4g}",
+        *common_mode_check(start, stop, "ota_ma"),
+        f"meas tran vdda_mean avg i(vvdda) from={start:.4g} to={stop:.4g}",
+        "let ota_ma = 1000*(-vdda_mean + {ibias})".replace("{ibias}", f"{design['bias']['ibias_ua'] * 1e-6:g}"),
+        "print ota_ma", ".endc"])
+    return Cell("supply", "Supply current of the stage in use", [], instances, code)
+
+
+# ---------------------------------------------------------------------------
+# Noise bench
+# ---------------------------------------------------------------------------
+
+NOISE_LOW    = 12.5e3     # Hz, 1/(800 periods): the span that the static case sees
+NOISE_HIGH   = 10e9
+NOISE_STEP   = 2e-9       # s, step of the random sources of the static case
+SAMPLES      = 800
+TOP_RESISTOR = 5e3        # Ohm, bench resistor in series with each summing-node switch
+STATIC_AGREEMENT = 15    # %, the static case's spread against the .noise figure
+BOLTZMANN    = 1.380649e-23
+PLATES = ("csp", "cfp", "csn", "cfn")
+
+
+def device_paths(cell, cells, prefix):
+    """(nfet, pfet) pairs of each transmission gate, and every other transistor, as ngspice names them."""
+    pairs, singles = [], []
+
+    def walk(cell, path):
+        names = {instance.name.lower(): instance for instance in cell.instances}
+        for name, instance in names.items():
+            if instance.symbol in (circuits.NFET, circuits.PFET):
+                singles.append((f"m.{path}x{name}.msky130_fd_pr__{circuits.MODEL[instance.symbol]}",
+                                instance.symbol == circuits.NFET))
+            elif instance.symbol.endswith(".sym") and instance.symbol[:-4] in cells:
+                walk(cells[instance.symbol[:-4]], f"{path}{name}.")
+        if {"mn", "mp"} <= set(names):
+            pairs.append((f"m.{path}xmn.msky130_fd_pr__nfet_g5v0d10v5", f"m.{path}xmp.msky130_fd_pr__pfet_g5v0d10v5"))
+
+    walk(cell, prefix)
+    return pairs, singles
+
+
+def noise_parts(design, cells):
+    """This stage from its cells with the decode replaced by the enables of digit 0 and swap 0, and with
+    a source in series with each OTA input, each capacitor bottom plate and each summing-node switch."""
+    instances = circuits.stage_parts(cells, outputs=("voutp", "voutn"))
+    enables = {name: "0" for name in circuits.ENABLES} | {"f_out": "phi2", "s_zero": "phi2"}
+    kept = []
+    for instance in instances:
+        if instance.name == "xctrl":
+            continue
+        instance.pins = {pin: ("0" if net == "vss" else enables.get(net, net)) for pin, net in instance.pins.items()}
+        if instance.name == "xota":
+            instance.pins["inp"], instance.pins["inn"] = "otaxp", "otaxn"
+        if instance.name.startswith("xsw"):
+            instance.pins["plate"] += "_sw"
+        if instance.name in ("xtopp", "xtopn"):
+            instance.pins["b"] = f"topb{instance.name[-1]}"
+        kept.append(instance)
+    # The random sources step half an edge off the clock edges, which lie on a 0.5 ns grid, because ngspice
+    # stalls on breakpoints that nearly coincide.
+    random = "trrandom(2 {step} " + f"{EDGE / 2:g}" + " {sigma} 0)"
+    kept += [source(f"Vn{side}", f"otax{side}", f"x{side}",
+                    "dc 0 ac 0 " + random.format(step=f"{NOISE_STEP:g}", sigma="{ota_sigma}")) for side in "pn"]
+    kept += [source(f"Vn{plate}", f"{plate}_sw", plate,
+                    "dc 0 " + random.format(step=f"{NOISE_STEP:g}", sigma="{plate_sigma}")) for plate in PLATES]
+    for side in "pn":
+        kept += [resistor(f"Rtop{side}", f"topb{side}", f"topr{side}", f"{{bench > 0.5 ? 1m : {TOP_RESISTOR:g}}} noisy=0"),
+                 source(f"Vntop{side}", f"topr{side}", "vcmi",
+                        "dc 0 " + random.format(step=f"{NOISE_STEP:g}", sigma="{top_sigma}"))]
+    # the next stage's input capacitors, which follow the corner's MiM, and its comparators
+    load = 2 * int(design["capacitors"]["units"])
+    side_um = float(design["capacitors"]["unit_side_um"])
+    kept += [circuits.mim(f"CN{side}", f"vout{side}", "vcmi", side_um, load) for side in "pn"]
+    kept += [capacitor(f"Ccmp{side}", f"vout{side}", "0", f"{COMPARATOR:g}") for side in "pn"]
+    kept += [current(f"Ik{side}", "0" if side == "p" else "xn", "xp" if side == "p" else "0", "dc 0 ac 0")
+             for side in "pn"]
+    return kept
+
+
+SPOT_INDEX = 60           # points of 20 a decade from NOISE_LOW up to the spot frequency
+SPOT = NOISE_LOW * 10 ** (SPOT_INDEX / 20)
+
+
+def noise_code(design, cells, parts):
+    """The .noise figure at every corner, and at tt the static case of held residues."""
+    pairs, singles = device_paths(Cell("bench", "", [], parts), cells, "")
+    ota_devices = [path for path, _ in singles if path.startswith("m.xota.")]
+    nfets = [path for path, is_nfet in singles if is_nfet]
+    gates = {nfet: (index, pfet) for index, (nfet, pfet) in enumerate(pairs)}
+    level = design["devices"]["nsrc"]["vgs_tt"]
+    stop = (WARM_UP + SAMPLES) * PERIOD
+    step = f"{NOISE_STEP:g}"
+    lines = [parameters(design).strip(),
+             ".param hold=1 bench=1 ota_sigma=0 plate_sigma=0 top_sigma=0 static=1",
+             "Btk kelvin 0 V=temper+273.15",
+             "Bstatic static 0 V=static",
+             ".options interp",
+             f".ic v(cmfb)={level:.4g} v(voutp)={STAGE.vcm:g} v(voutn)={STAGE.vcm:g}",
+             ".control", "set num_threads=1", "set sqrnoise",
+             *operating_point_check(),
+             "* hold: conductance of every transmission gate",
+             "let kelvin = v(kelvin)", "let static = v(static)"]
+    for index, (nfet, pfet) in enumerate(pairs):
+        lines += [f"let gn{index} = @{nfet}[gds]", f"let gp{index} = @{pfet}[gds]"]
+    lines += ["let rplate = 1/(@m.xswfp.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]"
+              " + @m.xswfp.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds])",
+              f"noise v(voutp,voutn) vvinp dec 20 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
+              "* OTA output density at the spot frequency, negative thermal parts left out",
+              "setplot noise1", "let ota_out = 0"]
+    for path in ota_devices:
+        lines += [f"let part = onoise.{path}.id[{SPOT_INDEX}]",
+                  "if part > 0", "  let ota_out = ota_out + part", "end",
+                  f"let ota_out = ota_out + onoise.{path}.1overf[{SPOT_INDEX}]"]
+    lines += ["* integrated: a fully-on nfet's negative thermal noise is left out, and where it is a",
+              "* transmission gate's, the pfet's part scaled by gn/gp stands in for it",
+              "setplot noise2", "let left = 0", "let added = 0"]
+    for path in nfets:
+        lines += [f"let part = onoise_total.{path}.id", "if part < 0", "  let left = left + part"]
+        if path in gates:
+            index, pfet = gates[path]
+            lines += [f"  let added = added + onoise_total.{pfet}.id*op1.gn{index}/op1.gp{index}"]
+        lines.append("end")
+    lines += ["let hold_out = onoise_total - left + added",
+              "* sampled kT/C: phi1, with a unit current into each summing node",
+              "alterparam hold=0", "reset", "op",
+              "let rtop = 1/(@m.xtopp.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]"
+              " + @m.xtopp.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds])",
+              "alter @ikp[acmag]=1", "alter @ikn[acmag]=1",
+              "ac lin 1 1e6 1e6",
+              "let omega = 2*pi*1e6",
+              "let c_total = imag(1/v(xp))/omega",
+              "let c_plates = imag(i(vvinp)/v(xp))/omega",
+              f"let sampled = 2*{BOLTZMANN:g}*op1.kelvin*c_total/c_plates^2",
+              "let input_uvrms = 1e6*sqrt(sampled + noise2.hold_out/4)",
+              "let sampled_uvrms = 1e6*sqrt(sampled)",
+              "let hold_uvrms = 1e6*sqrt(noise2.hold_out/4)",
+              "let left_out_uvrms = 1e6*sqrt(abs(noise2.left)/4)",
+              "print sampled_uvrms hold_uvrms left_out_uvrms",
+              "set agrees = 1",
+              "* static case at tt: 800 residues held from a DC input with random sources in place of the noise",
+              "if abs(op1.kelvin - 300.15) < 0.01 & op1.static > 0.5",
+              "  alter @ikp[acmag]=0", "  alter @ikn[acmag]=0",
+              "  alterparam hold=1", "  reset",
+              "  alter @vnp[acmag]=1",
+              f"  ac lin 1 {SPOT:g} {SPOT:g}",
+              "  let gain = mag(v(voutp) - v(voutn))",
+              "  let density = noise1.ota_out/gain^2",
+              f"  let ota_sigma = sqrt(density/2/(2*{step}))",
+              f"  let plate_sigma = sqrt(4*{BOLTZMANN:g}*op1.kelvin*op1.rplate/(2*{step}))",
+              f"  let top_sigma = sqrt(4*{BOLTZMANN:g}*op1.kelvin*(op2.rtop + {TOP_RESISTOR:g})/(2*{step}))",
+              "  print density ota_sigma plate_sigma top_sigma",
+              "  alter @vnp[acmag]=0",
+              "  alterparam bench=0",
+              "  alterparam ota_sigma=$&ota_sigma", "  alterparam plate_sigma=$&plate_sigma",
+              "  alterparam top_sigma=$&top_sigma",
+              "  reset",
+              f"  tran {step} {stop:.6g}",
+              "  let held = v(voutp) - v(voutn)",
+              "  let k = 0", "  let total = 0", "  let squares = 0",
+              f"  while k < {SAMPLES}",
+              f"    let index = ({WARM_UP} + k)*{round(PERIOD / NOISE_STEP)} + {round(97e-9 / NOISE_STEP)}",
+              "    let value = held[$&index]",
+              "    let total = total + value",
+              "    let squares = squares + value*value",
+              "    let k = k + 1",
+              "  end",
+              f"  let spread = sqrt(squares/{SAMPLES} - (total/{SAMPLES})^2)",
+              "  let tran_uvrms = 1e6*spread/2",
+              "  let tran_error_pct = 100*abs(tran_uvrms/ac2.input_uvrms - 1)",
+              "  print tran_uvrms tran_error_pct",
+              *("  " + line for line in agreement_check("tran_error_pct")),
+              "end",
+              *agreement_report("ac2.input_uvrms"),
+              ".endc"]
+    return "\n".join(lines)
+
+
+def agreement_check(error):
+    """Lines that mark the .noise figure void when the static case's error, in %, is past the limit."""
+    return [f"if {error} > {STATIC_AGREEMENT:g}", "  set agrees = 0", "end"]
+
+
+def agreement_report(figure):
+    """Lines that print the figure, or its failure where the static case disagreed."""
+    name = figure.rpartition(".")[2]
+    return ["* the figure stands only where the static case, if it ran, agrees with it",
+            "if $agrees = 1", f"  print {figure}", "else",
+            f"  echo \"{name} = failed, the static case differs by more than {STATIC_AGREEMENT:g} %\"", "end"]
+
+
+def noise_bench(design, cells):
+    parts = noise_parts(design, cells)
+    levels = {"phi1": "1 - hold", "phi1e": "1 - hold", "phi2": "hold"}
+    instances = list(parts)
+    instances += supplies()
+    instances += [source("Vvinp", "vinp", "0", f"dc {STAGE.vcm:g} ac 0"),
+                  source("Vvinn", "vinn", "0", f"dc {STAGE.vcm:g} ac 0")]
+    instances += [source(f"V{name}", name, "0", f"dc {{vdd*({levels[name]})}} {clock(*CLOCKS[name])}")
+                  for name in ("phi1", "phi1e", "phi2")]
+    instances += [resistor(f"Rdc{side}", f"vout{side}", f"rdc{side}", "{bench > 0.5 ? 1k : 1e12} ac=1e15 noisy=0")
+                  for side in "pn"]
+    instances += [source(f"Vdc{side}", f"x{side}", f"rdc{side}", f"dc {{vcmi - {STAGE.vcm:g}}}") for side in "pn"]
+    instances += [resistor("Ravgp", "voutp", "cmavg", "1Meg ac=1e15 noisy=0"),
+                  resistor("Ravgn", "voutn", "cmavg", "1Meg ac=1e15 noisy=0"),
+                  source("Vsrvbase", "srvbase", "0", "dc {vbn}"),
+                  vcvs("Esrv", "srv", "srvbase", "cmavg", "vcmo", f"{{bench*{SERVO_GAIN}}}"),
+                  resistor("Rsrv", "srv", "cmfb", "{bench > 0.5 ? 1k : 1e12} ac=1e15 noisy=0")]
+    return Cell("noise", "Input-referred noise of the stage", [], instances, noise_code(design, cells, parts))
+
+
+def benches(design, cells):
+    return [loop_bench(design, cells), noise_bench(design, cells), supply_bench(design, cells)]

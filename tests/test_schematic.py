@@ -1,0 +1,277 @@
+# ---------------------------------------------------------------------------
+# test_schematic.py  Generated schematics, netlists and benches
+# ---------------------------------------------------------------------------
+
+import json
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from anistage.layout import tech
+from anistage.schematic import benches, circuits, generate
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
+COX     = 3.9 * 8.854e-12 / 11.75e-9 * 1e-12   # F/um2, toxe = 11.75 nm of the kit's pfet_g5v0d10v5
+OVERLAP = 0.194e-15                           # F/um, the kit's cgso and cgdo of pfet_g5v0d10v5
+
+
+# ---------------------------------------------------------------------------
+# A sized design of the start point, and its schematics
+# ---------------------------------------------------------------------------
+
+CASES = Path(__file__).with_name("cases")
+
+
+@pytest.fixture(scope="module")
+def design():
+    """The sized design of the `make sizing` run of 2026-12-20, copied into the test cases."""
+    path = CASES / "mdac15.json"
+    return path, json.loads(path.read_text())
+
+
+@pytest.fixture(scope="module")
+def built(design, tmp_path_factory):
+    path, _ = design
+    folder = tmp_path_factory.mktemp("generated")
+    assert generate.main(["--design", str(path), "--out", str(folder / "xschem"), "--netlist", str(folder / "netlist"),
+                          "--benches", str(folder / "bench")]) == 0
+    return folder
+
+
+def devices(text):
+    """{instance: (W, L, m)} of the transistors in a netlist."""
+    found = {}
+    for name, length, width, mult in re.findall(r"(?m)^(X\S+) .*?L=(\S+) W=(\S+) .*?\bm=(\d+)", text.replace("\n+", " ")):
+        found[name] = (float(length), float(width), int(mult))
+    return found
+
+
+def run_ngspice(folder, deck):
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    return result
+
+
+def values(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+
+
+def header(process="tt", temp=27):
+    return (f"* deck\n.lib {tech.kit_file('sky130A', LIBRARY)} {process}\n.temp {temp}\n.param vdd=3.3\n"
+            ".option reltol=1e-4\n")
+
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+
+def test_fdota_netlist_has_the_sized_devices(built, design):
+    _, result = design
+    text = (built / "netlist" / "fdota.spice").read_text()
+    assert text.splitlines()[1].split()[1:] == ["fdota", *(name for name, _ in circuits.FDOTA_PORTS)]
+    found = devices(text)
+    for name, group in (("XMINp", "in"), ("XMTAIL", "tail"), ("XMPSn", "psrc"), ("XMNKp", "ncas")):
+        length, width, mult = found[name]
+        assert length == pytest.approx(result["devices"][group]["l_um"], abs=1e-3)
+        assert width * mult == pytest.approx(result["devices"][group]["w_um"], rel=0.01)
+        assert mult == result["devices"][group]["fingers"]
+
+
+def test_bias_slices_share_the_main_fingers(design):
+    _, result = design
+    devices_, plan = result["devices"], result["bias"]["devices"]
+    for name, group in (("ref_nsrc", "nsrc"), ("feed_tail", "tail"), ("feed_psrc", "psrc")):
+        assert plan[name]["finger_w_um"] == pytest.approx(devices_[group]["w_um"] / devices_[group]["fingers"], abs=0.01)
+    # one nfet source finger is fed as one finger of a half: tail/(2n) and psrc/n fingers
+    n = devices_["nsrc"]["fingers"]
+    assert plan["feed_tail"]["fingers"] * 2 * n == devices_["tail"]["fingers"]
+    assert plan["feed_psrc"]["fingers"] * n == devices_["psrc"]["fingers"]
+
+
+def test_caparray_takes_the_unit_count(built, design):
+    _, result = design
+    text = (built / "netlist" / "caparray.spice").read_text()
+    units = int(result["capacitors"]["units"])
+    assert re.search(rf"(?m)^XCSP topp csp sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF={units} m={units}$", text)
+    assert len(re.findall(r"(?m)^XC\w+ ", text)) == 5
+
+
+CTRL_CASES = [(phi2, swap, dp, dm) for phi2 in (0, 1) for swap in (0, 1) for dp in (0, 1) for dm in (0, 1)]
+
+
+def expected_enables(phi2, swap, dp, dm):
+    up, down = dp and not dm, dm and not dp
+    zero = not (up or down)
+    dac_s, dac_f = phi2 and not swap, phi2 and swap
+    return {"s_out": phi2 and swap, "f_out": phi2 and not swap,
+            "s_up": dac_s and up, "s_dn": dac_s and down, "s_zero": dac_s and zero,
+            "f_up": dac_f and up, "f_dn": dac_f and down, "f_zero": dac_f and zero}
+
+
+def test_ctrl_decodes_every_input_and_both_digits_high_as_zero(built, tmp_path):
+    body = (built / "netlist" / "ctrl.spice").read_text()
+    deck = [header(), body, "Vdd vddd 0 3.3"]
+    deck += [f"V{name} {name} 0 0" for name in ("phi2", "swap", "dp", "dm")]
+    deck += [f"xctrl phi2 swap dp dm {' '.join(circuits.ENABLES)} vddd 0 ctrl", ".control", "set num_threads=1"]
+    for index, case in enumerate(CTRL_CASES):
+        deck += [f"alter v{name} dc={3.3 * value}" for name, value in zip(("phi2", "swap", "dp", "dm"), case)]
+        deck += ["op", *(f"let e{index}_{name} = v({name})" for name in circuits.ENABLES),
+                 *(f"print e{index}_{name}" for name in circuits.ENABLES)]
+    deck += [".endc", ".end"]
+    result = run_ngspice(tmp_path, "\n".join(deck))
+    found = {name.lower(): value for name, value in values(result.stdout).items()}
+    assert result.returncode == 0 and found, result.stdout[-2000:]
+    for index, case in enumerate(CTRL_CASES):
+        for name, high in expected_enables(*case).items():
+            level = found[f"e{index}_{name}"]
+            assert (level > 3.0) if high else (level < 0.3), (case, name, level)
+
+
+# ---------------------------------------------------------------------------
+# Bad input
+# ---------------------------------------------------------------------------
+
+def test_missing_or_garbled_design_stops(tmp_path, capsys):
+    assert generate.main(["--design", str(tmp_path / "absent.json"), "--out", str(tmp_path / "out")]) == 1
+    assert "no design file" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ not json")
+    assert generate.main(["--design", str(garbled), "--out", str(tmp_path / "out")]) == 1
+    assert "not a sizing result" in capsys.readouterr().err
+
+
+def test_unit_count_above_fifty_stops(design, tmp_path, capsys):
+    _, result = design
+    broken = json.loads(json.dumps(result))
+    broken["capacitors"]["units"] = 51
+    path = tmp_path / "mdac15.json"
+    path.write_text(json.dumps(broken))
+    assert generate.main(["--design", str(path), "--out", str(tmp_path / "out")]) == 1
+    assert "up to 50" in capsys.readouterr().err
+
+
+def test_missing_xschem_stops(design, tmp_path, monkeypatch, capsys):
+    path, _ = design
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert generate.main(["--design", str(path), "--out", str(tmp_path / "out"), "--netlist", str(tmp_path / "n")]) == 1
+    assert "xschem is not on PATH" in capsys.readouterr().err
+
+
+def test_missing_symbol_library_stops(design, tmp_path, monkeypatch, capsys):
+    path, _ = design
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert generate.main(["--design", str(path), "--out", str(tmp_path / "out")]) == 1
+    assert "no symbol sky130_fd_pr/" in capsys.readouterr().err
+
+
+def test_failed_common_mode_check_stops_the_bench(tmp_path):
+    deck = [header(), "Vout cmout 0 1.7", "Vlevel x 0 1", "R1 x 0 1k", ".control", "set num_threads=1",
+            "tran 1n 10n", *benches.common_mode_check(0, 10e-9, "ota_ma"), "print 1", ".endc", ".end"]
+    result = run_ngspice(tmp_path, "\n".join(deck))
+    assert result.returncode != 0
+    assert "ota_ma = failed" in result.stdout
+
+
+def test_floating_control_node_stops_the_loop_bench(built, tmp_path):
+    body = (built / "bench" / "loop.spice").read_text()
+    floating = re.sub(r"(?m)^Rsrv .*$", "", body)
+    assert floating != body
+    result = run_ngspice(tmp_path, header() + floating)
+    assert result.returncode != 0
+    assert "operating point failed" in result.stdout
+
+
+@pytest.mark.parametrize("error, stands", [(15.01, False), (14.99, True)])
+def test_static_case_voids_the_noise_figure_just_past_its_limit(tmp_path, error, stands):
+    deck = [header(), "V1 a 0 1", "R1 a 0 1k", ".control", "set num_threads=1", "op", "let input_uvrms = 100",
+            "set agrees = 1", f"let tran_error_pct = {error}", *benches.agreement_check("tran_error_pct"),
+            *benches.agreement_report("input_uvrms"), ".endc", ".end"]
+    result = run_ngspice(tmp_path, "\n".join(deck))
+    assert result.returncode == 0
+    found = values(result.stdout)
+    assert ("input_uvrms" in found) == stands
+    assert ("input_uvrms = failed" in result.stdout) != stands
+
+
+def test_common_mode_check_passes_just_inside(tmp_path):
+    deck = [header(), "Vout cmout 0 1.6595", "Vlevel x 0 1", "R1 x 0 1k", ".control", "set num_threads=1",
+            "tran 1n 10n", *benches.common_mode_check(0, 10e-9, "ota_ma"), "echo done", ".endc", ".end"]
+    result = run_ngspice(tmp_path, "\n".join(deck))
+    assert result.returncode == 0 and "done" in result.stdout and "failed" not in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Return ratio by two injections, against a two-port of known parts
+# ---------------------------------------------------------------------------
+
+def test_return_ratio_of_a_known_two_port(tmp_path):
+    # OTA side: v_a = Za i_a + H v_b, load side: v_b = Zb i_b + K v_a, with Za = 1k, Zb = 2k, H = -10, K = 0.1:
+    #   T = -(H Zb + K Za)/(Za + Zb) = -(-20k + 100)/3k = 6.633
+    circuit = ["Ea ea 0 b 0 -10", "Ra ea a 1k", "Eb eb 0 a 0 0.1", "Rb eb b 2k",
+               "Vp b a dc 0 ac 0", "Ip 0 b dc 0 ac 0"]
+    code = benches.RETURN_RATIO.format(va1="ac1.v(a)", vb1="ac1.v(b)", i1="ac1.i(vp)", vb2="ac2.v(b)",
+                                       i2="ac2.i(vp)", name="t")
+    code = code.split("let t_db")[0]
+    deck = [header(), *circuit, ".control", "set num_threads=1", "alter @vp[acmag]=1", "ac lin 1 1e3 1e3",
+            "alter @vp[acmag]=0", "alter @ip[acmag]=1", "ac lin 1 1e3 1e3", code, "let tr = real(t)", "print tr",
+            ".endc", ".end"]
+    result = run_ngspice(tmp_path, "\n".join(deck))
+    assert values(result.stdout)["tr"] == pytest.approx(6.633, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Feedback factor and sampled noise: hand calculation, budget and bench
+# ---------------------------------------------------------------------------
+
+def hand_figures(result):
+    """β and the sampled kT/C at 27 C, from the drawn sizes and textbook capacitances.
+
+    Cp is the input pair's gate in saturation (2/3 Cox W L plus the overlap to the source), its
+    gate-drain overlap times one plus the folding node's gain gm_in/gm_cascode (from the gm/ID of
+    both at their currents), the open summing-node switch (1 fF/um for both devices), and 20 fF of
+    wiring.
+    """
+    devices_ = result["devices"]
+    unit = 2e-15 * (6 + 0.15) ** 2
+    cs = cf = result["capacitors"]["units"] * unit
+    pair = devices_["in"]
+    gm_in = pair["gm_id_tt"] * pair["id_ua"] * 1e-6
+    gm_cascode = devices_["ncas"]["gm_id_tt"] * devices_["ncas"]["id_ua"] * 1e-6 * 1.2   # gmb adds about a fifth
+    overlap = OVERLAP * pair["w_um"]
+    cp = 2 / 3 * COX * pair["w_um"] * pair["l_um"] + overlap + overlap * (1 + gm_in / gm_cascode) \
+        + 1e-15 * result["switches_um"]["top"] + 20e-15
+    beta = cf / (cs + cf + cp)
+    sampled = 2 * 1.380649e-23 * 300.15 * (cs + cf + cp) / (cs + cf) ** 2
+    return beta, math.sqrt(sampled) * 1e6
+
+
+def test_feedback_and_sampled_noise_of_the_sized_design_by_hand(design):
+    _, result = design
+    beta, sampled = hand_figures(result)
+    tt = result["figures"]["tt"]
+    assert tt["beta"] == pytest.approx(beta, rel=0.10)
+    assert tt["sampled_uv"] == pytest.approx(sampled, rel=0.10)
+
+
+def bench_values(built, name, folder, extra=""):
+    folder.mkdir()
+    body = (built / "bench" / f"{name}.spice").read_text()
+    result = run_ngspice(folder, header() + body.replace(".control", extra + ".control", 1))
+    assert result.returncode == 0, result.stdout[-3000:]
+    return {key.lower(): value for key, value in values(result.stdout).items()}
+
+
+def test_feedback_and_sampled_noise_of_the_sized_design_against_the_benches(built, design, tmp_path):
+    _, result = design
+    tt = result["figures"]["tt"]
+    loop = bench_values(built, "loop", tmp_path / "loop")
+    noise = bench_values(built, "noise", tmp_path / "noise", ".param static=0\n")
+    assert loop["beta"] == pytest.approx(tt["beta"], rel=0.10)
+    assert noise["sampled_uvrms"] == pytest.approx(tt["sampled_uv"], rel=0.10)
+    assert "tran_uvrms" not in noise

@@ -11,6 +11,8 @@ Two commands are the whole set-up. Both create the Python environment in .venv o
 | `make` | builds everything up to views (`make build`), then runs sign-off once |
 | `make test` | runs pytest and the project's own guard-ring check on every built cell |
 
+`make build` runs, in order, `make tables`, `make sizing`, `make predictions`, `make schematics`, `make netlists`, `make layouts` and `make views`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes.
+
 The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
 
 ## 2. Cells
@@ -28,15 +30,29 @@ The cells signed off in CI are listed below. Areas are from the CI run of 2026-1
 
 In tgate, en high closes the switch. The nfet bodies are tied to vss and the pfet bodies to vddd. Signals run on met2 buses inside each ring and on met3 straps between devices, and the rings are on met1.
 
+The stage's own cells are generated as xschem schematics from the sizing result (Section 6) and have no layout yet. They are listed below.
+
+| Cell | Contents |
+|---|---|
+| tgplate | transmission gate of the plate switch size with its driver on vddd |
+| tgtop | transmission gate of the summing-node switch size with its driver |
+| platesw | five tgplate from one bottom plate to vin, out, vrefp, vrefn and vcm |
+| ctrl | static CMOS decode of phi2, swap, dp and dm into the eight phase-2 enables, dp = dm = 1 taken as 0 |
+| caparray | Cs and Cf of both halves and the dummy units, from cap_mim_m3_1 |
+| fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb |
+| mdac15 | the stage, with the ports of the plan's Section 1.2 |
+
 ## 3. Layout checks
 
-A removed guard ring is not seen by DRC, LVS or extraction, so the project has its own check. `make check-layout` runs it on every GDS in build/gds. It finds each thick-oxide transistor (poly over diffusion under hvi) and requires it to lie inside a hole of a closed tap region of the right type, and it prints every transistor that lacks one. The planted fault guard_ring_removed leaves the tap out of the driver pfet rings, and sign-off requires this check to catch it.
+A removed guard ring is not seen by DRC, LVS or extraction, so the project has its own check. `make check-layout` runs it on every GDS in build/gds. It finds each thick-oxide transistor (poly over diffusion under hvi) and requires it to lie inside a hole of a closed tap region of the right type, and it prints every transistor that lacks one. The planted fault guard_ring_removed removes every layer of the ring of each driver pfet (tap, implant, contacts, li1 and met1) and takes the driver's source and the vddd pin to the switch pfet's ring, whose n-well the driver shares. The faulted layout passes the kit's DRC in KLayout and Magic and passes LVS (runs of 2026-12-20 on a patched copy, `signoff run signoff/mdac15.toml --only drc` and `--only lvs`), so only this check reports it, and sign-off requires this check to catch it.
 
 ## 4. gm/ID tables
 
-`make tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the corners tt, ss, ff, sf and fs, one ngspice process a corner on one thread each, and writes build/gmid/CORNER_DEVICE.npz with a MATLAB file a temperature in the layout that the gm/ID starter kit reads. tt is swept at 27 °C and the other corners at −40 and 125 °C. One finger of W = 10 um is swept at eleven lengths from 0.5 to 4 um, over VGS and VDS from 0 to 3.3 V in 25 mV and 100 mV steps and VSB of 0, 0.5 and 1 V. pfet voltages are stored as magnitudes. Every quantity is stored per um of width: id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cgb and cdd (with the drain junction of one whole strip), and the thermal and flicker noise densities of the drain current. A third table a corner, CORNER_switch.npz, holds the on-conductance and drain capacitance of both devices as 0.5 um switches over the signal level. Tables are never committed.
+`make tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the corners tt, ss, ff, sf and fs, one ngspice process a corner on one thread each, and writes build/gmid/CORNER_DEVICE.npz with a MATLAB file a temperature in the layout that the gm/ID starter kit reads. tt is swept at 27 °C and the other corners at −40 and 125 °C. One finger of W = 10 um is swept at 22 lengths from 0.5 to 4 um, over VGS and VDS from 0 to 3.3 V in 25 mV and 100 mV steps and VSB of 0, 0.5 and 1 V. pfet voltages are stored as magnitudes. Every quantity is stored per um of width: id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cgb and cdd (with the drain junction of one whole strip), and the thermal and flicker noise densities of the drain current. Noise is swept at VSB = 0 on VDS steps of 0.3 V, interpolated linearly in VDS and repeated at every VSB, because a noise point costs as much as a dc sweep row and the budget reads noise only of devices whose source sits at their bulk. A third table a corner, CORNER_switch.npz, holds the on-conductance and drain capacitance of both devices as 0.5 um switches over the signal level. Tables are never committed.
 
-The look-ups in anistage.gmid.lookup interpolate any quantity at (L, VGS, VDS, VSB) at a stored temperature, and find VGS, ID/W, gm/gds, fT and every other quantity at a given gm/ID on the branch above the last gm/ID peak. A table point agrees with a separate ngspice operating point within 1 % in id, gm and gds, and the switch conductance with a direct current measurement, in the tests.
+The models of both devices are binned in L with edges at 0.6, 0.8, 1, 2 and 4 um, and id, gm and gds step by up to 16 %, 16 % and 21 % across an edge, so no interpolation across an edge can hold 2 %. The sweep therefore stores each edge from 0.6 to 2 um 0.1 nm short of it as well, and the look-ups fit a cubic spline of the logarithm of each quantity against 1/L through the lengths of one bin only, because the kit's bin parameters are linear in 1/L. Between the stored lengths this agrees with ngspice within 1.2 % in id and gm and 2.4 % in gds at every corner (gm/ID 3 to 20 1/V, VDS at least 0.1 V above vdsat), where linear interpolation over the earlier eleven lengths was off by up to 79 %, 78 % and 102 %. The tests hold 40 points at lengths between the stored ones, at ss −40 °C and ff 125 °C, to 2 % in id and gm and 5 % in gds against a direct ngspice operating point. The models are binned in W as well, and the tables hold fingers of the 7 to 15 um bin alone, so every analog finger of the design is drawn 7 to 15 um wide.
+
+The look-ups in anistage.gmid.lookup interpolate any quantity at (L, VGS, VDS, VSB) at a stored temperature, and find VGS, ID/W, gm/gds, fT and every other quantity at a given gm/ID on the branch above the last gm/ID peak. A table point agrees with a separate ngspice operating point within 1 % in id, gm and gds, and the switch conductance with a direct current measurement, in the tests. Note that at high VDS the kit's pfet carries impact-ionisation current to its bulk (7 uA of 21 uA at ss, −40 °C, VSD 3 V, VBS 1 V) that the tables' id and gds leave out.
 
 The curves below are from `python -m anistage.gmid.lookup --curve tt DEVICE --l 1`, on the tables of the `make tables` run of 2026-12-20, at 27 °C, L = 1 um, VDS = 1.65 V and VSB = 0.
 
@@ -62,61 +78,109 @@ The curves below are from `python -m anistage.gmid.lookup --curve tt DEVICE --l 
 | 1.450 | 4.0 | 4.62 | 67 | 1.30 |
 | 1.586 | 3.0 | 7.37 | 49 | 1.51 |
 
-The `make tables` run of 2026-12-20 on 8 cores took 1 min 57 s (tt 61 s, the other corners 107 to 116 s), 548 MB of tables. The largest ngspice process peaked at 261 MB resident and all five together near 1 GB. About three quarters of the time is the noise, a .noise analysis at every bias point. Note that the kit's nfet gives negative channel thermal noise in triode (VGS above 1.75 V, VDS below 0.7 V), which the sweep stores as simulated and reports.
+The `make tables` run of 2026-12-20 at 22:41 on 8 cores, partly loaded, took 2 min (tt 68 s, the other corners 115 to 117 s) and wrote 1.1 GB of tables. Note that the kit's nfet gives negative channel thermal noise in triode (VGS above 1.75 V, VDS below 0.7 V), which the sweep stores as simulated and reports.
 
 ## 5. Budget and sizing
 
-The budget starts from the residue of the flip-over stage, r = [2x(1 + N·δC/2) − D1(1 + N·δC)·Vref](1 + δg), and maps it onto three quantities: the capacitor size (kT/C with the summing-node parasitic, and MiM mismatch read from the kit's models), the OTA gain (static error 1/(A·β), with β taking the input-pair Cgg, the switch junctions and top-plate wiring) and the settling time (slewing from the branch currents, then a two-pole step response at the loop's phase margin, with every switch pole in it). Noise adds the sampled kT/C, the thermal and flicker noise of the folded cascode through the hold-phase loop and the hold-phase switches. Each Ron·C in the loop is held to 0.3 ns at ss_cold and 2.15 V, which sizes the transmission gates.
+The budget starts from the residue of the flip-over stage, r = [2x(1 + N·δC/2) − D1(1 + N·δC)·Vref](1 + δg), and maps it onto three quantities: the capacitor size (kT/C with the summing-node parasitic, and MiM mismatch read from the kit's models), the OTA gain (static error from the loop gain at 10 Hz) and the settling time. Noise adds the sampled kT/C, the thermal and flicker noise of the folded cascode through the hold-phase loop and the hold-phase switches. Each Ron·C in the loop is held to 0.3 ns at ss_cold and 2.15 V, which sizes the transmission gates.
 
-`make sizing` minimises the vdda current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. The unit count is sized as a real number first and then rounded up and the rest sized again. The result is written to build/design/mdac15.json, and the same tables give a byte-identical file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
+The hold phase is evaluated as a small nodal network (anistage/budget/loop.py) rather than as a list of poles. Every switch is its on-resistance, so the capacitor it feeds forms a pole-zero pair with it. The input pair's gate-drain capacitance couples the summing node to the folding node, whose swing multiplies it. The folding node keeps its own share of the signal current ahead of the cascode. The phase margin and crossover are read from the return ratio at the OTA's output pin, from one voltage and one current injection as the loop bench does. Settling is slewing from the branch currents, min(I_tail/2, I_branch)/C_L, followed by the slower of two linear responses: the one-pole loop at the predicted crossover, and the two-pole loop at the predicted phase margin. The one-pole figure is the floor, because a pessimistic margin turned into an equivalent second pole gives an optimistic settling time (a test holds this at margins from 89° down to 40°). The cascode gate levels at each corner come from the bias diodes that the sizing corner designs, so the sources' headroom at the other corners is the bias network's, not an assumed 100 mV.
 
-The table below is from the `make sizing` run of 2026-12-20 on the tables of the `make tables` run of that day.
+`make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes, and the same tables give the same file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
+
+The table below is from the `make sizing` run of 2026-12-20 at 23:22 (4 min 14 s) on the tables of the `make tables` run of 22:41.
 
 | Constraint | Value | Limit | Margin | Binding corner |
 |---|---:|---:|---:|---|
-| gain (dB) | 69.01 | ≥ 66 | 3 | ff_hot |
-| phase margin (deg) | 71.65 | ≥ 60 | 5 | ss_cold |
+| gain (dB) | 69.54 | ≥ 66 | 3 | ss_hot |
+| phase margin (deg) | 87.0 | ≥ 60 | 5 | ff_hot |
 | settling time to 0.05 % (ns) | 39.99 | ≤ 40 | half the error limit | ss_hot |
-| noise (uVrms) | 129.9 | ≤ 150 | 20 | ff_hot |
-| output low end (V) | 0.773 | ≤ 1.15 | 0.05 | ss_hot |
-| output high end (V) | 2.394 | ≥ 2.15 | 0.05 | ss_hot |
-| input pair headroom (V) | 1.752 | ≥ 0 | 100 mV in each device | ff_hot |
-| tail headroom (V) | 0.263 | ≥ 0 | 100 mV in each device | ss_cold |
-| supply current (mA) | 0.398 | ≤ 2 | 0.2 | tt |
+| noise (uVrms) | 127.3 | ≤ 150 | 20 | ff_hot |
+| output low end (V) | 0.685 | ≤ 1.15 | 0.05 | ff_hot |
+| output high end (V) | 2.271 | ≥ 2.15 | 0.05 | ss_hot |
+| input pair headroom (V) | 1.771 | ≥ 0 | 100 mV in each device | ff_hot |
+| tail headroom (V) | 0.236 | ≥ 0 | 100 mV in each device | ss_cold |
+| supply current (mA) | 0.840 | ≤ 2 | 0.2 | tt |
 
-At their worst corners the static residue error is 0.087 %, the dynamic error 0.050 % and their sum 0.130 %. The feedback factor is 0.41 to 0.43 and the sampled kT/C noise 69 to 107 uVrms (ff_hot). The sized groups of one half are listed below. Cs and Cf are 9 units of 6 × 6 um each (681 fF nominal, σ(δC) of 0.037 %), the plate switches are 34.3 um and the top-plate switch 68.7 um a device, and vcmi is 1.65 V.
+At their worst corners the static residue error is 0.086 %, the dynamic error 0.050 % and their sum 0.132 %. The feedback factor is 0.365 to 0.393 and the sampled kT/C noise 70 (ss_cold) to 109 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 9 units of 6 × 6 um each (681 fF nominal, σ(δC) of 0.037 %), the plate switches are 34.3 um and the summing-node switch 68.7 um a device, and vcmi is 1.65 V.
 
-| Group | Device | W (um) | L (um) | gm/ID at tt (1/V) | ID (uA) |
-|---|---|---:|---:|---:|---:|
-| input pair | pfet_g5v0d10v5 | 166.8 | 0.5 | 15.2 | 77.8 |
-| tail | pfet_g5v0d10v5 | 187.2 | 1.0 | 10.0 | 155.6 |
-| nfet source | nfet_g5v0d10v5 | 35.2 | 1.5 | 5.0 | 148.8 |
-| nfet cascode | nfet_g5v0d10v5 | 33.2 | 1.2 | 8.2 | 71.0 |
-| pfet cascode | pfet_g5v0d10v5 | 38.4 | 1.0 | 6.7 | 71.0 |
-| pfet source | pfet_g5v0d10v5 | 57.1 | 2.0 | 5.0 | 71.0 |
+| Group | Device | W (um) | Fingers | L (um) | gm/ID at tt (1/V) | ID (uA) |
+|---|---|---:|---:|---:|---:|---:|
+| input pair | pfet_g5v0d10v5 | 246.8 | 25 | 0.5 | 13.8 | 183.5 |
+| tail | pfet_g5v0d10v5 | 444.1 | 52 | 1.0 | 10.0 | 367.0 |
+| nfet source | nfet_g5v0d10v5 | 109.3 | 13 | 1.99 | 5.4 | 294.1 |
+| nfet cascode | nfet_g5v0d10v5 | 104.9 | 11 | 1.0 | 10.6 | 110.6 |
+| pfet cascode | pfet_g5v0d10v5 | 36.3 | 4 | 1.0 | 5.0 | 110.6 |
+| pfet source | pfet_g5v0d10v5 | 134.6 | 13 | 3.01 | 5.0 | 110.6 |
 
-The budget also applies each planted sizing change to the sized design and evaluates it with the right tables. The sizing that reads the ff tables for the ss corners misses the settling row at ss_hot (0.104 %), which is only 4 % past the limit in the budget's own model. Halving the input pair after sizing misses the settling row at ss_hot (0.150 %) but keeps 68.1 dB of gain (ff_hot), so it is not predicted to cross the gain row.
+The supply current has risen from the 0.40 mA of the first sizing, whose settling model was optimistic by a factor of 1.5, to 0.59 mA of OTA current and 0.25 mA of bias.
+
+### 5.1 Bias network and CMFB
+
+The bias network (anistage/budget/bias.py) is sized from the same result, at tt. ibias (10 uA) runs in one long nfet finger, whose copies sink each branch. The pfet source and tail gates come from slices of those groups, each with its own cascode (a pcas slice, and an input-pair slice at vcmi), so that the slices' drains sit where the main devices' do. A slice is a whole number of the main device's own fingers, and each sink is matched to its slice within 1 %. The cascode gate levels come from 4 um diodes of the cascodes' type. vbn, the CMFB's reference level, comes from one nfet source finger fed by two tail fingers and one pfet source finger, the proportions of one half, so that vbn is the gate level that balances the half whatever the mirrors' errors. The finger counts of the nfet source, tail and pfet source are chosen to make that slice exact.
+
+| Branch | Current (uA) |
+|---|---:|
+| pfet source gate | 60 |
+| tail gate | 70 |
+| pfet cascode gate | 30 |
+| nfet cascode gate | 59.5 |
+| vbn reference | 22.6 |
+| ibias | 10 |
+
+The CMFB senses each output on C1 (4 units of 4 × 4 um, 138 fF) to the control node, which drives every nfet source finger. C2 (2 units) is charged to vcmo − vbn in phi1 and put across C1 in phi2. The CMFB gates are 0.5/0.5 um, because the charge that 2 um gates injected into 2-unit capacitors moved the output common mode by 36 to 65 mV.
+
+### 5.2 Planted sizing changes
+
+`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target (`make sizing` for ss_sized_from_ff, `make design` for half_input_pair) on the product's tables, and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. The table below is from the `make predictions` run of 2026-12-20 at 23:27 (8 min 30 s, beside other runs).
 
 | Planted change | Least gain (dB) | Least PM (deg) | Largest settling error (%) | Largest noise (uVrms) | Rows crossed |
 |---|---:|---:|---:|---:|---|
-| ss_sized_from_ff | 69.01 (ff_hot) | 71.0 (ss_cold) | 0.1044 (ss_hot) | 128.4 (ff_hot) | settling |
-| half_input_pair | 68.05 (ff_hot) | 74.1 (ss_cold) | 0.1498 (ss_hot) | 129.1 (ff_hot) | settling |
+| ss_sized_from_ff | 69.23 (ss_hot) | 87.5 (ff_hot) | 0.065 (ss_hot) | 128.4 (ff_hot) | none |
+| half_input_pair | 68.20 (ss_hot) | 87.9 (ff_hot) | 0.084 (ss_hot) | 124.9 (ff_hot) | none |
+
+Neither change is predicted to cross a row, so both stand as listed misses. The sizing holds the settling error to half the limit, and halving the input pair at a fixed current raises its gm/ID and halves its gate capacitance, so the loop's crossover moves little.
 
 The budget takes the pfet input pair that the plan names as its default. An nfet input pair was not evaluated.
 
-## 6. CI times
+## 6. Schematics and benches
 
-.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. `make test` builds the gm/ID tables first, because the budget's tests read them, and `make` finds them built. The steps below were timed on a clean clone with an empty HOME, on 8 cores, on 2026-12-20.
+`make schematics` writes xschem schematics and symbols of every cell and bench with jinja2 from build/design/mdac15.json (anistage/schematic), netlists each signed-off cell with xschem in batch and the kit's xschemrc as its LVS reference (build/netlist), and netlists each bench as its deck (build/bench). The generated .sch and .sym files are committed under xschem/ and sign-off holds them equal to the built ones. The primitives of Section 2 keep their SPICE writer as their one schematic source.
 
-| Step | Time |
-|---|---|
-| Python environment (pip into .venv) | about 50 s |
-| make tables | 147 s |
-| pytest (105 tests, ngspice runs included) | 19 s |
-| make check-layout | 1 s |
-| make sizing (two sizings side by side, the real one and the planted ff-for-ss one) | 95 s |
-| make build, the rest (netlists, layouts, LEF) | 2 s |
-| signoff run, whole | 14 s |
-| of which drc, pex, lvs, lef | 8 s, 5 s, 2 s, 0 s, partly in parallel |
-| of which faults (guard_ring_removed) | 4 s |
-| Whole .ci/run | 5 min 35 s |
+Every analog finger is 7 to 15 um wide, inside the model bin that the tables hold, and the replicas of the bias network are slices of the main devices' own fingers. The benches are listed below. Each prints its figures as "name = value", and `signoff sim signoff/mdac15.toml BENCH --schematic --corner NAME --samples 0` runs one on the schematic.
+
+| Bench | What it holds | Figures | Run time a corner |
+|---|---|---|---|
+| loop | the stage composed of its cells, a probe at the OTA output and one between the outputs and the sense pins, the next stage (a second mdac15 and 50 fF a side) sampling in hold and holding in phi1 | ota_gain_db, phase_margin_deg, ugf_mhz, cm_phase_margin_deg, beta | 9 s |
+| noise | the stage composed of its cells with the enables of digit 0, the next stage as its MiM capacitors | input_uvrms, sampled_uvrms, hold_uvrms, left_out_uvrms, and at tt tran_uvrms and tran_error_pct | 5 s, tt 14 min |
+| supply | the whole mdac15 and the next stage in antiphase, DC input, swap toggling | ota_ma | 1 to 3 min |
+
+- The loop is closed for DC alone through dc=1k, ac=1e15 resistors in series with a (vcmi − vcmo) source, and the CMFB node is held by a bench-only servo through the same kind of resistor. A bench whose output common mode is more than 10 mV from vcmo at its operating point stops with "operating point failed", as it does with the control node left floating (a test).
+- The return ratio is taken from a voltage and a unit current injection at each break, with both the forward and the reverse coupling of the two sides, T = −(H·Zb + K·Za)/(Za + Zb). A test holds it to a two-port of known parts.
+- noise.input_uvrms is the sampled kT/C, 2kT·C_total/(Cs + Cf)², from C_total and Cs + Cf measured at the summing node in phi1, plus the hold-phase .noise from 12.5 kHz to 10 GHz over the stage gain of 2. A fully-on nfet's negative thermal noise is left out and reported (left_out_uvrms); where it is a transmission gate's, the pfet's part scaled by gn/gp stands in for it, which is 4kT·Ron of the whole gate. The next stage's own switches are not in the figure, because their noise is the next stage's.
+- At tt the noise bench also holds 800 residues from a DC input with trrandom sources in place of the noise: the OTA's input-referred density from the .noise result at fdota's input pins, 4kT·Ron in series with each bottom plate, and 4kT·(Ron + 5 kΩ) in series with each summing-node switch. The bench resistor slows the sampling network to 10 ns, so that random steps of 2 ns carry its kT/C, which does not depend on the resistance. Half the spread of the held residues must agree with input_uvrms within 15 %, or input_uvrms is void.
+- Every transient starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, runs 10 warm-up periods and voids its figure when the output common mode at the end of the last hold phase is more than 10 mV from vcmo.
+
+At tt the static case of the run of 23:28 holds half the spread of its 800 residues at 100.1 uVrms against input_uvrms of 108.0 uVrms, 7.3 % apart. It reads low by construction, by about 3 % of the sampled power that the 2 ns random steps cut and by the flicker noise that it cannot carry (anistage:miss:static_noise_bias).
+
+The phi1 common-mode probe puts the next stage in hold, where only its open input gates and the comparators load the outputs. The loop bench run with `--at next_samples=1` puts it back in sampling, as the plan first had it. At ss_hot, where the two differ most, the common-mode crossover in phi1 is 64.0 MHz with the next stage holding and 13.7 MHz with it sampling, and the phase margin 78.5° against 88.2° (runs of 2026-12-20 at 23:30).
+
+## 7. Budget against simulation
+
+The table below holds each figure of the sized design as the budget predicts it (`make sizing` of 2026-12-20 at 23:22) and as the schematic simulates it (`signoff sim ... --schematic --samples 0` of 2026-12-20 at 23:30 for loop and noise, of 23:28 for supply, of 23:28 for the noise at tt). The budget does not predict the common-mode loop.
+
+| Corner | Gain (dB) | PM (deg) | UGF (MHz) | CM PM (deg) | Noise (uVrms) | Sampled kT/C (uVrms) | β | Current (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 71.5 / 72.2 | 88.4 / 86.9 | 45.4 / 46.2 | — / 80.1 | 102.8 / 108.0 | 86.3 / 90.1 | 0.380 / 0.388 | 0.840 / 0.848 |
+| ss_cold | 72.8 / 72.5 | 90.2 / 87.8 | 50.1 / 49.8 | — / 79.2 | 84.9 / 87.7 | 70.1 / 72.6 | 0.393 / 0.401 | 0.840 / 0.848 |
+| ss_hot | 69.5 / 70.2 | 89.5 / 87.8 | 34.8 / 35.2 | — / 78.5 | 109.7 / 115.1 | 91.7 / 95.2 | 0.393 / 0.399 | 0.840 / 0.849 |
+| ff_cold | 73.0 / 73.3 | 87.0 / 86.1 | 57.4 / 58.1 | — / 81.8 | 98.3 / 103.4 | 83.0 / 87.0 | 0.365 / 0.375 | 0.840 / 0.849 |
+| ff_hot | 69.6 / 70.6 | 87.0 / 86.3 | 40.1 / 41.1 | — / 81.1 | 127.3 / 135.9 | 108.6 / 114.2 | 0.366 / 0.372 | 0.840 / 0.850 |
+
+Every figure lies within the bounds the budget is held to: 1.5 dB of gain, 5° of phase margin, 15 % of unity-gain frequency, 10 % of noise and 5 % of current. The budget reads the noise 3 to 7 % low, most of it in the sampled kT/C, and the gain 0.3 dB high to 1.0 dB low. The first comparisons missed, and each was corrected at its cause. In the budget, the input pair's gate-drain capacitance, multiplied by the folding node's swing, had been left out (β 0.39 against 0.36), the folding node's own share of the signal current had been left out (1.2 dB of gain), and the sources' headroom had been taken as 100 mV at every corner, where the bias diodes give 40 to 95 mV more at the hot corners (1.7 dB of gain at ss_hot). In the design, bias diodes 1.2 um wide lay outside the model bin of the tables, and bias slices rounded to whole fingers put 17 % more current in the output branch.
+
+## 8. CI times
+
+.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. `make test` builds the gm/ID tables first, because the budget's tests read them, and `make` finds them built. The steps below were timed on a clean clone with an empty HOME, on 8 cores, on 2026-12-20 (the run of CI_DATE).
+
+CI_TABLE
