@@ -181,6 +181,20 @@ Every figure lies within the bounds the budget is held to: 1.5 dB of gain, 5° o
 
 ## 8. CI times
 
-.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. `make test` builds the gm/ID tables first, because the budget's tests read them, and `make` finds them built. The steps below were timed on a clean clone with an empty HOME, on 8 cores, on 2026-12-20 (the run of CI_DATE).
+.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. `make test` builds the gm/ID tables first, because the budget's tests read them, and `make` finds them built. The steps below were timed on a clean clone with an empty HOME, on 8 cores, on 2026-12-20 (the run that started at 23:42, whose signoff run ended in the fault that Section 5.2 lists, mended by its pending row before the landing).
 
-CI_TABLE
+| Step | Time |
+|---|---|
+| Python environment (pip into .venv) | 1 min 0 s |
+| make tables | 1 min 24 s |
+| pytest (183 tests, ngspice runs included) | 2 min 7 s |
+| make sizing | about 2 min |
+| make predictions (the ss_sized_from_ff copy sized again, the half_input_pair copy written again) | 8 min 40 s |
+| make schematics, netlists, layouts, views | 6 s |
+| signoff run, whole | 13 min 15 s |
+| of which spec (loop, noise and supply at five corners, 30 loop samples at tt, the static noise case at tt) | 12 min 16 s |
+| of which faults (guard_ring_removed, half_input_pair_gain) | 58 s |
+| of which drc, pex, lvs, lef, rebuilt | 11 s, 6 s, 2 s, 0 s, 0 s |
+| Whole .ci/run | 28 min 31 s |
+
+The static noise case at tt, one transient of about 12 minutes on one thread, is the longest single run. The work was not timed on 2 cores. Summed over the steps that run one at a time, and with the benches spread over two threads, it comes to about 40 minutes.
