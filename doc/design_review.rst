@@ -57,13 +57,13 @@ now in the plan and what will cover each one.
      - The startup row at ss_cold and ff_hot (≤ 10 mV at 5 us), and a bench
        test that fails on a floating control node.
      - 2.1, 4, 11
-     - Built. fdota brings out cmfb; the loop and noise benches servo it and
-       stop with "operating point failed" when the output common mode is
-       more than 10 mV off
+     - Built. fdota brings out cmfb, and the loop and noise benches servo it
+       and stop with "operating point failed" when the output common
+       mode is more than 10 mV off
        (test_floating_control_node_stops_the_loop_bench). The supply
        bench starts from an .ic on cmfb and the outputs and voids its
        figure past 10 mV
-       (test_failed_common_mode_check_stops_the_bench); its runs end 0
+       (test_failed_common_mode_check_stops_the_bench). Its runs end 0
        to 6 mV from vcmo. The startup bench is not built yet:
        mdac15:spec:startup.
    * - S2
@@ -87,8 +87,8 @@ now in the plan and what will cover each one.
        kT/C agree with a hand calculation and with the loop and noise
        benches within 10 %
        (test_feedback_and_sampled_noise_of_the_sized_design_by_hand and
-       _against_the_benches); the README, Section 7, holds every figure
-       against the benches at every corner.
+       its pair against the benches). The README, Section 7, holds every
+       figure against the benches at every corner.
    * - S3
      - The slew relation I_tail/(2·C_L) holds only while the folded branch
        carries enough current. At 0.6 mA the branch carries about 100 uA,
@@ -152,8 +152,9 @@ now in the plan and what will cover each one.
        8 cores.
      - CI times recorded in the README at every issue.
      - 8, 17
-     - CI runs make test and then make, with sign-off once; fault builds use
-       make design and make layouts. Times in the README, Section 8.
+     - CI runs make test and then make, with sign-off once. The fault builds
+       use make design and make layouts. Times are in the README,
+       Section 8.
    * - S7
      - The common-mode loop is probed in the wrong place. With the CMFB
        inside a flat fdota, a probe at its outputs leaves the common-mode
@@ -272,7 +273,7 @@ The minor findings are listed in the table below in the same form.
      - The noise row.
      - 2.1, 3
      - Built. The budget has the hold switches and MiM low at the ff corners
-       (127 uVrms at ff_hot); the noise bench reads 136 uVrms there and
+       (127 uVrms at ff_hot). The noise bench reads 136 uVrms there and
        reports what it left out (left_out_uvrms, 1 to 8 uVrms).
 
 -----------------------------------

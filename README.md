@@ -117,7 +117,7 @@ The supply current has risen from the 0.40 mA of the first sizing, whose settlin
 
 ### 5.1 Bias network and CMFB
 
-The bias network (anistage/budget/bias.py) is sized from the same result, at tt. ibias (10 uA) runs in one long nfet finger, whose copies sink each branch. The pfet source and tail gates come from slices of those groups, each with its own cascode (a pcas slice, and an input-pair slice at vcmi), so that the slices' drains sit where the main devices' do. A slice is a whole number of the main device's own fingers, and each sink is matched to its slice within 1 %. The cascode gate levels come from 4 um diodes of the cascodes' type. vbn, the CMFB's reference level, comes from one nfet source finger fed by two tail fingers and one pfet source finger, the proportions of one half, so that vbn is the gate level that balances the half whatever the mirrors' errors. The finger counts of the nfet source, tail and pfet source are chosen to make that slice exact.
+The bias network (anistage/budget/bias.py) is sized from the same result, at tt. ibias (10 uA) runs in one long nfet finger, whose copies sink each branch. The pfet source and tail gates come from slices of those groups, each with its own cascode (a pcas slice, and an input-pair slice at vcmi), so that the slices' drains sit where the main devices' do. A slice is a whole number of the main device's own fingers, and each sink is matched to its slice within 1 %. The cascode gate levels come from 4 um diodes of the cascodes' type. vbn, the CMFB's reference level, comes from one nfet source finger fed by two tail fingers and one pfet source finger, the proportions of one half, so that vbn is the gate level that balances the half whatever the mirrors' errors. The finger counts of the nfet source, tail and pfet source are chosen to make that slice exact. The branches draw the currents below from vdda at tt.
 
 | Branch | Current (uA) |
 |---|---:|
@@ -157,7 +157,7 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 
 - The loop is closed for DC alone through dc=1k, ac=1e15 resistors in series with a (vcmi − vcmo) source, and the CMFB node is held by a bench-only servo through the same kind of resistor. A bench whose output common mode is more than 10 mV from vcmo at its operating point stops with "operating point failed", as it does with the control node left floating (a test).
 - The return ratio is taken from a voltage and a unit current injection at each break, with both the forward and the reverse coupling of the two sides, T = −(H·Zb + K·Za)/(Za + Zb). A test holds it to a two-port of known parts.
-- noise.input_uvrms is the sampled kT/C, 2kT·C_total/(Cs + Cf)², from C_total and Cs + Cf measured at the summing node in phi1, plus the hold-phase .noise from 12.5 kHz to 10 GHz over the stage gain of 2. A fully-on nfet's negative thermal noise is left out and reported (left_out_uvrms); where it is a transmission gate's, the pfet's part scaled by gn/gp stands in for it, which is 4kT·Ron of the whole gate. The next stage's own switches are not in the figure, because their noise is the next stage's.
+- noise.input_uvrms is the sampled kT/C, 2kT·C_total/(Cs + Cf)², from C_total and Cs + Cf measured at the summing node in phi1, plus the hold-phase .noise from 12.5 kHz to 10 GHz over the stage gain of 2. A fully-on nfet's negative thermal noise is left out and reported (left_out_uvrms). Where it is a transmission gate's, the pfet's part scaled by gn/gp stands in for it, which is 4kT·Ron of the whole gate. The next stage's own switches are not in the figure, because their noise is the next stage's.
 - At tt the noise bench also holds 800 residues from a DC input with trrandom sources in place of the noise: the OTA's input-referred density from the .noise result at fdota's input pins, 4kT·Ron in series with each bottom plate, and 4kT·(Ron + 5 kΩ) in series with each summing-node switch. The bench resistor slows the sampling network to 10 ns, so that random steps of 2 ns carry its kT/C, which does not depend on the resistance. Half the spread of the held residues must agree with input_uvrms within 15 %, or input_uvrms is void.
 - Every transient starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, runs 10 warm-up periods and voids its figure when the output common mode at the end of the last hold phase is more than 10 mV from vcmo.
 
@@ -181,20 +181,20 @@ Every figure lies within the bounds the budget is held to: 1.5 dB of gain, 5° o
 
 ## 8. CI times
 
-.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. `make test` builds the gm/ID tables first, because the budget's tests read them, and `make` finds them built. The steps below were timed on a clean clone with an empty HOME, on 8 cores, on 2026-12-20 (the run that started at 23:42, whose signoff run ended in the fault that Section 5.2 lists, mended by its pending row before the landing).
+.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. `make test` builds the gm/ID tables first, because the budget's tests read them, and `make` finds them built. The steps below were timed on a clean clone with an empty HOME, on 8 cores, in the CI run that started on 2026-12-21 at 00:12 and ended in SIGNOFF OPEN.
 
 | Step | Time |
 |---|---|
 | Python environment (pip into .venv) | 1 min 0 s |
-| make tables | 1 min 24 s |
-| pytest (183 tests, ngspice runs included) | 2 min 7 s |
+| make tables | 1 min 28 s |
+| pytest (183 tests, ngspice runs included) | 2 min 30 s |
 | make sizing | about 2 min |
-| make predictions (the ss_sized_from_ff copy sized again, the half_input_pair copy written again) | 8 min 40 s |
+| make predictions (the ss_sized_from_ff copy sized again, the half_input_pair copy written again) | 9 min 22 s |
 | make schematics, netlists, layouts, views | 6 s |
-| signoff run, whole | 13 min 15 s |
-| of which spec (loop, noise and supply at five corners, 30 loop samples at tt, the static noise case at tt) | 12 min 16 s |
-| of which faults (guard_ring_removed, half_input_pair_gain) | 58 s |
-| of which drc, pex, lvs, lef, rebuilt | 11 s, 6 s, 2 s, 0 s, 0 s |
-| Whole .ci/run | 28 min 31 s |
+| signoff run, whole | 13 min 32 s |
+| of which spec (loop, noise and supply at five corners, 30 loop samples at tt, the static noise case at tt) | 12 min 31 s |
+| of which faults (guard_ring_removed, half_input_pair_gain) | 60 s |
+| of which drc, pex, lvs, lef, rebuilt | 12 s, 8 s, 3 s, 0 s, 1 s |
+| Whole .ci/run | 30 min 9 s |
 
-The static noise case at tt, one transient of about 12 minutes on one thread, is the longest single run. The work was not timed on 2 cores. Summed over the steps that run one at a time, and with the benches spread over two threads, it comes to about 40 minutes.
+The static noise case at tt, one transient of about 12 minutes on one thread, is the longest single run, and the second sizing in make predictions the longest step before sign-off. The work was not timed on 2 cores. The steps that run one at a time add up to about 18 minutes there, and sign-off's benches, spread over two threads, to about 20 more.
