@@ -8,7 +8,8 @@ VENV   := .venv
 RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python
 CONFIG := signoff/mdac15.toml
 
-.PHONY: all build test tables sizing design predictions schematics layouts netlists views check-layout signoff clean
+.PHONY: all build test tables sizing design predictions schematics layouts netlists views check-layout signoff clean \
+        residue-check
 
 all: $(VENV)/installed
 	$(MAKE) build
@@ -27,7 +28,7 @@ $(VENV)/installed: pyproject.toml
 # Build: everything up to views
 # ---------------------------------------------------------------------------
 
-build: tables sizing predictions schematics netlists layouts views
+build: tables sizing schematics netlists layouts views
 
 tables: build/gmid/complete
 
@@ -77,6 +78,21 @@ test: $(VENV)/installed build/gmid/complete
 
 signoff:
 	signoff run $(CONFIG)
+
+# The residue fit on a copy of the stage whose Cs has one more unit than its Cf, so that dC is 1/units by hand
+CHECK := build/check
+residue-check: schematics
+	rm -rf $(CHECK) && mkdir -p $(CHECK)/build/design
+	git ls-files --cached --others --exclude-standard | tar -cf - -T - | tar -xf - -C $(CHECK)
+	cp build/design/mdac15.json $(CHECK)/build/design/
+	ln -s $(CURDIR)/$(VENV) $(CHECK)/$(VENV)
+	patch -p1 -d $(CHECK) < tests/cases/cs_unit_extra.patch
+	$(MAKE) -C $(CHECK) schematics
+	@# the swing row misses at this mismatch, which stops signoff sim with an error after it prints the fit
+	-cd $(CHECK) && signoff sim $(CONFIG) residue --corner tt --schematic --samples 0
+	@# first order 1/units; the equation fitted over both swap states to exact ratios gives their mean
+	@$(RUN) -c 'import json; units = json.load(open("build/design/mdac15.json"))["capacitors"]["units"]; \
+	    print(f"hand value: dc_pct = {100 / units:.3f} to first order, {50 / units + 50 / (units + 1):.3f} fitted")'
 
 clean:
 	rm -rf build

@@ -99,11 +99,13 @@ now in the plan and what will cover each one.
        to about 1.1 mA, inside the current row.
      - A budget test, and the settling row at ss_hot.
      - 3, 10
-     - Built. Slew is min(I_tail/2, I_branch)/C_L with the branch current a
-       sizing variable, and the sizing lands at 0.59 mA of OTA current
-       and 0.84 mA in all (make sizing). The supply bench reads 0.85 mA.
-       Settling on the schematic is not measured yet:
-       anistage:bench:settle, mdac15:spec:settling.
+     - Built. The settle bench showed that the two sides slew on unequal
+       currents, so the slew rate is now their mean with the branch held at
+       no less than half the tail (R12). The sizing lands at 0.77 mA of OTA
+       current and 1.05 mA in all (make sizing of 2026-12-21 at 03:09).
+       The stage settles to 0.0554 % at ss_hot on the schematic
+       (signoff run of 2026-12-21 at 03:13). The row waits for the
+       layout: mdac15:spec:settling.
    * - S4
      - Static and dynamic errors share one accuracy budget. At A = 2000 and
        β = 0.43 the static error is 0.12 %, and the settling error adds to
@@ -116,8 +118,12 @@ now in the plan and what will cover each one.
      - A budget test, and the pipeline bench.
      - 3, 13
      - Built in the budget: make sizing prints the static, dynamic and total
-       error (0.086, 0.050 and 0.132 %). The pipeline is not built yet:
-       anistage:pipeline:model.
+       error (0.073, 0.050 and 0.122 %). On the schematic the residue fit
+       reads δg of -0.085 to -0.145 % over the corners (signoff sim that
+       ended 2026-12-21 at 03:40), about twice the budget's static error
+       of 0.054 to 0.073 %, because the fit takes every gain error and not
+       only the OTA's. The settle bench reads the dynamic part. The
+       pipeline is not built yet: anistage:pipeline:model.
    * - S5
      - A planted sizing fault can stay inside the sizing margin. With ibias
        fixed, gm of the PMOS input device moves only 1.7 % between ss and ff
@@ -135,11 +141,14 @@ now in the plan and what will cover each one.
      - Built. make predictions applies each planted patch to a copy, builds it
        by the narrowest target and evaluates it with the right tables
        (tests on a patch that does not apply and a copy whose build
-       fails). Neither change crosses a row in the budget, so both are
-       listed: anistage:miss:ss_sized_from_ff_prediction,
-       anistage:miss:half_input_pair_gain_prediction,
-       anistage:miss:half_input_pair_settling_prediction.
-       half_input_pair_gain is a fault entry on the schematic.
+       fails). With the settling model of R12 and R14, ss_sized_from_ff is
+       predicted to settle to 0.103 % at ss_hot and crosses the settling
+       row, and on the schematic it settles to 0.106 %. The halved pair
+       crosses no row (0.076 % predicted, 0.087 % simulated, 69.2 dB), so
+       it is listed: anistage:miss:half_input_pair_gain_prediction and
+       anistage:miss:half_input_pair_settling_prediction. All three are
+       fault entries, pending until the stage has a layout, because their
+       rows fail without the fault until then.
    * - S6
      - Sign-off would run twice and CI would not fit. make ended in signoff
        run and CI ran it again (about 93 min), and a fault rebuilt with make
@@ -244,8 +253,9 @@ The minor findings are listed in the table below in the same form.
        time step must move settle.error_pct by less than 0.01 %.
      - That settle bench run, recorded.
      - 12
-     - reltol=1e-4 is set in signoff/mdac15.toml. The settle bench and its
-       halved-step run are not built yet: anistage:bench:settle.
+     - Built. At ss_hot settle.error_pct is 0.0554 % with reltol=1e-4 and a
+       2 ns step, and 0.0590 % with both halved (--at fine=1), 0.0036 %
+       apart (signoff sim that ended 2026-12-21 at 03:16).
    * - M4
      - The DC-closing resistor of the loop bench biased the summing node at
        1.65 V instead of vcmi.
@@ -304,8 +314,10 @@ and from measuring the design. They are listed in the same form.
        scale residue is measured in the cycle after the opposite one.
      - The settle bench.
      - 2.1, 11
-     - The supply bench clocks the next stage in antiphase. The settle bench is
-       not built yet: anistage:bench:settle.
+     - Built. At ss_hot the stage settles to 0.0554 % with the next stage in
+       antiphase and to 0.0186 % with it always sampling (--at
+       old_clocking=1), three times less (signoff run of 2026-12-21 at
+       03:13 and signoff sim that ended at 03:18).
    * - R2
      - The phi1 common-mode probe loaded the outputs with a sampling next
        stage, which is absent in phi1, and so read the margin at a
@@ -315,9 +327,9 @@ and from measuring the design. They are listed in the same form.
        and the comparators.
      - The cm_phase_margin row.
      - 2.1, 11
-     - Built. At ss_hot the phi1 crossover is 64.0 MHz with the next stage
-       holding and 13.7 MHz with it sampling, and the margin 78.5
-       against 88.2 deg (loop bench with --at next_samples=1).
+     - Built. At ss_hot the phi1 crossover is 46.2 MHz with the next stage
+       holding and 12.4 MHz with it sampling, and the margin 78.3
+       against 87.7 deg (loop bench with --at next_samples=1, 2026-12-21).
    * - R3
      - The budget predicted settling 1.5 times faster than a second simulation
        of its own design. Switch RC branches lumped into pure poles gave
@@ -415,6 +427,59 @@ and from measuring the design. They are listed in the same form.
      - 4
      - Built. The output common mode still sits about 8 mV higher in phi1 than
        in hold: anistage:miss:cm_phi1_offset.
+
+   * - R11
+     - Found by the settle bench: the output short opened with phi1, so the OTA
+       ran open loop through the 2 ns gap before phi2 and its outputs left
+       for the rail the wrong way, up to 1 V differential, before Cf closed.
+       The stage settled to 0.168 % at ss_hot.
+     - Serious
+     - The short is driven by the complement of phi2, decoded in ctrl, so it
+       holds the outputs through both gaps and opens as Cf closes.
+     - The settle bench.
+     - 5, 11
+     - Built. The same design then settled to 0.094 % at ss_hot.
+   * - R12
+     - The budget's step and slew did not match the settle bench. The next
+       stage's held charge adds about 0.6 of a step to the travel, and the
+       two sides slew on unequal currents, whose mean sets the differential
+       rate. A bare mean let the sizing drop the branch to a quarter of
+       half the tail, and the cascode then cut off while slewing and the
+       output common mode ran 15 to 27 mV off.
+     - Serious
+     - The travel includes the next stage's share of the output capacitance,
+       the slew rate is the mean of the two sides, and the branch is held
+       at no less than half the tail.
+     - test_slew_rate_by_hand, test_held_share_by_hand and the settle bench.
+     - 3, 10
+     - Built.
+   * - R13
+     - Found by the residue bench: the summing-node switches, 68.7 um a device,
+       injected charge that the plate switches' signal-dependent resistance
+       divided unevenly, so the residue bent by up to 4.3 mV from the line
+       fitted by the residue equation. An ideal summing-node switch, or
+       ideal plate switches, took it away. A switch of a seventh of the
+       width left a straight line.
+     - Serious
+     - The summing-node switch is sized for 0.75 ns with both capacitors at
+       vcmi, about 10 um a device.
+     - The residue bench.
+     - 5, 10
+     - Built.
+   * - R14
+     - With the smaller summing-node switch the next stage's top switch and
+       capacitors form a doublet in this stage's load. It lifts the
+       crossover and the phase margin while it slows the tail, which the
+       pole models cannot see. The budget also took the summing-node
+       switch's resistance at 2.15 V, where it is two to three times that
+       at vcmi.
+     - Serious
+     - Settling also follows the step response of the hold network from its
+       modes, and the summing-node switch's resistance is taken at vcmi.
+     - test_network_step_of_a_one_pole_loop_by_hand and
+       test_doublet_of_the_next_summing_node_switch_slows_the_tail.
+     - 3, 10
+     - Built.
 
 -------------
 5. References

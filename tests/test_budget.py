@@ -6,6 +6,7 @@ import dataclasses
 import json
 import math
 
+import numpy as np
 import pytest
 
 from anistage.budget import loop, mim, ota, predict, residue, sizing, stage as stage_module
@@ -48,6 +49,13 @@ def test_phase_margin_of_one_pole_at_unity_by_hand():
 def test_two_pole_step_tends_to_one_pole():
     # with the second pole far out, the error after 5 time constants is exp(-5) = 0.674 %
     assert residue.step_error(1e8, 1e14, 5e-8) == pytest.approx(math.exp(-5), rel=0.01)
+
+
+def test_slew_rate_by_hand():
+    # branch 110 uA under half the 360 uA tail: (110 + 180) / 2 = 145 uA into 3 pF, 48.3 V/us a side
+    assert residue.slew_rate(360e-6, 110e-6, 3e-12) == pytest.approx(48.33e6, rel=1e-3)
+    # branch above half the tail: both sides move half the tail, 60 V/us
+    assert residue.slew_rate(360e-6, 250e-6, 3e-12) == pytest.approx(60e6, rel=1e-3)
 
 
 def test_one_pole_settling_with_slewing_by_hand():
@@ -97,6 +105,54 @@ def test_hold_loop_one_pole_by_hand():
     crossover, margin = loop.margin(network)
     assert crossover == pytest.approx(3.478e8, rel=1e-3)
     assert margin == pytest.approx(90.0, abs=0.1)
+
+
+def test_held_share_by_hand():
+    # the next stage's two 0.5 pF capacitors and 0.1 pF of plate sides a side hold 1.2 of 2.756 pF at the output
+    network = hold_loop(c_plate_next=0.1e-12)
+    assert network.load(1e6) == pytest.approx(2.756e-12, rel=1e-3)
+    assert network.held_share(1e6) == pytest.approx(1.2 / 2.756, rel=1e-3)
+    assert hold_loop(c_next=0.25e-12).held_share(1e6) < network.held_share(1e6)
+
+
+def test_network_settling_of_one_exponential_by_hand():
+    # error e^(-t/5 ns), no slewing: 0.05 % after 5 ln 2000 = 38.0 ns, e^-8 = 3.35e-4 at 40 ns
+    times = np.linspace(0.0, 200e-9, 10001)
+    found, time, slewing = residue.network_settling(0.5, 1e9, 2e8, times, np.exp(-times / 5e-9), 40e-9, 5e-4)
+    assert slewing == 0.0
+    assert time == pytest.approx(38.0e-9, abs=0.03e-9)
+    assert found == pytest.approx(math.exp(-8), rel=1e-3)
+    # slewing at 25 V/us from 0.5 V down to 25e6 / 2e8 = 0.125 V takes 15 ns, and the tail starts from a quarter
+    found, time, slewing = residue.network_settling(0.5, 25e6, 2e8, times, np.exp(-times / 5e-9), 40e-9, 5e-4)
+    assert slewing == pytest.approx(15e-9)
+    assert time == pytest.approx(15e-9 + 5e-9 * math.log(500), abs=0.03e-9)
+
+
+def realistic_loop(**changes):
+    parts = dict(gm=2e-3, g_up=1e-9, g_cascode=1e-2, c_fold=50e-15, c_out=1e-12, r_plate=1.0, c_plate_f=10e-15,
+                 c_plate_s=10e-15, cf=1e-12, cs=1e-12, cp=0.25e-12, r_next=1.0, c_next=0.5e-12, c_plate_next=10e-15,
+                 r_top_next=1.0, cp_next=10e-15)
+    parts.update(changes)
+    return loop.HoldLoop(**parts)
+
+
+def test_network_step_of_a_one_pole_loop_by_hand():
+    # Cs feeds the step through Cf ahead of the OTA, a right-half-plane zero at gm/Cf, so the error starts
+    # at 1 + ω_c·Cf/gm and falls as e^(-ω_c·t)
+    network = realistic_loop()
+    crossover, _ = loop.margin(network)
+    times = np.array([5e-9, 10e-9])
+    error, _ = network.step_response(times)
+    start = 1 + crossover * network.cf / network.gm
+    assert error == pytest.approx(-start * np.exp(-crossover * times), rel=0.03)
+
+
+def test_doublet_of_the_next_summing_node_switch_slows_the_tail():
+    times = np.linspace(0.0, 200e-9, 10001)
+    network = realistic_loop(r_top_next=3e3)
+    crossover, _ = loop.margin(network)
+    _, time, _ = residue.network_settling(0.5, 1e9, crossover, times, network.step_response(times)[0], 40e-9, 5e-4)
+    assert time > 1.3 * residue.settling_time(0.5, 1e9, crossover, None, 5e-4)
 
 
 def test_switch_branch_is_a_pole_zero_pair():

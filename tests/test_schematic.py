@@ -110,7 +110,7 @@ def expected_enables(phi2, swap, dp, dm):
     dac_s, dac_f = phi2 and not swap, phi2 and swap
     return {"s_out": phi2 and swap, "f_out": phi2 and not swap,
             "s_up": dac_s and up, "s_dn": dac_s and down, "s_zero": dac_s and zero,
-            "f_up": dac_f and up, "f_dn": dac_f and down, "f_zero": dac_f and zero}
+            "f_up": dac_f and up, "f_dn": dac_f and down, "f_zero": dac_f and zero, "short": not phi2}
 
 
 def test_ctrl_decodes_every_input_and_both_digits_high_as_zero(built, tmp_path):
@@ -275,3 +275,67 @@ def test_feedback_and_sampled_noise_of_the_sized_design_against_the_benches(buil
     assert loop["beta"] == pytest.approx(tt["beta"], rel=0.10)
     assert noise["sampled_uvrms"] == pytest.approx(tt["sampled_uv"], rel=0.10)
     assert "tran_uvrms" not in noise
+
+
+# ---------------------------------------------------------------------------
+# Clock and input sequences of the transient benches
+# ---------------------------------------------------------------------------
+
+def waveform(text):
+    """(times in ns, levels) of a generated pwl source, {vdd} read as 3.3 V."""
+    tokens = re.fullmatch(r"pwl\((.*)\)", text).group(1).replace("{vdd}", "3.3").split()
+    return [float(token[:-1]) for token in tokens[::2]], [float(token) for token in tokens[1::2]]
+
+
+def level(points, time):
+    times, levels = points
+    for index in range(1, len(times)):
+        if time <= times[index]:
+            fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return levels[index - 1] + fraction * (levels[index] - levels[index - 1])
+    return levels[-1]
+
+
+def sequence_sources(sequence):
+    return {instance.name: waveform(instance.params["value"]) for instance in sequence.sources()
+            if instance.name.startswith("V")}
+
+
+@pytest.mark.parametrize("which", ["settle", "residue"])
+def test_clocks_never_overlap_and_the_next_stage_runs_in_antiphase(which):
+    sequence = getattr(benches, f"{which}_sequence")()[0]
+    sources = sequence_sources(sequence)
+    _, stop = sequence.starts()
+    for step in range(int(stop * 4)):
+        time = step / 4
+        high = {name: level(sources[name], time) > 0.3 for name in ("Vphi1", "Vphi1e", "Vphi2", "Vnphi1s", "Vnphi2s")}
+        assert not (high["Vphi1"] and high["Vphi2"]) and not (high["Vnphi1s"] and high["Vnphi2s"]), time
+        assert high["Vphi2"] == high["Vnphi1s"] and high["Vphi1"] == high["Vnphi2s"], time
+        assert not high["Vphi1e"] or high["Vphi1"], time
+
+
+def test_settle_cases_follow_the_opposite_full_scale_residue():
+    sequence, samples, _ = benches.settle_sequence()
+    starts, _ = sequence.starts()
+    sources = sequence_sources(sequence)
+    cases = sequence.cycles[benches.WARM_UP:]
+    assert [(cycle["d"], cycle["swap"]) for cycle in cases] == [(1, 0), (-1, 0), (1, 1), (-1, 1)]
+    for index, (cycle, sample) in enumerate(zip(cases, samples), start=benches.WARM_UP):
+        before = sequence.cycles[index - 1]
+        assert sequence.residue(cycle) == -sequence.residue(before) == pytest.approx(cycle["d"] * benches.STAGE.vref)
+        rise = starts[index] + benches.PHI2_RISE
+        assert sample["t_settle"] == pytest.approx((rise + 40) * 1e-9)
+        assert sample["t_final"] == pytest.approx((rise + 1000) * 1e-9)
+        assert level(sources["Vphi2"], sample["t_final"] * 1e9) > 3.2
+        # the next stage holds the residue before, so its digit is that residue's during this phi2
+        held = level(sources["Vndp"], rise + 1) - level(sources["Vndm"], rise + 1)
+        assert held == pytest.approx(3.3 * benches.digit(sequence.residue(before)))
+
+
+def test_residue_sweep_reaches_past_the_range_in_both_swap_states():
+    _, samples, _ = benches.residue_sequence()
+    for sign in (1, -1):
+        inputs = [sample["x"] for sample in samples if sample["n"] == sign]
+        assert min(inputs) == pytest.approx(-1.25) and max(inputs) == pytest.approx(1.25)
+        assert {sample["d"] for sample in samples if sample["n"] == sign} == {-1, 0, 1}
+    assert [benches.digit(value) for value in (-0.26, -0.25, 0.25, 0.26)] == [-1, 0, 0, 1]

@@ -13,6 +13,10 @@ class LoopError(RuntimeError):
     pass
 
 
+TRACE  = 1e-16     # F, added to every node of the step response
+FROZEN = 1e5       # rad/s, modes slower than this stand still over a hold phase
+
+
 @dataclasses.dataclass(frozen=True)
 class HoldLoop:
     """Differential half circuit of the hold phase, Cf in feedback and the next stage sampling.
@@ -118,6 +122,37 @@ class HoldLoop:
         """|v(sum)/v(out)| with the loop closed, at omega."""
         voltages = self.solve(omega, "out", closed=True)
         return abs(voltages[2] / voltages[0])
+
+    def held_share(self, omega):
+        """Share of the output's capacitance in the next stage's bottom plates, which hold the residue before."""
+        return 2.0 * (self.c_next + self.c_plate_next) / self.load(omega)
+
+    def step_response(self, times):
+        """(error, rate) of the closed loop after a step of the DAC level from rest: the output's relative
+        distance from its final value, and its slope over the final value (1/s), at each time."""
+        # The OTA's pin is merged into the output rather than joined to it, and every node gets a trace of
+        # capacitance, so that every mode has a finite time constant and the modes stay well apart.
+        merge = np.eye(len(self.NODES))[:, :-1]
+        merge[self.NODES.index("ota"), self.NODES.index("out")] = 1.0
+        reduce = lambda s: merge.T @ self.admittance(s, closed=True, joined=False) @ merge
+        conductance = reduce(0.0).real
+        capacitance = (reduce(1.0) - reduce(0.0)).real + np.eye(len(self.NODES) - 1) * TRACE
+        source = np.zeros(len(self.NODES) - 1)
+        source[self.NODES.index("cs_plate")] = 1.0 / self.r_plate
+        rates, vectors = np.linalg.eig(-np.linalg.solve(capacitance, conductance))
+        weights = np.linalg.solve(vectors, np.linalg.solve(capacitance, source))
+        # The summing node holds its charge, which leaves one mode at zero rate that the step does not reach.
+        moving = np.abs(rates) > FROZEN
+        if np.any(rates[moving].real >= 0):
+            raise LoopError("the closed hold loop has a mode that does not decay")
+        out = self.NODES.index("out")
+        parts = vectors[out, moving] * weights[moving]
+        rates = rates[moving]
+        final = float((-parts / rates).sum().real)
+        modes = np.exp(np.outer(np.asarray(times, dtype=float), rates))
+        error = (modes @ (parts / rates)).real / final
+        rate = (modes @ parts).real / final
+        return error, rate
 
     def load(self, omega):
         """Capacitance seen at the output with the OTA's gm taken out, at a frequency below every switch pole."""

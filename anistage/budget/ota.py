@@ -246,15 +246,20 @@ def operate(stage, design, sizes, tables, corner, gates=None):
 # Switches
 # ---------------------------------------------------------------------------
 
+STEP_TIMES = np.linspace(0.0, 200e-9, 10001)   # s, grid of the hold loop's step response
+
+
 def switch_widths(stage, design, tables, corners):
-    """W of each transmission gate (nfet and pfet alike) for its Ron·C at the switch corner and level, MiM high."""
+    """W of each transmission gate (nfet and pfet alike) for its Ron·C at the switch corner, MiM high: the plate
+    switches at the switch level, the summing-node switches at vcmi."""
     matches = [one for one in corners if one.name == stage.switch_corner]
     if not matches:
         raise BudgetError(f"the specification has no corner {stage.switch_corner} for the switch share")
     corner = matches[0]
-    conductance = tables.switch(corner.process).conductance(corner.temp, stage.switch_at)
+    gate = tables.switch(corner.process)
     plate = design.units * mim("high").capacitance(UNIT_SIDE)
-    return {"plate": plate / (stage.switch_tau * conductance), "top": 2 * plate / (stage.switch_tau * conductance)}
+    return {"plate": plate / (stage.switch_tau * gate.conductance(corner.temp, stage.switch_at)),
+            "top": 2 * plate / (stage.top_tau * gate.conductance(corner.temp, design.vcmi))}
 
 
 # ---------------------------------------------------------------------------
@@ -274,6 +279,8 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
     gate = tables.switch(corner.process)
     conductance, _ = gate.worst_conductance(corner.temp, stage.out_low, stage.switch_at)
     ron = {name: 1.0 / (conductance * switches[name]) for name in SWITCHES}
+    # the summing-node switches sit at vcmi, where the gate conducts two to three times better
+    ron["top"] = 1.0 / (gate.conductance(corner.temp, design.vcmi) * switches["top"])
     closed = gate.capacitance(corner.temp, stage.vcm, "on")
     opened = gate.capacitance(corner.temp, stage.vcm, "off")
 
@@ -309,9 +316,20 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
     static = 1.0 / abs(network.gain(2 * math.pi * STATIC_HZ))
 
     # settling
-    slew = min(design.tail / 2, design.branch) / load
-    dynamic, settling, slewing = residue.loop_settling(stage.step, slew, crossover, unity, phase, stage.window,
-                                                       accuracy)
+    slew = residue.slew_rate(design.tail, design.branch, load)
+
+    # After the opposite full-scale residue the next stage's plates share their charge with the output as
+    # phi2 closes, so the output starts that share of a step the wrong way.
+    travel = stage.step * (1.0 + network.held_share(crossover / 10.0))
+    wanted = accuracy * stage.step / travel
+    dynamic, settling, slewing = residue.loop_settling(travel, slew, crossover, unity, phase, stage.window, wanted)
+    # The network's own response catches what the pole models leave out, such as the doublet of the next
+    # stage's summing-node switch, which slows the tail while it lifts the crossover.
+    network = residue.network_settling(travel, slew, crossover, STEP_TIMES, network.step_response(STEP_TIMES)[0],
+                                       stage.window, wanted)
+    if network[1] > settling:
+        dynamic, settling, slewing = max(dynamic, network[0]), network[1], network[2]
+    dynamic = max(dynamic, network[0]) * travel / stage.step
 
     # noise, differential at the input
     sampled = residue.sampled_noise(cs, cf, cp, corner.temp)
@@ -334,6 +352,7 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
         "settle_ns": settling * 1e9,
         "static_pct": 100 * static,
         "slewing_ns": slewing * 1e9,
+        "travel_v": travel,
         "unity_mhz": unity / (2 * math.pi) / 1e6,
         "crossover_mhz": crossover / (2 * math.pi) / 1e6,
         "slew_vus": slew * 1e-6,
@@ -346,6 +365,7 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
         "swing_high": high,
         "headroom_in": bias["in"][0] - inp.values["vdsat"] - HEADROOM,
         "headroom_tail": bias["tail"][0] - points["tail"].values["vdsat"] - HEADROOM,
+        "branch_share": design.branch / (design.tail / 2),
         "gm_in_ms": inp.gm * 1e3,
         "current_ma": (design.tail + 2 * design.branch) * 1e3 + BIAS_MA,
         "vgs": {group: points[group].vgs for group in GROUPS},

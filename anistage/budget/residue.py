@@ -4,6 +4,8 @@
 
 import math
 
+import numpy as np
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -110,6 +112,15 @@ def step_error(unity, pole, time):
     return abs((fast * math.exp(slow * time) - slow * math.exp(fast * time)) / (fast - slow))
 
 
+def slew_rate(tail, branch, load):
+    """Slew rate per side of the differential output of a folded cascode.
+
+    The side whose input device takes the whole tail pushes at most the branch current, and the other side
+    pulls half the tail, so the difference slews on the mean of the two.
+    """
+    return (min(tail / 2, branch) + tail / 2) / 2 / load
+
+
 def settling_error(step, slew_rate, unity, pole, window):
     """(relative dynamic error at the end of the window, slewing time) of a step per side.
 
@@ -165,3 +176,30 @@ def loop_settling(step, slew_rate, crossover, unity, margin, window, accuracy):
     two_time = settling_time(step, slew_rate, unity, pole, accuracy)
     slewing = one_slewing if one_time >= two_time else two_slewing
     return max(one_error, two_error), max(one_time, two_time), slewing
+
+
+def network_settling(step, slew_rate, crossover, times, error, window, accuracy):
+    """(error at the window, time to accuracy, slewing time) of a step per side that slews and then follows
+    a loop's own step response, given as its relative error on a grid of times from zero.
+
+    Slewing ends where the loop at its crossover asks for less than the slew rate. The error is the largest
+    that the response still reaches at or after each time, so that a ringing response is not read at a zero
+    crossing.
+    """
+    linear = slew_rate / crossover
+    slewing = max(0.0, (step - linear) / slew_rate)
+    remaining = min(step, linear)
+    envelope = np.maximum.accumulate(np.abs(error)[::-1])[::-1]
+    scale = remaining / step
+    found = 1.0 if slewing >= window else scale * float(np.interp(window - slewing, times, envelope))
+    wanted = accuracy / scale
+    settled = np.nonzero(envelope <= wanted)[0]
+    if not settled.size:
+        return found, slewing + float(times[-1]), slewing
+    index = int(settled[0])
+    time = float(times[index])
+    if index > 0 and envelope[index] > 0:
+        # between grid points the envelope falls exponentially
+        before, after = math.log(envelope[index - 1]), math.log(envelope[index])
+        time -= (times[index] - times[index - 1]) * (math.log(wanted) - after) / (before - after)
+    return found, slewing + time, slewing

@@ -39,9 +39,10 @@ VCMI   = (0.5, 1.65)
 LENGTH = {"in": (0.5, 0.59), "tail": (1.0, 1.99), "nsrc": (1.0, 1.99), "ncas": (1.0, 1.99), "pcas": (1.0, 1.99),
           "psrc": (2.0, 4.0)}
 
-START = {"gm_id": {"in": 14.0, "tail": 10.0, "nsrc": 5.0, "ncas": 6.0, "pcas": 5.0, "psrc": 5.0},
-         "length": {"in": 0.5, "tail": 1.0, "nsrc": 1.4, "ncas": 1.2, "pcas": 1.0, "psrc": 3.0},
-         "tail": 0.3e-3, "branch": 0.1e-3, "units": 9.0, "vcmi": 1.65}
+# near the optimum of the specification, so that the optimiser needs few iterations
+START = {"gm_id": {"in": 14.5, "tail": 10.0, "nsrc": 5.4, "ncas": 10.0, "pcas": 5.0, "psrc": 5.0},
+         "length": {"in": 0.5, "tail": 1.0, "nsrc": 1.9, "ncas": 1.9, "pcas": 1.0, "psrc": 2.6},
+         "tail": 0.38e-3, "branch": 0.19e-3, "units": 9.0, "vcmi": 1.65}
 ITERATIONS = 150
 INSIDE     = 1e-3     # normalised slack the optimiser keeps
 
@@ -114,6 +115,9 @@ def constraints(limits, stage):
                    "the input pair already keeps 100 mV above vdsat"),
         Constraint("headroom_tail", "headroom_tail", "min", 0.0, 0.0, 0.1,
                    "the tail source already keeps 100 mV above vdsat"),
+        Constraint("branch", "branch_share", "min", 1.0, 0.0, 1.0,
+                   "a branch below half the tail cuts the nfet cascode off while the stage slews, and the output "
+                   "common mode then runs off and recovers slowly"),
         Constraint("current", "current_ma", "max", limits.current_ma, 0.2, 1.0,
                    "the bias network's current is an estimate while sizing, and the drawn network's in the design file"),
     ]
@@ -233,6 +237,13 @@ def drawn(widths, counts=None):
     return {name: math.prod(fingers(width, counts.get(name))) for name, width in widths.items()}
 
 
+def refuse_misses(figures, rules, result):
+    missed = misses(figures, rules)
+    if missed:
+        text = "; ".join(f"{rule.name} {value:.4g} at {corner} against {rule.target:.4g}" for rule, corner, value in missed)
+        raise InfeasibleError(f"no design meets the specification within its margins ({result.message.strip()}): {text}")
+
+
 def size(stage, limits, corners, tables, iterations=ITERATIONS):
     """The sized design: continuous first, then the unit count rounded up and the rest sized again.
 
@@ -245,6 +256,8 @@ def size(stage, limits, corners, tables, iterations=ITERATIONS):
     design = dataclasses.replace(design, length={
         group: min(max(round(value / GRID) * GRID, LENGTH[group][0]), LENGTH[group][1])
         for group, value in design.length.items()})
+    # A design that misses a row is refused before its fingers are counted, which may fail for it.
+    refuse_misses(evaluate(stage, design, tables, corners).figures, rules, result)
     tt = next(one for one in corners if one.name == "tt")
     widths = ota.widths(stage, design, tables, tt)
     counts = bias.counts(widths)
@@ -252,10 +265,7 @@ def size(stage, limits, corners, tables, iterations=ITERATIONS):
     switches = drawn(ota.switch_widths(stage, design, tables, corners))
     found = evaluate(stage, design, tables, corners, sizes=sizes, switches=switches)
     found.counts = counts
-    missed = misses(found.figures, rules)
-    if missed:
-        text = "; ".join(f"{rule.name} {value:.4g} at {corner} against {rule.target:.4g}" for rule, corner, value in missed)
-        raise InfeasibleError(f"no design meets the specification within its margins ({result.message.strip()}): {text}")
+    refuse_misses(found.figures, rules, result)
     if mismatch(design.units) > MISMATCH_LIMIT:
         raise InfeasibleError(f"σ(δC) = {mismatch(design.units):.3%} exceeds {MISMATCH_LIMIT:.2%}")
     return found

@@ -29,6 +29,9 @@ class Stage:
     window:     float = 40e-9      # s, settling time from the rising edge of phi2
     comparator: float = 50e-15     # F per side, next-stage comparators
     switch_tau: float = 0.3e-9     # s, Ron·C of each switch in the loop
+    # The summing-node switch's channel charge divides between vcmi and the top plates as the plate switches'
+    # signal-dependent resistance lets it, so a switch sized like the others bends the residue by several mV.
+    top_tau:    float = 0.75e-9    # s, Ron·C of the summing-node switch with both capacitors, at vcmi
     switch_at:  float = 2.15       # V, signal level of the switch share (vrefp)
     switch_corner: str = "ss_cold"
 

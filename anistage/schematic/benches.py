@@ -6,7 +6,7 @@ from ..budget import stage as stage_module
 from . import circuits
 from .xschem import Cell, Instance
 
-NAMES = ("loop", "noise", "supply")
+NAMES = ("loop", "noise", "supply", "residue", "settle", "startup")
 STAGE = stage_module.Stage()
 
 VREFP, VREFN = STAGE.vcm + STAGE.vref / 2, STAGE.vcm - STAGE.vref / 2
@@ -96,12 +96,12 @@ def dc_feedback(ota_outputs, summing, prefix=""):
     return found
 
 
-def next_stage(cells, inputs, clocks, supply="vdda"):
+def next_stage(cells, inputs, clocks, supply="vdda", digit=("0", "0")):
     """The next stage with 50 fF per side of comparator load; clocks are its (phi1, phi1e, phi2) nets."""
     phi1, phi1e, phi2 = clocks
     pins = {"vinp": inputs[0], "vinn": inputs[1], "voutp": "nextp", "voutn": "nextn", "vrefp": "vrefp",
             "vrefn": "vrefn", "vcm": "vcm", "vcmi": "vcmi", "vcmo": "vcmo", "ibias": "ibias2", "phi1": phi1,
-            "phi1e": phi1e, "phi2": phi2, "dp": "0", "dm": "0", "swap": "0", "vdda": supply, "vddd": "vddd",
+            "phi1e": phi1e, "phi2": phi2, "dp": digit[0], "dm": digit[1], "swap": "0", "vdda": supply, "vddd": "vddd",
             "vss": "0"}
     return [circuits.sub("xnext", cells["mdac15"], pins),
             current("Iibias2", supply, "ibias2", "dc {ibias}"),
@@ -187,7 +187,7 @@ def half(kind, vector, plot):
 
 
 def loop_code(design):
-    sweep = "ac dec 20 1 10G"
+    sweep = "ac dec 10 1 10G"
     lines = [parameters(design).strip(), ".param hold=1 next_samples=0", ".control", "set num_threads=1",
              *operating_point_check()]
     runs = {}
@@ -314,6 +314,263 @@ def supply_bench(design, cells):
 
 
 # ---------------------------------------------------------------------------
+# Clock and input sequences
+# ---------------------------------------------------------------------------
+
+PHI2_RISE   = 50.0       # ns into a cycle
+PHI1_FALL   = 47.5
+PHI1E_FALL  = 46.5
+HOLD        = 47.5       # ns of phi2 in a normal cycle
+CHANGE      = 1.0        # ns before a cycle starts, where inputs and digits step
+SETTLE_AT   = 40.0       # ns after phi2 rises
+FINAL_HOLD  = 1000.0     # ns of phi2 in a cycle measured for its final value
+SAMPLE_AT   = 97.0       # ns into a normal cycle, where the residue bench reads the held residue
+STEP        = 2.0        # ns, largest time step of the settle bench
+HELD_STEP   = 5.0        # ns, largest time step of the benches that read only settled levels
+FULL_SCALE  = STAGE.vref
+
+
+def digit(value):
+    """The 1.5-bit decision of a differential level, thresholds at a quarter of vref."""
+    if value > STAGE.vref / 4:
+        return 1
+    if value < -STAGE.vref / 4:
+        return -1
+    return 0
+
+
+def pwl(points):
+    text = " ".join(f"{time:.6g}n {level}" for time, level in points)
+    return f"pwl({text})"
+
+
+class Sequence:
+    """Cycles of this stage, each with its input, digit, swap and phi2 length; the next stage runs in antiphase
+    and decides on this stage's ideal residue of the cycle before."""
+
+    def __init__(self):
+        self.cycles = []
+
+    def add(self, x, swap=0, hold=HOLD):
+        self.cycles.append({"x": x, "d": digit(x), "swap": swap, "hold": hold})
+        return self
+
+    def starts(self):
+        found, time = [], 0.0
+        for cycle in self.cycles:
+            found.append(time)
+            time += PHI2_RISE + cycle["hold"] + 2.5
+        return found, time
+
+    def residue(self, cycle):
+        return 2 * cycle["x"] - cycle["d"] * STAGE.vref
+
+    def clock(self, rise, fall, first_high):
+        """Points of a clock that rises and falls at the given times into each cycle (ns, or a function of the
+        cycle), on vddd."""
+        starts, _ = self.starts()
+        points = [(0.0, "{vdd}" if first_high else 0)]
+        for start, cycle in zip(starts, self.cycles):
+            up = start + (rise(cycle) if callable(rise) else rise)
+            down = start + (fall(cycle) if callable(fall) else fall)
+            if up > 0:
+                points += [(up, 0), (up + EDGE * 1e9, "{vdd}")]
+            points += [(down, "{vdd}"), (down + EDGE * 1e9, 0)]
+        return pwl(points)
+
+    def level(self, values):
+        """Points of a level that steps before each cycle starts."""
+        starts, _ = self.starts()
+        text = lambda value: value if isinstance(value, str) else f"{value:.6g}"
+        points = [(0.0, text(values[0]))]
+        for start, previous, value in zip(starts[1:], values, values[1:]):
+            if value != previous:
+                points += [(start - CHANGE, text(previous)), (start - CHANGE + EDGE * 1e9, text(value))]
+        return pwl(points)
+
+    def sources(self):
+        high = lambda flag: "{vdd}" if flag else 0
+        cycles = self.cycles
+        phi2_fall = lambda cycle: PHI2_RISE + cycle["hold"]
+        nphi1e_fall = lambda cycle: PHI2_RISE + cycle["hold"] - 1
+        # the next stage decides on the residue that it sampled during the cycle before
+        next_digits = [0] + [digit(self.residue(cycle)) for cycle in cycles[:-1]]
+        found = [
+            source("Vphi1", "phi1", "0", self.clock(0, PHI1_FALL, True)),
+            source("Vphi1e", "phi1e", "0", self.clock(0, PHI1E_FALL, True)),
+            source("Vphi2", "phi2", "0", self.clock(PHI2_RISE, phi2_fall, False)),
+            source("Vnphi1s", "nphi1s", "0", self.clock(PHI2_RISE, phi2_fall, False)),
+            source("Vnphi1es", "nphi1es", "0", self.clock(PHI2_RISE, nphi1e_fall, False)),
+            source("Vnphi2s", "nphi2s", "0", self.clock(0, PHI1_FALL, True)),
+            source("Vvinp", "vinp", "0", self.level([STAGE.vcm + cycle["x"] / 2 for cycle in cycles])),
+            source("Vvinn", "vinn", "0", self.level([STAGE.vcm - cycle["x"] / 2 for cycle in cycles])),
+            source("Vdp", "dp", "0", self.level([high(cycle["d"] > 0) for cycle in cycles])),
+            source("Vdm", "dm", "0", self.level([high(cycle["d"] < 0) for cycle in cycles])),
+            source("Vswap", "swap", "0", self.level([high(cycle["swap"]) for cycle in cycles])),
+            source("Vndp", "ndp", "0", self.level([high(value > 0) for value in next_digits])),
+            source("Vndm", "ndm", "0", self.level([high(value < 0) for value in next_digits])),
+        ]
+        # old_clocking = 1 keeps the next stage sampling throughout, the clocking of the first benches
+        found += [vcvs("Enphi1", "nphi1", "nphi1m", "nphi1s", "0", "{1 - old_clocking}"),
+                  vcvs("Enphi1m", "nphi1m", "0", "vddd", "0", "{old_clocking}"),
+                  vcvs("Enphi1e", "nphi1e", "nphi1em", "nphi1es", "0", "{1 - old_clocking}"),
+                  vcvs("Enphi1em", "nphi1em", "0", "vddd", "0", "{old_clocking}"),
+                  vcvs("Enphi2", "nphi2", "0", "nphi2s", "0", "{1 - old_clocking}")]
+        return found
+
+    def marks(self, times):
+        """A source with a corner at every measuring time, so that the transient has a point there."""
+        points = [(0.0, 0)]
+        for time in sorted(times):
+            points += [(time - 0.1, 0), (time, 1), (time + 0.1, 0)]
+        return source("Vmark", "mark", "0", pwl(points))
+
+
+def warm_up(sequence):
+    """Full-scale residues of alternating sign, ending negative."""
+    for index in range(WARM_UP):
+        sequence.add(FULL_SCALE if index % 2 == 0 else -FULL_SCALE)
+    return sequence
+
+
+def transient_stage(cells, sequence, times):
+    """This stage and the next, clocked in antiphase from a sequence, with a mark at each measuring time."""
+    instances = [stage_under_test(cells)]
+    instances += supplies() + sequence.sources() + [sequence.marks(times), source("Vvdda2", "vdda2", "0", "dc {vdd}")]
+    instances += next_stage(cells, ("voutp", "voutn"), ("nphi1", "nphi1e", "nphi2"), supply="vdda2",
+                            digit=("ndp", "ndm"))
+    return instances
+
+
+def transient_code(design, stop, waveform, step):
+    """A transient from the sizing's .ic that writes the outputs; fine = 1 halves reltol and the step."""
+    return "\n".join([
+        parameters(design).strip(), ".param fine=0 old_clocking=0", ".csparam fine={fine}", initial(design),
+        ".control", "set num_threads=1", "save v(voutp) v(voutn)",
+        "if fine > 0.5", "  option reltol=5e-5", f"  tran 0.5n {stop * 1e-9:.6g} 0 {step / 2:g}n",
+        "else", f"  tran 1n {stop * 1e-9:.6g} 0 {step:g}n", "end",
+        "set wr_singlescale", "set wr_vecnames", f"wrdata {waveform}.txt v(voutp) v(voutn)", ".endc"])
+
+
+def schedule_base(waveform):
+    return {"waveform": waveform, "vcmo": STAGE.vcm, "cm_limit_v": CM_LIMIT}
+
+
+# ---------------------------------------------------------------------------
+# Settle bench
+# ---------------------------------------------------------------------------
+
+SETTLE_CASES = ((1, 0), (-1, 0), (1, 1), (-1, 1))    # sign of the full-scale residue, swap
+
+
+def settle_sequence():
+    sequence = warm_up(Sequence())
+    for sign, swap in SETTLE_CASES:
+        sequence.add(sign * FULL_SCALE, swap=swap, hold=FINAL_HOLD + 1)
+    starts, stop = sequence.starts()
+    samples = []
+    for (sign, swap), start in zip(SETTLE_CASES, starts[WARM_UP:]):
+        rise = start + PHI2_RISE
+        samples.append({"name": f"{'pos' if sign > 0 else 'neg'}_swap{swap}", "t_settle": (rise + SETTLE_AT) * 1e-9,
+                        "t_final": (rise + FINAL_HOLD) * 1e-9})
+    return sequence, samples, stop
+
+
+def settle_bench(design, cells):
+    """Both full-scale signs in both swap states, each after the opposite residue, against phi2 held 1 us."""
+    sequence, samples, stop = settle_sequence()
+    times = [sample[key] * 1e9 for sample in samples for key in ("t_settle", "t_final")]
+    code = transient_code(design, stop, "settle", STEP)
+    return Cell("settle", "Hold-phase settling of the stage", [], transient_stage(cells, sequence, times), code)
+
+
+def settle_schedule():
+    _, samples, _ = settle_sequence()
+    return schedule_base("settle") | {"samples": samples}
+
+
+# ---------------------------------------------------------------------------
+# Residue bench
+# ---------------------------------------------------------------------------
+
+def residue_inputs():
+    """Differential inputs to 1.25 vref: every 0.2 V inside, every 0.1 V where the residue passes 0.8 V."""
+    inner = [round(0.05 + 0.2 * index, 4) for index in range(5)]
+    outer = [round(0.95 + 0.1 * index, 4) for index in range(4)]
+    return sorted(inner + outer + [-value for value in inner + outer])
+
+
+def residue_sequence():
+    sequence = warm_up(Sequence())
+    for swap in (0, 1):
+        for x in residue_inputs():
+            sequence.add(x * STAGE.vref, swap=swap)
+    starts, stop = sequence.starts()
+    samples = [{"t": (start + SAMPLE_AT) * 1e-9, "x": cycle["x"], "d": cycle["d"], "n": 1 - 2 * cycle["swap"]}
+               for start, cycle in zip(starts[WARM_UP:], sequence.cycles[WARM_UP:])]
+    return sequence, samples, stop
+
+
+def residue_bench(design, cells):
+    """The held residue over an input sweep in both swap states, fitted by the residue equation after the run."""
+    sequence, samples, stop = residue_sequence()
+    code = transient_code(design, stop, "residue", HELD_STEP)
+    return Cell("residue", "Residue transfer of the stage", [],
+                transient_stage(cells, sequence, [sample["t"] * 1e9 for sample in samples]), code)
+
+
+def residue_schedule():
+    _, samples, _ = residue_sequence()
+    return schedule_base("residue") | {"vref": STAGE.vref, "line_limit_v": LINE_LIMIT, "samples": samples}
+
+
+LINE_LIMIT = 1e-3      # V, residue from the line fitted to the inner half
+
+
+# ---------------------------------------------------------------------------
+# Start-up bench
+# ---------------------------------------------------------------------------
+
+RAMP     = 100e-9     # s, supplies and references from 0 V
+STARTUP  = 5e-6       # s, from the start of the ramp to the measurement
+
+
+def startup_bench(design, cells):
+    """Power-up from 0 V with every capacitor discharged, clocks running, DC input, digit 0."""
+    half_input = 0.1
+    ramp = lambda level: f"pwl(0 0 {RAMP:.4g} {level})"
+    instances = [stage_under_test(cells)]
+    instances += [
+        source("Vvdda", "vdda", "0", ramp("{vdd}")),
+        source("Vvddd", "vddd", "0", ramp("{vdd}")),
+        source("Vvddi", "vddi", "0", ramp("{vdd}")),
+        source("Vvrefp", "vrefp", "0", ramp(f"{VREFP:g}")),
+        source("Vvrefn", "vrefn", "0", ramp(f"{VREFN:g}")),
+        source("Vvcm", "vcm", "0", ramp(f"{STAGE.vcm:g}")),
+        source("Vvcmo", "vcmo", "0", ramp(f"{STAGE.vcm:g}")),
+        source("Vvcmi", "vcmi", "0", ramp("{vcmi}")),
+        current("Iibias", "vddi", "ibias", "dc {ibias}"),
+        source("Vvinp", "vinp", "0", ramp(f"{STAGE.vcm + half_input:g}")),
+        source("Vvinn", "vinn", "0", ramp(f"{STAGE.vcm - half_input:g}")),
+        source("Vdp", "dp", "0", "dc 0"), source("Vdm", "dm", "0", "dc 0"), source("Vswap", "swap", "0", "dc 0"),
+        resistor("Rcmp", "voutp", "cmout", "1Meg noisy=0"), resistor("Rcmn", "voutn", "cmout", "1Meg noisy=0"),
+    ]
+    instances += clocks()
+    instances += next_stage(cells, ("voutp", "voutn"), ("nphi1", "nphi1e", "nphi2"), supply="vdda")
+    code = "\n".join([
+        parameters(design).strip(), ".control", "set num_threads=1", "save v(cmout)",
+        f"tran 1n {STARTUP:.4g} 0 {HELD_STEP:g}n uic",
+        f"meas tran cm_mean avg v(cmout) from={STARTUP - 10e-9:.4g} to={STARTUP - 3e-9:.4g}",
+        f"let cm_error_mv = 1000*abs(cm_mean - {STAGE.vcm:g})",
+        "print cm_error_mv", ".endc"])
+    return Cell("startup", "Output common mode after power-up", [], instances, code)
+
+
+def schedules():
+    return {"residue": residue_schedule(), "settle": settle_schedule()}
+
+
+# ---------------------------------------------------------------------------
 # Noise bench
 # ---------------------------------------------------------------------------
 
@@ -350,7 +607,7 @@ def noise_parts(design, cells):
     """This stage from its cells with the decode replaced by the enables of digit 0 and swap 0, and with
     a source in series with each OTA input, each capacitor bottom plate and each summing-node switch."""
     instances = circuits.stage_parts(cells, outputs=("voutp", "voutn"))
-    enables = {name: "0" for name in circuits.ENABLES} | {"f_out": "phi2", "s_zero": "phi2"}
+    enables = {name: "0" for name in circuits.ENABLES} | {"f_out": "phi2", "s_zero": "phi2", "short": "phi1"}
     kept = []
     for instance in instances:
         if instance.name == "xctrl":
@@ -516,4 +773,5 @@ def noise_bench(design, cells):
 
 
 def benches(design, cells):
-    return [loop_bench(design, cells), noise_bench(design, cells), supply_bench(design, cells)]
+    return [loop_bench(design, cells), noise_bench(design, cells), supply_bench(design, cells),
+            residue_bench(design, cells), settle_bench(design, cells), startup_bench(design, cells)]

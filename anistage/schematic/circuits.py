@@ -111,13 +111,14 @@ INV   = gate_cell("inv", ["a"], "inv")
 NAND2 = gate_cell("nand2", ["a", "b"], "nand")
 NAND3 = gate_cell("nand3", ["a", "b", "c"], "nand")
 NOR2  = gate_cell("nor2", ["a", "b"], "nor")
-ENABLES = ("s_out", "f_out", "s_up", "s_dn", "s_zero", "f_up", "f_dn", "f_zero")
+ENABLES = ("s_out", "f_out", "s_up", "s_dn", "s_zero", "f_up", "f_dn", "f_zero", "short")
 CTRL_PORTS = ([(name, "in") for name in ("phi2", "swap", "dp", "dm")] + [(name, "out") for name in ENABLES]
               + [("vddd", "inout"), ("vss", "inout")])
 
 
 def ctrl():
-    """Decode of phi2, swap and the digit into the phase-2 enables of both plates; dp = dm = 1 decodes as 0."""
+    """Decode of phi2, swap and the digit into the phase-2 enables of both plates; dp = dm = 1 decodes as 0.
+    The output short is the complement of phi2, so that it holds the outputs through both non-overlap gaps."""
     supply = {"vddd": "vddd", "vss": "vss"}
 
     def gate(name, cell, inputs, output):
@@ -130,6 +131,7 @@ def ctrl():
         gate("xup", NOR2, ["ndp", "dm"], "up"),
         gate("xdn", NOR2, ["ndm", "dp"], "dn"),
         gate("xzero", NOR2, ["up", "dn"], "zero"),
+        gate("xshort", INV, ["phi2"], "short"),
     ]
     # Cs is the DAC capacitor with swap low, Cf with swap high
     for plate, role in (("s", "nswap"), ("f", "swap")):
@@ -264,7 +266,9 @@ def stage_parts(cells, outputs=("voutp", "voutn"), ota_outputs=None, senses=None
                                      **{name: net(name) for name in ENABLES}, **supply}),
         sub("xtopp", cells["tgtop"], {"a": net("xp"), "b": "vcmi", "en": "phi1e", **supply}),
         sub("xtopn", cells["tgtop"], {"a": net("xn"), "b": "vcmi", "en": "phi1e", **supply}),
-        sub("xshort", cells["tgplate"], {"a": outp, "b": outn, "en": "phi1", **supply}),
+        # Released only as phi2 closes Cf: released with phi1, the OTA ran open loop through the gap and its
+        # outputs left for the rail the wrong way.
+        sub("xshort", cells["tgplate"], {"a": outp, "b": outn, "en": net("short"), **supply}),
     ]
     # the n half takes the opposite reference for the same digit
     for half, vin, out, up, down in (("p", "vinp", outp, "up", "dn"), ("n", "vinn", outn, "dn", "up")):

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -40,6 +41,10 @@ def main(argv=None):
         if args.benches:
             for name in benches.NAMES:
                 print(f"wrote {xschem.netlist(args.out / f'{name}.sch', args.benches, subcircuit=False)}")
+            for name, schedule in benches.schedules().items():
+                path = args.benches / f"{name}.json"
+                path.write_text(json.dumps(schedule, indent=1) + "\n")
+                print(f"wrote {path}")
     except (FileNotFoundError, ValueError, KeyError, xschem.SchematicError, tech.KitError) as error:
         print(f"schematic: {error}", file=sys.stderr)
         return 1

@@ -82,38 +82,39 @@ The `make tables` run of 2026-12-20 at 22:41 on 8 cores, partly loaded, took 2 m
 
 ## 5. Budget and sizing
 
-The budget starts from the residue of the flip-over stage, r = [2x(1 + N·δC/2) − D1(1 + N·δC)·Vref](1 + δg), and maps it onto three quantities: the capacitor size (kT/C with the summing-node parasitic, and MiM mismatch read from the kit's models), the OTA gain (static error from the loop gain at 10 Hz) and the settling time. Noise adds the sampled kT/C, the thermal and flicker noise of the folded cascode through the hold-phase loop and the hold-phase switches. Each Ron·C in the loop is held to 0.3 ns at ss_cold and 2.15 V, which sizes the transmission gates.
+The budget starts from the residue of the flip-over stage, r = [2x(1 + N·δC/2) − D1(1 + N·δC)·Vref](1 + δg), and maps it onto three quantities: the capacitor size (kT/C with the summing-node parasitic, and MiM mismatch read from the kit's models), the OTA gain (static error from the loop gain at 10 Hz) and the settling time. Noise adds the sampled kT/C, the thermal and flicker noise of the folded cascode through the hold-phase loop and the hold-phase switches. Each plate switch's Ron·C is held to 0.3 ns at ss_cold and 2.15 V, which sizes the transmission gates. The summing-node switch is held to 0.75 ns with both capacitors at vcmi, where it sits. Its channel charge divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it, and a switch sized like the others bent the residue by up to 4 mV from the fitted line (Section 7).
 
-The hold phase is evaluated as a small nodal network (anistage/budget/loop.py) rather than as a list of poles. Every switch is its on-resistance, so the capacitor it feeds forms a pole-zero pair with it. The input pair's gate-drain capacitance couples the summing node to the folding node, whose swing multiplies it. The folding node keeps its own share of the signal current ahead of the cascode. The phase margin and crossover are read from the return ratio at the OTA's output pin, from one voltage and one current injection as the loop bench does. Settling is slewing from the branch currents, min(I_tail/2, I_branch)/C_L, followed by the slower of two linear responses: the one-pole loop at the predicted crossover, and the two-pole loop at the predicted phase margin. The one-pole figure is the floor, because a pessimistic margin turned into an equivalent second pole gives an optimistic settling time (a test holds this at margins from 89° down to 40°). The cascode gate levels at each corner come from the bias diodes that the sizing corner designs, so the sources' headroom at the other corners is the bias network's, not an assumed 100 mV.
+The hold phase is evaluated as a small nodal network (anistage/budget/loop.py) rather than as a list of poles. Every switch is its on-resistance, so the capacitor it feeds forms a pole-zero pair with it. The input pair's gate-drain capacitance couples the summing node to the folding node, whose swing multiplies it. The folding node keeps its own share of the signal current ahead of the cascode. The phase margin and crossover are read from the return ratio at the OTA's output pin, from one voltage and one current injection as the loop bench does. Settling starts from the worst sequence of the settle bench. After the opposite full-scale residue the next stage's plates hold that residue, and as phi2 closes they share their charge with the output, so the output travels the full-scale step plus that share of it (held_share, about 0.6 of a step). The difference slews on the mean of the two sides' currents, (min(I_tail/2, I_branch) + I_tail/2)/2 per side into C_L, and the branch is held at no less than half the tail, so that the nfet cascode never cuts off while the stage slews. The linear part that follows is the slowest of three responses: the one-pole loop at the predicted crossover, the two-pole loop at the predicted phase margin, and the step response of the nodal network itself, computed from its modes. The one-pole figure is the floor, because a pessimistic margin turned into an equivalent second pole gives an optimistic settling time (a test holds this at margins from 89° down to 40°). The network's own response catches the doublet that the next stage's summing-node switch forms with its capacitors, which lifts the crossover while it slows the tail. The cascode gate levels at each corner come from the bias diodes that the sizing corner designs, so the sources' headroom at the other corners is the bias network's, not an assumed 100 mV.
 
 `make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes, and the same tables give the same file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
 
-The table below is from the `make sizing` run of 2026-12-20 at 23:22 (4 min 14 s) on the tables of the `make tables` run of 22:41.
+The table below is from the `make sizing` run of 2026-12-21 at 03:09 (2 min 35 s) on the tables of the `make tables` run of 2026-12-20 at 22:41.
 
 | Constraint | Value | Limit | Margin | Binding corner |
 |---|---:|---:|---:|---|
-| gain (dB) | 69.54 | ≥ 66 | 3 | ss_hot |
-| phase margin (deg) | 87.0 | ≥ 60 | 5 | ff_hot |
+| gain (dB) | 70.54 | ≥ 66 | 3 | ss_hot |
+| phase margin (deg) | 80.1 | ≥ 60 | 5 | ff_cold |
 | settling time to 0.05 % (ns) | 39.99 | ≤ 40 | half the error limit | ss_hot |
-| noise (uVrms) | 127.3 | ≤ 150 | 20 | ff_hot |
-| output low end (V) | 0.685 | ≤ 1.15 | 0.05 | ff_hot |
-| output high end (V) | 2.271 | ≥ 2.15 | 0.05 | ss_hot |
-| input pair headroom (V) | 1.771 | ≥ 0 | 100 mV in each device | ff_hot |
-| tail headroom (V) | 0.236 | ≥ 0 | 100 mV in each device | ss_cold |
-| supply current (mA) | 0.840 | ≤ 2 | 0.2 | tt |
+| noise (uVrms) | 128.1 | ≤ 150 | 20 | ff_hot |
+| output low end (V) | 0.674 | ≤ 1.15 | 0.05 | ff_hot |
+| output high end (V) | 2.282 | ≥ 2.15 | 0.05 | ss_hot |
+| input pair headroom (V) | 1.775 | ≥ 0 | 100 mV in each device | ff_hot |
+| tail headroom (V) | 0.246 | ≥ 0 | 100 mV in each device | ss_cold |
+| branch over half the tail | 1.001 | ≥ 1 | none | tt |
+| supply current (mA) | 1.048 | ≤ 2 | 0.2 | tt |
 
-At their worst corners the static residue error is 0.086 %, the dynamic error 0.050 % and their sum 0.132 %. The feedback factor is 0.365 to 0.393 and the sampled kT/C noise 70 (ss_cold) to 109 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 9 units of 6 × 6 um each (681 fF nominal, σ(δC) of 0.037 %), the plate switches are 34.3 um and the summing-node switch 68.7 um a device, and vcmi is 1.65 V.
+At their worst corners the static residue error is 0.073 %, the dynamic error 0.050 % and their sum 0.122 %. The feedback factor is 0.370 to 0.398 and the sampled kT/C noise 70 (ss_cold) to 108 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 9 units of 6 × 6 um each (681 fF nominal, σ(δC) of 0.037 %), the plate switches are 34.3 um and the summing-node switch 11.6 um a device, and vcmi is 1.65 V.
 
 | Group | Device | W (um) | Fingers | L (um) | gm/ID at tt (1/V) | ID (uA) |
 |---|---|---:|---:|---:|---:|---:|
-| input pair | pfet_g5v0d10v5 | 246.8 | 25 | 0.5 | 13.8 | 183.5 |
-| tail | pfet_g5v0d10v5 | 444.1 | 52 | 1.0 | 10.0 | 367.0 |
-| nfet source | nfet_g5v0d10v5 | 109.3 | 13 | 1.99 | 5.4 | 294.1 |
-| nfet cascode | nfet_g5v0d10v5 | 104.9 | 11 | 1.0 | 10.6 | 110.6 |
-| pfet cascode | pfet_g5v0d10v5 | 36.3 | 4 | 1.0 | 5.0 | 110.6 |
-| pfet source | pfet_g5v0d10v5 | 134.6 | 13 | 3.01 | 5.0 | 110.6 |
+| input pair | pfet_g5v0d10v5 | 301.0 | 31 | 0.5 | 14.4 | 188.7 |
+| tail | pfet_g5v0d10v5 | 455.7 | 64 | 1.0 | 10.0 | 377.3 |
+| nfet source | nfet_g5v0d10v5 | 143.5 | 16 | 1.99 | 5.4 | 377.5 |
+| nfet cascode | nfet_g5v0d10v5 | 384.5 | 39 | 1.99 | 10.1 | 188.9 |
+| pfet cascode | pfet_g5v0d10v5 | 62.0 | 7 | 1.0 | 5.0 | 188.9 |
+| pfet source | pfet_g5v0d10v5 | 151.8 | 16 | 2.0 | 5.0 | 188.9 |
 
-The supply current has risen from the 0.40 mA of the first sizing, whose settling model was optimistic by a factor of 1.5, to 0.59 mA of OTA current and 0.25 mA of bias.
+The supply current has risen from 0.84 mA of the sizing before the settle bench existed to 0.77 mA of OTA current and 0.28 mA of bias. The branch now carries half the tail, and the travel of the settle bench's worst sequence is 1.6 steps rather than one. The optimiser starts from a point near this optimum, so that it converges in a few minutes. From the generic start it needed 9 min 28 s and found 0.96 mA.
 
 ### 5.1 Bias network and CMFB
 
@@ -121,25 +122,25 @@ The bias network (anistage/budget/bias.py) is sized from the same result, at tt.
 
 | Branch | Current (uA) |
 |---|---:|
-| pfet source gate | 60 |
-| tail gate | 70 |
+| pfet source gate | 70 |
+| tail gate | 100 |
 | pfet cascode gate | 30 |
-| nfet cascode gate | 59.5 |
-| vbn reference | 22.6 |
+| nfet cascode gate | 59.0 |
+| vbn reference | 23.6 |
 | ibias | 10 |
 
 The CMFB senses each output on C1 (4 units of 4 × 4 um, 138 fF) to the control node, which drives every nfet source finger. C2 (2 units) is charged to vcmo − vbn in phi1 and put across C1 in phi2. The CMFB gates are 0.5/0.5 um, because the charge that 2 um gates injected into 2-unit capacitors moved the output common mode by 36 to 65 mV.
 
 ### 5.2 Planted sizing changes
 
-`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target (`make sizing` for ss_sized_from_ff, `make design` for half_input_pair) on the product's tables, and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. The table below is from the `make predictions` run of 2026-12-20 at 23:27 (8 min 30 s, beside other runs).
+`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target (`make sizing` for ss_sized_from_ff, `make design` for half_input_pair) on the product's tables, and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. The table below is from the `make predictions` run of 2026-12-21 at 03:13 (8 min 18 s, beside other runs).
 
 | Planted change | Least gain (dB) | Least PM (deg) | Largest settling error (%) | Largest noise (uVrms) | Rows crossed |
 |---|---:|---:|---:|---:|---|
-| ss_sized_from_ff | 69.23 (ss_hot) | 87.5 (ff_hot) | 0.065 (ss_hot) | 128.4 (ff_hot) | none |
-| half_input_pair | 68.20 (ss_hot) | 87.9 (ff_hot) | 0.084 (ss_hot) | 124.9 (ff_hot) | none |
+| ss_sized_from_ff | 71.18 (ss_hot) | 80.8 (ff_cold) | 0.103 (ss_hot) | 127.9 (ff_hot) | settling |
+| half_input_pair | 69.23 (ss_hot) | 81.2 (ff_cold) | 0.076 (ss_hot) | 124.7 (ff_hot) | none |
 
-Neither change is predicted to cross a row, so both stand as listed misses. The sizing holds the settling error to half the limit, and halving the input pair at a fixed current raises its gm/ID and halves its gate capacitance, so the loop's crossover moves little.
+ss_sized_from_ff is predicted to cross the settling row, and its fault entry fails that row. The settle bench on the schematic of the copy gives 0.106 % at ss_hot against the budget's 0.103 %. The halved input pair crosses no row, so it stands as two listed misses, and on the schematic it settles to 0.087 % at ss_hot against the budget's 0.076 % (signoff sim in each copy, ended 2026-12-21 at 03:24). Halving the input pair at a fixed current raises its gm/ID and halves its gate capacitance, so the loop's crossover moves little. Both faults stay pending until the stage has a layout, because the settling row fails without them until then.
 
 The budget takes the pfet input pair that the plan names as its default. An nfet input pair was not evaluated.
 
@@ -151,33 +152,58 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 
 | Bench | What it holds | Figures | Run time a corner |
 |---|---|---|---|
-| loop | the stage composed of its cells, a probe at the OTA output and one between the outputs and the sense pins, the next stage (a second mdac15 and 50 fF a side) sampling in hold and holding in phi1 | ota_gain_db, phase_margin_deg, ugf_mhz, cm_phase_margin_deg, beta | 9 s |
-| noise | the stage composed of its cells with the enables of digit 0, the next stage as its MiM capacitors | input_uvrms, sampled_uvrms, hold_uvrms, left_out_uvrms, and at tt tran_uvrms and tran_error_pct | 5 s, tt 14 min |
-| supply | the whole mdac15 and the next stage in antiphase, DC input, swap toggling | ota_ma | 1 to 3 min |
+| loop | the stage composed of its cells, a probe at the OTA output and one between the outputs and the sense pins, the next stage (a second mdac15 and 50 fF a side) sampling in hold and holding in phi1, 10 points a decade | ota_gain_db, phase_margin_deg, ugf_mhz, cm_phase_margin_deg, beta | 20 s |
+| noise | the stage composed of its cells with the enables of digit 0, the next stage as its MiM capacitors | input_uvrms, sampled_uvrms, hold_uvrms, left_out_uvrms, and at tt tran_uvrms and tran_error_pct | 5 s, tt 12 to 15 min |
+| supply | the whole mdac15 and the next stage in antiphase, DC input, swap toggling | ota_ma | 1 to 2 min |
+| residue | the whole mdac15 and the next stage in antiphase, 18 inputs from −1.25 to 1.25 Vref in each swap state, the digit from thresholds at ±Vref/4 | swing_vpp, dc_pct, dg_pct, offset_mv, fit_rms_mv | about 5 min |
+| settle | the whole mdac15 and the next stage in antiphase, both full-scale signs in both swap states, each after the opposite residue, phi2 held 1 us | error_pct and the four cases | 1 to 3 min |
+| startup | the whole mdac15 and the next stage, supplies, references and inputs ramped from 0 V in 100 ns with every node at 0 V, clocks running | cm_error_mv | about 5 min |
 
 - The loop is closed for DC alone through dc=1k, ac=1e15 resistors in series with a (vcmi − vcmo) source, and the CMFB node is held by a bench-only servo through the same kind of resistor. A bench whose output common mode is more than 10 mV from vcmo at its operating point stops with "operating point failed", as it does with the control node left floating (a test).
 - The return ratio is taken from a voltage and a unit current injection at each break, with both the forward and the reverse coupling of the two sides, T = −(H·Zb + K·Za)/(Za + Zb). A test holds it to a two-port of known parts.
 - noise.input_uvrms is the sampled kT/C, 2kT·C_total/(Cs + Cf)², from C_total and Cs + Cf measured at the summing node in phi1, plus the hold-phase .noise from 12.5 kHz to 10 GHz over the stage gain of 2. A fully-on nfet's negative thermal noise is left out and reported (left_out_uvrms). Where it is a transmission gate's, the pfet's part scaled by gn/gp stands in for it, which is 4kT·Ron of the whole gate. The next stage's own switches are not in the figure, because their noise is the next stage's.
 - At tt the noise bench also holds 800 residues from a DC input with trrandom sources in place of the noise: the OTA's input-referred density from the .noise result at fdota's input pins, 4kT·Ron in series with each bottom plate, and 4kT·(Ron + 5 kΩ) in series with each summing-node switch. The bench resistor slows the sampling network to 10 ns, so that random steps of 2 ns carry its kT/C, which does not depend on the resistance. Half the spread of the held residues must agree with input_uvrms within 15 %, or input_uvrms is void.
-- Every transient starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, runs 10 warm-up periods and voids its figure when the output common mode at the end of the last hold phase is more than 10 mV from vcmo.
+- Every transient other than startup starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, and runs 10 warm-up periods of alternating full-scale residues. The supply bench voids its figure when the output common mode at the end of the last hold phase is more than 10 mV from vcmo, and the residue and settle benches when it is at any instant that they read.
+- The residue and settle decks drive every clock, input and digit as a pwl source from one sequence of cycles, and the next stage takes the digit of this stage's ideal residue of the cycle before. They write the outputs with wrdata, and a script of the standard library (anistage/measure, run by sign-off after each run) reads them at the sampling instants, which the deck marks with a breakpoint. The residue is read 0.5 ns before phi2 falls. Its fit is the residue equation with an offset, r = a·(2x − D1·Vref) + b·N·(x − D1·Vref) + c, which is linear in a = 1 + δg, b = δC·(1 + δg) and c, by least squares over the inner half of the ideal outputs in both swap states. swing_vpp is twice the largest |r| up to which every sample stays within 1 mV of the fit.
+- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle. The settle deck's largest time step is 2 ns, and `--at fine=1` halves it and reltol. The residue and startup decks read only settled levels and take 5 ns. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches.
 
-At tt the static case of the run of 23:28 holds half the spread of its 800 residues at 100.1 uVrms against input_uvrms of 108.0 uVrms, 7.3 % apart. It reads low by construction, by about 3 % of the sampled power that the 2 ns random steps cut and by the flicker noise that it cannot carry (anistage:miss:static_noise_bias).
+The run times are those of the signoff run of 2026-12-21 at 03:13 on 8 cores, with up to eleven runs sharing them, and of the signoff sim of the residue bench that ended at 03:40. At tt the static case of that run holds half the spread of its 800 residues at 102.4 uVrms against input_uvrms of 113.3 uVrms, 9.6 % apart. It reads low by construction, by about 3 % of the sampled power that the 2 ns random steps cut and by the flicker noise that it cannot carry (anistage:miss:static_noise_bias).
 
-The phi1 common-mode probe puts the next stage in hold, where only its open input gates and the comparators load the outputs. The loop bench run with `--at next_samples=1` puts it back in sampling, as the plan first had it. At ss_hot, where the two differ most, the common-mode crossover in phi1 is 64.0 MHz with the next stage holding and 13.7 MHz with it sampling, and the phase margin 78.5° against 88.2° (runs of 2026-12-20 at 23:30).
+The phi1 common-mode probe puts the next stage in hold, where only its open input gates and the comparators load the outputs. The loop bench run with `--at next_samples=1` puts it back in sampling, as the plan first had it. At ss_hot, where the two differ most, the common-mode crossover in phi1 is 46.2 MHz with the next stage holding and 12.4 MHz with it sampling, and the phase margin 78.3° against 87.7° (runs of 2026-12-21 that ended at 03:50 and 03:51).
 
 ## 7. Budget against simulation
 
-The table below holds each figure of the sized design as the budget predicts it (`make sizing` of 2026-12-20 at 23:22) and as the schematic simulates it (`signoff sim ... --schematic --samples 0` of 2026-12-20 at 23:30 for loop and noise, of 23:28 for supply, of 23:28 for the noise at tt). The budget does not predict the common-mode loop.
+The table below holds each figure of the sized design as the budget predicts it (`make sizing` of 2026-12-21 at 03:09) and as the schematic simulates it. The loop figures are from `signoff sim ... loop --schematic --samples 0` that ended 2026-12-21 at 03:50, the swing from the residue sim that ended at 03:40, and the rest from the signoff run of 03:13. The budget's slew rate is the rate a side while both sides slew, and the simulated one is the steepest 2 ns of the settle bench's cases after the first 4 ns, which hold the charge sharing with the next stage. The budget's swing is four times the narrower of the output ends' distances from vcmo, with the headroom it keeps, and the residue sweep stops at 3 Vpp. The budget does not predict the common-mode loop.
 
-| Corner | Gain (dB) | PM (deg) | UGF (MHz) | CM PM (deg) | Noise (uVrms) | Sampled kT/C (uVrms) | β | Current (mA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 71.5 / 72.2 | 88.4 / 86.9 | 45.4 / 46.2 | — / 80.1 | 102.8 / 108.0 | 86.3 / 90.1 | 0.380 / 0.388 | 0.840 / 0.848 |
-| ss_cold | 72.8 / 72.5 | 90.2 / 87.8 | 50.1 / 49.8 | — / 79.2 | 84.9 / 87.7 | 70.1 / 72.6 | 0.393 / 0.401 | 0.840 / 0.848 |
-| ss_hot | 69.5 / 70.2 | 89.5 / 87.8 | 34.8 / 35.2 | — / 78.5 | 109.7 / 115.1 | 91.7 / 95.2 | 0.393 / 0.399 | 0.840 / 0.849 |
-| ff_cold | 73.0 / 73.3 | 87.0 / 86.1 | 57.4 / 58.1 | — / 81.8 | 98.3 / 103.4 | 83.0 / 87.0 | 0.365 / 0.375 | 0.840 / 0.849 |
-| ff_hot | 69.6 / 70.6 | 87.0 / 86.3 | 40.1 / 41.1 | — / 81.1 | 127.3 / 135.9 | 108.6 / 114.2 | 0.366 / 0.372 | 0.840 / 0.850 |
+| Corner | Gain (dB) | PM (deg) | UGF (MHz) | CM PM (deg) | Noise (uVrms) | Sampled kT/C (uVrms) | β | Current (mA) | Settling at 40 ns (%) | Slew a side (V/us) | Swing (Vpp) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 73.4 / 74.5 | 82.9 / 82.5 | 47.3 / 49.0 | — / 83.1 | 103.5 / 113.3 | 85.8 / 88.4 | 0.385 / 0.392 | 1.048 / 1.050 | 0.0052 / 0.0021 | 58.4 / 55.8 | 3.24 / 3.00 |
+| ss_cold | 73.1 / 74.7 | 85.0 / 85.2 | 53.4 / 54.6 | — / 82.1 | 85.6 / 92.0 | 69.6 / 71.4 | 0.398 / 0.406 | 1.048 / 1.049 | 0.0025 / 0.0027 | 53.3 / 50.7 | 3.75 / 3.00 |
+| ss_hot | 70.5 / 72.3 | 85.8 / 84.4 | 36.8 / 38.0 | — / 78.3 | 110.5 / 120.7 | 91.1 / 93.6 | 0.398 / 0.403 | 1.048 / 1.051 | 0.0498 / 0.0554 | 52.8 / 49.3 | 2.53 / 3.00 |
+| ff_cold | 73.6 / 75.2 | 80.1 / 80.8 | 58.8 / 60.9 | — / 87.3 | 98.9 / 108.5 | 82.5 / 85.3 | 0.370 / 0.379 | 1.048 / 1.050 | 0.0004 / 0.0012 | 64.8 / 61.3 | 3.79 / 3.00 |
+| ff_hot | 71.1 / 72.7 | 81.5 / 80.4 | 41.3 / 42.9 | — / 83.8 | 128.1 / 142.7 | 108.0 / 112.0 | 0.370 / 0.376 | 1.048 / 1.053 | 0.0129 / 0.0031 | 64.4 / 60.7 | 2.57 / 3.00 |
 
-Every figure lies within the bounds the budget is held to: 1.5 dB of gain, 5° of phase margin, 15 % of unity-gain frequency, 10 % of noise and 5 % of current. The budget reads the noise 3 to 7 % low, most of it in the sampled kT/C, and the gain 0.3 dB high to 1.0 dB low. The first comparisons missed, and each was corrected at its cause. In the budget, the input pair's gate-drain capacitance, multiplied by the folding node's swing, had been left out (β 0.39 against 0.36), the folding node's own share of the signal current had been left out (1.2 dB of gain), and the sources' headroom had been taken as 100 mV at every corner, where the bias diodes give 40 to 95 mV more at the hot corners (1.7 dB of gain at ss_hot). In the design, bias diodes 1.2 um wide lay outside the model bin of the tables, and bias slices rounded to whole fingers put 17 % more current in the output branch.
+The time to settle within 0.05 % is given below, from the budget and from the settle bench's worst case at each corner (the same runs).
+
+| Corner | Budget (ns) | Schematic (ns) | Difference |
+|---|---:|---:|---:|
+| tt | 32.4 | 31.0 | +4.5 % |
+| ss_cold | 31.1 | 32.2 | −3.4 % |
+| ss_hot | 40.0 | 40.5 | −1.2 % |
+| ff_cold | 27.0 | 24.5 | +10.2 % |
+| ff_hot | 34.8 | 30.9 | +12.6 % |
+
+At the binding corner, ss_hot, the budget's time is within 1.2 % of the simulation and its slew rate 7 % above it. At the fast corners the budget is 10 to 13 % slower than the simulation, past the 10 % it is held to, and the cause is not found yet (anistage:miss:settling_budget_ff). The budget reads the gain 1.1 to 1.8 dB low, and the noise 3 to 10 % low, past its 10 % at ff_hot (anistage:miss:noise_budget_low). The other figures lie within 5° of phase margin, 5 % of unity-gain frequency, 4 % of sampled noise and 1 % of current.
+
+The first settle runs missed by far more, and each miss was corrected at its cause. In the design, the output short opened with phi1, and the OTA ran open loop through the 2 ns gap before phi2 and drove its outputs 1 V the wrong way (0.168 % at ss_hot). The short now follows the complement of phi2. In the budget, the step left out the next stage's held charge, the slew rate took both sides at the weaker one's current, a mean of the two let the branch fall to a quarter of half the tail until the cascode cut off while slewing, and the pole models could not see the doublet that the next stage's summing-node switch forms with its capacitors. The budget now takes the travel with the held charge, the mean slew rate with the branch at no less than half the tail, and the step response of the nodal network itself, and the summing-node switch's resistance at vcmi.
+
+The residue bench found that the summing-node switches, sized like the plate switches at 68.7 um, bent the residue by up to 4.3 mV from the fitted line. The channel charge of that switch divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it. Ideal summing-node switches or ideal plate switches took the bend away, and a switch of a seventh of the width left a straight line, so the summing-node switch is now sized for 0.75 ns at vcmi (11.6 um). The fit at every corner now leaves 0.14 to 0.17 mV rms, δC reads within 0.0005 % of zero and δg reads −0.085 to −0.145 %.
+
+The residue fit was held once to a second simulation, a copy of the stage with one more Cs unit a side (`make residue-check`, which ended 2026-12-21 at 03:22). There δC is 1/9 = 11.11 % to first order. The residue equation is first order in δC, and with swap high the feedback capacitor's ratio is 9/10 rather than 1 − 1/9, so the fit over both swap states gives the mean of 1/9 and 1/10, 10.556 %. The bench read dc_pct = 10.56 % with the right sign, and fit_rms_mv = 2.2, the second-order term that the equation leaves out at this mismatch.
+
+At ss_hot the settle bench gives 0.0554 % with the next stage in antiphase and 0.0186 % with the next stage always sampling (`--at old_clocking=1`, signoff sim that ended at 03:18), so the held charge triples the error. The same run with reltol and the time step halved (`--at fine=1`, ended at 03:16) gives 0.0590 %, 0.0036 % away.
+
+Over 30 samples at tt (the same signoff run) the OTA gain is 74.0 to 75.1 dB and the stage settles to 0.0020 to 0.0041 %. One sample of the 30 holds its output common mode 12.3 mV from vcmo where the bench reads, past the 10 mV check, and gives no figure (mdac15:spec:settling_mc/schematic, anistage:miss:cm_accuracy). At the corners the common mode at those instants lies between −7.7 and +6.3 mV. The startup bench ends 0.35 mV (ss_cold) and 2.66 mV (ff_hot) from vcmo.
 
 ## 8. CI times
 
