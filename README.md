@@ -11,7 +11,7 @@ Two commands are the whole set-up. Both create the Python environment in .venv o
 | `make` | builds everything up to views (`make build`), then runs sign-off once |
 | `make test` | runs pytest and the project's own guard-ring check on every built cell |
 
-`make build` runs, in order, `make tables`, `make sizing`, `make predictions`, `make schematics`, `make netlists`, `make layouts` and `make views`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes.
+`make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts` and `make views`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are run by hand, and each figure of theirs in this file names its run.
 
 The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
 
@@ -207,20 +207,16 @@ Over 30 samples at tt (the same signoff run) the OTA gain is 74.0 to 75.1 dB and
 
 ## 8. CI times
 
-.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. `make test` builds the gm/ID tables first, because the budget's tests read them, and `make` finds them built. The steps below were timed on a clean clone with an empty HOME, on 8 cores, in the CI run that started on 2026-12-21 at 00:12 and ended in SIGNOFF OPEN.
+.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. `make test` builds the gm/ID tables first, because the budget's tests read them, and `make` finds them built. The steps below were timed on a clean clone of the commit that added the transient benches, with an empty HOME, in the CI run that started on 2026-12-21 at 03:53 on 6 of this machine's 8 cores (taskset) and ended in SIGNOFF OPEN. A run on the other 2 cores started at the same time.
 
-| Step | Time |
+| Step | 6 cores |
 |---|---|
-| Python environment (pip into .venv) | 1 min 0 s |
-| make tables | 1 min 28 s |
-| pytest (183 tests, ngspice runs included) | 2 min 30 s |
-| make sizing | about 2 min |
-| make predictions (the ss_sized_from_ff copy sized again, the half_input_pair copy written again) | 9 min 22 s |
-| make schematics, netlists, layouts, views | 6 s |
-| signoff run, whole | 13 min 32 s |
-| of which spec (loop, noise and supply at five corners, 30 loop samples at tt, the static noise case at tt) | 12 min 31 s |
-| of which faults (guard_ring_removed, half_input_pair_gain) | 60 s |
-| of which drc, pex, lvs, lef, rebuilt | 12 s, 8 s, 3 s, 0 s, 1 s |
-| Whole .ci/run | 30 min 9 s |
+| Python environment, make tables and the guard-ring check | 2 min 34 s |
+| pytest (270 tests, ngspice runs included) | 3 min 38 s |
+| make sizing, schematics, netlists, layouts, views | about 3 min |
+| signoff spec (loop, noise, supply, residue and settle at five corners, 30 samples of loop and settle at tt, startup at ss_cold and ff_hot, the static noise case at tt) | 22 min 33 s |
+| signoff faults (guard_ring_removed, half_input_pair_gain and _settling, ss_sized_from_ff with its own sizing) | 13 min 57 s |
+| signoff drc, pex, lvs, lef, rebuilt | 20 s |
+| Whole .ci/run | 46 min 11 s, 159 min of processor time |
 
-The static noise case at tt, one transient of about 12 minutes on one thread, is the longest single run, and the second sizing in make predictions the longest step before sign-off. The work was not timed on 2 cores. The steps that run one at a time add up to about 18 minutes there, and sign-off's benches, spread over two threads, to about 20 more.
+On 2 cores the same commit does not fit the 60 minutes that CI is allowed. Sign-off's spec alone took 57 min 10 s there, after 13 minutes of tables, tests and sizing, and the 159 minutes of processor time of the 6-core run put the whole run near 80 minutes (anistage:miss:ci_two_cores). The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: one settle run takes 1 to 1.5 minutes of processor time and one residue run about 4.6, because every period holds six 0.5 ns clock edges through the logic and the switches of both stages. The tables, the sizing and the static noise case run on one thread each, and the ss_sized_from_ff fault sizes its copy again.
