@@ -219,4 +219,4 @@ Over 30 samples at tt (the same signoff run) the OTA gain is 74.0 to 75.1 dB and
 | signoff drc, pex, lvs, lef, rebuilt | 20 s |
 | Whole .ci/run | 46 min 11 s, 159 min of processor time |
 
-On 2 cores the same commit does not fit the 60 minutes that CI is allowed. Sign-off's spec alone took 57 min 10 s there, after 13 minutes of tables, tests and sizing, and the 159 minutes of processor time of the 6-core run put the whole run near 80 minutes (anistage:miss:ci_two_cores). The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: one settle run takes 1 to 1.5 minutes of processor time and one residue run about 4.6, because every period holds six 0.5 ns clock edges through the logic and the switches of both stages. The tables, the sizing and the static noise case run on one thread each, and the ss_sized_from_ff fault sizes its copy again.
+On 2 cores the same commit does not fit the 60 minutes that CI is allowed. The run there ended in SIGNOFF OPEN after 83 min 59 s: 8 min 47 s for make test, 57 min 10 s for sign-off's spec and 14 min 50 s for its faults (anistage:miss:ci_two_cores). The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: one settle run takes 1 to 1.5 minutes of processor time and one residue run about 4.6, because every period holds six 0.5 ns clock edges through the logic and the switches of both stages. The tables, the sizing and the static noise case run on one thread each, and the ss_sized_from_ff fault sizes its copy again.
