@@ -79,7 +79,7 @@ test: $(VENV)/installed build/gmid/complete
 signoff:
 	signoff run $(CONFIG)
 
-# The residue fit on a copy of the stage whose Cs has one more unit than its Cf, so that dC is 1/units by hand
+# The residue fit on a copy of the stage whose Cs has one more unit than its Cf, so that dC is 1/units to first order
 CHECK := build/check
 residue-check: schematics
 	rm -rf $(CHECK) && mkdir -p $(CHECK)/build/design

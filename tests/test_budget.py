@@ -142,7 +142,7 @@ def test_network_step_of_a_one_pole_loop_by_hand():
     network = realistic_loop()
     crossover, _ = loop.margin(network)
     times = np.array([5e-9, 10e-9])
-    error, _ = network.step_response(times)
+    error = network.step_response(times)
     start = 1 + crossover * network.cf / network.gm
     assert error == pytest.approx(-start * np.exp(-crossover * times), rel=0.03)
 
@@ -151,7 +151,7 @@ def test_doublet_of_the_next_summing_node_switch_slows_the_tail():
     times = np.linspace(0.0, 200e-9, 10001)
     network = realistic_loop(r_top_next=3e3)
     crossover, _ = loop.margin(network)
-    _, time, _ = residue.network_settling(0.5, 1e9, crossover, times, network.step_response(times)[0], 40e-9, 5e-4)
+    _, time, _ = residue.network_settling(0.5, 1e9, crossover, times, network.step_response(times), 40e-9, 5e-4)
     assert time > 1.3 * residue.settling_time(0.5, 1e9, crossover, None, 5e-4)
 
 

@@ -128,8 +128,8 @@ class HoldLoop:
         return 2.0 * (self.c_next + self.c_plate_next) / self.load(omega)
 
     def step_response(self, times):
-        """(error, rate) of the closed loop after a step of the DAC level from rest: the output's relative
-        distance from its final value, and its slope over the final value (1/s), at each time."""
+        """The output's relative distance from its final value at each time, after a step of the DAC level
+        from rest with the loop closed."""
         # The OTA's pin is merged into the output rather than joined to it, and every node gets a trace of
         # capacitance, so that every mode has a finite time constant and the modes stay well apart.
         merge = np.eye(len(self.NODES))[:, :-1]
@@ -150,9 +150,7 @@ class HoldLoop:
         rates = rates[moving]
         final = float((-parts / rates).sum().real)
         modes = np.exp(np.outer(np.asarray(times, dtype=float), rates))
-        error = (modes @ (parts / rates)).real / final
-        rate = (modes @ parts).real / final
-        return error, rate
+        return (modes @ (parts / rates)).real / final
 
     def load(self, omega):
         """Capacitance seen at the output with the OTA's gm taken out, at a frequency below every switch pole."""

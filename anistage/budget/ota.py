@@ -325,11 +325,12 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
     dynamic, settling, slewing = residue.loop_settling(travel, slew, crossover, unity, phase, stage.window, wanted)
     # The network's own response catches what the pole models leave out, such as the doublet of the next
     # stage's summing-node switch, which slows the tail while it lifts the crossover.
-    network = residue.network_settling(travel, slew, crossover, STEP_TIMES, network.step_response(STEP_TIMES)[0],
-                                       stage.window, wanted)
-    if network[1] > settling:
-        dynamic, settling, slewing = max(dynamic, network[0]), network[1], network[2]
-    dynamic = max(dynamic, network[0]) * travel / stage.step
+    own_error, own_time, own_slewing = residue.network_settling(travel, slew, crossover, STEP_TIMES,
+                                                                network.step_response(STEP_TIMES), stage.window,
+                                                                wanted)
+    if own_time > settling:
+        settling, slewing = own_time, own_slewing
+    dynamic = max(dynamic, own_error) * travel / stage.step
 
     # noise, differential at the input
     sampled = residue.sampled_noise(cs, cf, cp, corner.temp)

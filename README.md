@@ -11,7 +11,7 @@ Two commands are the whole set-up. Both create the Python environment in .venv o
 | `make` | builds everything up to views (`make build`), then runs sign-off once |
 | `make test` | runs pytest and the project's own guard-ring check on every built cell |
 
-`make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts` and `make views`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are run by hand, and each figure of theirs in this file names its run.
+`make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts` and `make views`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are not part of `make build` or CI, and each figure of theirs in this file names its run.
 
 The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
 
