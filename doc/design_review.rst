@@ -413,8 +413,8 @@ and from measuring the design. They are listed in the same form.
      - Serious
      - Every analog finger is 7 to 15 um wide, replicas are slices of the main
        devices' fingers, sinks are matched to their slices within 1 %,
-       and vbn comes from one nfet source finger fed as a half feeds its
-       fingers.
+       and vbn comes from nfet source fingers fed as a half feeds its
+       fingers, four of them since R15.
      - test_bias_slices_share_the_main_fingers and the supply bench.
      - 4
      - Built. The supply bench ends 0 to 6 mV from vcmo at every corner.
@@ -480,6 +480,40 @@ and from measuring the design. They are listed in the same form.
        test_doublet_of_the_next_summing_node_switch_slows_the_tail.
      - 3, 10
      - Built.
+   * - R15
+     - Found by the settle bench over 30 samples: one sample held its output
+       common mode 12.3 mV from vcmo where the bench reads. Two parts add.
+       The reference that gives vbn, one nfet source finger, differed from
+       the halves by 3.2 mV sigma, most of it the current of its tail
+       slice. A common-mode transient of the hold phase, still about
+       4.5 mV at 40 ns at tt, came on top.
+     - Serious
+     - vbn comes from four nfet source fingers fed as a half feeds them,
+       which cut the sigma to 1.7 mV in the loop bench's operating points.
+       The transient is not mended. A C1 of 12 units cut it to 1.7 mV at tt
+       but dropped the common-mode margin to 52 to 60 deg, on a sizing that
+       R16's first attempt had moved as well, so C1 stays at 4 units.
+     - The settling_mc row and test_bias_slices_share_the_main_fingers.
+     - 4, 11
+     - Built. See Section 7 of the README for the figures over 30 samples.
+       The hold-phase transient remains: anistage:miss:cm_accuracy.
+   * - R16
+     - Found by the settle bench: the budget read settling 10 to 13 % slow at
+       the fast corners, where the margin is 80 to 82 deg. There the closed
+       loop's slowest pole lies 1.2 to 1.3 times above the crossover, and
+       the budget's floor, the one-pole loop at the crossover, cannot be
+       beaten.
+     - Serious
+     - Tried: settling from the network's own response alone. The sizing then
+       moved to 72 to 77 deg and 0.87 mA. The budget read 0.049 % at
+       ss_hot where the bench gave 0.172 %, and 0.077 % with C1 put back to
+       4 units, so the network's response is optimistic at lower margins
+       and the floor stays. The simulated slew rate is 3 to 6 % below the
+       budget's, one known optimistic part.
+     - test_second_pole_at_80_degrees_settles_faster_than_one_pole_by_hand
+       and the settle bench.
+     - 3, 10
+     - Open: anistage:miss:settling_budget_ff.
 
 -------------
 5. References

@@ -5,6 +5,7 @@
 import dataclasses
 import json
 import math
+import types
 
 import numpy as np
 import pytest
@@ -147,6 +148,23 @@ def test_network_step_of_a_one_pole_loop_by_hand():
     assert error == pytest.approx(-start * np.exp(-crossover * times), rel=0.03)
 
 
+def test_second_pole_at_80_degrees_settles_faster_than_one_pole_by_hand():
+    # The folding node at g_cascode/c_fold = 1e-3/0.518e-12 = 1.93e9 rad/s, with ω_u = β·gm/C_L = 3.44e8 rad/s,
+    # gives 80 deg. The closed loop s² + p2·s + ω_u·p2 has its slow root at p2/2·(1 − √(1 − 4ω_u/p2))
+    # = 4.47e8 rad/s, 1.32 times the crossover of 3.39e8, and its step error falls to 0.05 % in 17.8 ns,
+    # where one pole at the crossover takes ln(2000)/3.39e8 = 22.4 ns. The network's own response adds the
+    # feed-through of Cf ahead of the OTA, which costs a little. This is why the one-pole floor reads the
+    # fast corners, at 80 to 82 deg, slower than the settle bench.
+    network = realistic_loop(g_cascode=1e-3, c_fold=0.518e-12)
+    crossover, margin = loop.margin(network)
+    assert margin == pytest.approx(80.0, abs=0.3)
+    assert crossover == pytest.approx(3.39e8, rel=0.01)
+    times = np.linspace(0.0, 200e-9, 20001)
+    _, time, _ = residue.network_settling(0.5, 1e9, crossover, times, network.step_response(times), 40e-9, 5e-4)
+    assert time == pytest.approx(17.8e-9, rel=0.03)
+    assert time < 0.85 * residue.settling_time(0.5, 1e9, crossover, None, 5e-4)
+
+
 def test_doublet_of_the_next_summing_node_switch_slows_the_tail():
     times = np.linspace(0.0, 200e-9, 10001)
     network = realistic_loop(r_top_next=3e3)
@@ -251,7 +269,19 @@ def test_slow_corner_is_slowest(tables):
 def test_infeasible_specification_names_its_cause(tables):
     strict = dataclasses.replace(LIMITS, current_ma=0.2)
     with pytest.raises(sizing.InfeasibleError, match="current"):
-        sizing.size(STAGE, strict, CORNERS, tables, iterations=10)
+        sizing.size(STAGE, strict, CORNERS, tables, iterations=2)
+
+
+def test_fixed_unit_count_stays_whole(tables, monkeypatch):
+    # Once rounded up, the unit count is not a coordinate that the optimiser may move: an optimiser that goes
+    # to the far corner of the bounds it is given still returns 9 units.
+    def far_corner(fun, start, bounds, **_):
+        return types.SimpleNamespace(x=np.array([high for _, high in bounds]), message="far corner")
+
+    monkeypatch.setattr(sizing, "minimize", far_corner)
+    design, _ = sizing.optimise(STAGE, LIMITS, CORNERS, tables, sizing.start_design(), fixed_units=9.0)
+    assert design.units == 9.0
+    assert design.tail == sizing.TAIL[1]
 
 
 def test_missing_table_names_make_target(tmp_path):

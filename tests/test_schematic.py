@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from anistage.budget import bias
 from anistage.layout import tech
 from anistage.schematic import benches, circuits, generate
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
@@ -27,7 +28,8 @@ CASES = Path(__file__).with_name("cases")
 
 @pytest.fixture(scope="module")
 def design():
-    """The sized design of the `make sizing` run of 2026-12-20, copied into the test cases."""
+    """The sized design of the `make sizing` run of 2026-12-20, copied into the test cases and written again
+    with `sizing --rewrite` on 2026-12-21 for the four-finger vbn reference."""
     path = CASES / "mdac15.json"
     return path, json.loads(path.read_text())
 
@@ -87,10 +89,11 @@ def test_bias_slices_share_the_main_fingers(design):
     devices_, plan = result["devices"], result["bias"]["devices"]
     for name, group in (("ref_nsrc", "nsrc"), ("feed_tail", "tail"), ("feed_psrc", "psrc")):
         assert plan[name]["finger_w_um"] == pytest.approx(devices_[group]["w_um"] / devices_[group]["fingers"], abs=0.01)
-    # one nfet source finger is fed as one finger of a half: tail/(2n) and psrc/n fingers
-    n = devices_["nsrc"]["fingers"]
-    assert plan["feed_tail"]["fingers"] * 2 * n == devices_["tail"]["fingers"]
-    assert plan["feed_psrc"]["fingers"] * n == devices_["psrc"]["fingers"]
+    # r nfet source fingers are fed as r fingers of a half: r·tail/(2n) and r·psrc/n fingers
+    n, r = devices_["nsrc"]["fingers"], plan["ref_nsrc"]["fingers"]
+    assert r == min(bias.REPLICA, n) > 1
+    assert plan["feed_tail"]["fingers"] * 2 * n == r * devices_["tail"]["fingers"]
+    assert plan["feed_psrc"]["fingers"] * n == r * devices_["psrc"]["fingers"]
 
 
 def test_caparray_takes_the_unit_count(built, design):

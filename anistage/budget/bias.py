@@ -16,6 +16,10 @@ CASP      = 30e-6     # A, the pfet cascode gate diode
 LONGEST   = 4.0       # um, the tables' span
 MATCH     = 0.01      # a sink and the slice it feeds carry one current within this, relative
 FINGER    = (7.0, 14.9)   # um, finger widths inside one model bin of both devices
+# nfet source fingers in the vbn reference. The output common mode is off by the reference's mismatch with
+# the halves, whose largest share is the tail slice's current; one finger gave 3.2 mV sigma and four 1.7 mV
+# over 30 samples at tt (loop bench operating points, 2026-12-21).
+REPLICA   = 4
 PREFERRED = 8.5       # um, the finger width that the counts aim at
 
 
@@ -126,9 +130,9 @@ def network(stage, design, sizes, plan, tables, corner):
     ibias runs in one long nfet finger, whose copies sink each branch. The pfet source and tail
     gates come from slices of those groups with their own cascodes, so that their drains sit where the
     main devices' do. The cascode gate levels come from diodes of the cascodes' type, each fed by a
-    slice of a source. vbn comes from one nfet source finger fed by slices of the tail and the pfet
+    slice of a source. vbn comes from nfet source fingers fed by slices of the tail and the pfet
     source in the proportions of one half, so that the CMFB's reference is the gate level that
-    balances the half.
+    balances the half. It is REPLICA fingers wide, so that its mismatch with the halves stays small.
     """
     points, bias = ota.operate(stage, design, sizes, tables, corner)
     nfet, pfet = cascode_diodes(stage, design, sizes, tables, corner)
@@ -167,12 +171,13 @@ def network(stage, design, sizes, plan, tables, corner):
             raise BiasError(f"the {name} diode's fingers are {devices[name].finger:g} um, narrower than the "
                             f"{FINGER[0]:g} um that the tables hold")
 
-    # one finger of the nfet source, fed as a half feeds its fingers
+    # REPLICA fingers of the nfet source, fed as a half feeds its fingers
     share = plan["nsrc"]
-    devices["ref_nsrc"], balance = slice_of(design, sizes, plan, "nsrc", 1)
-    devices["feed_tail"], tail_share = slice_of(design, sizes, plan, "tail", plan["tail"] // (2 * share))
+    replica = min(REPLICA, share)
+    devices["ref_nsrc"], balance = slice_of(design, sizes, plan, "nsrc", replica)
+    devices["feed_tail"], tail_share = slice_of(design, sizes, plan, "tail", replica * plan["tail"] // (2 * share))
     devices["feed_in"], _ = near(design, sizes, plan, "in", tail_share)
-    devices["feed_psrc"], psrc_share = slice_of(design, sizes, plan, "psrc", plan["psrc"] // share)
+    devices["feed_psrc"], psrc_share = slice_of(design, sizes, plan, "psrc", replica * plan["psrc"] // share)
     devices["feed_pcas"], _ = near(design, sizes, plan, "pcas", psrc_share)
     devices["ref_ncas"], _ = near(design, sizes, plan, "ncas", balance)
     if abs(tail_share + psrc_share - balance) > 1e-3 * balance:

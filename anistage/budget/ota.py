@@ -32,7 +32,7 @@ CMFB_FRACTION = 1.0     # share of the nfet source fingers on the CMFB node, the
 CMFB_SWITCH = (0.5, 0.5)  # um, W and L of each device of a CMFB gate, narrow for little charge injection
 WIRE_TOP   = 20e-15     # F per side, summing-node wiring
 WIRE_OUT   = 30e-15     # F per side, output wiring to Cf and the next stage
-BIAS_MA    = 0.25       # mA, ibias and the bias branches, about; the design file holds the drawn network's
+BIAS_MA    = 0.35       # mA, ibias and the bias branches, about; the design file holds the drawn network's
 FLICKER_LOW = 12.5e3    # Hz, 1/(800 periods): the span that the static noise check sees
 STATIC_HZ  = 10.0       # Hz, where the loop gain gives the static residue error
 

@@ -40,9 +40,9 @@ LENGTH = {"in": (0.5, 0.59), "tail": (1.0, 1.99), "nsrc": (1.0, 1.99), "ncas": (
           "psrc": (2.0, 4.0)}
 
 # near the optimum of the specification, so that the optimiser needs few iterations
-START = {"gm_id": {"in": 14.5, "tail": 10.0, "nsrc": 5.4, "ncas": 10.0, "pcas": 5.0, "psrc": 5.0},
-         "length": {"in": 0.5, "tail": 1.0, "nsrc": 1.9, "ncas": 1.9, "pcas": 1.0, "psrc": 2.6},
-         "tail": 0.38e-3, "branch": 0.19e-3, "units": 9.0, "vcmi": 1.65}
+START = {"gm_id": {"in": 14.4, "tail": 10.0, "nsrc": 5.43, "ncas": 10.1, "pcas": 5.0, "psrc": 5.0},
+         "length": {"in": 0.5, "tail": 1.0, "nsrc": 1.99, "ncas": 1.99, "pcas": 1.0, "psrc": 2.59},
+         "tail": 0.377e-3, "branch": 0.189e-3, "units": 9.0, "vcmi": 1.65}
 ITERATIONS = 150
 INSIDE     = 1e-3     # normalised slack the optimiser keeps
 
@@ -210,9 +210,10 @@ def optimise(stage, limits, corners, tables, start, fixed_units=None, iterations
         return cache[key]
 
     unit_start = np.clip((from_design(start) - low) / span, 0.0, 1.0)
-    # The optimiser meets its constraints only to its tolerance, so it aims a little inside them.
+    # The optimiser meets its constraints only to its tolerance, so it aims a little inside them. A fixed
+    # quantity keeps its one value: its coordinate may not move off zero.
     result = minimize(lambda unit: evaluation(unit)[0], unit_start, method="SLSQP",
-                      bounds=[(0.0, 1.0)] * len(low),
+                      bounds=[(0.0, 1.0) if free else (0.0, 0.0) for free in high > low],
                       constraints=[{"type": "ineq", "fun": lambda unit: evaluation(unit)[1] - INSIDE}],
                       options={"maxiter": iterations, "ftol": 1e-5, "eps": 1e-4})
     return design_of(result.x), result

@@ -14,6 +14,10 @@ COMPARATOR   = STAGE.comparator
 SERVO_GAIN   = 1000      # V/V of the bench-only common-mode servo on the CMFB node
 PERIOD       = 100e-9
 EDGE         = 0.5e-9
+# reltol of the transient benches, in place of the sign-off's 1e-4: at ss_hot it moved settle.error_pct by
+# 0.0006 % and cut the run from 101 to 57 s, and at tt the residue fit's figures by under 0.0006 % and
+# 0.001 mV rms and the run from 4.6 to 1.6 min (probes of 2026-12-21)
+RELTOL       = 1e-3
 
 
 # ---------------------------------------------------------------------------
@@ -304,7 +308,7 @@ def supply_bench(design, cells):
     instances += next_stage(cells, ("voutp", "voutn"), ("nphi1", "nphi1e", "nphi2"), supply="vdda2")
     start, stop = WARM_UP * PERIOD, (WARM_UP + 2) * PERIOD
     code = "\n".join([
-        parameters(design).strip(), initial(design), ".control", "set num_threads=1",
+        parameters(design).strip(), initial(design), ".control", "set num_threads=1", f"option reltol={RELTOL:g}",
         f"tran 1n {stop:.4g}",
         *common_mode_check(start, stop, "ota_ma"),
         f"meas tran vdda_mean avg i(vvdda) from={start:.4g} to={stop:.4g}",
@@ -447,8 +451,8 @@ def transient_code(design, stop, waveform, step):
     return "\n".join([
         parameters(design).strip(), ".param fine=0 old_clocking=0", ".csparam fine={fine}", initial(design),
         ".control", "set num_threads=1", "save v(voutp) v(voutn)",
-        "if fine > 0.5", "  option reltol=5e-5", f"  tran 0.5n {stop * 1e-9:.6g} 0 {step / 2:g}n",
-        "else", f"  tran 1n {stop * 1e-9:.6g} 0 {step:g}n", "end",
+        "if fine > 0.5", f"  option reltol={RELTOL / 2:g}", f"  tran 0.5n {stop * 1e-9:.6g} 0 {step / 2:g}n",
+        "else", f"  option reltol={RELTOL:g}", f"  tran 1n {stop * 1e-9:.6g} 0 {step:g}n", "end",
         "set wr_singlescale", "set wr_vecnames", f"wrdata {waveform}.txt v(voutp) v(voutn)", ".endc"])
 
 
@@ -558,7 +562,7 @@ def startup_bench(design, cells):
     instances += clocks()
     instances += next_stage(cells, ("voutp", "voutn"), ("nphi1", "nphi1e", "nphi2"), supply="vdda")
     code = "\n".join([
-        parameters(design).strip(), ".control", "set num_threads=1", "save v(cmout)",
+        parameters(design).strip(), ".control", "set num_threads=1", "save v(cmout)", f"option reltol={RELTOL:g}",
         f"tran 1n {STARTUP:.4g} 0 {HELD_STEP:g}n uic",
         f"meas tran cm_mean avg v(cmout) from={STARTUP - 10e-9:.4g} to={STARTUP - 3e-9:.4g}",
         f"let cm_error_mv = 1000*abs(cm_mean - {STAGE.vcm:g})",

@@ -88,45 +88,45 @@ The hold phase is evaluated as a small nodal network (anistage/budget/loop.py) r
 
 `make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes, and the same tables give the same file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
 
-The table below is from the `make sizing` run of 2026-12-21 at 03:09 (2 min 35 s) on the tables of the `make tables` run of 2026-12-20 at 22:41.
+The table below is from the `make sizing` run of 2026-12-21 at 08:03 (3 min 55 s) on the tables of the `make tables` run of 2026-12-20 at 22:41.
 
 | Constraint | Value | Limit | Margin | Binding corner |
 |---|---:|---:|---:|---|
-| gain (dB) | 70.54 | ≥ 66 | 3 | ss_hot |
+| gain (dB) | 71.27 | ≥ 66 | 3 | ss_hot |
 | phase margin (deg) | 80.1 | ≥ 60 | 5 | ff_cold |
 | settling time to 0.05 % (ns) | 39.99 | ≤ 40 | half the error limit | ss_hot |
-| noise (uVrms) | 128.1 | ≤ 150 | 20 | ff_hot |
+| noise (uVrms) | 128.3 | ≤ 150 | 20 | ff_hot |
 | output low end (V) | 0.674 | ≤ 1.15 | 0.05 | ff_hot |
-| output high end (V) | 2.282 | ≥ 2.15 | 0.05 | ss_hot |
-| input pair headroom (V) | 1.775 | ≥ 0 | 100 mV in each device | ff_hot |
-| tail headroom (V) | 0.246 | ≥ 0 | 100 mV in each device | ss_cold |
+| output high end (V) | 2.277 | ≥ 2.15 | 0.05 | ss_hot |
+| input pair headroom (V) | 1.774 | ≥ 0 | 100 mV in each device | ff_hot |
+| tail headroom (V) | 0.247 | ≥ 0 | 100 mV in each device | ss_cold |
 | branch over half the tail | 1.001 | ≥ 1 | none | tt |
-| supply current (mA) | 1.048 | ≤ 2 | 0.2 | tt |
+| supply current (mA) | 1.084 | ≤ 2 | 0.2 | tt |
 
-At their worst corners the static residue error is 0.073 %, the dynamic error 0.050 % and their sum 0.122 %. The feedback factor is 0.370 to 0.398 and the sampled kT/C noise 70 (ss_cold) to 108 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 9 units of 6 × 6 um each (681 fF nominal, σ(δC) of 0.037 %), the plate switches are 34.3 um and the summing-node switch 11.6 um a device, and vcmi is 1.65 V.
+At their worst corners the static residue error is 0.067 %, the dynamic error 0.050 % and their sum 0.117 %. The feedback factor is 0.368 to 0.397 and the sampled kT/C noise 70 (ss_cold) to 108 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 9 units of 6 × 6 um each (681 fF nominal, σ(δC) of 0.037 %), the plate switches are 34.3 um and the summing-node switch 11.6 um a device, and vcmi is 1.65 V.
 
 | Group | Device | W (um) | Fingers | L (um) | gm/ID at tt (1/V) | ID (uA) |
 |---|---|---:|---:|---:|---:|---:|
-| input pair | pfet_g5v0d10v5 | 301.0 | 31 | 0.5 | 14.4 | 188.7 |
-| tail | pfet_g5v0d10v5 | 455.7 | 64 | 1.0 | 10.0 | 377.3 |
-| nfet source | nfet_g5v0d10v5 | 143.5 | 16 | 1.99 | 5.4 | 377.5 |
-| nfet cascode | nfet_g5v0d10v5 | 384.5 | 39 | 1.99 | 10.1 | 188.9 |
+| input pair | pfet_g5v0d10v5 | 307.5 | 31 | 0.5 | 14.5 | 188.7 |
+| tail | pfet_g5v0d10v5 | 455.3 | 56 | 1.0 | 10.0 | 377.4 |
+| nfet source | nfet_g5v0d10v5 | 143.5 | 14 | 1.99 | 5.4 | 377.6 |
+| nfet cascode | nfet_g5v0d10v5 | 383.8 | 39 | 1.99 | 10.0 | 188.9 |
 | pfet cascode | pfet_g5v0d10v5 | 62.0 | 7 | 1.0 | 5.0 | 188.9 |
-| pfet source | pfet_g5v0d10v5 | 151.8 | 16 | 2.0 | 5.0 | 188.9 |
+| pfet source | pfet_g5v0d10v5 | 198.5 | 28 | 2.58 | 5.0 | 188.9 |
 
-The supply current has risen from 0.84 mA of the sizing before the settle bench existed to 0.77 mA of OTA current and 0.28 mA of bias. The branch now carries half the tail, and the travel of the settle bench's worst sequence is 1.6 steps rather than one. The optimiser starts from a point near this optimum, so that it converges in a few minutes. From the generic start it needed 9 min 28 s and found 0.96 mA.
+The supply current has risen from 0.84 mA of the sizing before the settle bench existed to 0.76 mA of OTA current and 0.33 mA of bias and ibias, 0.11 mA of it the four-finger vbn reference (Section 5.1). The branch now carries half the tail, and the travel of the settle bench's worst sequence is 1.6 steps rather than one. The optimiser starts from a point near this optimum, so that it converges in a few minutes. The optimum depends on the start (anistage:miss:sizing_local_optimum): from the generic start of the plan an earlier budget needed 9 min 28 s and found 0.96 mA, and a start at another design gave an OTA within 2 % of this one with 1.044 mA (`make sizing`, 2026-12-21 at 08:01).
 
 ### 5.1 Bias network and CMFB
 
-The bias network (anistage/budget/bias.py) is sized from the same result, at tt. ibias (10 uA) runs in one long nfet finger, whose copies sink each branch. The pfet source and tail gates come from slices of those groups, each with its own cascode (a pcas slice, and an input-pair slice at vcmi), so that the slices' drains sit where the main devices' do. A slice is a whole number of the main device's own fingers, and each sink is matched to its slice within 1 %. The cascode gate levels come from 4 um diodes of the cascodes' type. vbn, the CMFB's reference level, comes from one nfet source finger fed by two tail fingers and one pfet source finger, the proportions of one half, so that vbn is the gate level that balances the half whatever the mirrors' errors. The finger counts of the nfet source, tail and pfet source are chosen to make that slice exact. The branches draw the currents below from vdda at tt.
+The bias network (anistage/budget/bias.py) is sized from the same result, at tt. ibias (10 uA) runs in one long nfet finger, whose copies sink each branch. The pfet source and tail gates come from slices of those groups, each with its own cascode (a pcas slice, and an input-pair slice at vcmi), so that the slices' drains sit where the main devices' do. A slice is a whole number of the main device's own fingers, and each sink is matched to its slice within 1 %. The cascode gate levels come from 4 um diodes of the cascodes' type. vbn, the CMFB's reference level, comes from four nfet source fingers fed by eight tail fingers and eight pfet source fingers, the proportions of one half, so that vbn is the gate level that balances the half whatever the mirrors' errors. The finger counts of the nfet source, tail and pfet source are chosen to make that slice exact. The output common mode is off from vcmo by the reference's mismatch with the halves, whose largest share is the tail slice's current. With one finger it was 3.2 mV sigma over 30 samples at tt, and with four it is 1.7 mV (operating points of the loop bench's samples, 2026-12-21), so the reference is four fingers wide. The branches draw the currents below from vdda at tt.
 
 | Branch | Current (uA) |
 |---|---:|
-| pfet source gate | 70 |
-| tail gate | 100 |
+| pfet source gate | 60 |
+| tail gate | 60 |
 | pfet cascode gate | 30 |
-| nfet cascode gate | 59.0 |
-| vbn reference | 23.6 |
+| nfet cascode gate | 60.7 |
+| vbn reference | 107.9 |
 | ibias | 10 |
 
 The CMFB senses each output on C1 (4 units of 4 × 4 um, 138 fF) to the control node, which drives every nfet source finger. C2 (2 units) is charged to vcmo − vbn in phi1 and put across C1 in phi2. The CMFB gates are 0.5/0.5 um, because the charge that 2 um gates injected into 2-unit capacitors moved the output common mode by 36 to 65 mV.
@@ -165,7 +165,7 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 - At tt the noise bench also holds 800 residues from a DC input with trrandom sources in place of the noise: the OTA's input-referred density from the .noise result at fdota's input pins, 4kT·Ron in series with each bottom plate, and 4kT·(Ron + 5 kΩ) in series with each summing-node switch. The bench resistor slows the sampling network to 10 ns, so that random steps of 2 ns carry its kT/C, which does not depend on the resistance. Half the spread of the held residues must agree with input_uvrms within 15 %, or input_uvrms is void.
 - Every transient other than startup starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, and runs 10 warm-up periods of alternating full-scale residues. The supply bench voids its figure when the output common mode at the end of the last hold phase is more than 10 mV from vcmo, and the residue and settle benches when it is at any instant that they read.
 - The residue and settle decks drive every clock, input and digit as a pwl source from one sequence of cycles, and the next stage takes the digit of this stage's ideal residue of the cycle before. They write the outputs with wrdata, and a script of the standard library (anistage/measure, run by sign-off after each run) reads them at the sampling instants, which the deck marks with a breakpoint. The residue is read 0.5 ns before phi2 falls. Its fit is the residue equation with an offset, r = a·(2x − D1·Vref) + b·N·(x − D1·Vref) + c, which is linear in a = 1 + δg, b = δC·(1 + δg) and c, by least squares over the inner half of the ideal outputs in both swap states. swing_vpp is twice the largest |r| up to which every sample stays within 1 mV of the fit.
-- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle. The settle deck's largest time step is 2 ns, and `--at fine=1` halves it and reltol. The residue and startup decks read only settled levels and take 5 ns. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches.
+- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle. The settle deck's largest time step is 2 ns, and `--at fine=1` halves it and reltol. The residue and startup decks read only settled levels and take 5 ns. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The supply, residue, settle and startup decks set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options, which about halves their run time. On the design of the `make sizing` run of 03:09 that moved settle.error_pct at ss_hot from 0.0554 to 0.0549 %, and the residue fit at tt by under 0.0006 % in δC, 0.0001 % in δg and 0.001 mV rms (ngspice runs of the sign-off decks with only reltol changed, 2026-12-21).
 
 The run times are those of the signoff run of 2026-12-21 at 03:13 on 8 cores, with up to eleven runs sharing them, and of the signoff sim of the residue bench that ended at 03:40. At tt the static case of that run holds half the spread of its 800 residues at 102.4 uVrms against input_uvrms of 113.3 uVrms, 9.6 % apart. It reads low by construction, by about 3 % of the sampled power that the 2 ns random steps cut and by the flicker noise that it cannot carry (anistage:miss:static_noise_bias).
 
@@ -173,15 +173,15 @@ The phi1 common-mode probe puts the next stage in hold, where only its open inpu
 
 ## 7. Budget against simulation
 
-The table below holds each figure of the sized design as the budget predicts it (`make sizing` of 2026-12-21 at 03:09) and as the schematic simulates it. The loop figures are from `signoff sim ... loop --schematic --samples 0` that ended 2026-12-21 at 03:50, the swing from the residue sim that ended at 03:40, and the rest from the signoff run of 03:13. The budget's slew rate is the rate a side while both sides slew, and the simulated one is the steepest 2 ns of the settle bench's cases after the first 4 ns, which hold the charge sharing with the next stage. The budget's swing is four times the narrower of the output ends' distances from vcmo, with the headroom it keeps, and the residue sweep stops at 3 Vpp. The budget does not predict the common-mode loop.
+The table below holds each figure of the sized design as the budget predicts it (`make sizing` of 2026-12-21 at 08:03) and as the schematic simulates it, in the signoff run of 08:07 (24 min on 8 cores). The budget's slew rate is the rate a side while both sides slew, and the simulated one is the steepest 2 ns of the settle bench's cases after the first 4 ns, which hold the charge sharing with the next stage. The budget's swing is four times the narrower of the output ends' distances from vcmo, with the headroom it keeps, and the residue sweep stops at 3 Vpp. The budget does not predict the common-mode loop.
 
 | Corner | Gain (dB) | PM (deg) | UGF (MHz) | CM PM (deg) | Noise (uVrms) | Sampled kT/C (uVrms) | β | Current (mA) | Settling at 40 ns (%) | Slew a side (V/us) | Swing (Vpp) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 73.4 / 74.5 | 82.9 / 82.5 | 47.3 / 49.0 | — / 83.1 | 103.5 / 113.3 | 85.8 / 88.4 | 0.385 / 0.392 | 1.048 / 1.050 | 0.0052 / 0.0021 | 58.4 / 55.8 | 3.24 / 3.00 |
-| ss_cold | 73.1 / 74.7 | 85.0 / 85.2 | 53.4 / 54.6 | — / 82.1 | 85.6 / 92.0 | 69.6 / 71.4 | 0.398 / 0.406 | 1.048 / 1.049 | 0.0025 / 0.0027 | 53.3 / 50.7 | 3.75 / 3.00 |
-| ss_hot | 70.5 / 72.3 | 85.8 / 84.4 | 36.8 / 38.0 | — / 78.3 | 110.5 / 120.7 | 91.1 / 93.6 | 0.398 / 0.403 | 1.048 / 1.051 | 0.0498 / 0.0554 | 52.8 / 49.3 | 2.53 / 3.00 |
-| ff_cold | 73.6 / 75.2 | 80.1 / 80.8 | 58.8 / 60.9 | — / 87.3 | 98.9 / 108.5 | 82.5 / 85.3 | 0.370 / 0.379 | 1.048 / 1.050 | 0.0004 / 0.0012 | 64.8 / 61.3 | 3.79 / 3.00 |
-| ff_hot | 71.1 / 72.7 | 81.5 / 80.4 | 41.3 / 42.9 | — / 83.8 | 128.1 / 142.7 | 108.0 / 112.0 | 0.370 / 0.376 | 1.048 / 1.053 | 0.0129 / 0.0031 | 64.4 / 60.7 | 2.57 / 3.00 |
+| tt | 73.9 / 75.1 | 82.9 / 82.5 | 47.3 / 48.8 | — / 82.2 | 103.6 / 113.5 | 85.9 / 88.6 | 0.383 / 0.390 | 1.084 / 1.085 | 0.0052 / 0.0031 | 58.4 / 56.7 | 3.22 / 3.00 |
+| ss_cold | 73.7 / 75.2 | 85.0 / 85.3 | 53.5 / 54.3 | — / 81.2 | 85.7 / 92.2 | 69.7 / 71.5 | 0.397 / 0.404 | 1.084 / 1.084 | 0.0025 / 0.0039 | 53.3 / 51.9 | 3.74 / 3.00 |
+| ss_hot | 71.3 / 72.7 | 85.8 / 84.4 | 36.8 / 37.8 | — / 77.6 | 110.7 / 121.0 | 91.3 / 93.7 | 0.397 / 0.402 | 1.084 / 1.086 | 0.0498 / 0.0570 | 52.9 / 49.8 | 2.51 / 3.00 |
+| ff_cold | 74.2 / 75.8 | 80.1 / 80.9 | 58.7 / 60.6 | — / 86.8 | 99.1 / 108.7 | 82.6 / 85.5 | 0.369 / 0.377 | 1.084 / 1.085 | 0.0004 / 0.0023 | 64.8 / 62.6 | 3.78 / 3.00 |
+| ff_hot | 71.8 / 73.1 | 81.5 / 80.5 | 41.2 / 42.6 | — / 82.9 | 128.3 / 143.0 | 108.2 / 112.2 | 0.368 / 0.374 | 1.084 / 1.088 | 0.0131 / 0.0037 | 64.4 / 61.1 | 2.55 / 3.00 |
 
 The time to settle within 0.05 % is given below, from the budget and from the settle bench's worst case at each corner (the same runs).
 
