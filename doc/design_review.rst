@@ -16,11 +16,12 @@ limits, errors and mode changes, and recomputed the budgets.
 
 Today the design holds its primitive cells with their layouts, the budget and
 sizing, and the generated schematics of the stage and its cells with the loop,
-noise and supply benches, run on the schematic at every corner. The stage has
-no layout yet, so no row is met after extraction. Each part that a fix below
-still needs stands as a row of the open-items list (signoff/pending) until it
-is built, and the tables name that row. A run named below is one of
-2026-12-20, on the design of the `make sizing` run of 23:22.
+noise, supply, residue, settle and startup benches, run on the schematic at
+every corner and over 30 samples at tt. The stage has no layout yet, so no row
+is met after extraction. Each part that a fix below still needs stands as a row
+of the open-items list (signoff/pending) until it is built, and the tables name
+that row. A run named below without a date is one of 2026-12-20, on the design
+of the `make sizing` run of 23:22; the runs of 2026-12-21 carry their date.
 
 Plan sections refer to *anistage: 1.5-bit MDAC stage on SKY130 thick-oxide
 devices*.
@@ -101,10 +102,10 @@ now in the plan and what will cover each one.
      - 3, 10
      - Built. The settle bench showed that the two sides slew on unequal
        currents, so the slew rate is now their mean with the branch held at
-       no less than half the tail (R12). The sizing lands at 0.77 mA of OTA
-       current and 1.05 mA in all (make sizing of 2026-12-21 at 03:09).
-       The stage settles to 0.0554 % at ss_hot on the schematic
-       (signoff run of 2026-12-21 at 03:13). The row waits for the
+       no less than half the tail (R12). The sizing lands at 0.76 mA of OTA
+       current and 1.08 mA in all (make sizing of 2026-12-21 at 08:03).
+       The stage settles to 0.0570 % at ss_hot on the schematic
+       (signoff run of 2026-12-21 at 08:07). The row waits for the
        layout: mdac15:spec:settling.
    * - S4
      - Static and dynamic errors share one accuracy budget. At A = 2000 and
@@ -253,9 +254,14 @@ The minor findings are listed in the table below in the same form.
        time step must move settle.error_pct by less than 0.01 %.
      - That settle bench run, recorded.
      - 12
-     - Built. At ss_hot settle.error_pct is 0.0554 % with reltol=1e-4 and a
-       2 ns step, and 0.0590 % with both halved (--at fine=1), 0.0036 %
-       apart (signoff sim that ended 2026-12-21 at 03:16).
+     - Built. On the design of 03:09, at ss_hot, settle.error_pct was
+       0.0554 % with reltol=1e-4 and a 2 ns step, and 0.0590 % with both
+       halved (--at fine=1), 0.0036 % apart (signoff sim that ended
+       2026-12-21 at 03:16). The transient decks now set reltol=1e-3, which
+       halves their run time: on the design of 08:03 the settle deck at
+       ss_hot gives 0.0573 %, and 0.0616 % with reltol and the step halved,
+       0.0043 % apart (ngspice runs of the sign-off deck, 2026-12-21 at
+       08:24 and 08:44).
    * - M4
      - The DC-closing resistor of the loop bench biased the summing node at
        1.65 V instead of vcmi.
@@ -314,10 +320,10 @@ and from measuring the design. They are listed in the same form.
        scale residue is measured in the cycle after the opposite one.
      - The settle bench.
      - 2.1, 11
-     - Built. At ss_hot the stage settles to 0.0554 % with the next stage in
-       antiphase and to 0.0186 % with it always sampling (--at
-       old_clocking=1), three times less (signoff run of 2026-12-21 at
-       03:13 and signoff sim that ended at 03:18).
+     - Built. On the design of 03:09, at ss_hot, the stage settled to
+       0.0554 % with the next stage in antiphase and to 0.0186 % with it
+       always sampling (--at old_clocking=1), three times less (signoff run
+       of 2026-12-21 at 03:13 and signoff sim that ended at 03:18).
    * - R2
      - The phi1 common-mode probe loaded the outputs with a sampling next
        stage, which is absent in phi1, and so read the margin at a
@@ -344,10 +350,10 @@ and from measuring the design. They are listed in the same form.
        test_lower_margin_never_settles_faster_than_one_pole and the loop
        bench.
      - 3, 10
-     - Built. The budget reads the loop bench's crossover within 3 % and its
-       margin 0.9 to 2.4 deg high at every corner (README, Section 7).
-       Settling on the schematic is not measured yet:
-       anistage:bench:settle.
+     - Built. The budget reads the loop bench's crossover within 4 % and its
+       margin within 1.4 deg at every corner, and the settle bench's time
+       to 0.05 % from 4.8 % fast to 10.6 % slow (README, Section 7, runs of
+       2026-12-21). The floor reads the fast corners slow: R16.
    * - R4
      - The planted ff-for-ss sizing was a switch in the product, a table
        override that make sizing ran every time.
@@ -495,10 +501,12 @@ and from measuring the design. They are listed in the same form.
        R16's first attempt had moved as well, so C1 stays at 4 units.
      - The settling_mc row and test_bias_slices_share_the_main_fingers.
      - 4, 11
-     - Built. See Section 7 of the README for the figures over 30 samples.
-       The hold-phase transient remains: anistage:miss:cm_accuracy.
+     - Built. Over 30 samples every one settles, and the common mode where
+       the bench reads lies between -4.3 and +7.8 mV (signoff run of
+       2026-12-21 at 08:07). The hold-phase transient remains:
+       anistage:miss:cm_accuracy.
    * - R16
-     - Found by the settle bench: the budget read settling 10 to 13 % slow at
+     - Found by the settle bench: the budget read settling 8 to 13 % slow at
        the fast corners, where the margin is 80 to 82 deg. There the closed
        loop's slowest pole lies 1.2 to 1.3 times above the crossover, and
        the budget's floor, the one-pole loop at the crossover, cannot be

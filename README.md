@@ -129,18 +129,18 @@ The bias network (anistage/budget/bias.py) is sized from the same result, at tt.
 | vbn reference | 107.9 |
 | ibias | 10 |
 
-The CMFB senses each output on C1 (4 units of 4 × 4 um, 138 fF) to the control node, which drives every nfet source finger. C2 (2 units) is charged to vcmo − vbn in phi1 and put across C1 in phi2. The CMFB gates are 0.5/0.5 um, because the charge that 2 um gates injected into 2-unit capacitors moved the output common mode by 36 to 65 mV.
+The CMFB senses each output on C1 (4 units of 4 × 4 um, 138 fF) to the control node, which drives every nfet source finger. C2 (2 units) is charged to vcmo − vbn in phi1 and put across C1 in phi2. The CMFB gates are 0.5/0.5 um, because the charge that 2 um gates injected into 2-unit capacitors moved the output common mode by 36 to 65 mV. Where the settle bench reads, 40 ns into hold, the output common mode is still settling from a transient of the hold phase, about 4.5 mV at tt (anistage:miss:cm_accuracy). C1 against the control node's gate capacitance sets how fast the common-mode loop is. A C1 of 12 units was tried with the sizing of Section 7's first attempt: at tt the transient fell to 1.7 mV, but the common-mode margin fell to 52 to 60° and the stage settled to 0.172 % at ss_hot, against 0.077 % with 4 units in the same design, so C1 stays at 4 units.
 
 ### 5.2 Planted sizing changes
 
-`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target (`make sizing` for ss_sized_from_ff, `make design` for half_input_pair) on the product's tables, and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. The table below is from the `make predictions` run of 2026-12-21 at 03:13 (8 min 18 s, beside other runs).
+`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target (`make sizing` for ss_sized_from_ff, `make design` for half_input_pair) on the product's tables, and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. The table below is from the `make predictions` run of 2026-12-21 at 08:07 (6 min 0 s, beside other runs).
 
 | Planted change | Least gain (dB) | Least PM (deg) | Largest settling error (%) | Largest noise (uVrms) | Rows crossed |
 |---|---:|---:|---:|---:|---|
-| ss_sized_from_ff | 71.18 (ss_hot) | 80.8 (ff_cold) | 0.103 (ss_hot) | 127.9 (ff_hot) | settling |
-| half_input_pair | 69.23 (ss_hot) | 81.2 (ff_cold) | 0.076 (ss_hot) | 124.7 (ff_hot) | none |
+| ss_sized_from_ff | 71.35 (ss_hot) | 80.8 (ff_cold) | 0.103 (ss_hot) | 127.9 (ff_hot) | settling |
+| half_input_pair | 69.98 (ss_hot) | 81.2 (ff_cold) | 0.074 (ss_hot) | 124.8 (ff_hot) | none |
 
-ss_sized_from_ff is predicted to cross the settling row, and its fault entry fails that row. The settle bench on the schematic of the copy gives 0.106 % at ss_hot against the budget's 0.103 %. The halved input pair crosses no row, so it stands as two listed misses, and on the schematic it settles to 0.087 % at ss_hot against the budget's 0.076 % (signoff sim in each copy, ended 2026-12-21 at 03:24). Halving the input pair at a fixed current raises its gm/ID and halves its gate capacitance, so the loop's crossover moves little. Both faults stay pending until the stage has a layout, because the settling row fails without them until then.
+ss_sized_from_ff is predicted to cross the settling row, and its fault entry fails that row. In the signoff run of 08:07 the settle bench on the schematic of the fault's copy gives 0.104 % at ss_hot against the budget's 0.103 %, so sign-off catches it, with 0.004 % to spare. The halved input pair crosses no row, so it stands as two listed misses, and on the schematic it keeps 71.6 dB of gain and settles to 0.088 % at ss_hot against the budget's 70.0 dB and 0.074 % (the same run). Halving the input pair at a fixed current raises its gm/ID and halves its gate capacitance, so the loop's crossover moves little. Both faults stay pending until the stage has a layout, because the settling row fails without them until then.
 
 The budget takes the pfet input pair that the plan names as its default. An nfet input pair was not evaluated.
 
@@ -152,12 +152,12 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 
 | Bench | What it holds | Figures | Run time a corner |
 |---|---|---|---|
-| loop | the stage composed of its cells, a probe at the OTA output and one between the outputs and the sense pins, the next stage (a second mdac15 and 50 fF a side) sampling in hold and holding in phi1, 10 points a decade | ota_gain_db, phase_margin_deg, ugf_mhz, cm_phase_margin_deg, beta | 20 s |
-| noise | the stage composed of its cells with the enables of digit 0, the next stage as its MiM capacitors | input_uvrms, sampled_uvrms, hold_uvrms, left_out_uvrms, and at tt tran_uvrms and tran_error_pct | 5 s, tt 12 to 15 min |
-| supply | the whole mdac15 and the next stage in antiphase, DC input, swap toggling | ota_ma | 1 to 2 min |
-| residue | the whole mdac15 and the next stage in antiphase, 18 inputs from −1.25 to 1.25 Vref in each swap state, the digit from thresholds at ±Vref/4 | swing_vpp, dc_pct, dg_pct, offset_mv, fit_rms_mv | about 5 min |
-| settle | the whole mdac15 and the next stage in antiphase, both full-scale signs in both swap states, each after the opposite residue, phi2 held 1 us | error_pct and the four cases | 1 to 3 min |
-| startup | the whole mdac15 and the next stage, supplies, references and inputs ramped from 0 V in 100 ns with every node at 0 V, clocks running | cm_error_mv | about 5 min |
+| loop | the stage composed of its cells, a probe at the OTA output and one between the outputs and the sense pins, the next stage (a second mdac15 and 50 fF a side) sampling in hold and holding in phi1, 10 points a decade | ota_gain_db, phase_margin_deg, ugf_mhz, cm_phase_margin_deg, beta | 24 to 45 s |
+| noise | the stage composed of its cells with the enables of digit 0, the next stage as its MiM capacitors | input_uvrms, sampled_uvrms, hold_uvrms, left_out_uvrms, and at tt tran_uvrms and tran_error_pct | 5 s, tt 15 min |
+| supply | the whole mdac15 and the next stage in antiphase, DC input, swap toggling | ota_ma | 1 min |
+| residue | the whole mdac15 and the next stage in antiphase, 18 inputs from −1.25 to 1.25 Vref in each swap state, the digit from thresholds at ±Vref/4 | swing_vpp, dc_pct, dg_pct, offset_mv, fit_rms_mv | 2.6 to 2.9 min |
+| settle | the whole mdac15 and the next stage in antiphase, both full-scale signs in both swap states, each after the opposite residue, phi2 held 1 us | error_pct and the four cases | 1.2 to 1.4 min |
+| startup | the whole mdac15 and the next stage, supplies, references and inputs ramped from 0 V in 100 ns with every node at 0 V, clocks running | cm_error_mv | 2 min |
 
 - The loop is closed for DC alone through dc=1k, ac=1e15 resistors in series with a (vcmi − vcmo) source, and the CMFB node is held by a bench-only servo through the same kind of resistor. A bench whose output common mode is more than 10 mV from vcmo at its operating point stops with "operating point failed", as it does with the control node left floating (a test).
 - The return ratio is taken from a voltage and a unit current injection at each break, with both the forward and the reverse coupling of the two sides, T = −(H·Zb + K·Za)/(Za + Zb). A test holds it to a two-port of known parts.
@@ -167,9 +167,9 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 - The residue and settle decks drive every clock, input and digit as a pwl source from one sequence of cycles, and the next stage takes the digit of this stage's ideal residue of the cycle before. They write the outputs with wrdata, and a script of the standard library (anistage/measure, run by sign-off after each run) reads them at the sampling instants, which the deck marks with a breakpoint. The residue is read 0.5 ns before phi2 falls. Its fit is the residue equation with an offset, r = a·(2x − D1·Vref) + b·N·(x − D1·Vref) + c, which is linear in a = 1 + δg, b = δC·(1 + δg) and c, by least squares over the inner half of the ideal outputs in both swap states. swing_vpp is twice the largest |r| up to which every sample stays within 1 mV of the fit.
 - settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle. The settle deck's largest time step is 2 ns, and `--at fine=1` halves it and reltol. The residue and startup decks read only settled levels and take 5 ns. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The supply, residue, settle and startup decks set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options, which about halves their run time. On the design of the `make sizing` run of 03:09 that moved settle.error_pct at ss_hot from 0.0554 to 0.0549 %, and the residue fit at tt by under 0.0006 % in δC, 0.0001 % in δg and 0.001 mV rms (ngspice runs of the sign-off decks with only reltol changed, 2026-12-21).
 
-The run times are those of the signoff run of 2026-12-21 at 03:13 on 8 cores, with up to eleven runs sharing them, and of the signoff sim of the residue bench that ended at 03:40. At tt the static case of that run holds half the spread of its 800 residues at 102.4 uVrms against input_uvrms of 113.3 uVrms, 9.6 % apart. It reads low by construction, by about 3 % of the sampled power that the 2 ns random steps cut and by the flicker noise that it cannot carry (anistage:miss:static_noise_bias).
+The run times are those of the signoff run of 2026-12-21 at 08:07 on 8 cores, with up to eight runs sharing them; the 30 samples took 18 min of loop runs and 40 min of settle runs in all. At tt the static case of that run holds half the spread of its 800 residues at 102.7 uVrms against input_uvrms of 113.5 uVrms, 9.5 % apart. It reads low by construction, by about 3 % of the sampled power that the 2 ns random steps cut and by the flicker noise that it cannot carry (anistage:miss:static_noise_bias).
 
-The phi1 common-mode probe puts the next stage in hold, where only its open input gates and the comparators load the outputs. The loop bench run with `--at next_samples=1` puts it back in sampling, as the plan first had it. At ss_hot, where the two differ most, the common-mode crossover in phi1 is 46.2 MHz with the next stage holding and 12.4 MHz with it sampling, and the phase margin 78.3° against 87.7° (runs of 2026-12-21 that ended at 03:50 and 03:51).
+The phi1 common-mode probe puts the next stage in hold, where only its open input gates and the comparators load the outputs. The loop bench run with `--at next_samples=1` puts it back in sampling, as the plan first had it. At ss_hot, where the two differ most, the common-mode crossover in phi1 is 46.2 MHz with the next stage holding and 12.4 MHz with it sampling, and the phase margin 78.3° against 87.7° (runs of 2026-12-21 that ended at 03:50 and 03:51, on the design of the `make sizing` run of 03:09).
 
 ## 7. Budget against simulation
 
@@ -183,27 +183,27 @@ The table below holds each figure of the sized design as the budget predicts it 
 | ff_cold | 74.2 / 75.8 | 80.1 / 80.9 | 58.7 / 60.6 | — / 86.8 | 99.1 / 108.7 | 82.6 / 85.5 | 0.369 / 0.377 | 1.084 / 1.085 | 0.0004 / 0.0023 | 64.8 / 62.6 | 3.78 / 3.00 |
 | ff_hot | 71.8 / 73.1 | 81.5 / 80.5 | 41.2 / 42.6 | — / 82.9 | 128.3 / 143.0 | 108.2 / 112.2 | 0.368 / 0.374 | 1.084 / 1.088 | 0.0131 / 0.0037 | 64.4 / 61.1 | 2.55 / 3.00 |
 
-The time to settle within 0.05 % is given below, from the budget and from the settle bench's worst case at each corner (the same runs).
+The time to settle within 0.05 % is given below, from the budget and from the settle bench's worst case at each corner, the last instant at which the error still reaches 0.05 %. The bench figures are from the sign-off decks of the same run with `fine=1` (half the time step and reltol, plain ngspice runs of 2026-12-21 at 08:44), because at the 2 ns step the waveform between the read instants carries a ripple of about 0.03 %, which moves this figure by up to 3 ns at the fast corners. The figure that sign-off reads at 40 ns moves by 0.0002 to 0.0046 % between the two steps.
 
 | Corner | Budget (ns) | Schematic (ns) | Difference |
 |---|---:|---:|---:|
-| tt | 32.4 | 31.0 | +4.5 % |
-| ss_cold | 31.1 | 32.2 | −3.4 % |
-| ss_hot | 40.0 | 40.5 | −1.2 % |
-| ff_cold | 27.0 | 24.5 | +10.2 % |
-| ff_hot | 34.8 | 30.9 | +12.6 % |
+| tt | 32.4 | 31.4 | +3.2 % |
+| ss_cold | 31.0 | 32.6 | −4.8 % |
+| ss_hot | 40.0 | 40.9 | −2.2 % |
+| ff_cold | 27.0 | 25.1 | +7.7 % |
+| ff_hot | 34.8 | 31.5 | +10.6 % |
 
-At the binding corner, ss_hot, the budget's time is within 1.2 % of the simulation and its slew rate 7 % above it. At the fast corners the budget is 10 to 13 % slower than the simulation, past the 10 % it is held to, and the cause is not found yet (anistage:miss:settling_budget_ff). The budget reads the gain 1.1 to 1.8 dB low, and the noise 3 to 10 % low, past its 10 % at ff_hot (anistage:miss:noise_budget_low). The other figures lie within 5° of phase margin, 5 % of unity-gain frequency, 4 % of sampled noise and 1 % of current.
+At the binding corner, ss_hot, the budget's time is within 2.2 % of the simulation and its slew rate 6 % above it. At the fast corners the budget is 8 to 11 % slower than the simulation, past the 10 % it is held to at ff_hot (anistage:miss:settling_budget_ff). There the margin is 80 to 82°, and the closed loop's slowest pole lies 1.2 to 1.3 times above the crossover, so the budget's floor, the one-pole loop at the crossover, reads slow (a test holds the network's response to the two-pole loop worked out by hand). Settling from the network's own response alone was tried: the sizing then moved to 72 to 77° of margin and 0.87 mA, where the network read 0.049 % at ss_hot and the bench gave 0.077 % (and 0.172 % with the C1 of 12 units that the same run tried, Section 5.1), so the network's response is optimistic at lower margins, and the floor stays. The budget reads the gain 1.1 to 1.6 dB low, and the noise 7 to 10 % low, 10.3 % at ff_hot (anistage:miss:noise_budget_low). The other figures lie within 2° of phase margin, 4 % of unity-gain frequency, 4 % of sampled noise and 1 % of current.
 
 The first settle runs missed by far more, and each miss was corrected at its cause. In the design, the output short opened with phi1, and the OTA ran open loop through the 2 ns gap before phi2 and drove its outputs 1 V the wrong way (0.168 % at ss_hot). The short now follows the complement of phi2. In the budget, the step left out the next stage's held charge, the slew rate took both sides at the weaker one's current, a mean of the two let the branch fall to a quarter of half the tail until the cascode cut off while slewing, and the pole models could not see the doublet that the next stage's summing-node switch forms with its capacitors. The budget now takes the travel with the held charge, the mean slew rate with the branch at no less than half the tail, and the step response of the nodal network itself, and the summing-node switch's resistance at vcmi.
 
-The residue bench found that the summing-node switches, sized like the plate switches at 68.7 um, bent the residue by up to 4.3 mV from the fitted line. The channel charge of that switch divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it. Ideal summing-node switches or ideal plate switches took the bend away, and a switch of a seventh of the width left a straight line, so the summing-node switch is now sized for 0.75 ns at vcmi (11.6 um). The fit at every corner now leaves 0.14 to 0.17 mV rms, δC reads within 0.0005 % of zero and δg reads −0.085 to −0.145 %.
+The residue bench found that the summing-node switches, sized like the plate switches at 68.7 um, bent the residue by up to 4.3 mV from the fitted line. The channel charge of that switch divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it. Ideal summing-node switches or ideal plate switches took the bend away, and a switch of a seventh of the width left a straight line, so the summing-node switch is now sized for 0.75 ns at vcmi (11.6 um). The fit at every corner now leaves 0.14 to 0.17 mV rms, δC reads within 0.0003 % of zero and δg reads −0.082 to −0.141 % (signoff run of 08:07; the design of 03:09 gave the same to within 0.01 %).
 
 The residue fit was held once to a second simulation, a copy of the stage with one more Cs unit a side (`make residue-check`, which ended 2026-12-21 at 03:22). There δC is 1/9 = 11.11 % to first order. The residue equation is first order in δC, and with swap high the feedback capacitor's ratio is 9/10 rather than 1 − 1/9, so the fit over both swap states gives the mean of 1/9 and 1/10, 10.556 %. The bench read dc_pct = 10.56 % with the right sign, and fit_rms_mv = 2.2, the second-order term that the equation leaves out at this mismatch.
 
-At ss_hot the settle bench gives 0.0554 % with the next stage in antiphase and 0.0186 % with the next stage always sampling (`--at old_clocking=1`, signoff sim that ended at 03:18), so the held charge triples the error. The same run with reltol and the time step halved (`--at fine=1`, ended at 03:16) gives 0.0590 %, 0.0036 % away.
+On the design of 03:09, at ss_hot, the settle bench gave 0.0554 % with the next stage in antiphase and 0.0186 % with the next stage always sampling (`--at old_clocking=1`, signoff sim that ended at 03:18), so the held charge triples the error. The same run with reltol and the time step halved (`--at fine=1`, ended at 03:16) gave 0.0590 %, 0.0036 % away. On the current design the sign-off deck at ss_hot gives 0.0570 % (signoff run of 08:07) and 0.0573 % run alone, and with fine=1 0.0616 %, 0.0043 % away (ngspice runs of 08:24 and 08:44).
 
-Over 30 samples at tt (the same signoff run) the OTA gain is 74.0 to 75.1 dB and the stage settles to 0.0020 to 0.0041 %. One sample of the 30 holds its output common mode 12.3 mV from vcmo where the bench reads, past the 10 mV check, and gives no figure (mdac15:spec:settling_mc/schematic, anistage:miss:cm_accuracy). At the corners the common mode at those instants lies between −7.7 and +6.3 mV. The startup bench ends 0.35 mV (ss_cold) and 2.66 mV (ff_hot) from vcmo.
+Over 30 samples at tt (the signoff run of 08:07) the OTA gain is 74.6 to 75.7 dB and the stage settles to 0.0027 to 0.0053 %, every sample with a figure. Where the settle bench reads, the output common mode lies between −4.3 and +7.8 mV from vcmo over the samples and between −7.0 and +6.3 mV at the corners, against the benches' 10 mV check (anistage:miss:cm_accuracy). With the one-finger vbn reference one sample of 30 was 12.3 mV off and gave no figure (signoff run of 03:13). The startup bench ends 0.05 mV (ss_cold) and 2.84 mV (ff_hot) from vcmo.
 
 ## 8. CI times
 
