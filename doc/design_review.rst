@@ -515,9 +515,13 @@ and from measuring the design. They are listed in the same form.
      - Tried: settling from the network's own response alone. The sizing then
        moved to 72 to 77 deg and 0.87 mA. The budget read 0.049 % at
        ss_hot where the bench gave 0.172 %, and 0.077 % with C1 put back to
-       4 units, so the network's response is optimistic at lower margins
-       and the floor stays. The simulated slew rate is 3 to 6 % below the
-       budget's, one known optimistic part.
+       4 units, so the network's response is optimistic at lower margins.
+       Tried again with the margin held at 80 deg: the stage settled to
+       0.058 % at ss_hot at 1.05 mA, but the sizing widened the nfet
+       source, whose gate load slowed the common-mode loop until the
+       benches' 10 mV check failed at ss_cold and ff_hot. The budget has
+       no common-mode model, so the floor stays. The simulated slew rate
+       is 3 to 6 % below the budget's, one known optimistic part.
      - test_second_pole_at_80_degrees_settles_faster_than_one_pole_by_hand
        and the settle bench.
      - 3, 10
