@@ -257,8 +257,8 @@ The minor findings are listed in the table below in the same form.
      - Built. On the design of 03:09, at ss_hot, settle.error_pct was
        0.0554 % with reltol=1e-4 and a 2 ns step, and 0.0590 % with both
        halved (--at fine=1), 0.0036 % apart (signoff sim that ended
-       2026-12-21 at 03:16). The transient decks now set reltol=1e-3, which
-       halves their run time: on the design of 08:03 the settle deck at
+       2026-12-21 at 03:16). The transient decks and the static noise case
+       now set reltol=1e-3, which halves their run time: on the design of 08:03 the settle deck at
        ss_hot gives 0.0573 %, and 0.0616 % with reltol and the step halved,
        0.0043 % apart (ngspice runs of the sign-off deck, 2026-12-21 at
        08:24 and 08:44).

@@ -213,6 +213,21 @@ def test_common_mode_check_passes_just_inside(tmp_path):
 # Return ratio by two injections, against a two-port of known parts
 # ---------------------------------------------------------------------------
 
+@pytest.mark.parametrize("next_samples", [0, 1])
+def test_phi1_probe_moves_every_clock_to_its_phi1_level(next_samples):
+    # the alter lines must set each clock source to its level at hold = 0, which alterparam and reset set before
+    lines = benches.phi1_clocks()
+    assert len(lines) == 2 * len(benches.LOOP_LEVELS)
+    for (let, alter), (name, level) in zip(zip(lines[::2], lines[1::2]), benches.LOOP_LEVELS.items()):
+        expression = re.fullmatch(r"let level = (.+)", let).group(1)
+        found = eval(expression, {"vdd_level": 3.3, "next_level": next_samples})
+        wanted = 3.3 * eval(level, {"hold": 0, "next_samples": next_samples})
+        assert found == pytest.approx(wanted)
+        assert alter == f"alter @v{name}[dc] = $&level"
+    code = benches.loop_code(json.loads((CASES / "mdac15.json").read_text()))
+    assert "reset" not in code.split() and "alterparam" not in code
+
+
 def test_return_ratio_of_a_known_two_port(tmp_path):
     # OTA side: v_a = Za i_a + H v_b, load side: v_b = Zb i_b + K v_a, with Za = 1k, Zb = 2k, H = -10, K = 0.1:
     #   T = -(H Zb + K Za)/(Za + Zb) = -(-20k + 100)/3k = 6.633

@@ -14,9 +14,10 @@ COMPARATOR   = STAGE.comparator
 SERVO_GAIN   = 1000      # V/V of the bench-only common-mode servo on the CMFB node
 PERIOD       = 100e-9
 EDGE         = 0.5e-9
-# reltol of the transient benches, in place of the sign-off's 1e-4: at ss_hot it moved settle.error_pct by
-# 0.0006 % and cut the run from 101 to 57 s, and at tt the residue fit's figures by under 0.0006 % and
-# 0.001 mV rms and the run from 4.6 to 1.6 min (probes of 2026-12-21)
+# reltol of the transient benches and of the static noise case, in place of the sign-off's 1e-4: at ss_hot it
+# moved settle.error_pct by 0.0006 % and cut the run from 101 to 57 s, at tt it moved the residue fit's figures
+# by under 0.0006 % and 0.001 mV rms and halved the run's time points, and at tt it moved the static case's
+# spread from 102.7 to 101.3 uVrms and cut the noise run from 15 to 8 min (probes of 2026-12-21)
 RELTOL       = 1e-3
 
 
@@ -190,15 +191,32 @@ def half(kind, vector, plot):
     return f"({plot}.{plus} {sign} {plot}.{minus})/2"
 
 
+# Clock levels of the loop bench over vdd. hold = 1 is this stage in phi2 with the next sampling, hold = 0 this
+# stage in phi1 with the next in hold; next_samples = 1 keeps the next stage sampling in the phi1 probe as well.
+LOOP_LEVELS = {"phi1": "1 - hold", "phi1e": "1 - hold", "phi2": "hold",
+               "nphi1": "hold + (1 - hold)*next_samples", "nphi1e": "hold + (1 - hold)*next_samples",
+               "nphi2": "(1 - hold)*(1 - next_samples)"}
+
+
+def phi1_clocks():
+    """Control lines that move the clock sources to phi1 (hold = 0). An alter keeps the loaded circuit, where
+    alterparam and reset would set up its 400 kit devices again, which took 7 of 24 s a run."""
+    lines = []
+    for name, level in LOOP_LEVELS.items():
+        level = level.replace("hold", "0").replace("next_samples", "next_level")
+        lines += [f"let level = vdd_level*({level})", f"alter @v{name}[dc] = $&level"]
+    return lines
+
+
 def loop_code(design):
     sweep = "ac dec 10 1 10G"
-    lines = [parameters(design).strip(), ".param hold=1 next_samples=0", ".control", "set num_threads=1",
-             *operating_point_check()]
+    lines = [parameters(design).strip(), ".param hold=1 next_samples=0", ".csparam vdd_level={vdd}",
+             ".csparam next_level={next_samples}", ".control", "set num_threads=1", *operating_point_check()]
     runs = {}
     for config in ("hold", "phi1"):
         kinds = ("dm", "cm") if config == "hold" else ("cm",)
         if config == "phi1":
-            lines += ["alterparam hold=0", "reset"]
+            lines += phi1_clocks()
         for kind in kinds:
             for way in ("v", "i"):
                 lines += [injection(f"{kind}_{way}"), sweep]
@@ -230,14 +248,10 @@ def loop_code(design):
 
 def loop_bench(design, cells):
     """Hold (hold=1): this stage in phi2, the next sampling. phi1 (hold=0): this stage in phi1, the next in hold."""
-    # next_samples = 1 puts the next stage in its sampling phase in the phi1 probe as well, for comparison
-    levels = {"phi1": "1 - hold", "phi1e": "1 - hold", "phi2": "hold",
-              "nphi1": "hold + (1 - hold)*next_samples", "nphi1e": "hold + (1 - hold)*next_samples",
-              "nphi2": "(1 - hold)*(1 - next_samples)"}
     instances = composed(cells)
     instances += supplies()
     instances += [source("Vvinp", "vinp", "0", f"dc {STAGE.vcm:g}"), source("Vvinn", "vinn", "0", f"dc {STAGE.vcm:g}")]
-    instances += [source(f"V{name}", name, "0", f"dc {{vdd*({level})}}") for name, level in levels.items()]
+    instances += [source(f"V{name}", name, "0", f"dc {{vdd*({level})}}") for name, level in LOOP_LEVELS.items()]
     instances += [source(f"V{name}", name, "0", "dc 0") for name in ("dp", "dm", "swap")]
     instances += dc_feedback(("ap", "an"), ("xp", "xn"))
     instances += servo(("voutp", "voutn"), "cmfb")
@@ -722,6 +736,7 @@ def noise_code(design, cells, parts):
               "  alterparam ota_sigma=$&ota_sigma", "  alterparam plate_sigma=$&plate_sigma",
               "  alterparam top_sigma=$&top_sigma",
               "  reset",
+              f"  option reltol={RELTOL:g}",
               f"  tran {step} {stop:.6g}",
               "  let held = v(voutp) - v(voutn)",
               "  let k = 0", "  let total = 0", "  let squares = 0",

@@ -165,7 +165,7 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 - At tt the noise bench also holds 800 residues from a DC input with trrandom sources in place of the noise: the OTA's input-referred density from the .noise result at fdota's input pins, 4kT·Ron in series with each bottom plate, and 4kT·(Ron + 5 kΩ) in series with each summing-node switch. The bench resistor slows the sampling network to 10 ns, so that random steps of 2 ns carry its kT/C, which does not depend on the resistance. Half the spread of the held residues must agree with input_uvrms within 15 %, or input_uvrms is void.
 - Every transient other than startup starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, and runs 10 warm-up periods of alternating full-scale residues. The supply bench voids its figure when the output common mode at the end of the last hold phase is more than 10 mV from vcmo, and the residue and settle benches when it is at any instant that they read.
 - The residue and settle decks drive every clock, input and digit as a pwl source from one sequence of cycles, and the next stage takes the digit of this stage's ideal residue of the cycle before. They write the outputs with wrdata, and a script of the standard library (anistage/measure, run by sign-off after each run) reads them at the sampling instants, which the deck marks with a breakpoint. The residue is read 0.5 ns before phi2 falls. Its fit is the residue equation with an offset, r = a·(2x − D1·Vref) + b·N·(x − D1·Vref) + c, which is linear in a = 1 + δg, b = δC·(1 + δg) and c, by least squares over the inner half of the ideal outputs in both swap states. swing_vpp is twice the largest |r| up to which every sample stays within 1 mV of the fit.
-- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle. The settle deck's largest time step is 2 ns, and `--at fine=1` halves it and reltol. The residue and startup decks read only settled levels and take 5 ns. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The supply, residue, settle and startup decks set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options, which about halves their run time. On the design of the `make sizing` run of 03:09 that moved settle.error_pct at ss_hot from 0.0554 to 0.0549 %, and the residue fit at tt by under 0.0006 % in δC, 0.0001 % in δg and 0.001 mV rms (ngspice runs of the sign-off decks with only reltol changed, 2026-12-21).
+- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle. The settle deck's largest time step is 2 ns, and `--at fine=1` halves it and reltol. The residue and startup decks read only settled levels and take 5 ns. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The supply, residue, settle and startup decks and the noise bench's static case set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options, which about halves their run time. On the design of the `make sizing` run of 03:09 that moved settle.error_pct at ss_hot from 0.0554 to 0.0549 %, and the residue fit at tt by under 0.0006 % in δC, 0.0001 % in δg and 0.001 mV rms. On the design of 08:03 it moved the static case's spread at tt from 102.7 to 101.3 uVrms, and its agreement with input_uvrms from 9.5 to 10.7 % (ngspice runs of the sign-off decks with only reltol changed, 2026-12-21). The loop bench moves its clocks from hold to phi1 with alter on the clock sources, where alterparam and reset would set up the kit's 400 devices again; that took 7 of 24 s a run, and the figures are the same to every printed digit at ss_hot with the next stage holding or sampling.
 
 The run times are those of the signoff run of 2026-12-21 at 08:07 on 8 cores, with up to eight runs sharing them; the 30 samples took 18 min of loop runs and 40 min of settle runs in all. At tt the static case of that run holds half the spread of its 800 residues at 102.7 uVrms against input_uvrms of 113.5 uVrms, 9.5 % apart. It reads low by construction, by about 3 % of the sampled power that the 2 ns random steps cut and by the flicker noise that it cannot carry (anistage:miss:static_noise_bias).
 
