@@ -16,8 +16,8 @@ PERIOD       = 100e-9
 EDGE         = 0.5e-9
 # reltol of the transient benches and of the static noise case, in place of the sign-off's 1e-4: at ss_hot it
 # moved settle.error_pct by 0.0006 % and cut the run from 101 to 57 s, at tt it moved the residue fit's figures
-# by under 0.0006 % and 0.001 mV rms and halved the run's time points, and at tt it moved the static case's
-# spread from 102.7 to 101.3 uVrms and cut the noise run from 15 to 8 min (probes of 2026-12-21)
+# by under 0.0006 % and 0.001 mV rms and halved the run's time points (probes of 2026-12-21), and at tt it moved
+# the static case's spread from 102.72 to 102.68 uVrms and cut the noise run from 15 to 9 min (sign-off runs)
 RELTOL       = 1e-3
 
 

@@ -152,12 +152,12 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 
 | Bench | What it holds | Figures | Run time a corner |
 |---|---|---|---|
-| loop | the stage composed of its cells, a probe at the OTA output and one between the outputs and the sense pins, the next stage (a second mdac15 and 50 fF a side) sampling in hold and holding in phi1, 10 points a decade | ota_gain_db, phase_margin_deg, ugf_mhz, cm_phase_margin_deg, beta | 24 to 45 s |
-| noise | the stage composed of its cells with the enables of digit 0, the next stage as its MiM capacitors | input_uvrms, sampled_uvrms, hold_uvrms, left_out_uvrms, and at tt tran_uvrms and tran_error_pct | 5 s, tt 15 min |
-| supply | the whole mdac15 and the next stage in antiphase, DC input, swap toggling | ota_ma | 1 min |
-| residue | the whole mdac15 and the next stage in antiphase, 18 inputs from −1.25 to 1.25 Vref in each swap state, the digit from thresholds at ±Vref/4 | swing_vpp, dc_pct, dg_pct, offset_mv, fit_rms_mv | 2.6 to 2.9 min |
-| settle | the whole mdac15 and the next stage in antiphase, both full-scale signs in both swap states, each after the opposite residue, phi2 held 1 us | error_pct and the four cases | 1.2 to 1.4 min |
-| startup | the whole mdac15 and the next stage, supplies, references and inputs ramped from 0 V in 100 ns with every node at 0 V, clocks running | cm_error_mv | 2 min |
+| loop | the stage composed of its cells, a probe at the OTA output and one between the outputs and the sense pins, the next stage (a second mdac15 and 50 fF a side) sampling in hold and holding in phi1, 10 points a decade | ota_gain_db, phase_margin_deg, ugf_mhz, cm_phase_margin_deg, beta | 20 to 44 s |
+| noise | the stage composed of its cells with the enables of digit 0, the next stage as its MiM capacitors | input_uvrms, sampled_uvrms, hold_uvrms, left_out_uvrms, and at tt tran_uvrms and tran_error_pct | 3 to 5 s, tt 8.8 min |
+| supply | the whole mdac15 and the next stage in antiphase, DC input, swap toggling | ota_ma | 47 to 51 s |
+| residue | the whole mdac15 and the next stage in antiphase, 18 inputs from −1.25 to 1.25 Vref in each swap state, the digit from thresholds at ±Vref/4 | swing_vpp, dc_pct, dg_pct, offset_mv, fit_rms_mv | 2.0 to 2.4 min |
+| settle | the whole mdac15 and the next stage in antiphase, both full-scale signs in both swap states, each after the opposite residue, phi2 held 1 us | error_pct and the four cases | 65 to 71 s |
+| startup | the whole mdac15 and the next stage, supplies, references and inputs ramped from 0 V in 100 ns with every node at 0 V, clocks running | cm_error_mv | 1.8 to 2.1 min |
 
 - The loop is closed for DC alone through dc=1k, ac=1e15 resistors in series with a (vcmi − vcmo) source, and the CMFB node is held by a bench-only servo through the same kind of resistor. A bench whose output common mode is more than 10 mV from vcmo at its operating point stops with "operating point failed", as it does with the control node left floating (a test).
 - The return ratio is taken from a voltage and a unit current injection at each break, with both the forward and the reverse coupling of the two sides, T = −(H·Zb + K·Za)/(Za + Zb). A test holds it to a two-port of known parts.
@@ -165,9 +165,9 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 - At tt the noise bench also holds 800 residues from a DC input with trrandom sources in place of the noise: the OTA's input-referred density from the .noise result at fdota's input pins, 4kT·Ron in series with each bottom plate, and 4kT·(Ron + 5 kΩ) in series with each summing-node switch. The bench resistor slows the sampling network to 10 ns, so that random steps of 2 ns carry its kT/C, which does not depend on the resistance. Half the spread of the held residues must agree with input_uvrms within 15 %, or input_uvrms is void.
 - Every transient other than startup starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, and runs 10 warm-up periods of alternating full-scale residues. The supply bench voids its figure when the output common mode at the end of the last hold phase is more than 10 mV from vcmo, and the residue and settle benches when it is at any instant that they read.
 - The residue and settle decks drive every clock, input and digit as a pwl source from one sequence of cycles, and the next stage takes the digit of this stage's ideal residue of the cycle before. They write the outputs with wrdata, and a script of the standard library (anistage/measure, run by sign-off after each run) reads them at the sampling instants, which the deck marks with a breakpoint. The residue is read 0.5 ns before phi2 falls. Its fit is the residue equation with an offset, r = a·(2x − D1·Vref) + b·N·(x − D1·Vref) + c, which is linear in a = 1 + δg, b = δC·(1 + δg) and c, by least squares over the inner half of the ideal outputs in both swap states. swing_vpp is twice the largest |r| up to which every sample stays within 1 mV of the fit.
-- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle. The settle deck's largest time step is 2 ns, and `--at fine=1` halves it and reltol. The residue and startup decks read only settled levels and take 5 ns. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The supply, residue, settle and startup decks and the noise bench's static case set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options, which about halves their run time. On the design of the `make sizing` run of 03:09 that moved settle.error_pct at ss_hot from 0.0554 to 0.0549 %, and the residue fit at tt by under 0.0006 % in δC, 0.0001 % in δg and 0.001 mV rms. On the design of 08:03 it moved the static case's spread at tt from 102.7 to 101.3 uVrms, and its agreement with input_uvrms from 9.5 to 10.7 % (ngspice runs of the sign-off decks with only reltol changed, 2026-12-21). The loop bench moves its clocks from hold to phi1 with alter on the clock sources, where alterparam and reset would set up the kit's 400 devices again; that took 7 of 24 s a run, and the figures are the same to every printed digit at ss_hot with the next stage holding or sampling.
+- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle. The settle deck's largest time step is 2 ns, and `--at fine=1` halves it and reltol. The residue and startup decks read only settled levels and take 5 ns. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The supply, residue, settle and startup decks and the noise bench's static case set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options, which about halves their run time. On the design of the `make sizing` run of 03:09 that moved settle.error_pct at ss_hot from 0.0554 to 0.0549 %, and the residue fit at tt by under 0.0006 % in δC, 0.0001 % in δg and 0.001 mV rms (ngspice runs of the sign-off decks with only reltol changed, 2026-12-21). On the design of 08:03 it moved the static case's spread at tt from 102.72 to 102.68 uVrms, 9.50 % from input_uvrms (the signoff run of 08:07 and the CI run of 09:57 on 4 cores). The loop bench moves its clocks from hold to phi1 with alter on the clock sources, where alterparam and reset would set up the kit's 400 devices again; that took 7 of 24 s a run, and the figures are the same to every printed digit at ss_hot with the next stage holding or sampling.
 
-The run times are those of the signoff run of 2026-12-21 at 08:07 on 8 cores, with up to eight runs sharing them; the 30 samples took 18 min of loop runs and 40 min of settle runs in all. At tt the static case of that run holds half the spread of its 800 residues at 102.7 uVrms against input_uvrms of 113.5 uVrms, 9.5 % apart. It reads low by construction, by about 3 % of the sampled power that the 2 ns random steps cut and by the flicker noise that it cannot carry (anistage:miss:static_noise_bias).
+The run times are those of the CI run of commit 7d9facc on 4 cores that started on 2026-12-21 at 09:57, with up to four runs sharing them; the 30 samples took 11.5 min of loop runs and 31 min of settle runs in all. At tt the static case of that run holds half the spread of its 800 residues at 102.7 uVrms against input_uvrms of 113.5 uVrms, 9.5 % apart. It reads low by construction, by about 3 % of the sampled power that the 2 ns random steps cut and by the flicker noise that it cannot carry (anistage:miss:static_noise_bias).
 
 The phi1 common-mode probe puts the next stage in hold, where only its open input gates and the comparators load the outputs. The loop bench run with `--at next_samples=1` puts it back in sampling, as the plan first had it. At ss_hot, where the two differ most, the common-mode crossover in phi1 is 46.2 MHz with the next stage holding and 12.4 MHz with it sampling, and the phase margin 78.3° against 87.7° (runs of 2026-12-21 that ended at 03:50 and 03:51, on the design of the `make sizing` run of 03:09).
 
@@ -201,22 +201,22 @@ The residue bench found that the summing-node switches, sized like the plate swi
 
 The residue fit was held once to a second simulation, a copy of the stage with one more Cs unit a side (`make residue-check`, which ended 2026-12-21 at 03:22). There δC is 1/9 = 11.11 % to first order. The residue equation is first order in δC, and with swap high the feedback capacitor's ratio is 9/10 rather than 1 − 1/9, so the fit over both swap states gives the mean of 1/9 and 1/10, 10.556 %. The bench read dc_pct = 10.56 % with the right sign, and fit_rms_mv = 2.2, the second-order term that the equation leaves out at this mismatch.
 
-On the design of 03:09, at ss_hot, the settle bench gave 0.0554 % with the next stage in antiphase and 0.0186 % with the next stage always sampling (`--at old_clocking=1`, signoff sim that ended at 03:18), so the held charge triples the error. The same run with reltol and the time step halved (`--at fine=1`, ended at 03:16) gave 0.0590 %, 0.0036 % away. On the current design the sign-off deck at ss_hot gives 0.0570 % (signoff run of 08:07) and 0.0573 % run alone, and with fine=1 0.0616 %, 0.0043 % away (ngspice runs of 08:24 and 08:44).
+On the design of 03:09, at ss_hot, the settle bench gave 0.0554 % with the next stage in antiphase and 0.0186 % with the next stage always sampling (`--at old_clocking=1`, signoff sim that ended at 03:18), so the held charge triples the error. The same run with reltol and the time step halved (`--at fine=1`, ended at 03:16) gave 0.0590 %, 0.0036 % away. On the current design the sign-off deck at ss_hot gives 0.0570 % (signoff run of 08:07) and 0.0573 % run alone, and with fine=1 0.0616 %, 0.0043 % away (ngspice runs of 08:24 and 08:44). Those runs, and every probe named in this file as an ngspice run, used plain ngspice without sign-off's .spiceinit, which sets ngbehavior=hsa among others; the 0.0003 % between 0.0570 and 0.0573 % is that difference.
 
 Over 30 samples at tt (the signoff run of 08:07) the OTA gain is 74.6 to 75.7 dB and the stage settles to 0.0027 to 0.0053 %, every sample with a figure. Where the settle bench reads, the output common mode lies between −4.3 and +7.8 mV from vcmo over the samples and between −7.0 and +6.3 mV at the corners, against the benches' 10 mV check (anistage:miss:cm_accuracy). With the one-finger vbn reference one sample of 30 was 12.3 mV off and gave no figure (signoff run of 03:13). The startup bench ends 0.05 mV (ss_cold) and 2.84 mV (ff_hot) from vcmo.
 
 ## 8. CI times
 
-.ci/run installs what it needs, runs `make test` and then `make`, and prints signoff/pending. `make test` builds the gm/ID tables first, because the budget's tests read them, and `make` finds them built. The steps below were timed on a clean clone of the commit that added the transient benches, with an empty HOME, in the CI run that started on 2026-12-21 at 03:53 on 6 of this machine's 8 cores (taskset) and ended in SIGNOFF OPEN. A run on the other 2 cores started at the same time.
+.ci/run installs what it needs, builds the gm/ID tables, runs `make test` with `make sizing` beside it (the tests read only the tables, and the sizing runs on one thread), then `make -o sizing build` and `make signoff`, which together are `make` with the sizing just run, and prints signoff/pending. The steps below were timed on clean clones of commit 7d9facc with an empty HOME, in two CI runs that started together on 2026-12-21 at 09:57, one on 2 of this machine's 8 cores and one on 4 (taskset). Both ended in SIGNOFF OPEN.
 
-| Step | 6 cores |
-|---|---|
-| Python environment, make tables and the guard-ring check | 2 min 34 s |
-| pytest (270 tests, ngspice runs included) | 3 min 38 s |
-| make sizing, schematics, netlists, layouts, views | about 3 min |
-| signoff spec (loop, noise, supply, residue and settle at five corners, 30 samples of loop and settle at tt, startup at ss_cold and ff_hot, the static noise case at tt) | 22 min 33 s |
-| signoff faults (guard_ring_removed, half_input_pair_gain and _settling, ss_sized_from_ff with its own sizing) | 13 min 57 s |
-| signoff drc, pex, lvs, lef, rebuilt | 20 s |
-| Whole .ci/run | 46 min 11 s, 159 min of processor time |
+| Step | 2 cores | 4 cores |
+|---|---|---|
+| Python environment and make tables | 5 min 40 s | 3 min 14 s |
+| make test (274 tests and the guard-ring check) beside make sizing | 3 min 14 s | 3 min 20 s |
+| make sizing after the tests ended | 2 min 7 s | 1 min 57 s |
+| signoff spec (loop, noise, supply, residue and settle at five corners, 30 samples of loop and settle at tt, startup at ss_cold and ff_hot, the static noise case at tt) | 39 min 30 s | 20 min 43 s |
+| signoff faults (guard_ring_removed, half_input_pair_gain and _settling, ss_sized_from_ff with its own sizing) | 9 min 28 s | 9 min 37 s |
+| rest of make build, and what sign-off does outside spec and faults (its drc, pex, lvs, lef and rebuilt run beside spec) | 7 s | 7 s |
+| Whole .ci/run | 60 min 7 s, 109 min of processor time | 38 min 58 s, 111 min of processor time |
 
-On 2 cores the same commit does not fit the 60 minutes that CI is allowed. The run there ended in SIGNOFF OPEN after 83 min 59 s: 8 min 47 s for make test, 57 min 10 s for sign-off's spec and 14 min 50 s for its faults (anistage:miss:ci_two_cores). The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: one settle run takes 1 to 1.5 minutes of processor time and one residue run about 4.6, because every period holds six 0.5 ns clock edges through the logic and the switches of both stages. The tables, the sizing and the static noise case run on one thread each, and the ss_sized_from_ff fault sizes its copy again.
+On 2 cores the run took 7 s more than the 60 minutes that CI is allowed (anistage:miss:ci_two_cores). The two runs shared the machine for their first 39 minutes, and the 2-core run's tables took 5 min 40 s against 3 min 37 s in the 2-core run of commit e431f28 at 09:05, which ran beside a 6-core run for 34 minutes and took 65 min 14 s in all. The commit before those changes took 83 min 59 s on 2 cores (CI run of 03:53). The transient decks and the static noise case now run at reltol 1e-3 (Section 6), the loop bench no longer sets up the circuit twice, and the sizing runs beside the tests. The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: one settle run takes 45 to 70 s of processor time, and setting up the kit's 400 devices takes 7 to 9 s of every run, because each instance of the kit's thick-oxide devices costs about 17 ms to set up in ngspice.
