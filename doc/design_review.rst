@@ -508,9 +508,9 @@ and from measuring the design. They are listed in the same form.
    * - R16
      - Found by the settle bench: the budget read settling 8 to 13 % slow at
        the fast corners, where the margin is 80 to 82 deg. There the closed
-       loop's slowest pole lies 1.2 to 1.3 times above the crossover, and
-       the budget's floor, the one-pole loop at the crossover, cannot be
-       beaten.
+       loop's slowest pole lies 1.2 to 1.3 times above the crossover, so
+       the budget's floor, the one-pole loop at the crossover, is slower
+       than the loop.
      - Serious
      - Tried: settling from the network's own response alone. The sizing then
        moved to 72 to 77 deg and 0.87 mA. The budget read 0.049 % at
