@@ -219,4 +219,4 @@ Over 30 samples at tt (the signoff run of 08:07) the OTA gain is 74.6 to 75.7 dB
 | rest of make build, and what sign-off does outside spec and faults (its drc, pex, lvs, lef and rebuilt run beside spec) | 7 s | 7 s |
 | Whole .ci/run | 60 min 7 s, 109 min of processor time | 38 min 58 s, 111 min of processor time |
 
-On 2 cores the run took 7 s more than the 60 minutes that CI is allowed (anistage:miss:ci_two_cores). The two runs shared the machine for their first 39 minutes, and the 2-core run's tables took 5 min 40 s against 3 min 37 s in the 2-core run of commit e431f28 at 09:05, which ran beside a 6-core run for 34 minutes and took 65 min 14 s in all. The commit before those changes took 83 min 59 s on 2 cores (CI run of 03:53). The CI run of commit 2ed536f, which changed only this file and the open-items list, took 24 min 16 s on all 8 cores alone (11:01) and ended in SIGNOFF OPEN. The transient decks and the static noise case now run at reltol 1e-3 (Section 6), the loop bench no longer sets up the circuit twice, and the sizing runs beside the tests. The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: one settle run takes 45 to 70 s of processor time, and setting up the kit's 400 devices takes 7 to 9 s of every run, because each instance of the kit's thick-oxide devices costs about 17 ms to set up in ngspice.
+On 2 cores the run took 7 s more than the 60 minutes that CI is allowed (anistage:miss:ci_two_cores). The two runs shared the machine for their first 39 minutes, and the 2-core run's tables took 5 min 40 s against 3 min 37 s in the 2-core run of commit e431f28 at 09:05, which ran beside a 6-core run for 34 minutes and took 65 min 14 s in all. The commit before those changes took 83 min 59 s on 2 cores (CI run of 03:53). The CI run of commit 2ed536f, which changed this file, the open-items list and a comment in the bench generator, took 24 min 16 s on all 8 cores alone (11:01) and ended in SIGNOFF OPEN. The transient decks and the static noise case now run at reltol 1e-3 (Section 6), the loop bench no longer sets up the circuit twice, and the sizing runs beside the tests. The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: one settle run takes 45 to 70 s of processor time, and setting up the kit's 400 devices takes 7 to 9 s of every run, because each instance of the kit's thick-oxide devices costs about 17 ms to set up in ngspice.
