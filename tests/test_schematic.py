@@ -209,10 +209,6 @@ def test_common_mode_check_passes_just_inside(tmp_path):
     assert result.returncode == 0 and "done" in result.stdout and "failed" not in result.stdout
 
 
-# ---------------------------------------------------------------------------
-# Return ratio by two injections, against a two-port of known parts
-# ---------------------------------------------------------------------------
-
 @pytest.mark.parametrize("next_samples", [0, 1])
 def test_phi1_probe_moves_every_clock_to_its_phi1_level(next_samples):
     # the alter lines must set each clock source to its level at hold = 0, which alterparam and reset set before
@@ -227,6 +223,10 @@ def test_phi1_probe_moves_every_clock_to_its_phi1_level(next_samples):
     code = benches.loop_code(json.loads((CASES / "mdac15.json").read_text()))
     assert "reset" not in code.split() and "alterparam" not in code
 
+
+# ---------------------------------------------------------------------------
+# Return ratio by two injections, against a two-port of known parts
+# ---------------------------------------------------------------------------
 
 def test_return_ratio_of_a_known_two_port(tmp_path):
     # OTA side: v_a = Za i_a + H v_b, load side: v_b = Zb i_b + K v_a, with Za = 1k, Zb = 2k, H = -10, K = 0.1:

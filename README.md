@@ -193,7 +193,7 @@ The time to settle within 0.05 % is given below, from the budget and from the se
 | ff_cold | 27.0 | 25.1 | +7.7 % |
 | ff_hot | 34.8 | 31.5 | +10.6 % |
 
-At the binding corner, ss_hot, the budget's time is within 2.2 % of the simulation and its slew rate 6 % above it. At the fast corners the budget is 8 to 11 % slower than the simulation, past the 10 % it is held to at ff_hot (anistage:miss:settling_budget_ff). There the margin is 80 to 82°, and the closed loop's slowest pole lies 1.2 to 1.3 times above the crossover, so the budget's floor, the one-pole loop at the crossover, reads slow (a test holds the network's response to the two-pole loop worked out by hand). Settling from the network's own response alone was tried: the sizing then moved to 72 to 77° of margin and 0.87 mA, where the network read 0.049 % at ss_hot and the bench gave 0.077 % (and 0.172 % with the C1 of 12 units that the same run tried, Section 5.1), so the network's response is optimistic at lower margins. A second attempt kept the network's response and held the margin at 80° or more: the sizing gave 1.05 mA and the stage settled to 0.058 % at ss_hot, but the sizing widened the nfet source to gm/ID 6.7 from 5.4, and its gate capacitance on the CMFB node slowed the common-mode loop until the benches' 10 mV check failed at ss_cold and ff_hot (11.3 and 13.7 mV, signoff run of 08:53, stopped once its corners had run). The budget has no model of the common-mode loop, so the floor stays until it has one. The budget reads the gain 1.1 to 1.6 dB low, and the noise 7 to 10 % low, 10.3 % at ff_hot (anistage:miss:noise_budget_low). The other figures lie within 2° of phase margin, 4 % of unity-gain frequency, 4 % of sampled noise and 1 % of current.
+At the binding corner, ss_hot, the budget's time is within 2.2 % of the simulation and its slew rate 6 % above it. At the fast corners the budget is 8 to 11 % slower than the simulation, past the 10 % it is held to at ff_hot (anistage:miss:settling_budget_ff). There the margin is 80 to 82°, and the closed loop's slowest pole lies 1.2 to 1.3 times above the crossover, so the budget's floor, the one-pole loop at the crossover, reads slow (a test holds the network's response to the closed-form two-pole loop). Settling from the network's own response alone was tried: the sizing then moved to 72 to 77° of margin and 0.87 mA, where the network read 0.049 % at ss_hot and the bench gave 0.077 % (and 0.172 % with the C1 of 12 units that the same run tried, Section 5.1), so the network's response is optimistic at lower margins. A second attempt kept the network's response and held the margin at 80° or more: the sizing gave 1.05 mA and the stage settled to 0.058 % at ss_hot, but the sizing widened the nfet source to gm/ID 6.7 from 5.4, and its gate capacitance on the CMFB node slowed the common-mode loop until the benches' 10 mV check failed at ss_cold and ff_hot (11.3 and 13.7 mV, signoff run of 08:53, stopped once its corners had run). The budget has no model of the common-mode loop, so the floor stays until it has one. The budget reads the gain 1.1 to 1.6 dB low, and the noise 7 to 10 % low, 10.3 % at ff_hot (anistage:miss:noise_budget_low). The other figures lie within 2° of phase margin, 4 % of unity-gain frequency, 4 % of sampled noise and 1 % of current.
 
 The first settle runs missed by far more, and each miss was corrected at its cause. In the design, the output short opened with phi1, and the OTA ran open loop through the 2 ns gap before phi2 and drove its outputs 1 V the wrong way (0.168 % at ss_hot). The short now follows the complement of phi2. In the budget, the step left out the next stage's held charge, the slew rate took both sides at the weaker one's current, a mean of the two let the branch fall to a quarter of half the tail until the cascode cut off while slewing, and the pole models could not see the doublet that the next stage's summing-node switch forms with its capacitors. The budget now takes the travel with the held charge, the mean slew rate with the branch at no less than half the tail, and the step response of the nodal network itself, and the summing-node switch's resistance at vcmi.
 
