@@ -527,8 +527,189 @@ and from measuring the design. They are listed in the same form.
      - 3, 10
      - Open: anistage:miss:settling_budget_ff.
 
+------------------------------------------
+5. Findings of the review of the benches
+------------------------------------------
+
+The second review took apart the two figures with the thinnest margins, the
+noise at ff_hot and the settling at ss_hot, and its four findings are R17 to
+R20. Repairing them found R21 to R25. A run named in this section is one of
+2026-12-21 on the design of the `make sizing` run of 15:24 (1.043 mA), and the
+signoff run of 15:24 is the one that every figure below comes from unless
+another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 26 16 6 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Plan
+     - Status
+   * - R17
+     - The budget's hold-phase noise had no term for the cascodes and
+       referred the pfet source's noise through the folding node's transfer.
+       At ff_hot it read 128 uVrms where the noise bench read 143, the whole
+       gap in the hold phase.
+     - Serious
+     - Every device group's drain noise (input pair, nfet source, both
+       cascodes, pfet source) and 4kT/Ron of the closed plate switches is
+       taken through its own transfer in the closed hold network and
+       integrated from 12.5 kHz to 10 GHz, as the bench integrates. The
+       network gained the pfet cascode's source node, so that the pfet
+       source and cascode have their own transfers.
+     - test_cascode_noise_of_one_cascode_by_hand (with and without the
+       folding node's pole) and
+       test_pfet_source_reaches_the_output_through_its_cascode_by_hand, and
+       the README's table of noise by device group.
+     - 3
+     - Built. The budget's hold-phase noise lies within 2.5 % of the bench's
+       at every corner (tt 4600 against 4555 uV²), and by group within 12 %
+       at tt and ff_hot but for the plate switches, which it reads 18 to 22 %
+       high. anistage:miss:noise_budget_low is dropped.
+   * - R18
+     - The noise bench loaded the output with the next stage's MiM
+       capacitors alone, so its loop crossed over 25 % higher than the loop
+       bench's, and sign-off noted kit devices in its deck.
+     - Serious
+     - The noise bench holds the loop bench's next stage, a second mdac15
+       sampling with 50 fF a side, antiphase in the static case. Its
+       devices' noise is left out of the figure (load_uvrms reports it). The
+       deck carries the loop bench's probe at the OTA output.
+     - noise.loop_ugf_mhz and noise.loop_pm_deg against loop.ugf_mhz and
+       loop.phase_margin_deg at every corner.
+     - 11
+     - Built. The two decks give the same crossover and margin to five
+       digits at every corner, and sign-off no longer notes kit devices in
+       any deck.
+   * - R19
+     - The settle figure moved with the largest time step (0.0570, 0.0615 and
+       0.0623 % at 2, 1 and 0.5 ns), and its final read sat on the next
+       stage's phi1e edge.
+     - Serious
+     - The trapezoidal rule over-damps a decay by about (h/tau)^3/12 a step,
+       so the settle bench forces steps of at most 0.25 ns from 5 ns before
+       phi2 rises to 50 ns after it in each measured case, and 5 ns
+       elsewhere. Every read of the residue, settle, supply and startup
+       benches lies 5 ns or more from every edge of both stages: the final
+       read is 9 ns before the next stage's phi1e falls, and the residue is
+       read 90 ns into a phi2 of a whole period.
+     - test_every_read_lies_clear_of_every_edge_of_both_stages,
+       test_read_within_five_ns_of_an_edge_is_refused (4.99 and 5.01 ns,
+       both sides) and the settle run with fine=1.
+     - 11
+     - Built. At ss_hot the figure reads 0.04899 % with 0.5 ns windows,
+       0.04989 % with 0.25 ns and 0.04994 % with every step and reltol
+       halved (signoff sims of 14:50 to 14:53 on the design of the sizing of 14:49), so the
+       signed figure moves by 0.1 % of itself when halved.
+   * - R20
+     - The sizing's result depended on its start by 4 to 11 % in current.
+     - Serious
+     - The sizing runs from a fixed list of three starts (the plan's generic
+       start, a start of strong sources and a weak cascode, and one near an
+       earlier optimum), each in a process of its own on one thread, and
+       keeps the least current.
+     - test_least_current_start_is_kept_in_either_order and
+       test_no_start_with_a_design_names_every_start.
+     - 10
+     - Built. The generic and the near start give 1.1626 mA of budget
+       current and the third 1.2229 mA. anistage:miss:sizing_local_optimum
+       is dropped.
+   * - R21
+     - Found by the noise breakdown: the look-up blended curves of two stored
+       VSB at one VGS. For a cascode in moderate inversion at VSB = 0.3 V
+       that put id 30 to 120 % high, so the budget took the nfet cascode's
+       gm + gmb 19 % low and read the gain 1.1 to 1.8 dB low.
+     - Serious
+     - Curves of two stored VSB are read at the same overdrive, each at
+       VGS - vth(VSB) plus its own threshold, and then blended. The noise,
+       swept at VSB = 0 alone, is read there at the same overdrive.
+     - test_look_ups_between_stored_bulk_biases_match_operating_point
+       (within 3 % in id, gm and gmb) and
+       test_bulk_interpolation_of_a_shifted_curve_by_hand.
+     - 9
+     - Built. The budget reads the gain 0.3 to 1.3 dB below the loop bench.
+       anistage:miss:gain_budget_low is dropped.
+   * - R22
+     - Found by the noise breakdown: the hold network took the nfet
+       cascode's whole gate capacitance to ground at the folding node and
+       gave its drain none of the channel charge that a swing of its source
+       moves. Its transfer from the folding node to the output fell to a
+       ninth of the bench's at 1.3 GHz, and the input pair's and the nfet
+       source's noise read 14 % low.
+     - Serious
+     - The tables hold the source capacitance (css with cgso and the source
+       junction) and the drain charge per volt at the source (cds). The
+       folding node takes the cascode's css, and its drain takes cds times
+       the node's swing, and the pfet cascode the same at its source node.
+     - The README's transfer and noise comparison, and the settle bench's
+       time to 0.05 %.
+     - 3, 9
+     - Built. The network's transfers match an AC injection in the bench
+       within 5 % up to 1.3 GHz. With it the network's own step response
+       reads the settle bench's time to 0.05 % within 2.5 % at every corner.
+   * - R23
+     - Found by the repaired sizing: each transient starts its CMFB node at
+       the nfet source's gate level at tt, hundreds of mV from the level
+       that balances a half at the slow and fast corners, and C2 of 2 units
+       against C1 of 4 refreshed a third of the error a period. The common
+       mode was still 10.6 and 11.8 mV off at ss_cold and ff_hot where the
+       benches read.
+     - Serious
+     - C1 of 6 units and C2 of 4, which refresh 40 % of the error a period,
+       and CMFB gates of 1 um, which share C2's charge within a few ns
+       (0.5 um gates left a slow tail that cost the settle bench 0.03 % at
+       ss_hot with C2 of 3 units).
+     - The benches' 10 mV check at every corner and over 30 samples.
+     - 4, 11
+     - Built. Probes of 14:15 to 14:35 on the design of the sizing of 14:01
+       compared eight sizes. The common mode where the benches read lies between the
+       figures of the README, Section 7.
+   * - R24
+     - Found with the real next stage: a third of the hold-phase noise
+       power lies above 250 MHz, the cascodes' almost whole, and the static
+       case's white source at the OTA input and its 2 ns random steps carry
+       neither. It reproduces about a third of the hold-phase noise and
+       reads 15.4 % below the .noise figure at tt, past its 15 %, so the
+       figure at tt is void.
+     - Serious
+     - Not mended. Random steps short enough to carry the cascodes' noise
+       would make the 80 us transient several times longer than CI allows.
+     - The static case of the noise bench.
+     - 11
+     - Open: anistage:miss:static_noise_band.
+   * - R25
+     - Found by the repaired sizing: a bias sink was whole reference fingers
+       matched within 1 % to a whole number of a group's fingers, so a finger
+       current of 12.7 uA needed 90 uA to match, and the bias network's
+       current moved by 0.14 mA with the finger counts.
+     - Minor
+     - A sink may also be one device of the width that its slice's current
+       asks, at least one reference finger wide, and the least current that
+       matches is taken.
+     - The supply bench.
+     - 4
+     - Built. The pfet source and tail gates now take 12.7 uA each.
+   * - R26
+     - R16's floor, the one-pole loop at the crossover, read the fast
+       corners 11 to 14 % slower than the settle bench, where the repaired
+       network read them within 2.5 % (signoff run of 14:55 on the design of the
+       sizing of 14:49).
+     - Serious
+     - Settling follows the network's own step response alone, and the
+       phase margin keeps 15 deg above its row, because the network was
+       held to the bench at 80 to 86 deg before the sizing went lower.
+     - The settle bench's time to 0.05 % at every corner.
+     - 3, 10
+     - Built. At 75 to 81 deg the budget reads the bench's time to 0.05 %
+       within 3 % at every corner. anistage:miss:settling_budget_ff is
+       dropped.
+
 -------------
-5. References
+6. References
 -------------
 
 The documents below are cited by title.

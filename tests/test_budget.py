@@ -173,6 +173,61 @@ def test_doublet_of_the_next_summing_node_switch_slows_the_tail():
     assert time > 1.3 * residue.settling_time(0.5, 1e9, crossover, None, 5e-4)
 
 
+def cascode_loop(**changes):
+    """One nfet cascode of 2 mS on a folding node of 20 uS, into 0.1 mS and 2 pF at the output, with the input
+    pair and every switch out of the loop."""
+    parts = dict(gm=0.0, g_up=1e-4, g_cascode=2e-3, g_fold=20e-6, c_fold=1.8e-12, c_out=2e-12, r_plate=1e12,
+                 c_plate_f=1e-12, c_plate_s=1e-12, cf=1e-21, cs=1e-21, cp=1e-12, r_next=1e12, c_next=1e-21,
+                 c_plate_next=1e-12, r_top_next=1.0, cp_next=0.0)
+    parts.update(changes)
+    return loop.HoldLoop(**parts)
+
+
+def cascode_noise_by_hand(a, b, g, load, c):
+    """∫0^∞ |H|² df of H = (a + sb)/(a + g + sb)·1/(load + sc): the cascode's channel current is degenerated
+    by g below the folding node's pole (a + g)/b and passes whole above it.
+
+    In x = ω², (a² + b²x)/(((a + g)² + b²x)(load² + c²x)) = A/((a + g)² + b²x) + B/(load² + c²x), and
+    ∫0^∞ df/(p² + q²ω²) = 1/(4pq). Without the pole (b = 0) it is (a/(a + g))²/(4·load·c).
+    """
+    if b == 0:
+        return (a / (a + g)) ** 2 / (4 * load * c)
+    first = (a * a - (a + g) ** 2) / (load ** 2 - c ** 2 * (a + g) ** 2 / b ** 2)
+    second = 1 - first * c ** 2 / b ** 2
+    return first / (4 * (a + g) * b) + second / (4 * load * c)
+
+
+@pytest.mark.parametrize("c_fold", [0.0, 1.8e-12])
+def test_cascode_noise_of_one_cascode_by_hand(c_fold):
+    # 1.8 pF puts the folding node's pole at 2.02 mS / 1.8 pF = 1.1e9 rad/s, above the output's 5e7 rad/s,
+    # so the cascode's current reaches the output whole from there up: 5.34e13 against 1.23e11 V²/(A²/Hz)
+    network = cascode_loop(c_fold=c_fold)
+    quiet = types.SimpleNamespace(sth=0.0, sfl=0.0)
+    points = {group: quiet for group in ota.NOISE_SOURCES} | {"ncas": types.SimpleNamespace(sth=1e-24, sfl=0.0)}
+    exponents = {group: 1.0 for group in ota.NOISE_SOURCES}
+    found = ota.hold_noise(network, points, exponents, 1e12, 27.0, low=1.0, high=1e12)
+    wanted = 2 * 1e-24 * cascode_noise_by_hand(20e-6, c_fold, 2e-3, 1e-4, 2e-12)
+    assert found["ncas"] == pytest.approx(wanted, rel=0.01)
+    assert wanted == pytest.approx(2e-24 * (1.23e11 if c_fold == 0 else 5.34e13), rel=0.01)
+    assert all(found[group] == 0.0 for group in ota.NOISE_SOURCES if group != "ncas")
+    # the folding node's own noise current takes the same path without the cascode's degeneration
+    assert ota.hold_noise(network, points | {"ncas": quiet, "nsrc": points["ncas"]}, exponents, 1e12, 27.0, low=1.0,
+                          high=1e12)["nsrc"] > found["ncas"]
+
+
+def test_pfet_source_reaches_the_output_through_its_cascode_by_hand():
+    # The pfet source's current divides between its cascode's gm + gmb and its own node: at 1 mS against
+    # 0.3 pF that is 1/(1 + jω·0.3 ns), and at the output 0.1 mS with 2 pF. |v/i|² at 10 MHz is
+    # 1/(1 + 0.0189²)/(1e-8 + (2π·1e7·2e-12)²) = 3.88e7 V²/A², and at 1 GHz the node passes 0.22 of the power
+    network = cascode_loop(g_pcas=1e-3, g_top=1e-9, c_top=0.3e-12, g_up=1e-4)
+    gains = network.noise_gains([1e7, 1e9], {"psrc": ("top", None)})["psrc"]
+    for frequency, gain in zip((1e7, 1e9), gains):
+        omega = 2 * math.pi * frequency
+        wanted = 1 / (1 + (omega * 0.3e-12 / 1e-3) ** 2) / (1e-8 + (omega * 2e-12) ** 2)
+        assert gain == pytest.approx(wanted, rel=0.01)
+    assert gains[0] == pytest.approx(3.88e7, rel=0.01)
+
+
 def test_switch_branch_is_a_pole_zero_pair():
     # Ron of the next stage's input gates with its 1 pF gives tau = 1 ns. Lumped as a pure pole at
     # 1e9 rad/s it would cost atan(3.5e8 / 1e9) = 19 deg. As a series RC across the load its zero
@@ -282,6 +337,41 @@ def test_fixed_unit_count_stays_whole(tables, monkeypatch):
     design, _ = sizing.optimise(STAGE, LIMITS, CORNERS, tables, sizing.start_design(), fixed_units=9.0)
     assert design.units == 9.0
     assert design.tail == sizing.TAIL[1]
+
+
+def outcome(start, current):
+    figures = {"tt": {"current_ma": current}, "ss_hot": {"current_ma": current}}
+    return sizing.Outcome(start, sizing.Evaluation(None, {}, {}, figures))
+
+
+def test_least_current_start_is_kept_in_either_order():
+    low, high = outcome("generic", 0.95), outcome("near", 0.96)
+    assert sizing.least([low, high]).start == "generic"
+    assert sizing.least([high, low]).start == "generic"
+    # a start without a design is passed over however low it would have been
+    failed = sizing.Outcome("sources", reason="no design meets the specification")
+    assert sizing.least([failed, high]).start == "near"
+    assert sizing.least([high, failed, low]).start == "generic"
+
+
+def test_no_start_with_a_design_names_every_start():
+    outcomes = [sizing.Outcome(name, reason=f"{name} failed") for name in sizing.STARTS]
+    with pytest.raises(sizing.InfeasibleError, match="generic failed.*sources failed.*near failed"):
+        sizing.least(outcomes)
+    with pytest.raises(sizing.InfeasibleError):
+        sizing.least([])
+
+
+def test_every_start_lies_inside_the_bounds():
+    assert len(sizing.STARTS) >= 3 and "generic" in sizing.STARTS
+    low, high = np.array(sizing.bounds()).T
+    for name in sizing.STARTS:
+        vector = sizing.from_design(sizing.start_design(name))
+        assert np.all(low - 1e-12 <= vector) and np.all(vector <= high + 1e-12), name
+    generic = sizing.start_design("generic")
+    assert generic.length["in"] == sizing.LENGTH["in"][1] and generic.length["psrc"] == sizing.LENGTH["psrc"][0]
+    with pytest.raises(KeyError, match="no start"):
+        sizing.start_design("missing")
 
 
 def test_missing_table_names_make_target(tmp_path):

@@ -360,6 +360,69 @@ def test_look_ups_between_lengths_match_operating_point(between, budget_tables, 
         assert curves[name][gate] * table.width == pytest.approx(reference[name], rel=within), f"ota {name}"
 
 
+# cascodes between the stored VSB of 0 and 0.5 V, in moderate inversion, where linear interpolation at one VGS
+# put id 30 to 120 % high
+BULK_CASES = [("nfet_g5v0d10v5", 1.99, vgs) for vgs in (1.0, 1.05, 1.2)] + \
+             [("pfet_g5v0d10v5", 1.0, vgs) for vgs in (1.2, 1.3, 1.5)]
+BULK = {"temp": 27.0, "vds": 1.3, "vsb": 0.325}
+BULK_WITHIN = {"id": 0.03, "gm": 0.03, "gmbs": 0.04}
+
+
+@pytest.fixture(scope="module")
+def bulk_points(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bulk")
+    geometry = (f"ad={sweep.WIDTH * sweep.STRIP:g} as={sweep.WIDTH * sweep.STRIP:g} "
+                f"pd={2 * (sweep.WIDTH + sweep.STRIP):g} ps={2 * (sweep.WIDTH + sweep.STRIP):g}")
+    devices, prints = [], []
+    for index, (device, l, vgs) in enumerate(BULK_CASES):
+        sign = 1 if device.startswith("nfet") else -1
+        devices += [f"vg{index} g{index} 0 dc {sign * vgs:g}", f"vd{index} d{index} 0 dc {sign * BULK['vds']:g}",
+                    f"vb{index} b{index} 0 dc {-sign * BULK['vsb']:g}",
+                    f"x{index} d{index} g{index} 0 b{index} sky130_fd_pr__{device} w={sweep.WIDTH:g} l={l:g} nf=1 "
+                    f"{geometry}"]
+        prints.append("print " + " ".join(f"@m.x{index}.msky130_fd_pr__{device}[{name}]" for name in BULK_WITHIN))
+    (folder / ".spiceinit").write_text(sweep.spinit())
+    (folder / "bulk.sp").write_text(OPERATING_POINTS.format(
+        library=tech.kit_file(sweep.KIT, sweep.LIBRARY), corner="tt", temp=BULK["temp"],
+        devices="\n".join(devices), prints="\n".join(prints)))
+    result = subprocess.run(["ngspice", "-b", "bulk.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = {name.lower(): float(value)
+             for name, value in re.findall(r"^(\S+)\s+=\s+(\S+)\s*$", result.stdout, re.M)}
+    return [{name: abs(found[f"@m.x{index}.msky130_fd_pr__{device}[{name}]"]) for name in BULK_WITHIN}
+            for index, (device, _, _) in enumerate(BULK_CASES)]
+
+
+@pytest.mark.parametrize("index", range(len(BULK_CASES)))
+def test_look_ups_between_stored_bulk_biases_match_operating_point(bulk_points, budget_tables, index):
+    device, l, vgs = BULK_CASES[index]
+    table = built_table("tt", device)
+    assert np.min(np.abs(table.data["VSB"] - BULK["vsb"])) > 0.1
+    curves = budget_tables.curves("tt", device, BULK["temp"], l, BULK["vds"], BULK["vsb"])
+    for name, within in BULK_WITHIN.items():
+        stored = "gmb" if name == "gmbs" else name
+        value = table.value(stored, l, vgs, BULK["vds"], BULK["vsb"], BULK["temp"]) * table.width
+        assert value == pytest.approx(bulk_points[index][name], rel=within), f"lookup {name}"
+        from_curves = np.interp(vgs, table.data["VGS"], curves[stored]) * table.width
+        assert from_curves == pytest.approx(value, rel=0.01), f"ota {name}"
+
+
+def test_bulk_interpolation_of_a_shifted_curve_by_hand():
+    # curves that are one curve shifted by their thresholds, 0.8 V at VSB 0 and 1.0 V at VSB 1, are read at the
+    # same overdrive: at VSB 0.5 with vth 0.9 V, VGS 1.4 V reads the curve at 0.5 V of overdrive, 0.25 (its
+    # square), where a plain average at VGS 1.4 V gives (0.6² + 0.4²)/2 = 0.26
+    gates = np.linspace(0.0, 3.0, 3001)
+    vth = np.array([np.full(gates.size, 0.8), np.full(gates.size, 1.0)])
+    values = np.array([[np.clip(gates - 0.8, 0, None) ** 2 + 1e-9], [np.clip(gates - 1.0, 0, None) ** 2 + 1e-9]])
+    found = lookup.across_bulks(np.array([0.0, 1.0]), gates, values, vth, 0.5)[0]
+    assert np.interp(1.4, gates, found) == pytest.approx(0.25, rel=1e-3)
+    # a stored VSB returns its own curve, and rows swept at the first VSB alone are read there
+    assert np.array_equal(lookup.across_bulks(np.array([0.0, 1.0]), gates, values, vth, 1.0), values[1])
+    first = lookup.across_bulks(np.array([0.0, 1.0]), gates, values, vth, 0.5, first_only=(0,))[0]
+    assert np.interp(1.4, gates, first) == pytest.approx(0.25, rel=1e-3)
+
+
 def test_length_at_bin_edge_takes_upper_bin():
     table = built_table("ff", "pfet_g5v0d10v5")
     point = {"vgs": 0.8, "vds": 3.3, "vsb": 1.0}

@@ -451,3 +451,97 @@ def test_missing_settle_waveform_stops_the_script(tmp_path):
     schedule = settle_schedule(tmp_path, SETTLE_CASES)
     (tmp_path / "settle.txt").unlink()
     assert_error(run("settle", schedule, tmp_path, tmp_path), "settle.txt: no such waveform")
+
+
+# ---------------------------------------------------------------------------
+# Settling time and slew rate
+# ---------------------------------------------------------------------------
+
+RISE, WINDOW_END, FINAL_AT = 10e-9, 60e-9, 200e-9   # s
+
+
+def settle_run(folder, cases, step=0.05e-9):
+    """cases are (name, final residue, time constant, slope per side in V/s from -final); each starts at its own
+    multiple of FINAL_AT, ramps at the slope until the exponential tail is slower and then decays."""
+    rows, samples = ["time v(voutp) v(voutn)"], []
+    for index, (name, final, tau, slope) in enumerate(cases):
+        offset = index * FINAL_AT
+        rise = offset + RISE
+        ramp_end = (2 * abs(final) - tau * 2 * slope) / (2 * slope) if slope else 0.0
+        time = offset
+        while time <= offset + FINAL_AT - 1e-9 + 1e-15:
+            elapsed = time - rise
+            if elapsed <= 0:
+                level = -final
+            elif elapsed < ramp_end:
+                level = -final + math.copysign(2 * slope * elapsed, final)
+            else:
+                start = -final + math.copysign(2 * slope * ramp_end, final) if slope else -final
+                level = final + (start - final) * math.exp(-(elapsed - ramp_end) / tau)
+            rows.append(f" {time:.15e}  {VCMO + level / 2:.15e}  {VCMO - level / 2:.15e}")
+            time += step
+        samples.append({"name": name, "t_settle": rise + 40e-9, "t_final": offset + FINAL_AT - 2e-9,
+                        "t_rise": rise, "t_window": rise + WINDOW_END - RISE})
+    (folder / "settle.txt").write_text("\n".join(rows) + "\n")
+    return {"waveform": "settle", "vcmo": VCMO, "cm_limit_v": 0.01, "samples": samples, "accuracy_pct": 0.05}
+
+
+def test_settling_time_of_one_exponential_by_hand(tmp_path):
+    # from -1 V to +1 V, an error of 2 e^(-t/5 ns) relative to 1 V falls to 0.05 % after 5 ln 4000 = 41.47 ns
+    found = dict(settle.measure(settle_run(tmp_path, [("pos_swap0", 1.0, 5e-9, 0.0)]), tmp_path))
+    assert found["time_ns"] == pytest.approx(5 * math.log(4000), abs=0.01)
+    assert found["pos_swap0_pct"] == pytest.approx(200 * math.exp(-8), rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["slow_last", "slow_first"])
+def test_settling_time_is_the_slowest_case(tmp_path, order):
+    # 5 ln 4000 = 41.47 ns against 4.5 ln 4000 = 37.32 ns
+    cases = [("pos_swap0", 1.0, 5e-9, 0.0), ("neg_swap0", -1.0, 4.5e-9, 0.0)][::order]
+    found = dict(settle.measure(settle_run(tmp_path, cases), tmp_path))
+    assert found["time_ns"] == pytest.approx(5 * math.log(4000), abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["weak_last", "weak_first"])
+def test_slew_rate_is_the_weakest_case(tmp_path, order):
+    # ramps of 60 and 40 V/us a side from the opposite full scale, each until the 2 ns tail takes over
+    cases = [("pos_swap0", 1.0, 2e-9, 60e6), ("neg_swap0", -1.0, 2e-9, 40e6)][::order]
+    found = dict(settle.measure(settle_run(tmp_path, cases), tmp_path))
+    assert found["slew_vus"] == pytest.approx(40.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau, settled", [(10.0e-9 / math.log(4000) * 0.999, True),
+                                          (50.0e-9 / math.log(4000) * 1.001, False)])
+def test_error_at_the_end_of_the_window_gives_no_settling_time(tmp_path, tau, settled):
+    # the window ends 50 ns after phi2 rises: a tail that reaches 0.05 % just after it has no settling time
+    found = dict(settle.measure(settle_run(tmp_path, [("pos_swap0", 1.0, tau, 0.0)]), tmp_path))
+    if settled:
+        assert isinstance(found["time_ns"], float)
+    else:
+        assert found["time_ns"].startswith("failed, the error of pos_swap0 still reaches 0.05 %")
+        assert "error_pct" in found
+
+
+@pytest.mark.parametrize("key", ["t_rise", "t_window"])
+def test_missing_window_key_is_an_error(tmp_path, key):
+    schedule = settle_run(tmp_path, [("pos_swap0", 1.0, 5e-9, 0.0)])
+    del schedule["samples"][0][key]
+    with pytest.raises(MeasureError, match=f"sample 0 has no \"{key}\""):
+        settle.measure(schedule, tmp_path)
+
+
+def test_window_that_ends_before_it_starts_is_an_error(tmp_path):
+    schedule = settle_run(tmp_path, [("pos_swap0", 1.0, 5e-9, 0.0)])
+    schedule["samples"][0]["t_window"] = schedule["samples"][0]["t_rise"]
+    with pytest.raises(MeasureError, match="not after"):
+        settle.measure(schedule, tmp_path)
+    schedule = settle_run(tmp_path, [("pos_swap0", 1.0, 5e-9, 0.0)])
+    schedule["accuracy_pct"] = "0.05"
+    with pytest.raises(MeasureError, match="accuracy_pct"):
+        settle.measure(schedule, tmp_path)
+
+
+def test_settle_script_prints_the_failed_settling_time(tmp_path):
+    schedule = settle_run(tmp_path, [("pos_swap0", 1.0, 50e-9 / math.log(4000) * 1.01, 0.0)])
+    result = run("settle", schedule, tmp_path, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "time_ns = failed, the error of pos_swap0" in result.stdout and "error_pct = " in result.stdout

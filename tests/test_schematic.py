@@ -175,7 +175,7 @@ def test_missing_symbol_library_stops(design, tmp_path, monkeypatch, capsys):
 
 def test_failed_common_mode_check_stops_the_bench(tmp_path):
     deck = [header(), "Vout cmout 0 1.7", "Vlevel x 0 1", "R1 x 0 1k", ".control", "set num_threads=1",
-            "tran 1n 10n", *benches.common_mode_check(0, 10e-9, "ota_ma"), "print 1", ".endc", ".end"]
+            "tran 1n 10n", *benches.common_mode_check((2e-9, 8e-9), "ota_ma"), "print 1", ".endc", ".end"]
     result = run_ngspice(tmp_path, "\n".join(deck))
     assert result.returncode != 0
     assert "ota_ma = failed" in result.stdout
@@ -204,7 +204,7 @@ def test_static_case_voids_the_noise_figure_just_past_its_limit(tmp_path, error,
 
 def test_common_mode_check_passes_just_inside(tmp_path):
     deck = [header(), "Vout cmout 0 1.6595", "Vlevel x 0 1", "R1 x 0 1k", ".control", "set num_threads=1",
-            "tran 1n 10n", *benches.common_mode_check(0, 10e-9, "ota_ma"), "echo done", ".endc", ".end"]
+            "tran 1n 10n", *benches.common_mode_check((2e-9, 8e-9), "ota_ma"), "echo done", ".endc", ".end"]
     result = run_ngspice(tmp_path, "\n".join(deck))
     assert result.returncode == 0 and "done" in result.stdout and "failed" not in result.stdout
 
@@ -348,6 +348,82 @@ def test_settle_cases_follow_the_opposite_full_scale_residue():
         # the next stage holds the residue before, so its digit is that residue's during this phi2
         held = level(sources["Vndp"], rise + 1) - level(sources["Vndm"], rise + 1)
         assert held == pytest.approx(3.3 * benches.digit(sequence.residue(before)))
+
+
+def read_instants(which):
+    sequence, samples, _ = getattr(benches, f"{which}_sequence")()
+    keys = ("t_settle", "t_final") if which == "settle" else ("t",)
+    return sequence, [sample[key] * 1e9 for sample in samples for key in keys]
+
+
+@pytest.mark.parametrize("which", ["settle", "residue"])
+def test_every_read_lies_clear_of_every_edge_of_both_stages(which):
+    sequence, times = read_instants(which)
+    distance, _ = sequence.clearance(times)
+    assert distance >= benches.CLEARANCE
+    # the edges are those of every clock, input and digit source of both stages
+    edges = sequence.edges()
+    starts, _ = sequence.starts()
+    for start, cycle in zip(starts, sequence.cycles):
+        for time in (start + benches.PHI1E_FALL, start + benches.PHI1_FALL, start + benches.PHI2_RISE,
+                     start + benches.PHI2_RISE + cycle["hold"] - 1, start + benches.PHI2_RISE + cycle["hold"]):
+            assert any(abs(low - time) < 1e-9 for low, _ in edges), time
+
+
+def long_phase(sequence):
+    """The rise of phi2 in the first measured case, and the next stage's phi1e fall at its end, 1 us apart."""
+    starts, _ = sequence.starts()
+    rise = starts[benches.WARM_UP] + benches.PHI2_RISE
+    return rise, rise + sequence.cycles[benches.WARM_UP]["hold"] - 1
+
+
+@pytest.mark.parametrize("side", ["before", "after"])
+@pytest.mark.parametrize("distance, refused", [(4.99, True), (5.01, False)])
+def test_read_within_five_ns_of_an_edge_is_refused(side, distance, refused):
+    sequence, _ = read_instants("settle")
+    rise, fall = long_phase(sequence)
+    time = fall - distance if side == "before" else rise + benches.EDGE * 1e9 + distance
+    if refused:
+        with pytest.raises(benches.SequenceError, match="from an edge"):
+            sequence.check_reads([time])
+    else:
+        sequence.check_reads([time])
+
+
+def test_nearest_read_is_found_in_either_order():
+    sequence, _ = read_instants("settle")
+    rise, _ = long_phase(sequence)
+    near, far = rise + benches.EDGE * 1e9 + 3.0, rise + 500.0
+    for times in ([near, far], [far, near]):
+        distance, time = sequence.clearance(times)
+        assert time == near and distance == pytest.approx(3.0)
+    with pytest.raises(benches.SequenceError, match="no read"):
+        sequence.clearance([])
+
+
+def test_common_mode_reads_of_the_supply_and_startup_benches_lie_clear_of_every_edge():
+    clocks = {**benches.CLOCKS, **benches.NEXT_CLOCKS}
+    for stop in ((benches.WARM_UP + 2) * benches.PERIOD, benches.STARTUP):
+        low, high = (value * 1e9 for value in benches.hold_read(stop))
+        periods = range(round(stop / benches.PERIOD) + 1)
+        edges = [(period * 100 + time, period * 100 + time + 0.5) for period in periods
+                 for rise, fall in clocks.values() for time in (rise, fall)]
+        assert min(max(start - high, low - end, 0.0) for start, end in edges) >= benches.CLEARANCE
+
+
+def test_fine_steps_fill_each_settle_window_and_hold_every_read():
+    sequence, samples, _ = benches.settle_sequence()
+    times = [sample[key] * 1e9 for sample in samples for key in ("t_settle", "t_final")]
+    coarse, fine = (waveform(instance.params["value"].split(" td=")[0])[0]
+                    for instance in sequence.marks(times, benches.settle_windows(samples)))
+    for low, high in benches.settle_windows(samples):
+        within = lambda time: low - 1e-6 <= time <= high + 1e-6
+        inside = sorted(set(time for time in coarse + fine if within(time)))
+        assert inside[0] == pytest.approx(low) and inside[-1] == pytest.approx(high)
+        assert max(b - a for a, b in zip(inside, inside[1:])) == pytest.approx(benches.WINDOW_STEP / 2)
+        steps = [b - a for a, b in zip(coarse, coarse[1:]) if within(a) and within(b)]
+        assert max(steps) == pytest.approx(benches.WINDOW_STEP) == min(steps)
+    assert all(any(abs(time - corner) < 1e-6 for corner in coarse) for time in times)
 
 
 def test_residue_sweep_reaches_past_the_range_in_both_swap_states():

@@ -146,15 +146,26 @@ def network(stage, design, sizes, plan, tables, corner):
         return dataclasses.replace(sink_unit, fingers=count), count * IBIAS
 
     def matched(group):
-        """The sink and the slice of a group that carry one current within MATCH, the least such current."""
+        """The sink and the slice of a group that carry one current within MATCH, the least such current.
+
+        A sink is whole reference fingers, or one sink of the width that the slice's current asks, which
+        needs at least ibias, so that its fingers stay as wide as the reference's.
+        """
         total, _ = finger_of(sizes, plan, group)
         finger = design.current(group) / total
-        choices = [(abs(units * IBIAS / (count * finger) - 1.0), units, count)
+        choices = [(abs(units * IBIAS / (count * finger) - 1.0), units * IBIAS, count,
+                    dataclasses.replace(sink_unit, fingers=units))
                    for count in range(1, total + 1) for units in range(1, 13)]
+        count = max(1, math.ceil(IBIAS / finger - 1e-9))
+        if count <= total:
+            width = sink_unit.finger * count * finger / IBIAS
+            fingers = max(1, math.ceil(width / FINGER[1] - 1e-9))
+            sink = dataclasses.replace(sink_unit, fingers=fingers, finger=round(width / fingers, 2))
+            carried = sink.w / sink_unit.finger * IBIAS
+            choices.append((abs(carried / (count * finger) - 1.0), carried, count, sink))
         close = [choice for choice in choices if choice[0] <= MATCH]
-        _, units, count = min(close, key=lambda choice: choice[1]) if close else min(choices)
-        return dataclasses.replace(sink_unit, fingers=units), slice_of(design, sizes, plan, group, count)[0], \
-            units * IBIAS
+        _, carried, count, sink = min(close, key=lambda choice: choice[1]) if close else min(choices)
+        return sink, slice_of(design, sizes, plan, group, count)[0], carried
 
     devices = {"reference": reference}
     devices["sink_psrc"], devices["ref_psrc"], psrc_current = matched("psrc")

@@ -27,7 +27,7 @@ class HoldLoop:
     """
 
     gm:         float       # input pair
-    g_up:       float       # 1/r of the pfet cascode side at the output
+    g_up:       float       # output to ground, the pfet side where its cascode is not in the network
     g_cascode:  float       # gm + gmb of the nfet cascode
     c_fold:     float       # folding node to ground
     c_out:      float       # output node: CMFB sense, wiring, comparator, switch sides
@@ -46,15 +46,25 @@ class HoldLoop:
     g_fold:     float = 0.0  # gds of the input pair and the nfet source, folding node to ground
     g_cascode_ds: float = 0.0  # gds of the nfet cascode, output to folding node
     c_ota:      float = 0.0  # the OTA's own output node: the cascode drains
+    c_cascode_ds: float = 0.0  # drain charge of the nfet cascode per volt at its source, the channel's share
+    g_pcas:     float = 0.0  # gm + gmb of the pfet cascode; zero leaves its source node out and g_up stands alone
+    g_pcas_ds:  float = 0.0  # gds of the pfet cascode, output to its source node
+    g_top:      float = 0.0  # gds of the pfet source, the cascode's source node to the supply
+    c_top:      float = 0.0  # the pfet cascode's source node to ground
+    c_pcas_ds:  float = 0.0  # drain charge of the pfet cascode per volt at its source
 
-    NODES = ("out", "cf_plate", "sum", "cs_plate", "next_plates", "next_top", "fold", "ota")
+    NODES = ("out", "cf_plate", "sum", "cs_plate", "next_plates", "next_top", "fold", "ota", "top")
     JOINED = 1e3            # S, the OTA's output pin joined to the output net
+
+    @property
+    def nodes(self):
+        return self.NODES if self.g_pcas > 0 else self.NODES[:-1]
 
     def admittance(self, s, closed=False, joined=True):
         """Nodal admittance at one complex frequency or an array of them (the matrices stacked first);
         closed puts the input pair's gm in, joined ties the OTA's pin to the output."""
         s = np.asarray(s, dtype=complex)
-        y = np.zeros(s.shape + (8, 8), dtype=complex)
+        y = np.zeros(s.shape + (len(self.NODES),) * 2, dtype=complex)
 
         def branch(a, b, value):
             y[..., a, a] += value
@@ -83,14 +93,25 @@ class HoldLoop:
         # the cascode's channel current, gm + gmb times its source voltage, from the output into the folding node
         y[..., 6, 6] += self.g_cascode
         y[..., 7, 6] -= self.g_cascode
+        # A swing of the folding node moves the cascode's channel charge, and the drain takes its share of it,
+        # so the folding node's capacitance does not shunt the whole of its current above the node's pole.
+        y[..., 7, 6] += s * self.c_cascode_ds
+        if self.g_pcas > 0:
+            # the pfet cascode mirrors the nfet one: its channel current, gm + gmb times its source voltage,
+            # from its source node into the output
+            branch(8, None, self.g_top + s * self.c_top)
+            branch(8, 7, self.g_pcas_ds)
+            y[..., 8, 8] += self.g_pcas
+            y[..., 7, 8] -= self.g_pcas - s * self.c_pcas_ds
         if closed:
             y[..., 6, 2] += self.gm
-        return y
+        count = len(self.nodes)
+        return y[..., :count, :count]
 
     def solve(self, omega, node, closed=False):
         """Node voltages for a unit current into one node, with the input pair's gm in the loop or left out."""
-        current = np.zeros(8, dtype=complex)
-        current[self.NODES.index(node)] = 1.0
+        current = np.zeros(len(self.nodes), dtype=complex)
+        current[self.nodes.index(node)] = 1.0
         return np.linalg.solve(self.admittance(1j * omega, closed), current)
 
     def tian(self, omega):
@@ -113,7 +134,7 @@ class HoldLoop:
     def gain(self, omega):
         """Return ratio of the input pair's gm at omega (one or an array): positive and real at DC."""
         omega = np.asarray(omega, dtype=float)
-        current = np.zeros(omega.shape + (8,), dtype=complex)
+        current = np.zeros(omega.shape + (len(self.nodes),), dtype=complex)
         current[..., self.NODES.index("fold")] = 1.0
         voltages = np.linalg.solve(self.admittance(1j * omega), current[..., None])[..., 0]
         return self.gm * voltages[..., self.NODES.index("sum")]
@@ -132,12 +153,13 @@ class HoldLoop:
         from rest with the loop closed."""
         # The OTA's pin is merged into the output rather than joined to it, and every node gets a trace of
         # capacitance, so that every mode has a finite time constant and the modes stay well apart.
-        merge = np.eye(len(self.NODES))[:, :-1]
-        merge[self.NODES.index("ota"), self.NODES.index("out")] = 1.0
+        count, ota = len(self.nodes), self.NODES.index("ota")
+        merge = np.delete(np.eye(count), ota, axis=1)
+        merge[ota, self.NODES.index("out")] = 1.0
         reduce = lambda s: merge.T @ self.admittance(s, closed=True, joined=False) @ merge
         conductance = reduce(0.0).real
-        capacitance = (reduce(1.0) - reduce(0.0)).real + np.eye(len(self.NODES) - 1) * TRACE
-        source = np.zeros(len(self.NODES) - 1)
+        capacitance = (reduce(1.0) - reduce(0.0)).real + np.eye(count - 1) * TRACE
+        source = np.zeros(count - 1)
         source[self.NODES.index("cs_plate")] = 1.0 / self.r_plate
         rates, vectors = np.linalg.eig(-np.linalg.solve(capacitance, conductance))
         weights = np.linalg.solve(vectors, np.linalg.solve(capacitance, source))
@@ -151,6 +173,19 @@ class HoldLoop:
         final = float((-parts / rates).sum().real)
         modes = np.exp(np.outer(np.asarray(times, dtype=float), rates))
         return (modes @ (parts / rates)).real / final
+
+    def noise_gains(self, frequencies, sources):
+        """{name: |v(out)/i|² over frequencies (Hz)} of a current between two nodes (None for ground) of each
+        source, with the loop closed: the output's own noise of one half per unit of current density."""
+        y = self.admittance(2j * math.pi * np.asarray(frequencies, dtype=float), closed=True)
+        currents = np.zeros((len(self.nodes), len(sources)))
+        for column, (a, b) in enumerate(sources.values()):
+            for node, sign in ((a, 1.0), (b, -1.0)):
+                if node is not None:
+                    currents[self.nodes.index(node), column] = sign
+        voltages = np.linalg.solve(y, np.broadcast_to(currents, y.shape[:-1] + (len(sources),)))
+        out = self.nodes.index("out")
+        return {name: np.abs(voltages[:, out, column]) ** 2 for column, name in enumerate(sources)}
 
     def load(self, omega):
         """Capacitance seen at the output with the OTA's gm taken out, at a frequency below every switch pole."""

@@ -26,14 +26,20 @@ SWITCHES = ("plate", "top")
 HEADROOM   = 0.1        # V above vdsat that every device keeps, the plan's swing rule
 UNIT_SIDE  = 6.0        # um, drawn side of one square MiM unit
 CMFB_SIDE  = 4.0        # um, drawn side of a CMFB MiM unit
-CMFB_SENSE = 4          # units of the sense capacitor C1, each side
-CMFB_REFRESH = 2        # units of the refresh capacitor C2, each side
+# C2 refreshes C1 by C2/(C1 + C2) of its error each period, so that a transient bench's start, which the CMFB
+# node's level at tt sets hundreds of mV off at the slow and fast corners, has died away within its 10 warm-up
+# periods. C1 of 4 and C2 of 2 units, narrower gates, left 10.6 to 11.8 mV at ss_cold and ff_hot where the benches
+# read (settle bench, 2026-12-21).
+CMFB_SENSE = 6          # units of the sense capacitor C1, each side
+CMFB_REFRESH = 4        # units of the refresh capacitor C2, each side
 CMFB_FRACTION = 1.0     # share of the nfet source fingers on the CMFB node, the rest on vbn
-CMFB_SWITCH = (0.5, 0.5)  # um, W and L of each device of a CMFB gate, narrow for little charge injection
+CMFB_SWITCH = (1.0, 0.5)  # um, W and L of each device of a CMFB gate, which shares C2's charge within a few ns
 WIRE_TOP   = 20e-15     # F per side, summing-node wiring
 WIRE_OUT   = 30e-15     # F per side, output wiring to Cf and the next stage
 BIAS_MA    = 0.35       # mA, ibias and the bias branches, about; the design file holds the drawn network's
 FLICKER_LOW = 12.5e3    # Hz, 1/(800 periods): the span that the static noise check sees
+NOISE_HIGH = 10e9       # Hz, top of the noise bench's span
+NOISE_POINTS = 40       # a decade, of the hold-phase noise integral
 STATIC_HZ  = 10.0       # Hz, where the loop gain gives the static residue error
 
 
@@ -60,7 +66,7 @@ class Design:
 # One device at one corner
 # ---------------------------------------------------------------------------
 
-NEEDED = ("id", "gm", "gds", "gmb", "vdsat", "cgg", "cgd", "cdd", "sth", "sfl")
+NEEDED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgd", "cdd", "css", "cds", "sth", "sfl")
 
 
 @dataclasses.dataclass
@@ -107,52 +113,77 @@ class Tables:
         key = (process, device, temp)
         if key not in self.stacks:
             table = self.table(process, device)
-            names = [name for name in NEEDED if name in table.data]
-            if "sth" not in names or "sfl" not in names:
-                raise BudgetError(f"{table.path} holds no noise; run `make tables` with noise")
+            missing = [name for name in NEEDED if name not in table.data]
+            if missing:
+                raise BudgetError(f"{table.path} holds no {', '.join(missing)}; run `make tables` to rebuild it")
+            names = list(NEEDED)
             index = table.temperature_index(temp)
             stacked = np.stack([table.data[name][index] for name in names])          # (Q, L, VGS, VDS, VSB)
             self.stacks[key] = (names, np.ascontiguousarray(stacked.transpose(1, 3, 4, 0, 2)))
         return self.stacks[key]
 
-    def curves(self, process, device, temp, l, vds, vsb):
-        """{quantity: values over VGS} at one L, VDS and VSB, splined in L as the look-up does, linear in VDS and VSB."""
+    def curves(self, process, device, temp, l, vds, vsb, names=NEEDED, window=None):
+        """{quantity: values over VGS} at one L, VDS and VSB, as the look-up takes them: splined in L, linear in
+        VDS and at the same overdrive between stored VSB. window (first, stop) keeps those VGS points alone."""
         table = self.table(process, device)
-        names, stacked = self.stack(process, device, temp)
-        picks = []
+        stored, stacked = self.stack(process, device, temp)
         for axis, value in (("L", l), ("VDS", vds), ("VSB", vsb)):
             points = table.data[axis]
             if not points[0] - 1e-9 <= value <= points[-1] + 1e-9:
                 raise BudgetError(f"{axis} = {value:.4g} is outside the {table.corner} {device} table "
                                   f"({points[0]:g} to {points[-1]:g})")
-            if axis == "L":
-                continue
-            if points.size == 1:
-                picks.append((slice(0, 1), np.array([1.0])))
-                continue
-            at = min(max(int(np.searchsorted(points, value, side="right")) - 1, 0), points.size - 2)
-            fraction = min(max((value - points[at]) / (points[at + 1] - points[at]), 0.0), 1.0)
-            picks.append((slice(at, at + 2), np.array([1.0 - fraction, fraction])))
-        (drains, wd), (bulks, wb) = picks
+        points = table.data["VDS"]
+        if points.size == 1:
+            drains, wd = slice(0, 1), np.array([1.0])
+        else:
+            at = min(max(int(np.searchsorted(points, vds, side="right")) - 1, 0), points.size - 2)
+            fraction = min(max((vds - points[at]) / (points[at + 1] - points[at]), 0.0), 1.0)
+            drains, wd = slice(at, at + 2), np.array([1.0 - fraction, fraction])
+        # a device whose source sits at a stored VSB, as most do, needs that VSB alone
+        bulk_axis = table.data["VSB"]
+        exact = np.nonzero(np.abs(bulk_axis - vsb) <= lookup.TOLERANCE)[0]
+        bulks = slice(exact[0], exact[0] + 1) if exact.size else slice(0, bulk_axis.size)
+        wanted = list(names) if exact.size or "vth" in names else [*names, "vth"]
+        rows = [stored.index(name) for name in wanted]
+        gates = table.data["VGS"]
+        columns = slice(*window) if window else slice(0, gates.size)
         lengths = table.data["L"]
         segment = lookup.length_segment(lengths, l)
-        block = stacked[segment, drains, bulks]
-        values = np.outer(wd, wb).ravel() @ block.reshape(block.shape[0], wd.size * wb.size, -1)
-        return dict(zip(names, lookup.across_lengths(lengths[segment], values, l).reshape(len(names), -1)))
+        block = stacked[segment, drains, bulks][:, :, :, rows, columns]        # (L, VDS, VSB, Q, VGS)
+        values = np.einsum("ldbqg,d->lbqg", block, wd)
+        values = lookup.across_lengths(lengths[segment], values.reshape(values.shape[0], -1), l)
+        values = values.reshape(-1, len(rows), block.shape[-1])
+        if not exact.size:
+            vth = values[:, wanted.index("vth")]
+            # The two stored bulks about vsb are read up to their threshold shift away, which must stay inside
+            # the window.
+            pair = min(max(int(np.searchsorted(bulk_axis, vsb, side="right")) - 1, 0), bulk_axis.size - 2)
+            if window and np.ptp(vth[pair:pair + 2], axis=0).max() > (NEAR - 2) * (gates[1] - gates[0]):
+                whole = self.curves(process, device, temp, l, vds, vsb, names)
+                return {name: curve[columns] for name, curve in whole.items()}
+            noise = tuple(wanted.index(name) for name in lookup.NOISE if name in wanted)
+            values = lookup.across_bulks(bulk_axis, gates[columns], values, vth, vsb, noise)[None]
+        return {name: values[0, index] for index, name in enumerate(wanted) if name in names}
+
+
+NEAR = 12     # VGS points each side of an operating point that its quantities are taken from
 
 
 def at_current(tables, corner, group, l, width, current, vds, vsb):
     device = DEVICE[group]
     gates = tables.gates(corner.process, device)
-    curves = tables.curves(corner.process, device, corner.temp, l, vds, vsb)
-    ids = curves["id"]
+    ids = tables.curves(corner.process, device, corner.temp, l, vds, vsb, ("id",))["id"]
     target = current / width
     rising = np.nonzero(np.diff(ids) > 0)[0]
     if target >= ids[-1] or target <= 0:
         raise BudgetError(f"{group} at {corner.name}: {target * 1e6:.3g} uA/um is beyond the table at L = {l:.3g} um")
     start = rising[0] if rising.size else 0
     vgs = float(np.interp(target, ids[start:], gates[start:]))
-    values = {name: float(np.interp(vgs, gates, curve)) for name, curve in curves.items()}
+    # every quantity from the points about VGS alone, which gives the same values as the whole curves
+    middle = int(np.searchsorted(gates, vgs))
+    window = (max(middle - NEAR, 0), min(middle + NEAR, gates.size))
+    near = tables.curves(corner.process, device, corner.temp, l, vds, vsb, window=window)
+    values = {name: float(np.interp(vgs, gates[slice(*window)], curve)) for name, curve in near.items()}
     return Point(vgs, vds, vsb, width, values)
 
 
@@ -160,7 +191,7 @@ def at_gm_id(tables, corner, group, l, gm_id, vds, vsb):
     """(VGS, ID/W) where the group runs at gm/ID, on the branch above the last gm/ID peak."""
     device = DEVICE[group]
     gates = tables.gates(corner.process, device)
-    curves = tables.curves(corner.process, device, corner.temp, l, vds, vsb)
+    curves = tables.curves(corner.process, device, corner.temp, l, vds, vsb, ("gm", "id"))
     gm, current = curves["gm"], curves["id"]
     valid = (current > 0) & (gm > 0)
     ratio = np.where(valid, gm / np.where(valid, current, 1.0), -np.inf)
@@ -263,6 +294,39 @@ def switch_widths(stage, design, tables, corners):
 
 
 # ---------------------------------------------------------------------------
+# Hold-phase noise
+# ---------------------------------------------------------------------------
+
+# where each group's drain noise enters the hold network, as (into, out of), None for ground; the tail's
+# noise is common to both halves and leaves the differential output
+NOISE_SOURCES = {"in": ("fold", None), "nsrc": ("fold", None), "ncas": ("fold", "ota"), "pcas": ("top", "ota"),
+                 "psrc": ("top", None)}
+
+
+def hold_noise(network, points, exponents, r_plate, celsius, low=FLICKER_LOW, high=NOISE_HIGH):
+    """Differential output noise power of the hold phase (V²), a group each, from low to high (Hz).
+
+    Each device's drain current noise is taken through its own transfer in the closed hold network, so a
+    cascode's noise is degenerated below the folding node's pole and reaches the output through the node's
+    capacitance above it. The switches are 4kT/Ron in parallel with each closed plate switch.
+    """
+    decades = math.log10(high / low)
+    frequencies = np.logspace(math.log10(low), math.log10(high), int(NOISE_POINTS * decades) + 1)
+    # without the pfet cascode's source node, the pfet side's current enters at the OTA's output pin
+    place = lambda node: node if node is None or node in network.nodes else "ota"
+    sources = {name: (place(a), place(b)) for name, (a, b) in NOISE_SOURCES.items()}
+    gains = network.noise_gains(frequencies, sources | {"plate_f": ("cf_plate", "out"), "plate_s": ("cs_plate", None)})
+    four_kt = 4.0 * residue.BOLTZMANN * residue.kelvin(celsius)
+    found = {}
+    for group in NOISE_SOURCES:
+        point = points[group]
+        density = point.sth + point.sfl * frequencies ** -exponents[group]
+        found[group] = 2.0 * np.trapezoid(density * gains[group], frequencies)
+    found["switches"] = 2.0 * four_kt / r_plate * np.trapezoid(gains["plate_f"] + gains["plate_s"], frequencies)
+    return found
+
+
+# ---------------------------------------------------------------------------
 # The stage at one corner
 # ---------------------------------------------------------------------------
 
@@ -303,10 +367,12 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
     cp = inp.cgg - inp.cgd + switches["top"] * opened + WIRE_TOP
     plate_sides = switches["plate"] * (closed + 4 * opened)
     network = loop.HoldLoop(
-        gm=inp.gm, g_up=1.0 / r_up, g_cascode=ncas.gm + ncas.gmb, g_cascode_ds=ncas.gds, g_fold=inp.gds + nsrc.gds,
-        c_fold=inp.cdd - inp.cgd + nsrc.cdd + ncas.cgg, c_gd=inp.cgd,
+        gm=inp.gm, g_up=0.0, g_cascode=ncas.gm + ncas.gmb, g_cascode_ds=ncas.gds, g_fold=inp.gds + nsrc.gds,
+        c_fold=inp.cdd - inp.cgd + nsrc.cdd + ncas.css, c_cascode_ds=ncas.cds, c_gd=inp.cgd,
         c_out=switches["plate"] * (3 * closed + opened) + stage.comparator + cmfb + WIRE_OUT,
         c_ota=ncas.cdd + pcas.cdd,
+        g_pcas=pcas.gm + pcas.gmb, g_pcas_ds=pcas.gds, g_top=psrc.gds, c_top=psrc.cdd + pcas.css,
+        c_pcas_ds=pcas.cds,
         r_plate=ron["plate"], c_plate_f=plate_sides, c_plate_s=plate_sides, cf=cf, cs=cs, cp=cp,
         r_next=ron["plate"], c_next=cs, c_plate_next=plate_sides, r_top_next=ron["top"], cp_next=cp + inp.cgd)
     crossover, phase = loop.margin(network)
@@ -322,26 +388,24 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
     # phi2 closes, so the output starts that share of a step the wrong way.
     travel = stage.step * (1.0 + network.held_share(crossover / 10.0))
     wanted = accuracy * stage.step / travel
-    dynamic, settling, slewing = residue.loop_settling(travel, slew, crossover, unity, phase, stage.window, wanted)
-    # The network's own response catches what the pole models leave out, such as the doublet of the next
-    # stage's summing-node switch, which slows the tail while it lifts the crossover.
-    own_error, own_time, own_slewing = residue.network_settling(travel, slew, crossover, STEP_TIMES,
-                                                                network.step_response(STEP_TIMES), stage.window,
-                                                                wanted)
-    if own_time > settling:
-        settling, slewing = own_time, own_slewing
-    dynamic = max(dynamic, own_error) * travel / stage.step
+    # The network's own response holds every pole and zero of the hold phase, the doublet of the next stage's
+    # summing-node switch and the cascodes' charge among them, and the settle bench's time to 0.05 % lies
+    # within 2.5 % of it at every corner (signoff run of 2026-12-21 at 14:55), where the one-pole loop at the
+    # crossover read the fast corners 11 to 14 % slow.
+    dynamic, settling, slewing = residue.network_settling(travel, slew, crossover, STEP_TIMES,
+                                                          network.step_response(STEP_TIMES), stage.window, wanted)
+    dynamic *= travel / stage.step
 
     # noise, differential at the input
     sampled = residue.sampled_noise(cs, cf, cp, corner.temp)
-    thermal = 2.0 * (inp.sth + nsrc.sth + psrc.sth) / inp.gm ** 2
-    hold = residue.hold_noise(thermal, unity, beta)
-    band = unity / 4.0
-    for group in ("in", "nsrc", "psrc"):
-        exponent = tables.flicker_exponent(corner.process, DEVICE[group], corner.temp, design.length[group])
-        hold += 2.0 * residue.flicker_power(points[group].sfl, exponent, FLICKER_LOW, band) / inp.gm ** 2 / beta ** 2
-    switching = residue.switch_noise([ron["plate"], ron["plate"]], [1.0, cs / cf], unity, corner.temp)
-    noise = residue.input_noise(sampled, hold + switching)
+    exponents = {group: tables.flicker_exponent(corner.process, DEVICE[group], corner.temp, design.length[group])
+                 for group in NOISE_SOURCES}
+    # The noise bench holds every plate at mid-scale, where a plate gate conducts better than at its worst
+    # level, so the noise takes that resistance for both its own 4kT/R and its place in the network.
+    quiet = 1.0 / (gate.conductance(corner.temp, stage.vcm) * switches["plate"])
+    held = hold_noise(dataclasses.replace(network, r_plate=quiet, r_next=quiet), points, exponents, quiet,
+                      corner.temp)
+    noise = residue.input_noise(sampled, sum(held.values()))
 
     # swing
     low = bias["nsrc"][0] + ncas.values["vdsat"] + HEADROOM
@@ -362,6 +426,7 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
         "load_ff": load * 1e15,
         "noise_uv": noise * 1e6,
         "sampled_uv": math.sqrt(sampled) * 1e6,
+        "hold_uv2": {group: power / 4.0 * 1e12 for group, power in held.items()},
         "swing_low": low,
         "swing_high": high,
         "headroom_in": bias["in"][0] - inp.values["vdsat"] - HEADROOM,

@@ -13,7 +13,9 @@ import dataclasses
 import hashlib
 import json
 import math
+import multiprocessing
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,10 +41,20 @@ VCMI   = (0.5, 1.65)
 LENGTH = {"in": (0.5, 0.59), "tail": (1.0, 1.99), "nsrc": (1.0, 1.99), "ncas": (1.0, 1.99), "pcas": (1.0, 1.99),
           "psrc": (2.0, 4.0)}
 
-# near the optimum of the specification, so that the optimiser needs few iterations
-START = {"gm_id": {"in": 14.4, "tail": 10.0, "nsrc": 5.43, "ncas": 10.1, "pcas": 5.0, "psrc": 5.0},
-         "length": {"in": 0.5, "tail": 1.0, "nsrc": 1.99, "ncas": 1.99, "pcas": 1.0, "psrc": 2.59},
-         "tail": 0.377e-3, "branch": 0.189e-3, "units": 9.0, "vcmi": 1.65}
+# SLSQP finds a local optimum that depends on where it starts, so the sizing starts from each of these and keeps
+# the least current. A number stands for every group, and a length outside a group's bin is taken at its edge.
+STARTS = {
+    # the plan's first cut, the same for every group
+    "generic": {"gm_id": 10.0, "length": 1.0, "tail": 0.4e-3, "branch": 0.2e-3, "units": 12.0, "vcmi": 1.2},
+    # strong sources and a weak cascode, low currents
+    "sources": {"gm_id": {"in": 14.0, "tail": 10.0, "nsrc": 5.0, "ncas": 6.0, "pcas": 5.0, "psrc": 5.0},
+                "length": {"in": 0.5, "tail": 1.0, "nsrc": 1.4, "ncas": 1.2, "pcas": 1.0, "psrc": 3.0},
+                "tail": 0.3e-3, "branch": 0.1e-3, "units": 9.0, "vcmi": 1.65},
+    # near the optimum of an earlier sizing
+    "near": {"gm_id": {"in": 13.85, "tail": 10.0, "nsrc": 5.84, "ncas": 12.88, "pcas": 5.0, "psrc": 5.0},
+             "length": {"in": 0.5, "tail": 1.0, "nsrc": 1.99, "ncas": 1.99, "pcas": 1.0, "psrc": 2.0},
+             "tail": 0.424e-3, "branch": 0.212e-3, "units": 10.0, "vcmi": 1.65},
+}
 ITERATIONS = 150
 INSIDE     = 1e-3     # normalised slack the optimiser keeps
 
@@ -63,9 +75,14 @@ def from_design(design):
                      design.tail, design.branch, design.units, design.vcmi])
 
 
-def start_design():
-    return ota.Design(gm_id=dict(START["gm_id"]), length=dict(START["length"]), tail=START["tail"],
-                      branch=START["branch"], units=START["units"], vcmi=START["vcmi"])
+def start_design(name="near"):
+    if name not in STARTS:
+        raise KeyError(f"no start {name}; the starts are {', '.join(STARTS)}")
+    start = STARTS[name]
+    each = lambda value: value if isinstance(value, dict) else dict.fromkeys(ota.GROUPS, value)
+    length = {group: min(max(value, LENGTH[group][0]), LENGTH[group][1]) for group, value in each(start["length"]).items()}
+    return ota.Design(gm_id=dict(each(start["gm_id"])), length=length, tail=start["tail"], branch=start["branch"],
+                      units=start["units"], vcmi=start["vcmi"])
 
 
 # ---------------------------------------------------------------------------
@@ -100,8 +117,10 @@ def constraints(limits, stage):
     return [
         Constraint("gain", "gain_db", "min", limits.gain_db, 3.0, 10.0,
                    "table interpolation and extraction, and the gain falls toward the ends of the swing"),
-        Constraint("phase_margin", "phase_deg", "min", limits.phase_deg, 5.0, 10.0,
-                   "the loop network leaves out the pfet cascode's source node, the CMFB and wiring resistance"),
+        Constraint("phase_margin", "phase_deg", "min", limits.phase_deg, 15.0, 10.0,
+                   "the settling time comes from the hold network's own step response, which the settle bench holds "
+                   "within 2.5 % at margins of 80 to 86 deg and which was optimistic at 72 to 77 deg in an earlier "
+                   "network"),
         Constraint("settling", "settle_ns", "max", stage.window * 1e9, 0.0, 10.0,
                    f"time to settle within half the limit ({ACCURACY * 100:g} %), because the linear model leaves "
                    "out the next stage's held charge, unequal slewing of the two sides and extraction"),
@@ -245,13 +264,14 @@ def refuse_misses(figures, rules, result):
         raise InfeasibleError(f"no design meets the specification within its margins ({result.message.strip()}): {text}")
 
 
-def size(stage, limits, corners, tables, iterations=ITERATIONS):
-    """The sized design: continuous first, then the unit count rounded up and the rest sized again.
+def size(stage, limits, corners, tables, iterations=ITERATIONS, start="near"):
+    """The sized design from one start: continuous first, then the unit count rounded up and the rest sized
+    again.
 
     Lengths and finger widths are then put on the drawing grid, and the figures are those of the drawn sizes.
     """
     rules = constraints(limits, stage)
-    first, _ = optimise(stage, limits, corners, tables, start_design(), iterations=iterations)
+    first, _ = optimise(stage, limits, corners, tables, start_design(start), iterations=iterations)
     units = float(math.ceil(first.units - 1e-6))
     design, result = optimise(stage, limits, corners, tables, first, fixed_units=units, iterations=iterations)
     design = dataclasses.replace(design, length={
@@ -270,6 +290,51 @@ def size(stage, limits, corners, tables, iterations=ITERATIONS):
     if mismatch(design.units) > MISMATCH_LIMIT:
         raise InfeasibleError(f"σ(δC) = {mismatch(design.units):.3%} exceeds {MISMATCH_LIMIT:.2%}")
     return found
+
+
+# ---------------------------------------------------------------------------
+# Every start
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Outcome:
+    start:   str
+    found:   Evaluation = None
+    reason:  str = ""       # why the start gave no design
+
+    @property
+    def current_ma(self):
+        return next(iter(self.found.figures.values()))["current_ma"]
+
+    def describe(self):
+        if self.found is None:
+            return f"start {self.start}: no design, {self.reason}"
+        return f"start {self.start}: {self.current_ma:.4f} mA"
+
+
+def size_from(start, tables_root, limits_path, iterations):
+    """One start's outcome, sized in this process on one thread."""
+    corners, limits = stage_module.read_spec(limits_path)
+    try:
+        found = size(stage_module.Stage(), limits, corners, ota.Tables(tables_root), iterations, start)
+    except (InfeasibleError, ota.BudgetError, lookup.TableError, loop.LoopError, bias.BiasError) as error:
+        return Outcome(start, reason=str(error))
+    return Outcome(start, found)
+
+
+def least(outcomes):
+    """The outcome of least current among those with a design; the first of equal ones."""
+    designs = [outcome for outcome in outcomes if outcome.found is not None]
+    if not designs:
+        raise InfeasibleError("no start gives a design: " + "; ".join(outcome.describe() for outcome in outcomes))
+    return min(designs, key=lambda outcome: outcome.current_ma)
+
+
+def size_all(tables_root=None, limits_path=stage_module.LIMITS, starts=tuple(STARTS), iterations=ITERATIONS):
+    """Every start's outcome, each sized in a process of its own, in the order of starts."""
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=len(starts), mp_context=context) as pool:
+        return list(pool.map(size_from, starts, *zip(*[(tables_root, limits_path, iterations)] * len(starts))))
 
 
 # ---------------------------------------------------------------------------
@@ -307,7 +372,7 @@ def crossed(figures, limits, stage):
 DESIGN_FILE = Path("build/design/mdac15.json")
 SHOWN = ("gain_db", "phase_deg", "settle_pct", "settle_ns", "slewing_ns", "static_pct", "noise_uv", "sampled_uv",
          "swing_low", "swing_high", "unity_mhz", "crossover_mhz", "slew_vus", "beta", "cp_ff", "load_ff", "gm_in_ms",
-         "current_ma")
+         "current_ma", "hold_uv2")
 
 
 def rounded(value, digits=6):
@@ -467,7 +532,10 @@ def rewrite(path, tables_root=None, limits_path=stage_module.LIMITS):
     tables = ota.Tables(tables_root)
     found = evaluate(stage, design, tables, corners, sizes=sizes, switches=switches)
     found.counts = {group: int(stored["devices"][group]["fingers"]) for group in ("nsrc", "tail", "psrc")}
-    return document(stage, limits, corners, found, table_digest(tables_root, corners), tables)
+    result = document(stage, limits, corners, found, table_digest(tables_root, corners), tables)
+    if "starts_ma" in stored:
+        result["starts_ma"] = stored["starts_ma"]
+    return result
 
 
 def format_evaluation(name, evaluated):
@@ -502,9 +570,16 @@ def main(argv=None):
         else:
             corners, limits = stage_module.read_spec(args.limits)
             stage = stage_module.Stage()
+            outcomes = size_all(args.tables, args.limits)
+            for outcome in outcomes:
+                print(outcome.describe())
+            best = least(outcomes)
+            print(f"kept start {best.start}\n")
+            # the budget's current of each start, which the design's figures give way to the drawn bias network's
+            starts = {outcome.start: (outcome.current_ma if outcome.found else outcome.reason) for outcome in outcomes}
             tables = ota.Tables(args.tables)
-            found = size(stage, limits, corners, tables)
-            result = document(stage, limits, corners, found, table_digest(args.tables, corners), tables)
+            result = document(stage, limits, corners, best.found, table_digest(args.tables, corners), tables)
+            result["starts_ma"] = rounded(starts)
     except (stage_module.SpecError, lookup.TableError, ota.BudgetError, loop.LoopError, bias.BiasError,
             InfeasibleError, FileNotFoundError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)

@@ -131,18 +131,23 @@ class Table:
         return [index, index + 1], np.array([1.0 - fraction, fraction])
 
     def curve(self, name, l, vds, vsb=0.0, temp=None):
-        """A stored quantity over the VGS axis at one L, VDS and VSB, splined in L and linear in VDS and VSB."""
+        """A stored quantity over the VGS axis at one L, VDS and VSB: splined in L, linear in VDS, and between
+        stored VSB taken at the same overdrive (across_bulks)."""
         t = self.temperature_index(temp)
         if name in NOISE and not self.noise:
             raise TableError(f"{self.path} holds no noise")
         if name not in QUANTITIES + NOISE:
             raise TableError(f"no quantity '{name}'; the table holds {', '.join(QUANTITIES + NOISE)}")
         lengths = self._inside("L", l)
+        self._inside("VSB", vsb)
         segment = length_segment(lengths, l)
         drains, drain_weights = self._bracket("VDS", vds)
-        bulks, bulk_weights = self._bracket("VSB", vsb)
-        block = self.data[name][t][segment][:, :, drains][:, :, :, bulks]
-        return across_lengths(lengths[segment], np.einsum("lgdb,d,b->lg", block, drain_weights, bulk_weights), l)
+        names = (name, "vth")
+        block = np.stack([self.data[one][t][segment][:, :, drains] for one in names])    # (Q, L, VGS, VDS, VSB)
+        values = np.einsum("qlgdb,d->lbqg", block, drain_weights)
+        values = across_lengths(lengths[segment], values.reshape(values.shape[0], -1), l).reshape(values.shape[1:])
+        return across_bulks(self.data["VSB"], self.data["VGS"], values[:, :1], values[:, 1], vsb,
+                            (0,) if name in NOISE else ())[0]
 
     def _at(self, curve, vgs):
         self._bracket("VGS", vgs)
@@ -272,6 +277,56 @@ def across_lengths(lengths, values, l):
     shaped = np.log(flat, out=flat.astype(float), where=positive)
     found = weights @ shaped
     return np.exp(found, out=found, where=positive).reshape(block.shape[1:])
+
+
+# ---------------------------------------------------------------------------
+# Bulk interpolation
+# ---------------------------------------------------------------------------
+
+def across_bulks(bulks, gates, values, vth, vsb, first_only=()):
+    """(Q, VGS) curves at vsb from curves at each stored VSB, values (VSB, Q, VGS) and vth (VSB, VGS).
+
+    The body effect moves the threshold, so curves at two stored VSB are compared at the same overdrive:
+    each is read at VGS - vth(vsb) + its own vth and the two are blended linearly in VSB. vth(vsb) is the
+    polynomial through every stored VSB. Linear interpolation at one VGS put id 30 to 120 % high for a
+    cascode in moderate inversion at VSB = 0.3 V, where this holds 2.4 %. The rows in first_only were swept
+    at the first stored VSB alone and repeated, so they are read there at the same overdrive.
+    """
+    bulks = np.asarray(bulks, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if bulks.size == 1:
+        return values[0]
+    exact = np.nonzero(np.abs(bulks - vsb) <= TOLERANCE)[0]
+    if exact.size:
+        return values[exact[0]]
+    others = lambda index: [other for other in range(bulks.size) if other != index]
+    basis = [math.prod((vsb - bulks[other]) / (bulks[index] - bulks[other]) for other in others(index))
+             for index in range(bulks.size)]
+    target = np.tensordot(basis, vth, axes=1)
+    index = min(max(int(np.searchsorted(bulks, vsb, side="right")) - 1, 0), bulks.size - 2)
+    fraction = (vsb - bulks[index]) / (bulks[index + 1] - bulks[index])
+    rows = np.arange(values.shape[1])
+    first = np.isin(rows, first_only)
+    found = np.zeros(values.shape[1:])
+    for bulk, weight in ((index, 1.0 - fraction), (index + 1, fraction)):
+        for picked, source in ((~first, bulk), (first, 0)):
+            if not picked.any():
+                continue
+            found[picked] += weight * shifted(gates, values[source, picked], gates - target + vth[source])
+    return found
+
+
+def shifted(gates, curves, positions):
+    """Each of the curves (rows over gates) read at positions, linearly, and as its logarithm where it is
+    positive throughout; positions outside the gates take the end values."""
+    positions = np.clip(positions, gates[0], gates[-1])
+    index = np.clip(np.searchsorted(gates, positions, side="right") - 1, 0, gates.size - 2)
+    fraction = (positions - gates[index]) / (gates[index + 1] - gates[index])
+    positive = (curves > 0).all(axis=1)
+    shaped = np.log(curves, out=curves.astype(float), where=positive[:, None])
+    found = shaped[:, index] * (1.0 - fraction) + shaped[:, index + 1] * fraction
+    found[positive] = np.exp(found[positive])
+    return found
 
 
 # ---------------------------------------------------------------------------

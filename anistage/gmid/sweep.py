@@ -71,10 +71,10 @@ SWITCH_LENGTH = cells.tgate().n.l  # um
 SWITCH_STEP   = 1e-3                # V across a switch for its on-conductance
 
 # ngspice operating-point vectors saved for every device
-OPERATING_POINT = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd",
-                   "cgso", "cgdo", "cgbo", "capbd")
+OPERATING_POINT = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "cds",
+                   "cgso", "cgdo", "cgbo", "capbd", "capbs")
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "cds")
 SWITCHES   = ("on", "off")
 SWITCH_POINT = ("cdd", "cgdo", "capbd")
 VOLTAGES   = ("vth", "vdsat")
@@ -85,12 +85,15 @@ CAPACITANCES = (
     "them. {cgg} = {cgs} + {cgd} + {cgb}, where {cgs}, {cgd} and {cgb} are the gate-to-terminal capacitances, "
     "positive except where the model gives them slightly negative (the pfet {cgb} in strong "
     "inversion, {cgs} at VDS = 0). {cdd} includes cgdo and the drain junction of one whole strip, "
-    "ad = W * {strip:g} um and pd = 2 * (W + {strip:g}) um.")
+    "ad = W * {strip:g} um and pd = 2 * (W + {strip:g}) um, and {css} likewise cgso and the source junction. "
+    "{cds} is the drain charge per volt at the source, the channel charge that the drain takes when the "
+    "source moves.")
 CONVENTIONS = (
     "Currents, conductances, capacitances and noise densities are per um of gate width (one finger, "
     "W = 10 um). pfet voltages are magnitudes (VSG, VSD, and VBS as VSB), and currents and conductances are "
     "positive in normal operation for both devices. "
-    + CAPACITANCES.format(cgg="cgg", cgs="cgs", cgd="cgd", cgb="cgb", cdd="cdd", strip=STRIP)
+    + CAPACITANCES.format(cgg="cgg", cgs="cgs", cgd="cgd", cgb="cgb", cdd="cdd", css="css", cds="cds",
+                          strip=STRIP)
     + " sth is the channel thermal noise and sfl the flicker noise of the drain current in A^2/Hz per um, "
     "swept at VSB = 0 on VDS steps of the noise grid, interpolated linearly in VDS and repeated at every VSB, "
     "sfl at the frequency FNOISE (Hz). The flicker density at f is sfl * (FNOISE / f)^EF, with the exponent "
@@ -103,7 +106,8 @@ SWITCH_CONVENTIONS = (
 MAT_INFO = (
     "{kit} {device}, corner {corner}, {temperature:g} C, ngspice with the kit's combined models. "
     "Values are for the whole sweep width W = {width:g} um (nf = {fingers}). pfet voltages are magnitudes. "
-    + CAPACITANCES.format(cgg="CGG", cgs="CGS", cgd="CGD", cgb="CGB", cdd="CDD", strip=STRIP)
+    + CAPACITANCES.format(cgg="CGG", cgs="CGS", cgd="CGD", cgb="CGB", cdd="CDD", css="CSS",
+                          cds="cds, held in the npz table alone,", strip=STRIP)
     + " STH and SFL are the thermal and flicker noise of the drain current in A^2/Hz, SFL at 1 Hz. "
     "The flicker density at f is SFL / f^EF.")
 
@@ -374,6 +378,8 @@ def quantities(op):
         "cgd":   op["cgdo"] - op["cgd"],
         "cgb":   op["cgbo"] - op["cgb"],
         "cdd":   op["cdd"] + op["cgdo"] + op["capbd"],
+        "css":   op["css"] + op["cgso"] + op["capbs"],
+        "cds":   op["cds"],
     }
 
 
@@ -479,7 +485,7 @@ def write_mat(path, table, t):
         "VSB":    table["VSB"],
     }
     for name, field_name in (("id", "ID"), ("gm", "GM"), ("gds", "GDS"), ("gmb", "GMB"), ("cgg", "CGG"),
-                             ("cgs", "CGS"), ("cgd", "CGD"), ("cgb", "CGB"), ("cdd", "CDD")):
+                             ("cgs", "CGS"), ("cgd", "CGD"), ("cgb", "CGB"), ("cdd", "CDD"), ("css", "CSS")):
         struct[field_name] = table[name][t] * width
     struct["VT"] = table["vth"][t]
     struct["VDSAT"] = table["vdsat"][t]

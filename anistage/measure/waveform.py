@@ -123,6 +123,13 @@ class Waveform:
         voutp, voutn = self.at(time)
         return Point(time, voutp - voutn, (voutp + voutn) / 2)
 
+    def rows(self, start, stop):
+        """Points at start and stop and at every row between them."""
+        self.at(start)
+        self.at(stop)
+        first, last = bisect.bisect_right(self.times, start), bisect.bisect_left(self.times, stop)
+        return [self.point(start), *(self.point(time) for time in self.times[first:last]), self.point(stop)]
+
 
 def read_waveform(path):
     path = Path(path)
@@ -216,5 +223,5 @@ def run(program, measure, figure, argv=None):
         return FAIL
 
     for name, value in figures:
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, str) else f"{name} = {value:.6g}")
     return PASS

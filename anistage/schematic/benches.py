@@ -2,6 +2,8 @@
 # benches.py  Testbench schematics of the stage
 # ---------------------------------------------------------------------------
 
+import re
+
 from ..budget import stage as stage_module
 from . import circuits
 from .xschem import Cell, Instance
@@ -295,10 +297,18 @@ def operating_point_check():
             "end"]
 
 
-def common_mode_check(start, stop, figure):
-    """Lines that measure the output common mode where the last hold phase has settled, and void the
-    figure when it is off."""
-    return [f"meas tran cm_mean avg v(cmout) from={stop - 10e-9:.4g} to={stop - 3e-9:.4g}",
+def hold_read(stop):
+    """(from, to) in s of the common-mode read in the last hold phase of a run that ends with a period: 30 to
+    41 ns after phi2 rises, clear of every edge of both stages by more than 5 ns."""
+    rise = stop - PERIOD + CLOCKS["phi2"][0] * 1e-9
+    return rise + 30e-9, rise + 41e-9
+
+
+def common_mode_check(window, figure):
+    """Lines that measure the output common mode over a window of the last hold phase, and void the figure
+    when it is off."""
+    low, high = window
+    return [f"meas tran cm_mean avg v(cmout) from={low:.6g} to={high:.6g}",
             "let cm_error_mv = 1000*abs(cm_mean - 1.65)",
             "print cm_error_mv",
             f"if cm_error_mv > {CM_LIMIT * 1000:g}",
@@ -324,7 +334,7 @@ def supply_bench(design, cells):
     code = "\n".join([
         parameters(design).strip(), initial(design), ".control", "set num_threads=1", f"option reltol={RELTOL:g}",
         f"tran 1n {stop:.4g}",
-        *common_mode_check(start, stop, "ota_ma"),
+        *common_mode_check(hold_read(stop), "ota_ma"),
         f"meas tran vdda_mean avg i(vvdda) from={start:.4g} to={stop:.4g}",
         "let ota_ma = 1000*(-vdda_mean + {ibias})".replace("{ibias}", f"{design['bias']['ibias_ua'] * 1e-6:g}"),
         "print ota_ma", ".endc"])
@@ -341,11 +351,27 @@ PHI1E_FALL  = 46.5
 HOLD        = 47.5       # ns of phi2 in a normal cycle
 CHANGE      = 1.0        # ns before a cycle starts, where inputs and digits step
 SETTLE_AT   = 40.0       # ns after phi2 rises
-FINAL_HOLD  = 1000.0     # ns of phi2 in a cycle measured for its final value
-SAMPLE_AT   = 97.0       # ns into a normal cycle, where the residue bench reads the held residue
-STEP        = 2.0        # ns, largest time step of the settle bench
+FINAL_HOLD  = 1000.0     # ns after phi2 rises, where a cycle with a long phi2 is read for its final value
+CLEARANCE   = 5.0        # ns, least distance of every read instant from every edge of both stages' sources
+# The residue bench reads settled levels: its phi2 lasts a whole period and is read 90 ns after it rises, where
+# the settle bench's waveforms lie within 1 uV of their final values.
+RESIDUE_HOLD = 97.5      # ns of phi2 in a residue cycle
+RESIDUE_AT  = 90.0       # ns after phi2 rises
+# The settle bench takes steps of at most WINDOW_STEP from 5 ns before phi2 rises to 10 ns after the read of
+# each measured case and of at most STEP elsewhere. The figure moves with the step, because the trapezoidal
+# rule over-damps a decay by (h/tau)^3/12 a step: at ss_hot it read 0.0532 % at a 2 ns step everywhere and
+# 0.0578 % at 0.5 ns everywhere, 0.0581 % with these windows and 0.0584 % with every step halved (probes of
+# 2026-12-21, the design of that day's first sizing).
+WINDOW      = (-5.0, SETTLE_AT + 10.0)  # ns about the rise of phi2
+SETTLE_ACCURACY = 0.05   # %, of the time to settle that the settle bench reports
+WINDOW_STEP = 0.25       # ns
+STEP        = 5.0        # ns, largest time step outside the windows
 HELD_STEP   = 5.0        # ns, largest time step of the benches that read only settled levels
 FULL_SCALE  = STAGE.vref
+
+
+class SequenceError(RuntimeError):
+    pass
 
 
 def digit(value):
@@ -358,7 +384,8 @@ def digit(value):
 
 
 def pwl(points):
-    text = " ".join(f"{time:.6g}n {level}" for time, level in points)
+    """A pwl source of (ns, level) points, times to the picosecond."""
+    text = " ".join(f"{time:.3f}".rstrip("0").rstrip(".") + f"n {level}" for time, level in points)
     return f"pwl({text})"
 
 
@@ -394,7 +421,7 @@ class Sequence:
             if up > 0:
                 points += [(up, 0), (up + EDGE * 1e9, "{vdd}")]
             points += [(down, "{vdd}"), (down + EDGE * 1e9, 0)]
-        return pwl(points)
+        return points
 
     def level(self, values):
         """Points of a level that steps before each cycle starts."""
@@ -404,30 +431,34 @@ class Sequence:
         for start, previous, value in zip(starts[1:], values, values[1:]):
             if value != previous:
                 points += [(start - CHANGE, text(previous)), (start - CHANGE + EDGE * 1e9, text(value))]
-        return pwl(points)
+        return points
 
-    def sources(self):
+    def waveforms(self):
+        """{source: (node, points)} of every clock, input and digit of both stages."""
         high = lambda flag: "{vdd}" if flag else 0
         cycles = self.cycles
         phi2_fall = lambda cycle: PHI2_RISE + cycle["hold"]
         nphi1e_fall = lambda cycle: PHI2_RISE + cycle["hold"] - 1
         # the next stage decides on the residue that it sampled during the cycle before
         next_digits = [0] + [digit(self.residue(cycle)) for cycle in cycles[:-1]]
-        found = [
-            source("Vphi1", "phi1", "0", self.clock(0, PHI1_FALL, True)),
-            source("Vphi1e", "phi1e", "0", self.clock(0, PHI1E_FALL, True)),
-            source("Vphi2", "phi2", "0", self.clock(PHI2_RISE, phi2_fall, False)),
-            source("Vnphi1s", "nphi1s", "0", self.clock(PHI2_RISE, phi2_fall, False)),
-            source("Vnphi1es", "nphi1es", "0", self.clock(PHI2_RISE, nphi1e_fall, False)),
-            source("Vnphi2s", "nphi2s", "0", self.clock(0, PHI1_FALL, True)),
-            source("Vvinp", "vinp", "0", self.level([STAGE.vcm + cycle["x"] / 2 for cycle in cycles])),
-            source("Vvinn", "vinn", "0", self.level([STAGE.vcm - cycle["x"] / 2 for cycle in cycles])),
-            source("Vdp", "dp", "0", self.level([high(cycle["d"] > 0) for cycle in cycles])),
-            source("Vdm", "dm", "0", self.level([high(cycle["d"] < 0) for cycle in cycles])),
-            source("Vswap", "swap", "0", self.level([high(cycle["swap"]) for cycle in cycles])),
-            source("Vndp", "ndp", "0", self.level([high(value > 0) for value in next_digits])),
-            source("Vndm", "ndm", "0", self.level([high(value < 0) for value in next_digits])),
-        ]
+        return {
+            "Vphi1": ("phi1", self.clock(0, PHI1_FALL, True)),
+            "Vphi1e": ("phi1e", self.clock(0, PHI1E_FALL, True)),
+            "Vphi2": ("phi2", self.clock(PHI2_RISE, phi2_fall, False)),
+            "Vnphi1s": ("nphi1s", self.clock(PHI2_RISE, phi2_fall, False)),
+            "Vnphi1es": ("nphi1es", self.clock(PHI2_RISE, nphi1e_fall, False)),
+            "Vnphi2s": ("nphi2s", self.clock(0, PHI1_FALL, True)),
+            "Vvinp": ("vinp", self.level([STAGE.vcm + cycle["x"] / 2 for cycle in cycles])),
+            "Vvinn": ("vinn", self.level([STAGE.vcm - cycle["x"] / 2 for cycle in cycles])),
+            "Vdp": ("dp", self.level([high(cycle["d"] > 0) for cycle in cycles])),
+            "Vdm": ("dm", self.level([high(cycle["d"] < 0) for cycle in cycles])),
+            "Vswap": ("swap", self.level([high(cycle["swap"]) for cycle in cycles])),
+            "Vndp": ("ndp", self.level([high(value > 0) for value in next_digits])),
+            "Vndm": ("ndm", self.level([high(value < 0) for value in next_digits])),
+        }
+
+    def sources(self):
+        found = [source(name, node, "0", pwl(points)) for name, (node, points) in self.waveforms().items()]
         # old_clocking = 1 keeps the next stage sampling throughout, the clocking of the first benches
         found += [vcvs("Enphi1", "nphi1", "nphi1m", "nphi1s", "0", "{1 - old_clocking}"),
                   vcvs("Enphi1m", "nphi1m", "0", "vddd", "0", "{old_clocking}"),
@@ -436,12 +467,53 @@ class Sequence:
                   vcvs("Enphi2", "nphi2", "0", "nphi2s", "0", "{1 - old_clocking}")]
         return found
 
-    def marks(self, times):
-        """A source with a corner at every measuring time, so that the transient has a point there."""
-        points = [(0.0, 0)]
-        for time in sorted(times):
-            points += [(time - 0.1, 0), (time, 1), (time + 0.1, 0)]
-        return source("Vmark", "mark", "0", pwl(points))
+    def edges(self):
+        """(start, end) in ns of every change of a clock, input or digit of either stage."""
+        found = set()
+        for _, points in self.waveforms().values():
+            for (before, first), (after, second) in zip(points, points[1:]):
+                if first != second:
+                    found.add((before, after))
+        return sorted(found)
+
+    def clearance(self, times):
+        """The least distance in ns from any of the times to any edge, and the time where it is least."""
+        if not times:
+            raise SequenceError("no read instants")
+        edges = self.edges()
+        distance = lambda time: min(max(start - time, time - end, 0.0) for start, end in edges)
+        nearest = min(times, key=distance)
+        return distance(nearest), nearest
+
+    def check_reads(self, times):
+        """Refuse read instants (ns) that lie within CLEARANCE of an edge of either stage."""
+        distance, time = self.clearance(times)
+        if distance < CLEARANCE:
+            raise SequenceError(f"the read at {time:.6g} ns lies {distance:.3g} ns from an edge, "
+                                f"closer than {CLEARANCE:g} ns")
+
+    def marks(self, times, windows=(), step=WINDOW_STEP):
+        """Sources with a corner at every read instant (ns) and every step inside each window, so that the
+        transient has a point at each read and steps no longer than step inside the windows. The second
+        source halves the step in the windows and is pushed past the run unless fine is set."""
+        coarse, fine = set(), set()
+        for low, high in windows:
+            count = round((high - low) / step)
+            coarse.update(round(low + index * step, 6) for index in range(count + 1))
+            fine.update(round(low + (index + 0.5) * step, 6) for index in range(count))
+        for time in times:
+            if not any(low <= time <= high for low, high in windows):
+                coarse.update((round(time - 0.1, 6), round(time, 6), round(time + 0.1, 6)))
+            elif round(time, 6) not in coarse:
+                raise SequenceError(f"the read at {time:.6g} ns is not on the grid of its window")
+
+        def points(corners):
+            return [(0.0, 0)] + [(time, (index + 1) % 2) for index, time in enumerate(sorted(corners))]
+
+        found = [source("Vmark", "mark", "0", pwl(points(coarse)))]
+        if fine:
+            found.append(source("Vmarkfine", "markfine", "0", pwl(points(fine)) + " td={(1 - fine)*1}"))
+        return found
 
 
 def warm_up(sequence):
@@ -451,17 +523,19 @@ def warm_up(sequence):
     return sequence
 
 
-def transient_stage(cells, sequence, times):
-    """This stage and the next, clocked in antiphase from a sequence, with a mark at each measuring time."""
+def transient_stage(cells, sequence, times, windows=()):
+    """This stage and the next, clocked in antiphase from a sequence, with a mark at each read instant (ns)."""
+    sequence.check_reads(times)
     instances = [stage_under_test(cells)]
-    instances += supplies() + sequence.sources() + [sequence.marks(times), source("Vvdda2", "vdda2", "0", "dc {vdd}")]
+    instances += supplies() + sequence.sources() + sequence.marks(times, windows)
+    instances += [source("Vvdda2", "vdda2", "0", "dc {vdd}")]
     instances += next_stage(cells, ("voutp", "voutn"), ("nphi1", "nphi1e", "nphi2"), supply="vdda2",
                             digit=("ndp", "ndm"))
     return instances
 
 
 def transient_code(design, stop, waveform, step):
-    """A transient from the sizing's .ic that writes the outputs; fine = 1 halves reltol and the step."""
+    """A transient from the sizing's .ic that writes the outputs; fine = 1 halves reltol and every step."""
     return "\n".join([
         parameters(design).strip(), ".param fine=0 old_clocking=0", ".csparam fine={fine}", initial(design),
         ".control", "set num_threads=1", "save v(voutp) v(voutn)",
@@ -482,16 +556,24 @@ SETTLE_CASES = ((1, 0), (-1, 0), (1, 1), (-1, 1))    # sign of the full-scale re
 
 
 def settle_sequence():
+    """The sequence, its cases and the stop time; phi2 of a measured case lasts CLEARANCE twice past the final
+    read, so that the read lies clear of the next stage's phi1e edge."""
     sequence = warm_up(Sequence())
     for sign, swap in SETTLE_CASES:
-        sequence.add(sign * FULL_SCALE, swap=swap, hold=FINAL_HOLD + 1)
+        sequence.add(sign * FULL_SCALE, swap=swap, hold=FINAL_HOLD + 2 * CLEARANCE)
     starts, stop = sequence.starts()
     samples = []
     for (sign, swap), start in zip(SETTLE_CASES, starts[WARM_UP:]):
         rise = start + PHI2_RISE
         samples.append({"name": f"{'pos' if sign > 0 else 'neg'}_swap{swap}", "t_settle": (rise + SETTLE_AT) * 1e-9,
-                        "t_final": (rise + FINAL_HOLD) * 1e-9})
+                        "t_final": (rise + FINAL_HOLD) * 1e-9, "t_rise": rise * 1e-9,
+                        "t_window": (rise + WINDOW[1]) * 1e-9})
     return sequence, samples, stop
+
+
+def settle_windows(samples):
+    return [(sample["t_settle"] * 1e9 - SETTLE_AT + WINDOW[0], sample["t_settle"] * 1e9 - SETTLE_AT + WINDOW[1])
+            for sample in samples]
 
 
 def settle_bench(design, cells):
@@ -499,12 +581,13 @@ def settle_bench(design, cells):
     sequence, samples, stop = settle_sequence()
     times = [sample[key] * 1e9 for sample in samples for key in ("t_settle", "t_final")]
     code = transient_code(design, stop, "settle", STEP)
-    return Cell("settle", "Hold-phase settling of the stage", [], transient_stage(cells, sequence, times), code)
+    return Cell("settle", "Hold-phase settling of the stage", [],
+                transient_stage(cells, sequence, times, settle_windows(samples)), code)
 
 
 def settle_schedule():
     _, samples, _ = settle_sequence()
-    return schedule_base("settle") | {"samples": samples}
+    return schedule_base("settle") | {"samples": samples, "accuracy_pct": SETTLE_ACCURACY}
 
 
 # ---------------------------------------------------------------------------
@@ -522,9 +605,10 @@ def residue_sequence():
     sequence = warm_up(Sequence())
     for swap in (0, 1):
         for x in residue_inputs():
-            sequence.add(x * STAGE.vref, swap=swap)
+            sequence.add(x * STAGE.vref, swap=swap, hold=RESIDUE_HOLD)
     starts, stop = sequence.starts()
-    samples = [{"t": (start + SAMPLE_AT) * 1e-9, "x": cycle["x"], "d": cycle["d"], "n": 1 - 2 * cycle["swap"]}
+    samples = [{"t": (start + PHI2_RISE + RESIDUE_AT) * 1e-9, "x": cycle["x"], "d": cycle["d"],
+                "n": 1 - 2 * cycle["swap"]}
                for start, cycle in zip(starts[WARM_UP:], sequence.cycles[WARM_UP:])]
     return sequence, samples, stop
 
@@ -578,7 +662,7 @@ def startup_bench(design, cells):
     code = "\n".join([
         parameters(design).strip(), ".control", "set num_threads=1", "save v(cmout)", f"option reltol={RELTOL:g}",
         f"tran 1n {STARTUP:.4g} 0 {HELD_STEP:g}n uic",
-        f"meas tran cm_mean avg v(cmout) from={STARTUP - 10e-9:.4g} to={STARTUP - 3e-9:.4g}",
+        "meas tran cm_mean avg v(cmout) from={:.6g} to={:.6g}".format(*hold_read(STARTUP)),
         f"let cm_error_mv = 1000*abs(cm_mean - {STAGE.vcm:g})",
         "print cm_error_mv", ".endc"])
     return Cell("startup", "Output common mode after power-up", [], instances, code)
@@ -622,9 +706,10 @@ def device_paths(cell, cells, prefix):
 
 
 def noise_parts(design, cells):
-    """This stage from its cells with the decode replaced by the enables of digit 0 and swap 0, and with
-    a source in series with each OTA input, each capacitor bottom plate and each summing-node switch."""
-    instances = circuits.stage_parts(cells, outputs=("voutp", "voutn"))
+    """This stage from its cells with the decode replaced by the enables of digit 0 and swap 0, with the OTA
+    outputs apart from the outputs for the loop probe, and with a source in series with each OTA input, each
+    capacitor bottom plate and each summing-node switch."""
+    instances = circuits.stage_parts(cells, outputs=("voutp", "voutn"), ota_outputs=("ap", "an"))
     enables = {name: "0" for name in circuits.ENABLES} | {"f_out": "phi2", "s_zero": "phi2", "short": "phi1"}
     kept = []
     for instance in instances:
@@ -649,35 +734,62 @@ def noise_parts(design, cells):
         kept += [resistor(f"Rtop{side}", f"topb{side}", f"topr{side}", f"{{bench > 0.5 ? 1m : {TOP_RESISTOR:g}}} noisy=0"),
                  source(f"Vntop{side}", f"topr{side}", "vcmi",
                         "dc 0 " + random.format(step=f"{NOISE_STEP:g}", sigma="{top_sigma}"))]
-    # the next stage's input capacitors, which follow the corner's MiM, and its comparators
-    load = 2 * int(design["capacitors"]["units"])
-    side_um = float(design["capacitors"]["unit_side_um"])
-    kept += [circuits.mim(f"CN{side}", f"vout{side}", "vcmi", side_um, load) for side in "pn"]
-    kept += [capacitor(f"Ccmp{side}", f"vout{side}", "0", f"{COMPARATOR:g}") for side in "pn"]
     kept += [current(f"Ik{side}", "0" if side == "p" else "xn", "xp" if side == "p" else "0", "dc 0 ac 0")
              for side in "pn"]
+    # the loop probe at the OTA's output pins, as in the loop bench
+    kept += [source("Vdmp", "voutp", "ap", "dc 0 ac 0"), source("Vdmn", "voutn", "an", "dc 0 ac 0"),
+             current("Idmp", "0", "voutp", "dc 0 ac 0"), current("Idmn", "0", "voutn", "dc 0 ac 0")]
     return kept
 
 
 SPOT_INDEX = 60           # points of 20 a decade from NOISE_LOW up to the spot frequency
 SPOT = NOISE_LOW * 10 ** (SPOT_INDEX / 20)
+STATIC_AT = 90e-9         # s into a period, where the static case reads the held residue, clear of every edge
+# device groups of this stage's noise, by the name of the instance in its cell
+NOISE_GROUPS = (("in", r"m\.xota\.xmin"), ("nsrc", r"m\.xota\.xmn[cs]"), ("ncas", r"m\.xota\.xmnk"),
+                ("pcas", r"m\.xota\.xmpk"), ("psrc", r"m\.xota\.xmps"), ("switches", r"m\.xsw"))
 
 
-def noise_code(design, cells, parts):
-    """The .noise figure at every corner, and at tt the static case of held residues."""
+def noise_group(path):
+    return next((name for name, pattern in NOISE_GROUPS if re.match(pattern, path)), "rest")
+
+
+def loop_probe():
+    """Lines of two injections at the OTA's output pins in the hold configuration and the return ratio's
+    crossover and margin, as the loop bench reads them."""
+    lines = []
+    for way, name in (("v", "Vdm"), ("i", "Idm")):
+        plus, minus = f"{name}p".lower(), f"{name}n".lower()
+        lines += [f"alter @{plus}[acmag]=1", f"alter @{minus}[acmag]=1", f"alter @{minus}[acphase]=180",
+                  "ac dec 10 1 10G", f"set probe_{way} = $curplot",
+                  f"alter @{plus}[acmag]=0", f"alter @{minus}[acmag]=0", f"alter @{minus}[acphase]=0"]
+    plots = {"v": "{$probe_v}", "i": "{$probe_i}"}
+    lines.append(RETURN_RATIO.format(va1=half("dm", ("v(ap)", "v(an)"), plots["v"]),
+                                     vb1=half("dm", ("v(voutp)", "v(voutn)"), plots["v"]),
+                                     i1=half("dm", ("i(vdmp)", "i(vdmn)"), plots["v"]),
+                                     vb2=half("dm", ("v(voutp)", "v(voutn)"), plots["i"]),
+                                     i2=half("dm", ("i(vdmp)", "i(vdmn)"), plots["i"]), name="tnoise").rstrip())
+    lines += ["let loop_ugf_mhz = tnoise_ugf/1e6", "let loop_pm_deg = tnoise_pm", "print loop_ugf_mhz loop_pm_deg"]
+    return lines
+
+
+def noise_code(design, cells, parts, load):
+    """The .noise figure at every corner, and at tt the static case of held residues. The next stage (load)
+    takes part in every analysis, and its devices' noise is left out of the figure."""
     pairs, singles = device_paths(Cell("bench", "", [], parts), cells, "")
+    _, loaded = device_paths(Cell("load", "", [], load), cells, "")
     ota_devices = [path for path, _ in singles if path.startswith("m.xota.")]
-    nfets = [path for path, is_nfet in singles if is_nfet]
     gates = {nfet: (index, pfet) for index, (nfet, pfet) in enumerate(pairs)}
     level = design["devices"]["nsrc"]["vgs_tt"]
     stop = (WARM_UP + SAMPLES) * PERIOD
     step = f"{NOISE_STEP:g}"
+    groups = [name for name, _ in NOISE_GROUPS] + ["rest"]
     lines = [parameters(design).strip(),
              ".param hold=1 bench=1 ota_sigma=0 plate_sigma=0 top_sigma=0 static=1",
              "Btk kelvin 0 V=temper+273.15",
              "Bstatic static 0 V=static",
              ".options interp",
-             f".ic v(cmfb)={level:.4g} v(voutp)={STAGE.vcm:g} v(voutn)={STAGE.vcm:g}",
+             f".ic v(cmfb)={level:.4g} v(xnext.cmfb)={level:.4g} v(voutp)={STAGE.vcm:g} v(voutn)={STAGE.vcm:g}",
              ".control", "set num_threads=1", "set sqrnoise",
              *operating_point_check(),
              "* hold: conductance of every transmission gate",
@@ -693,22 +805,41 @@ def noise_code(design, cells, parts):
         lines += [f"let part = onoise.{path}.id[{SPOT_INDEX}]",
                   "if part > 0", "  let ota_out = ota_out + part", "end",
                   f"let ota_out = ota_out + onoise.{path}.1overf[{SPOT_INDEX}]"]
-    lines += ["* integrated: a fully-on nfet's negative thermal noise is left out, and where it is a",
-              "* transmission gate's, the pfet's part scaled by gn/gp stands in for it",
-              "setplot noise2", "let left = 0", "let added = 0"]
-    for path in nfets:
-        lines += [f"let part = onoise_total.{path}.id", "if part < 0", "  let left = left + part"]
-        if path in gates:
-            index, pfet = gates[path]
-            lines += [f"  let added = added + onoise_total.{pfet}.id*op1.gn{index}/op1.gp{index}"]
-        lines.append("end")
-    lines += ["let hold_out = onoise_total - left + added",
+    lines += ["* integrated, this stage's devices alone and a group each: a fully-on nfet's negative thermal",
+              "* noise is left out, and where it is a transmission gate's, the pfet's part scaled by gn/gp stands in",
+              "setplot noise2", "let left = 0", "let added = 0", "let load_out = 0",
+              *(f"let group_{name} = 0" for name in groups)]
+    for path, is_nfet in singles:
+        group = noise_group(path)
+        lines.append(f"let device = onoise_total.{path}")
+        if is_nfet:
+            lines += [f"let part = onoise_total.{path}.id", "if part < 0", "  let left = left + part",
+                      "  let device = device - part"]
+            if path in gates:
+                index, pfet = gates[path]
+                lines += [f"  let stand_in = onoise_total.{pfet}.id*op1.gn{index}/op1.gp{index}",
+                          "  let device = device + stand_in", "  let added = added + stand_in"]
+            lines.append("end")
+        lines.append(f"let group_{group} = group_{group} + device")
+    for path, _ in loaded:
+        lines.append(f"let load_out = load_out + onoise_total.{path}")
+    lines += [f"let hold_out = {' + '.join(f'group_{name}' for name in groups)}",
+              *(f"let hold_{name}_uv2 = 1e12*group_{name}/4" for name in groups),
+              "* what no listed device gives, which is zero where every noise source is a device of a stage",
+              "let unlisted_uv2 = 1e12*(onoise_total - load_out - hold_out - left + added)/4",
+              "let load_uvrms = 1e6*sqrt(load_out/4)",
+              "print " + " ".join(f"hold_{name}_uv2" for name in groups),
+              "print unlisted_uv2 load_uvrms",
+              "* loop crossover and margin of this deck, hold configuration",
+              *loop_probe(),
               "* sampled kT/C: phi1, with a unit current into each summing node",
               "alterparam hold=0", "reset", "op",
               "let rtop = 1/(@m.xtopp.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]"
               " + @m.xtopp.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds])",
+              "set phi1_op = $curplot",
               "alter @ikp[acmag]=1", "alter @ikn[acmag]=1",
               "ac lin 1 1e6 1e6",
+              "set sampled_plot = $curplot",
               "let omega = 2*pi*1e6",
               "let c_total = imag(1/v(xp))/omega",
               "let c_plates = imag(i(vvinp)/v(xp))/omega",
@@ -729,7 +860,7 @@ def noise_code(design, cells, parts):
               "  let density = noise1.ota_out/gain^2",
               f"  let ota_sigma = sqrt(density/2/(2*{step}))",
               f"  let plate_sigma = sqrt(4*{BOLTZMANN:g}*op1.kelvin*op1.rplate/(2*{step}))",
-              f"  let top_sigma = sqrt(4*{BOLTZMANN:g}*op1.kelvin*(op2.rtop + {TOP_RESISTOR:g})/(2*{step}))",
+              f"  let top_sigma = sqrt(4*{BOLTZMANN:g}*op1.kelvin*({{$phi1_op}}.rtop + {TOP_RESISTOR:g})/(2*{step}))",
               "  print density ota_sigma plate_sigma top_sigma",
               "  alter @vnp[acmag]=0",
               "  alterparam bench=0",
@@ -738,10 +869,11 @@ def noise_code(design, cells, parts):
               "  reset",
               f"  option reltol={RELTOL:g}",
               f"  tran {step} {stop:.6g}",
+              "  let input_uvrms = {$sampled_plot}.input_uvrms",
               "  let held = v(voutp) - v(voutn)",
               "  let k = 0", "  let total = 0", "  let squares = 0",
               f"  while k < {SAMPLES}",
-              f"    let index = ({WARM_UP} + k)*{round(PERIOD / NOISE_STEP)} + {round(97e-9 / NOISE_STEP)}",
+              f"    let index = ({WARM_UP} + k)*{round(PERIOD / NOISE_STEP)} + {round(STATIC_AT / NOISE_STEP)}",
               "    let value = held[$&index]",
               "    let total = total + value",
               "    let squares = squares + value*value",
@@ -749,11 +881,11 @@ def noise_code(design, cells, parts):
               "  end",
               f"  let spread = sqrt(squares/{SAMPLES} - (total/{SAMPLES})^2)",
               "  let tran_uvrms = 1e6*spread/2",
-              "  let tran_error_pct = 100*abs(tran_uvrms/ac2.input_uvrms - 1)",
+              "  let tran_error_pct = 100*abs(tran_uvrms/input_uvrms - 1)",
               "  print tran_uvrms tran_error_pct",
               *("  " + line for line in agreement_check("tran_error_pct")),
               "end",
-              *agreement_report("ac2.input_uvrms"),
+              *agreement_report("input_uvrms"),
               ".endc"]
     return "\n".join(lines)
 
@@ -772,14 +904,18 @@ def agreement_report(figure):
 
 
 def noise_bench(design, cells):
+    """The stage in hold with the next stage sampling, as in the loop bench; in the static case both run in
+    antiphase."""
     parts = noise_parts(design, cells)
-    levels = {"phi1": "1 - hold", "phi1e": "1 - hold", "phi2": "hold"}
-    instances = list(parts)
+    load = next_stage(cells, ("voutp", "voutn"), ("nphi1", "nphi1e", "nphi2"))
+    levels = {"phi1": "1 - hold", "phi1e": "1 - hold", "phi2": "hold", "nphi1": "hold", "nphi1e": "hold",
+              "nphi2": "1 - hold"}
+    instances = list(parts) + load
     instances += supplies()
     instances += [source("Vvinp", "vinp", "0", f"dc {STAGE.vcm:g} ac 0"),
                   source("Vvinn", "vinn", "0", f"dc {STAGE.vcm:g} ac 0")]
-    instances += [source(f"V{name}", name, "0", f"dc {{vdd*({levels[name]})}} {clock(*CLOCKS[name])}")
-                  for name in ("phi1", "phi1e", "phi2")]
+    instances += [source(f"V{name}", name, "0", f"dc {{vdd*({level})}} {clock(*(CLOCKS | NEXT_CLOCKS)[name])}")
+                  for name, level in levels.items()]
     instances += [resistor(f"Rdc{side}", f"vout{side}", f"rdc{side}", "{bench > 0.5 ? 1k : 1e12} ac=1e15 noisy=0")
                   for side in "pn"]
     instances += [source(f"Vdc{side}", f"x{side}", f"rdc{side}", f"dc {{vcmi - {STAGE.vcm:g}}}") for side in "pn"]
@@ -788,7 +924,7 @@ def noise_bench(design, cells):
                   source("Vsrvbase", "srvbase", "0", "dc {vbn}"),
                   vcvs("Esrv", "srv", "srvbase", "cmavg", "vcmo", f"{{bench*{SERVO_GAIN}}}"),
                   resistor("Rsrv", "srv", "cmfb", "{bench > 0.5 ? 1k : 1e12} ac=1e15 noisy=0")]
-    return Cell("noise", "Input-referred noise of the stage", [], instances, noise_code(design, cells, parts))
+    return Cell("noise", "Input-referred noise of the stage", [], instances, noise_code(design, cells, parts, load))
 
 
 def benches(design, cells):
