@@ -102,10 +102,10 @@ now in the plan and what will cover each one.
      - 3, 10
      - Built. The settle bench showed that the two sides slew on unequal
        currents, so the slew rate is now their mean with the branch held at
-       no less than half the tail (R12). The sizing lands at 0.76 mA of OTA
-       current and 1.08 mA in all (make sizing of 2026-12-21 at 08:03).
-       The stage settles to 0.0570 % at ss_hot on the schematic
-       (signoff run of 2026-12-21 at 08:07). The row waits for the
+       no less than half the tail (R12). The sizing lands at 0.81 mA of OTA
+       current and 1.04 mA in all (make sizing of 2026-12-21 at 15:24).
+       The stage settles to 0.0642 % at ss_hot on the schematic
+       (signoff run of 2026-12-21 at 15:24). The row waits for the
        layout: mdac15:spec:settling.
    * - S4
      - Static and dynamic errors share one accuracy budget. At A = 2000 and
@@ -119,11 +119,11 @@ now in the plan and what will cover each one.
      - A budget test, and the pipeline bench.
      - 3, 13
      - Built in the budget: make sizing prints the static, dynamic and total
-       error (0.073, 0.050 and 0.122 %). On the schematic the residue fit
-       reads δg of -0.085 to -0.145 % over the corners (signoff sim that
-       ended 2026-12-21 at 03:40), about twice the budget's static error
-       of 0.054 to 0.073 %, because the fit takes every gain error and not
-       only the OTA's. The settle bench reads the dynamic part. The
+       error (0.065, 0.050 and 0.115 %). On the schematic the residue fit
+       of settled levels reads δg of -0.074 to -0.108 % over the corners
+       (signoff run of 2026-12-21 at 15:24), above the budget's static
+       error of 0.049 to 0.065 %, because the fit takes every gain error
+       and not only the OTA's. The settle bench reads the dynamic part. The
        pipeline is not built yet: anistage:pipeline:model.
    * - S5
      - A planted sizing fault can stay inside the sizing margin. With ibias
@@ -142,14 +142,15 @@ now in the plan and what will cover each one.
      - Built. make predictions applies each planted patch to a copy, builds it
        by the narrowest target and evaluates it with the right tables
        (tests on a patch that does not apply and a copy whose build
-       fails). With the settling model of R12 and R14, ss_sized_from_ff is
-       predicted to settle to 0.103 % at ss_hot and crosses the settling
-       row, and on the schematic it settles to 0.106 %. The halved pair
-       crosses no row (0.076 % predicted, 0.087 % simulated, 69.2 dB), so
-       it is listed: anistage:miss:half_input_pair_gain_prediction and
-       anistage:miss:half_input_pair_settling_prediction. All three are
-       fault entries, pending until the stage has a layout, because their
-       rows fail without the fault until then.
+       fails). On the design of 2026-12-21 at 15:24 ss_sized_from_ff and the
+       halved pair are predicted to settle to 0.112 and 0.105 % at ss_hot,
+       crossing the settling row, and on the schematic they settle to 0.130
+       and 0.129 %, so sign-off catches both (signoff run of 15:24). The
+       halved pair keeps 71.3 dB of gain (69.8 dB predicted), so
+       half_input_pair_gain is listed,
+       anistage:miss:half_input_pair_gain_prediction, and pending until the
+       stage has a layout, because its row fails without the fault until
+       then.
    * - S6
      - Sign-off would run twice and CI would not fit. make ended in signoff
        run and CI ran it again (about 93 min), and a fault rebuilt with make
@@ -179,8 +180,8 @@ now in the plan and what will cover each one.
      - 2.1, 4, 11
      - Built. fdota has sensep and sensen, joined to the outputs in mdac15. The
        loop bench opens the common-mode loop between the OTA outputs and
-       the sense pins in hold and in phi1 and prints the worse: 78.5 to
-       81.8 deg on the schematic.
+       the sense pins in hold and in phi1 and prints the worse: 67.7 to
+       77.3 deg on the schematic (signoff run of 2026-12-21 at 15:24).
    * - S8
      - The static noise check cannot be built on the flat stage, where the
        OTA input and the summing node are one net. trnoise does not repeat,
@@ -192,9 +193,11 @@ now in the plan and what will cover each one.
      - The static case of the noise bench.
      - 11, 15
      - Built. The noise bench runs the static case at tt on the composed stage
-       with trrandom sources, 800 held residues: half their spread is 100.1 uVrms against input_uvrms of 108.0 uVrms (7.3 %).
-       input_uvrms is void when the two differ by more than 15 %
-       (test_static_case_voids_the_noise_figure_just_past_its_limit).
+       with trrandom sources, 800 held residues. input_uvrms is void when
+       the two differ by more than 15 %
+       (test_static_case_voids_the_noise_figure_just_past_its_limit). With
+       the real next stage it differs by 15.8 % at tt and voids the figure
+       there: R24.
    * - S9
      - The project rows cm_phase_margin and startup had no locked open-items
        row, and a locked list takes no new rows. The review also asked for
@@ -261,7 +264,9 @@ The minor findings are listed in the table below in the same form.
        now set reltol=1e-3, which halves their run time: on the design of 08:03 the settle deck at
        ss_hot gives 0.0573 %, and 0.0616 % with reltol and the step halved,
        0.0043 % apart (ngspice runs of the sign-off deck, 2026-12-21 at
-       08:24 and 08:44).
+       08:24 and 08:44). The settle bench now takes fine steps where it
+       settles (R19), and with every step and reltol halved its figure moves
+       by 0.00005 % of full scale at ss_hot.
    * - M4
      - The DC-closing resistor of the loop bench biased the summing node at
        1.65 V instead of vcmi.
@@ -289,8 +294,8 @@ The minor findings are listed in the table below in the same form.
      - The noise row.
      - 2.1, 3
      - Built. The budget has the hold switches and MiM low at the ff corners
-       (127 uVrms at ff_hot). The noise bench reads 136 uVrms there and
-       reports what it left out (left_out_uvrms, 1 to 8 uVrms).
+       (129.9 uVrms at ff_hot, R17). The noise bench reads 132.4 uVrms there
+       and reports what it left out (left_out_uvrms, 1 to 8 uVrms).
 
 -----------------------------------
 4. Findings after the first landing
@@ -344,16 +349,17 @@ and from measuring the design. They are listed in the same form.
        loop than the one-pole loop the circuit is.
      - Serious
      - The loop is a nodal network with each switch an RC branch, and settling
-       is never faster than the one-pole loop at the predicted
-       crossover. The sizing was run again.
-     - test_one_pole_settling_with_slewing_by_hand,
-       test_lower_margin_never_settles_faster_than_one_pole and the loop
-       bench.
+       was held no faster than the one-pole loop at the predicted
+       crossover until the network's own response was held to the bench
+       (R26). The sizing was run again.
+     - test_network_step_of_a_one_pole_loop_by_hand,
+       test_second_pole_at_80_degrees_settles_faster_than_one_pole_by_hand
+       and the loop and settle benches.
      - 3, 10
-     - Built. The budget reads the loop bench's crossover within 4 % and its
-       margin within 1.4 deg at every corner, and the settle bench's time
-       to 0.05 % from 4.8 % fast to 10.6 % slow (README, Section 7, runs of
-       2026-12-21). The floor reads the fast corners slow: R16.
+     - Built. The budget reads the loop bench's crossover within 2 % and its
+       margin within 0.4 deg at every corner, and the settle bench's time
+       to 0.05 % within 3 % (README, Section 7, signoff run of 2026-12-21 at
+       15:24). The floor is gone: R26.
    * - R4
      - The planted ff-for-ss sizing was a switch in the product, a table
        override that make sizing ran every time.
@@ -410,7 +416,9 @@ and from measuring the design. They are listed in the same form.
        designs.
      - The ota_gain row and the loop bench.
      - 3, 10
-     - Built. The budget reads the gain 0.3 dB high to 1.0 dB low.
+     - Built. The budget read the gain 0.3 dB high to 1.0 dB low on the
+       design of 2026-12-20. On the design of 2026-12-21 at 15:24 it reads
+       it 1.2 to 2.2 dB low: anistage:miss:gain_budget_low.
    * - R9
      - Found on the schematic: the bias had narrow diodes and replicas of other
        finger widths, outside the model bin of the tables, and slices
@@ -431,8 +439,9 @@ and from measuring the design. They are listed in the same form.
      - 0.5 um CMFB gates, and C1 and C2 of 4 and 2 units.
      - The supply bench's common-mode check.
      - 4
-     - Built. The output common mode still sits about 8 mV higher in phi1 than
-       in hold: anistage:miss:cm_phi1_offset.
+     - Built. C1 and C2 are now 6 and 4 units with 1 um gates (R23). The
+       output common mode still sits about 9.5 mV higher in phi1 than at
+       the end of hold: anistage:miss:cm_phi1_offset.
 
    * - R11
      - Found by the settle bench: the output short opened with phi1, so the OTA
@@ -498,12 +507,12 @@ and from measuring the design. They are listed in the same form.
        which cut the sigma to 1.7 mV in the loop bench's operating points.
        The transient is not mended. A C1 of 12 units cut it to 1.7 mV at tt
        but dropped the common-mode margin to 52 to 60 deg, on a sizing that
-       R16's first attempt had moved as well, so C1 stays at 4 units.
+       R16's first attempt had moved as well. C1 is now 6 units for R23.
      - The settling_mc row and test_bias_slices_share_the_main_fingers.
      - 4, 11
      - Built. Over 30 samples every one settles, and the common mode where
-       the bench reads lies between -4.3 and +7.8 mV (signoff run of
-       2026-12-21 at 08:07). The hold-phase transient remains:
+       the bench reads lies between -6.2 and +6.5 mV (signoff run of
+       2026-12-21 at 15:24). The hold-phase transient remains:
        anistage:miss:cm_accuracy.
    * - R16
      - Found by the settle bench: the budget read settling 8 to 13 % slow at
@@ -525,7 +534,7 @@ and from measuring the design. They are listed in the same form.
      - test_second_pole_at_80_degrees_settles_faster_than_one_pole_by_hand
        and the settle bench.
      - 3, 10
-     - Open: anistage:miss:settling_budget_ff.
+     - Closed by R26, once R22 gave the network the cascodes' charge.
 
 ------------------------------------------
 5. Findings of the review of the benches
@@ -566,10 +575,11 @@ another is named.
        test_pfet_source_reaches_the_output_through_its_cascode_by_hand, and
        the README's table of noise by device group.
      - 3
-     - Built. The budget's hold-phase noise lies within 2.5 % of the bench's
-       at every corner (tt 4600 against 4555 uV²), and by group within 12 %
-       at tt and ff_hot but for the plate switches, which it reads 18 to 22 %
-       high. anistage:miss:noise_budget_low is dropped.
+     - Built. The budget's hold-phase noise lies within 3.5 % of the bench's
+       at every corner (tt 4600 against 4747 uV²). By group at tt and ff_hot
+       the input pair and the nfet source agree within 1 %, the cascodes
+       read 7 to 11 % low and the plate switches 16 to 19 % high.
+       anistage:miss:noise_budget_low is dropped.
    * - R18
      - The noise bench loaded the output with the next stage's MiM
        capacitors alone, so its loop crossed over 25 % higher than the loop
@@ -621,8 +631,9 @@ another is named.
    * - R21
      - Found by the noise breakdown: the look-up blended curves of two stored
        VSB at one VGS. For a cascode in moderate inversion at VSB = 0.3 V
-       that put id 30 to 120 % high, so the budget took the nfet cascode's
-       gm + gmb 19 % low and read the gain 1.1 to 1.8 dB low.
+       that put id 30 to 120 % high, so on the design of 13:16 the budget
+       took the nfet cascode's gm + gmb 19 % low at tt and read the gain
+       1.0 to 1.3 dB low.
      - Serious
      - Curves of two stored VSB are read at the same overdrive, each at
        VGS - vth(VSB) plus its own threshold, and then blended. The noise,
@@ -631,8 +642,10 @@ another is named.
        (within 3 % in id, gm and gmb) and
        test_bulk_interpolation_of_a_shifted_curve_by_hand.
      - 9
-     - Built. The budget reads the gain 0.3 to 1.3 dB below the loop bench.
-       anistage:miss:gain_budget_low is dropped.
+     - Built. On the design of 13:16 it brought the budget's gain from 1.0 to
+       1.3 dB to 0.3 to 0.4 dB below the loop bench. On the design of 15:24,
+       whose nfet cascode runs at gm/ID 15.8, the budget reads the gain 1.2
+       to 2.2 dB low again: anistage:miss:gain_budget_low.
    * - R22
      - Found by the noise breakdown: the hold network took the nfet
        cascode's whole gate capacitance to ground at the folding node and
@@ -661,19 +674,20 @@ another is named.
      - Serious
      - C1 of 6 units and C2 of 4, which refresh 40 % of the error a period,
        and CMFB gates of 1 um, which share C2's charge within a few ns
-       (0.5 um gates left a slow tail that cost the settle bench 0.03 % at
+       (0.5 um gates left a slow tail that cost the settle bench 0.025 % at
        ss_hot with C2 of 3 units).
      - The benches' 10 mV check at every corner and over 30 samples.
      - 4, 11
      - Built. Probes of 14:15 to 14:35 on the design of the sizing of 14:01
-       compared eight sizes. The common mode where the benches read lies between the
+       compared ten variants of C1, C2, the gates and the
+       share of the nfet source on the control node. The common mode where the benches read lies between the
        figures of the README, Section 7.
    * - R24
      - Found with the real next stage: a third of the hold-phase noise
        power lies above 250 MHz, the cascodes' almost whole, and the static
        case's white source at the OTA input and its 2 ns random steps carry
        neither. It reproduces about a third of the hold-phase noise and
-       reads 15.4 % below the .noise figure at tt, past its 15 %, so the
+       reads 15.8 % below the .noise figure at tt, past its 15 %, so the
        figure at tt is void.
      - Serious
      - Not mended. Random steps short enough to carry the cascodes' noise

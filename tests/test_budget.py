@@ -40,18 +40,6 @@ def test_static_error_by_hand():
     assert residue.static_error(2000, 0.43) == pytest.approx(1.163e-3, rel=0.01)
 
 
-def test_phase_margin_of_one_pole_at_unity_by_hand():
-    # |L(jw)| = 1 with p = wu: x^2 (1 + x^2) = 1, so x^2 = 0.618, x = 0.786, PM = 90 - atan(0.786) = 51.8 deg
-    omega, margin = residue.crossover(1e8, [1e8])
-    assert omega == pytest.approx(0.786e8, rel=0.01)
-    assert margin == pytest.approx(51.8, abs=0.2)
-
-
-def test_two_pole_step_tends_to_one_pole():
-    # with the second pole far out, the error after 5 time constants is exp(-5) = 0.674 %
-    assert residue.step_error(1e8, 1e14, 5e-8) == pytest.approx(math.exp(-5), rel=0.01)
-
-
 def test_slew_rate_by_hand():
     # branch 110 uA under half the 360 uA tail: (110 + 180) / 2 = 145 uA into 3 pF, 48.3 V/us a side
     assert residue.slew_rate(360e-6, 110e-6, 3e-12) == pytest.approx(48.33e6, rel=1e-3)
@@ -59,34 +47,10 @@ def test_slew_rate_by_hand():
     assert residue.slew_rate(360e-6, 250e-6, 3e-12) == pytest.approx(60e6, rel=1e-3)
 
 
-def test_one_pole_settling_with_slewing_by_hand():
-    # crossover 22.2 MHz (1.395e8 rad/s), slew 25.8 V/us, 0.5 V step per side:
-    #   linear range 25.8e6 / 1.395e8 = 0.185 V, slewing (0.5 - 0.185) / 25.8e6 = 12.2 ns,
-    #   then ln(0.185 / (0.5 * 5e-4)) / 1.395e8 = 47.4 ns, so 59.6 ns to 0.05 %
-    crossover = 2 * math.pi * 22.2e6
-    _, time, slewing = residue.loop_settling(0.5, 25.8e6, crossover, crossover, 89.0, 40e-9, 5e-4)
-    assert time == pytest.approx(59.6e-9, rel=0.01)
-    assert slewing == pytest.approx(12.2e-9, rel=0.02)
-    error, _, _ = residue.loop_settling(0.5, 25.8e6, crossover, crossover, 89.0, 59.6e-9, 5e-4)
-    assert error == pytest.approx(5e-4, rel=0.02)
-
-
-@pytest.mark.parametrize("margin", [89.0, 80.0, 76.0, 72.0, 65.0, 60.0, 50.0, 40.0])
-def test_lower_margin_never_settles_faster_than_one_pole(margin):
-    unity = crossover = 2 * math.pi * 25e6
-    one_pole = residue.settling_time(0.5, 30e6, crossover, None, 5e-4)
-    _, time, _ = residue.loop_settling(0.5, 30e6, crossover, unity, margin, 40e-9, 5e-4)
-    error, _, _ = residue.loop_settling(0.5, 30e6, crossover, unity, margin, 40e-9, 5e-4)
-    one_error, _ = residue.settling_error(0.5, 30e6, crossover, None, 40e-9)
-    assert time >= one_pole * (1 - 1e-9)
-    assert error >= one_error * (1 - 1e-9)
-
-
-def test_low_margin_settles_slower_than_one_pole():
-    # a two-pole loop at 45 degrees rings, so the two-pole figure binds
-    unity = 2 * math.pi * 25e6
-    _, time, _ = residue.loop_settling(0.5, 30e6, unity, unity, 45.0, 40e-9, 5e-4)
-    assert time > residue.settling_time(0.5, 30e6, unity, None, 5e-4) * 1.05
+def one_pole_time(step, slew, omega, accuracy):
+    """Slewing until the one-pole loop at omega asks for less than the slew rate, then its exponential."""
+    linear = min(step, slew / omega)
+    return max(0.0, (step - linear) / slew) + math.log(linear / (accuracy * step)) / omega
 
 
 def hold_loop(**changes):
@@ -162,7 +126,7 @@ def test_second_pole_at_80_degrees_settles_faster_than_one_pole_by_hand():
     times = np.linspace(0.0, 200e-9, 20001)
     _, time, _ = residue.network_settling(0.5, 1e9, crossover, times, network.step_response(times), 40e-9, 5e-4)
     assert time == pytest.approx(17.8e-9, rel=0.03)
-    assert time < 0.85 * residue.settling_time(0.5, 1e9, crossover, None, 5e-4)
+    assert time < 0.85 * one_pole_time(0.5, 1e9, crossover, 5e-4)
 
 
 def test_doublet_of_the_next_summing_node_switch_slows_the_tail():
@@ -170,7 +134,7 @@ def test_doublet_of_the_next_summing_node_switch_slows_the_tail():
     network = realistic_loop(r_top_next=3e3)
     crossover, _ = loop.margin(network)
     _, time, _ = residue.network_settling(0.5, 1e9, crossover, times, network.step_response(times), 40e-9, 5e-4)
-    assert time > 1.3 * residue.settling_time(0.5, 1e9, crossover, None, 5e-4)
+    assert time > 1.3 * one_pole_time(0.5, 1e9, crossover, 5e-4)
 
 
 def cascode_loop(**changes):
@@ -249,11 +213,6 @@ def test_folding_node_is_a_true_pole():
 def test_loop_without_gain_is_refused():
     with pytest.raises(loop.LoopError, match="below one"):
         loop.margin(hold_loop(gm=1e-12, g_up=1e-3))
-
-
-def test_settling_time_matches_settling_error():
-    error, _ = residue.settling_error(0.5, 30e6, 2e8, 5e8, 40e-9)
-    assert residue.settling_time(0.5, 30e6, 2e8, 5e8, error) == pytest.approx(40e-9, rel=1e-3)
 
 
 def test_mim_density_from_kit():

@@ -287,9 +287,10 @@ def built_table(corner, device):
     return table
 
 
-def operating_points(folder, corner, cases):
-    """{case: {id, gm, gds}} of one ngspice .op, every case a device of its own."""
-    temp, vds, vsb = EXTREMES[corner]
+def operating_points(folder, corner, cases, bias=None, names=WITHIN):
+    """{case: {name: value}} of one ngspice .op, every case a device of its own, at the corner's extremes or at
+    bias (temperature, VDS, VSB)."""
+    temp, vds, vsb = bias or EXTREMES[corner]
     geometry = (f"ad={sweep.WIDTH * sweep.STRIP:g} as={sweep.WIDTH * sweep.STRIP:g} "
                 f"pd={2 * (sweep.WIDTH + sweep.STRIP):g} ps={2 * (sweep.WIDTH + sweep.STRIP):g}")
     devices, prints = [], []
@@ -300,7 +301,7 @@ def operating_points(folder, corner, cases):
                     f"vb{index} b{index} 0 dc {-sign * vsb:g}",
                     f"x{index} d{index} g{index} 0 b{index} sky130_fd_pr__{device} "
                     f"w={sweep.WIDTH:g} l={l:g} nf=1 {geometry}"]
-        prints.append("print " + " ".join(f"@m.x{index}.msky130_fd_pr__{device}[{name}]" for name in WITHIN))
+        prints.append("print " + " ".join(f"@m.x{index}.msky130_fd_pr__{device}[{name}]" for name in names))
     (folder / ".spiceinit").write_text(sweep.spinit())
     (folder / "between.sp").write_text(OPERATING_POINTS.format(
         library=tech.kit_file(sweep.KIT, sweep.LIBRARY), corner=corner, temp=temp,
@@ -315,9 +316,9 @@ def operating_points(folder, corner, cases):
     # so the device's own id is compared and not i(vd).
     points = {}
     for index, (device, l, vgs) in enumerate(cases):
-        names = {name: f"@m.x{index}.msky130_fd_pr__{device}[{name}]" for name in WITHIN}
-        assert all(vector in found for vector in names.values()), result.stdout
-        points[device, l, vgs] = {name: found[vector] for name, vector in names.items()}
+        vectors = {name: f"@m.x{index}.msky130_fd_pr__{device}[{name}]" for name in names}
+        assert all(vector in found for vector in vectors.values()), result.stdout
+        points[device, l, vgs] = {name: found[vector] for name, vector in vectors.items()}
     return points
 
 
@@ -370,28 +371,9 @@ BULK_WITHIN = {"id": 0.03, "gm": 0.03, "gmbs": 0.04}
 
 @pytest.fixture(scope="module")
 def bulk_points(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("bulk")
-    geometry = (f"ad={sweep.WIDTH * sweep.STRIP:g} as={sweep.WIDTH * sweep.STRIP:g} "
-                f"pd={2 * (sweep.WIDTH + sweep.STRIP):g} ps={2 * (sweep.WIDTH + sweep.STRIP):g}")
-    devices, prints = [], []
-    for index, (device, l, vgs) in enumerate(BULK_CASES):
-        sign = 1 if device.startswith("nfet") else -1
-        devices += [f"vg{index} g{index} 0 dc {sign * vgs:g}", f"vd{index} d{index} 0 dc {sign * BULK['vds']:g}",
-                    f"vb{index} b{index} 0 dc {-sign * BULK['vsb']:g}",
-                    f"x{index} d{index} g{index} 0 b{index} sky130_fd_pr__{device} w={sweep.WIDTH:g} l={l:g} nf=1 "
-                    f"{geometry}"]
-        prints.append("print " + " ".join(f"@m.x{index}.msky130_fd_pr__{device}[{name}]" for name in BULK_WITHIN))
-    (folder / ".spiceinit").write_text(sweep.spinit())
-    (folder / "bulk.sp").write_text(OPERATING_POINTS.format(
-        library=tech.kit_file(sweep.KIT, sweep.LIBRARY), corner="tt", temp=BULK["temp"],
-        devices="\n".join(devices), prints="\n".join(prints)))
-    result = subprocess.run(["ngspice", "-b", "bulk.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = {name.lower(): float(value)
-             for name, value in re.findall(r"^(\S+)\s+=\s+(\S+)\s*$", result.stdout, re.M)}
-    return [{name: abs(found[f"@m.x{index}.msky130_fd_pr__{device}[{name}]"]) for name in BULK_WITHIN}
-            for index, (device, _, _) in enumerate(BULK_CASES)]
+    found = operating_points(tmp_path_factory.mktemp("bulk"), "tt", BULK_CASES,
+                             bias=(BULK["temp"], BULK["vds"], BULK["vsb"]), names=BULK_WITHIN)
+    return [{name: abs(value) for name, value in found[case].items()} for case in BULK_CASES]
 
 
 @pytest.mark.parametrize("index", range(len(BULK_CASES)))

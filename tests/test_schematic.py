@@ -293,6 +293,26 @@ def test_feedback_and_sampled_noise_of_the_sized_design_against_the_benches(buil
     assert loop["beta"] == pytest.approx(tt["beta"], rel=0.10)
     assert noise["sampled_uvrms"] == pytest.approx(tt["sampled_uv"], rel=0.10)
     assert "tran_uvrms" not in noise
+    # the noise deck holds the loop bench's next stage and probe, so its loop is the loop bench's
+    assert noise["loop_ugf_mhz"] == pytest.approx(loop["ugf_mhz"], rel=1e-4)
+    assert noise["loop_pm_deg"] == pytest.approx(loop["phase_margin_deg"], abs=0.01)
+    # every device of the stage lies in one group, and the groups make up the hold-phase figure
+    groups = [noise[f"hold_{name}_uv2"] for name, _ in benches.NOISE_GROUPS] + [noise["hold_rest_uv2"]]
+    assert all(value > 0 for value in groups)
+    assert sum(groups) == pytest.approx(noise["hold_uvrms"] ** 2, rel=1e-6)
+    assert abs(noise["unlisted_uv2"]) < 1e-6 * sum(groups)
+    assert noise["load_uvrms"] > 0
+
+
+@pytest.mark.parametrize("path, group", [
+    ("m.xota.xminp.msky130_fd_pr__pfet_g5v0d10v5", "in"), ("m.xota.xmncn.msky130_fd_pr__nfet_g5v0d10v5", "nsrc"),
+    ("m.xota.xmnsp.msky130_fd_pr__nfet_g5v0d10v5", "nsrc"), ("m.xota.xmnkp.msky130_fd_pr__nfet_g5v0d10v5", "ncas"),
+    ("m.xota.xmpkn.msky130_fd_pr__pfet_g5v0d10v5", "pcas"), ("m.xota.xmpsp.msky130_fd_pr__pfet_g5v0d10v5", "psrc"),
+    ("m.xswfp.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5", "switches"),
+    ("m.xota.xmtail.msky130_fd_pr__pfet_g5v0d10v5", "rest"), ("m.xota.xmrns.msky130_fd_pr__nfet_g5v0d10v5", "rest"),
+    ("m.xtopp.xmn.msky130_fd_pr__nfet_g5v0d10v5", "rest"), ("m.xshort.xmp.msky130_fd_pr__pfet_g5v0d10v5", "rest")])
+def test_each_device_of_the_stage_falls_in_its_noise_group(path, group):
+    assert benches.noise_group(path) == group
 
 
 # ---------------------------------------------------------------------------

@@ -29,7 +29,7 @@ CMFB_SIDE  = 4.0        # um, drawn side of a CMFB MiM unit
 # C2 refreshes C1 by C2/(C1 + C2) of its error each period, so that a transient bench's start, which the CMFB
 # node's level at tt sets hundreds of mV off at the slow and fast corners, has died away within its 10 warm-up
 # periods. C1 of 4 and C2 of 2 units, narrower gates, left 10.6 to 11.8 mV at ss_cold and ff_hot where the benches
-# read (settle bench, 2026-12-21).
+# read (signoff run of 2026-12-21 at 14:09).
 CMFB_SENSE = 6          # units of the sense capacitor C1, each side
 CMFB_REFRESH = 4        # units of the refresh capacitor C2, each side
 CMFB_FRACTION = 1.0     # share of the nfet source fingers on the CMFB node, the rest on vbn

@@ -10,6 +10,7 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import argparse
 import dataclasses
+import functools
 import hashlib
 import json
 import math
@@ -332,9 +333,9 @@ def least(outcomes):
 
 def size_all(tables_root=None, limits_path=stage_module.LIMITS, starts=tuple(STARTS), iterations=ITERATIONS):
     """Every start's outcome, each sized in a process of its own, in the order of starts."""
-    context = multiprocessing.get_context("fork")
-    with ProcessPoolExecutor(max_workers=len(starts), mp_context=context) as pool:
-        return list(pool.map(size_from, starts, *zip(*[(tables_root, limits_path, iterations)] * len(starts))))
+    job = functools.partial(size_from, tables_root=tables_root, limits_path=limits_path, iterations=iterations)
+    with ProcessPoolExecutor(max_workers=len(starts), mp_context=multiprocessing.get_context("fork")) as pool:
+        return list(pool.map(job, starts))
 
 
 # ---------------------------------------------------------------------------

@@ -48,13 +48,15 @@ A removed guard ring is not seen by DRC, LVS or extraction, so the project has i
 
 ## 4. gm/ID tables
 
-`make tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the corners tt, ss, ff, sf and fs, one ngspice process a corner on one thread each, and writes build/gmid/CORNER_DEVICE.npz with a MATLAB file a temperature in the layout that the gm/ID starter kit reads. tt is swept at 27 °C and the other corners at −40 and 125 °C. One finger of W = 10 um is swept at 22 lengths from 0.5 to 4 um, over VGS and VDS from 0 to 3.3 V in 25 mV and 100 mV steps and VSB of 0, 0.5 and 1 V. pfet voltages are stored as magnitudes. Every quantity is stored per um of width: id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cgb and cdd (with the drain junction of one whole strip), and the thermal and flicker noise densities of the drain current. Noise is swept at VSB = 0 on VDS steps of 0.3 V, interpolated linearly in VDS and repeated at every VSB, because a noise point costs as much as a dc sweep row and the budget reads noise only of devices whose source sits at their bulk. A third table a corner, CORNER_switch.npz, holds the on-conductance and drain capacitance of both devices as 0.5 um switches over the signal level. Tables are never committed.
+`make tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the corners tt, ss, ff, sf and fs, one ngspice process a corner on one thread each, and writes build/gmid/CORNER_DEVICE.npz with a MATLAB file a temperature in the layout that the gm/ID starter kit reads. tt is swept at 27 °C and the other corners at −40 and 125 °C. One finger of W = 10 um is swept at 22 lengths from 0.5 to 4 um, over VGS and VDS from 0 to 3.3 V in 25 mV and 100 mV steps and VSB of 0, 0.5 and 1 V. pfet voltages are stored as magnitudes. Every quantity is stored per um of width: id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cgb, cdd (with the drain junction of one whole strip), css (with the source junction), cds (the drain's charge per volt at the source) and the thermal and flicker noise densities of the drain current. Noise is swept at VSB = 0 on VDS steps of 0.3 V, interpolated linearly in VDS and repeated at every VSB, because a noise point costs as much as a dc sweep row. A third table a corner, CORNER_switch.npz, holds the on-conductance and drain capacitance of both devices as 0.5 um switches over the signal level. Tables are never committed.
 
 The models of both devices are binned in L with edges at 0.6, 0.8, 1, 2 and 4 um, and id, gm and gds step by up to 16 %, 16 % and 21 % across an edge, so no interpolation across an edge can hold 2 %. The sweep therefore stores each edge from 0.6 to 2 um 0.1 nm short of it as well, and the look-ups fit a cubic spline of the logarithm of each quantity against 1/L through the lengths of one bin only, because the kit's bin parameters are linear in 1/L. Between the stored lengths this agrees with ngspice within 1.2 % in id and gm and 2.4 % in gds at every corner (gm/ID 3 to 20 1/V, VDS at least 0.1 V above vdsat), where linear interpolation over the earlier eleven lengths was off by up to 79 %, 78 % and 102 %. The tests hold 40 points at lengths between the stored ones, at ss −40 °C and ff 125 °C, to 2 % in id and gm and 5 % in gds against a direct ngspice operating point. The models are binned in W as well, and the tables hold fingers of the 7 to 15 um bin alone, so every analog finger of the design is drawn 7 to 15 um wide.
 
+Between stored VSB the look-ups compare the curves at the same overdrive: each stored VSB's curve is read at VGS − vth(VSB) plus its own threshold, vth(VSB) being the polynomial through every stored VSB, and the two nearest are blended linearly. The noise, swept at VSB = 0 alone, is read there at the same overdrive. A cascode in moderate inversion at VSB = 0.3 V sits where linear blending at one VGS put id 30 to 120 % high, and the look-up now holds id, gm and gmb within 3 % of a direct operating point (tests at VSB = 0.325 V for both devices).
+
 The look-ups in anistage.gmid.lookup interpolate any quantity at (L, VGS, VDS, VSB) at a stored temperature, and find VGS, ID/W, gm/gds, fT and every other quantity at a given gm/ID on the branch above the last gm/ID peak. A table point agrees with a separate ngspice operating point within 1 % in id, gm and gds, and the switch conductance with a direct current measurement, in the tests. Note that at high VDS the kit's pfet carries impact-ionisation current to its bulk (7 uA of 21 uA at ss, −40 °C, VSD 3 V, VBS 1 V) that the tables' id and gds leave out.
 
-The curves below are from `python -m anistage.gmid.lookup --curve tt DEVICE --l 1`, on the tables of the `make tables` run of 2026-12-20, at 27 °C, L = 1 um, VDS = 1.65 V and VSB = 0.
+The curves below are from `python -m anistage.gmid.lookup --curve tt DEVICE --l 1`, on the tables of the `make tables` run of 2026-12-20, which the run of 2026-12-21 repeats at VSB = 0, at 27 °C, L = 1 um, VDS = 1.65 V and VSB = 0.
 
 | nfet VGS (V) | gm/ID (1/V) | ID/W (uA/um) | gm/gds | fT (GHz) |
 |---:|---:|---:|---:|---:|
@@ -78,69 +80,73 @@ The curves below are from `python -m anistage.gmid.lookup --curve tt DEVICE --l 
 | 1.450 | 4.0 | 4.62 | 67 | 1.30 |
 | 1.586 | 3.0 | 7.37 | 49 | 1.51 |
 
-The `make tables` run of 2026-12-20 at 22:41 on 8 cores, partly loaded, took 2 min (tt 68 s, the other corners 115 to 117 s) and wrote 1.1 GB of tables. Note that the kit's nfet gives negative channel thermal noise in triode (VGS above 1.75 V, VDS below 0.7 V), which the sweep stores as simulated and reports.
+The `make tables` run of 2026-12-21 at 13:45 on 8 cores took 54 s (tt 31 s, the other corners 51 to 53 s) and wrote 1.2 GB of tables. Note that the kit's nfet gives negative channel thermal noise in triode (VGS above 1.75 V, VDS below 0.7 V), which the sweep stores as simulated and reports.
 
 ## 5. Budget and sizing
 
-The budget starts from the residue of the flip-over stage, r = [2x(1 + N·δC/2) − D1(1 + N·δC)·Vref](1 + δg), and maps it onto three quantities: the capacitor size (kT/C with the summing-node parasitic, and MiM mismatch read from the kit's models), the OTA gain (static error from the loop gain at 10 Hz) and the settling time. Noise adds the sampled kT/C, the thermal and flicker noise of the folded cascode through the hold-phase loop and the hold-phase switches. Each plate switch's Ron·C is held to 0.3 ns at ss_cold and 2.15 V, which sizes the transmission gates. The summing-node switch is held to 0.75 ns with both capacitors at vcmi, where it sits. Its channel charge divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it, and a switch sized like the others bent the residue by up to 4 mV from the fitted line (Section 7).
+The budget starts from the residue of the flip-over stage, r = [2x(1 + N·δC/2) − D1(1 + N·δC)·Vref](1 + δg), and maps it onto three quantities: the capacitor size (kT/C with the summing-node parasitic, and MiM mismatch read from the kit's models), the OTA gain (static error from the loop gain at 10 Hz) and the settling time. Noise adds the sampled kT/C to the hold-phase noise of every device in the signal path. Each plate switch's Ron·C is held to 0.3 ns at ss_cold and 2.15 V, which sizes the transmission gates. The summing-node switch is held to 0.75 ns with both capacitors at vcmi, where it sits. Its channel charge divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it, and a switch sized like the others bent the residue by up to 4 mV from the fitted line (Section 7).
 
-The hold phase is evaluated as a small nodal network (anistage/budget/loop.py) rather than as a list of poles. Every switch is its on-resistance, so the capacitor it feeds forms a pole-zero pair with it. The input pair's gate-drain capacitance couples the summing node to the folding node, whose swing multiplies it. The folding node keeps its own share of the signal current ahead of the cascode. The phase margin and crossover are read from the return ratio at the OTA's output pin, from one voltage and one current injection as the loop bench does. Settling starts from the worst sequence of the settle bench. After the opposite full-scale residue the next stage's plates hold that residue, and as phi2 closes they share their charge with the output, so the output travels the full-scale step plus that share of it (held_share, about 0.6 of a step). The difference slews on the mean of the two sides' currents, (min(I_tail/2, I_branch) + I_tail/2)/2 per side into C_L, and the branch is held at no less than half the tail, so that the nfet cascode never cuts off while the stage slews. The linear part that follows is the slowest of three responses: the one-pole loop at the predicted crossover, the two-pole loop at the predicted phase margin, and the step response of the nodal network itself, computed from its modes. The one-pole figure is the floor, because a pessimistic margin turned into an equivalent second pole gives an optimistic settling time (a test holds this at margins from 89° down to 40°). The network's own response catches the doublet that the next stage's summing-node switch forms with its capacitors, which lifts the crossover while it slows the tail. The cascode gate levels at each corner come from the bias diodes that the sizing corner designs, so the sources' headroom at the other corners is the bias network's, not an assumed 100 mV.
+The hold phase is evaluated as a small nodal network (anistage/budget/loop.py) rather than as a list of poles. Every switch is its on-resistance, so the capacitor it feeds forms a pole-zero pair with it. The input pair's gate-drain capacitance couples the summing node to the folding node, whose swing multiplies it. The folding node keeps its own share of the signal current ahead of the cascode. Both cascodes sit on nodes of their own, the folding node and the pfet cascode's source node, each holding its cascode's source capacitance (css), and a swing of either node moves its cascode's channel charge, whose drain share (cds) reaches the output. Without that share the folding node's capacitance shunted its whole current above the node's pole, and the network's transfer to the output fell to a ninth of the bench's at 1.3 GHz. The phase margin and crossover are read from the return ratio at the OTA's output pin, from one voltage and one current injection as the loop bench does.
 
-`make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes, and the same tables give the same file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
+Settling starts from the worst sequence of the settle bench. After the opposite full-scale residue the next stage's plates hold that residue, and as phi2 closes they share their charge with the output, so the output travels the full-scale step plus that share of it (held_share, about 0.6 of a step). The difference slews on the mean of the two sides' currents, (min(I_tail/2, I_branch) + I_tail/2)/2 per side into C_L, and the branch is held at no less than half the tail, so that the nfet cascode never cuts off while the stage slews. The linear part that follows is the step response of the nodal network itself, computed from its modes, which catches the doublet that the next stage's summing-node switch forms with its capacitors. Until the network held the cascodes' charge, the one-pole loop at the crossover stood as a floor under it, and that floor read the fast corners 11 to 14 % slower than the settle bench where the network alone read them within 2.5 % (Section 7). The cascode gate levels at each corner come from the bias diodes that the sizing corner designs, so the sources' headroom at the other corners is the bias network's, not an assumed 100 mV.
 
-The table below is from the `make sizing` run of 2026-12-21 at 08:03 (3 min 55 s) on the tables of the `make tables` run of 2026-12-20 at 22:41.
+The hold-phase noise takes the drain noise of each device group (input pair, nfet source, nfet cascode, pfet cascode and pfet source, thermal and flicker from the tables at their own bias) and 4kT/Ron of each closed plate switch through its own transfer in the closed network, integrated from 12.5 kHz to 10 GHz as the noise bench integrates it. A cascode's noise is degenerated below its node's pole and reaches the output through the node's capacitance above it, and the pfet source's noise passes its cascode with the pfet source node's own loss. The switches take their resistance at mid-scale, where the noise bench holds them. The tail's noise is common to both halves and leaves the differential output.
+
+`make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. SLSQP finds a local optimum that depends on where it starts, so the sizing starts from a fixed list of three (the plan's generic start of gm/ID 10 and L = 1 um everywhere, a start of strong sources and a weak cascode, and one near an earlier optimum), each in a process of its own on one thread, prints each start's result and keeps the least current. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes and each start's current, and the same tables give the same file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
+
+The table below is from the `make sizing` run of 2026-12-21 at 15:24 (1 min 16 s, beside a sign-off run) on the tables of the `make tables` run of 13:45. The generic and the near start give 1.1626 mA of budget current and the third 1.2229 mA.
 
 | Constraint | Value | Limit | Margin | Binding corner |
 |---|---:|---:|---:|---|
-| gain (dB) | 71.27 | ≥ 66 | 3 | ss_hot |
-| phase margin (deg) | 80.1 | ≥ 60 | 5 | ff_cold |
+| gain (dB) | 71.30 | ≥ 66 | 3 | ss_hot |
+| phase margin (deg) | 75.01 | ≥ 60 | 15 | ff_hot |
 | settling time to 0.05 % (ns) | 39.99 | ≤ 40 | half the error limit | ss_hot |
-| noise (uVrms) | 128.3 | ≤ 150 | 20 | ff_hot |
-| output low end (V) | 0.674 | ≤ 1.15 | 0.05 | ff_hot |
-| output high end (V) | 2.277 | ≥ 2.15 | 0.05 | ss_hot |
-| input pair headroom (V) | 1.774 | ≥ 0 | 100 mV in each device | ff_hot |
-| tail headroom (V) | 0.247 | ≥ 0 | 100 mV in each device | ss_cold |
+| noise (uVrms) | 129.9 | ≤ 150 | 20 | ff_hot |
+| output low end (V) | 0.683 | ≤ 1.15 | 0.05 | ff_hot |
+| output high end (V) | 2.273 | ≥ 2.15 | 0.05 | ss_hot |
+| input pair headroom (V) | 1.744 | ≥ 0 | 100 mV in each device | ff_hot |
+| tail headroom (V) | 0.237 | ≥ 0 | 100 mV in each device | ss_cold |
 | branch over half the tail | 1.001 | ≥ 1 | none | tt |
-| supply current (mA) | 1.084 | ≤ 2 | 0.2 | tt |
+| supply current (mA) | 1.043 | ≤ 2 | 0.2 | tt |
 
-At their worst corners the static residue error is 0.067 %, the dynamic error 0.050 % and their sum 0.117 %. The feedback factor is 0.368 to 0.397 and the sampled kT/C noise 70 (ss_cold) to 108 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 9 units of 6 × 6 um each (681 fF nominal, σ(δC) of 0.037 %), the plate switches are 34.3 um and the summing-node switch 11.6 um a device, and vcmi is 1.65 V.
+At their worst corners the static residue error is 0.065 %, the dynamic error 0.050 % and their sum 0.115 %. The feedback factor is 0.389 to 0.415 and the sampled kT/C noise 65 (ss_cold) to 101 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 10 units of 6 × 6 um each (756 fF nominal, σ(δC) of 0.035 %), the plate switches are 38.2 um and the summing-node switch 12.9 um a device, and vcmi is 1.65 V.
 
 | Group | Device | W (um) | Fingers | L (um) | gm/ID at tt (1/V) | ID (uA) |
 |---|---|---:|---:|---:|---:|---:|
-| input pair | pfet_g5v0d10v5 | 307.5 | 31 | 0.5 | 14.5 | 188.7 |
-| tail | pfet_g5v0d10v5 | 455.3 | 56 | 1.0 | 10.0 | 377.4 |
-| nfet source | nfet_g5v0d10v5 | 143.5 | 14 | 1.99 | 5.4 | 377.6 |
-| nfet cascode | nfet_g5v0d10v5 | 383.8 | 39 | 1.99 | 10.0 | 188.9 |
-| pfet cascode | pfet_g5v0d10v5 | 62.0 | 7 | 1.0 | 5.0 | 188.9 |
-| pfet source | pfet_g5v0d10v5 | 198.5 | 28 | 2.58 | 5.0 | 188.9 |
+| input pair | pfet_g5v0d10v5 | 278.0 | 28 | 0.5 | 13.9 | 203.0 |
+| tail | pfet_g5v0d10v5 | 490.9 | 64 | 1.0 | 10.0 | 406.1 |
+| nfet source | nfet_g5v0d10v5 | 131.7 | 16 | 1.99 | 5.0 | 406.3 |
+| nfet cascode | nfet_g5v0d10v5 | 873.8 | 88 | 1.99 | 15.8 | 203.2 |
+| pfet cascode | pfet_g5v0d10v5 | 65.5 | 7 | 1.0 | 5.0 | 203.2 |
+| pfet source | pfet_g5v0d10v5 | 163.4 | 16 | 2.0 | 5.0 | 203.2 |
 
-The supply current has risen from 0.84 mA of the sizing before the settle bench existed to 0.76 mA of OTA current and 0.33 mA of bias and ibias, 0.11 mA of it the four-finger vbn reference (Section 5.1). The branch now carries half the tail, and the travel of the settle bench's worst sequence is 1.6 steps rather than one. The optimiser starts from a point near this optimum, so that it converges in a few minutes. The optimum depends on the start (anistage:miss:sizing_local_optimum): from the generic start of the plan an earlier budget needed 9 min 28 s and found 0.96 mA, and a start at another design gave an OTA within 2 % of this one with 1.044 mA (`make sizing`, 2026-12-21 at 08:01).
+The phase margin binds at the 75° that the sizing keeps, because the settling time now rests on the network's response alone, and the settle bench holds that response within 3 % at 75 to 81° but has not held it lower. The sources sit at the lower bound of gm/ID, 5 1/V, and the sizing prefers a wide nfet cascode at gm/ID 15.8 to a narrower one with more overdrive. Its noise is a third of the hold-phase noise power at tt (Section 7). The supply current is 0.81 mA in the OTA and 0.23 mA in the bias network and ibias. The sizing's objective takes the bias network at 0.35 mA, because the drawn network depends on finger counts, and the design file holds the drawn network's current.
 
 ### 5.1 Bias network and CMFB
 
-The bias network (anistage/budget/bias.py) is sized from the same result, at tt. ibias (10 uA) runs in one long nfet finger, whose copies sink each branch. The pfet source and tail gates come from slices of those groups, each with its own cascode (a pcas slice, and an input-pair slice at vcmi), so that the slices' drains sit where the main devices' do. A slice is a whole number of the main device's own fingers, and each sink is matched to its slice within 1 %. The cascode gate levels come from 4 um diodes of the cascodes' type. vbn, the CMFB's reference level, comes from four nfet source fingers fed by eight tail fingers and eight pfet source fingers, the proportions of one half, so that vbn is the gate level that balances the half whatever the mirrors' errors. The finger counts of the nfet source, tail and pfet source are chosen to make that slice exact. The output common mode is off from vcmo by the reference's mismatch with the halves, whose largest share is the tail slice's current. With one finger it was 3.2 mV sigma over 30 samples at tt, and with four it is 1.7 mV (operating points of the loop bench's samples, 2026-12-21), so the reference is four fingers wide. The branches draw the currents below from vdda at tt.
+The bias network (anistage/budget/bias.py) is sized from the same result, at tt. ibias (10 uA) runs in one long nfet finger, whose copies sink each branch. The pfet source and tail gates come from slices of those groups, each with its own cascode (a pcas slice, and an input-pair slice at vcmi), so that the slices' drains sit where the main devices' do. A slice is a whole number of the main device's own fingers, and each sink is matched to its slice within 1 %, either as whole reference fingers or as one sink of the width that the slice's current asks. Whole fingers alone made a finger current of 12.7 uA take 90 uA to match, and the network's current moved by 0.14 mA with the finger counts. The cascode gate levels come from 4 um diodes of the cascodes' type. vbn, the CMFB's reference level, comes from four nfet source fingers fed by eight tail fingers and eight pfet source fingers, the proportions of one half, so that vbn is the gate level that balances the half whatever the mirrors' errors. The finger counts of the nfet source, tail and pfet source are chosen to make that slice exact. The output common mode is off from vcmo by the reference's mismatch with the halves, whose largest share is the tail slice's current. With one finger it was 3.2 mV sigma over 30 samples at tt, and with four it is 1.7 mV (operating points of the loop bench's samples, 2026-12-21), so the reference is four fingers wide. The branches draw the currents below from vdda at tt.
 
 | Branch | Current (uA) |
 |---|---:|
-| pfet source gate | 60 |
-| tail gate | 60 |
+| pfet source gate | 12.7 |
+| tail gate | 12.7 |
 | pfet cascode gate | 30 |
-| nfet cascode gate | 60.7 |
-| vbn reference | 107.9 |
+| nfet cascode gate | 63.5 |
+| vbn reference | 101.6 |
 | ibias | 10 |
 
-The CMFB senses each output on C1 (4 units of 4 × 4 um, 138 fF) to the control node, which drives every nfet source finger. C2 (2 units) is charged to vcmo − vbn in phi1 and put across C1 in phi2. The CMFB gates are 0.5/0.5 um, because the charge that 2 um gates injected into 2-unit capacitors moved the output common mode by 36 to 65 mV. Where the settle bench reads, 40 ns into hold, the output common mode is still settling from a transient of the hold phase, about 4.5 mV at tt (anistage:miss:cm_accuracy). C1 against the control node's gate capacitance sets how fast the common-mode loop is. A C1 of 12 units was tried with the sizing of Section 7's first attempt: at tt the transient fell to 1.7 mV, but the common-mode margin fell to 52 to 60° and the stage settled to 0.172 % at ss_hot, against 0.077 % with 4 units in the same design, so C1 stays at 4 units.
+The CMFB senses each output on C1 (6 units of 4 × 4 um, 207 fF) to the control node, which drives every nfet source finger. C2 (4 units) is charged to vcmo − vbn in phi1 and put across C1 in phi2, so that each period it refreshes C2/(C1 + C2), 40 %, of C1's error. A transient bench starts its control node at the nfet source's gate level at tt, which at the slow and fast corners puts the output common mode hundreds of mV off (360 and 520 mV at ss_cold and ff_hot in the first period, on the design of the sizing of 14:01), and with C1 of 4 and C2 of 2 units, a third refreshed a period, the common mode was still 10.6 and 11.8 mV off at ss_cold and ff_hot where the benches read (signoff run of 2026-12-21 at 14:09). The CMFB gates are 1/0.5 um. Gates of 0.5 um shared C2's charge slowly enough to leave a tail that cost the settle bench 0.025 % at ss_hot with C2 of 3 units, and gates of 2 um injected enough charge into 2-unit capacitors to move the output common mode by 36 to 65 mV. Where the benches read, 40 ns into hold, the output common mode is still settling from a transient of the hold phase (anistage:miss:cm_accuracy), and in phi1 it sits about 9.5 mV above its level at the end of hold at tt (anistage:miss:cm_phi1_offset). Ten variants of C1, C2, the gates and the share of the nfet source on the control node were compared on one design (settle bench at ss_cold, ff_hot and tt, probes of 14:15 to 14:35 on the design of the sizing of 14:01), and the sizing does not choose them, because the budget has no model of the common-mode loop.
 
 ### 5.2 Planted sizing changes
 
-`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target (`make sizing` for ss_sized_from_ff, `make design` for half_input_pair) on the product's tables, and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. The table below is from the `make predictions` run of 2026-12-21 at 08:07 (6 min 0 s, beside other runs).
+`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target (`make sizing` for ss_sized_from_ff, `make design` for half_input_pair) on the product's tables, and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. The table below is from the `make predictions` run of 2026-12-21 at 15:44 (beside a sign-off run).
 
 | Planted change | Least gain (dB) | Least PM (deg) | Largest settling error (%) | Largest noise (uVrms) | Rows crossed |
 |---|---:|---:|---:|---:|---|
-| ss_sized_from_ff | 71.35 (ss_hot) | 80.8 (ff_cold) | 0.103 (ss_hot) | 127.9 (ff_hot) | settling |
-| half_input_pair | 69.98 (ss_hot) | 81.2 (ff_cold) | 0.074 (ss_hot) | 124.8 (ff_hot) | none |
+| ss_sized_from_ff | 71.44 (ss_hot) | 75.0 (ff_hot) | 0.112 (ss_hot) | 129.9 (ff_hot) | settling |
+| half_input_pair | 69.79 (ss_hot) | 76.3 (ff_hot) | 0.105 (ss_hot) | 128.4 (ff_hot) | settling |
 
-ss_sized_from_ff is predicted to cross the settling row, and its fault entry fails that row. In the signoff run of 08:07 the settle bench on the schematic of the fault's copy gives 0.104 % at ss_hot against the budget's 0.103 %, so sign-off catches it, with 0.004 % to spare. The halved input pair crosses no row, so it stands as two listed misses, and on the schematic it keeps 71.6 dB of gain and settles to 0.088 % at ss_hot against the budget's 70.0 dB and 0.074 % (the same run). Halving the input pair at a fixed current raises its gm/ID and halves its gate capacitance, so the loop's crossover moves little. Both faults stay pending until the stage has a layout, because the settling row fails without them until then.
+Both are predicted to cross the settling row, and their fault entries fail that row. In the signoff run of 15:24 the settle bench on the schematics of the faults' copies gives 0.130 % (ss_sized_from_ff) and 0.129 % (half_input_pair) at ss_hot, so sign-off catches both. The halved input pair keeps 71.3 dB of gain on the schematic, above the 66 dB row that half_input_pair_gain names, so that fault stands as a listed miss (anistage:miss:half_input_pair_gain_prediction) and stays pending until the stage has a layout, because the gain row fails without it until then.
 
 The budget takes the pfet input pair that the plan names as its default. An nfet input pair was not evaluated.
 
@@ -152,58 +158,78 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 
 | Bench | What it holds | Figures | Run time a corner |
 |---|---|---|---|
-| loop | the stage composed of its cells, a probe at the OTA output and one between the outputs and the sense pins, the next stage (a second mdac15 and 50 fF a side) sampling in hold and holding in phi1, 10 points a decade | ota_gain_db, phase_margin_deg, ugf_mhz, cm_phase_margin_deg, beta | 20 to 44 s |
-| noise | the stage composed of its cells with the enables of digit 0, the next stage as its MiM capacitors | input_uvrms, sampled_uvrms, hold_uvrms, left_out_uvrms, and at tt tran_uvrms and tran_error_pct | 3 to 5 s, tt 8.8 min |
-| supply | the whole mdac15 and the next stage in antiphase, DC input, swap toggling | ota_ma | 47 to 51 s |
-| residue | the whole mdac15 and the next stage in antiphase, 18 inputs from −1.25 to 1.25 Vref in each swap state, the digit from thresholds at ±Vref/4 | swing_vpp, dc_pct, dg_pct, offset_mv, fit_rms_mv | 2.0 to 2.4 min |
-| settle | the whole mdac15 and the next stage in antiphase, both full-scale signs in both swap states, each after the opposite residue, phi2 held 1 us | error_pct and the four cases | 65 to 71 s |
-| startup | the whole mdac15 and the next stage, supplies, references and inputs ramped from 0 V in 100 ns with every node at 0 V, clocks running | cm_error_mv | 1.8 to 2.1 min |
+| loop | the stage composed of its cells, a probe at the OTA output and one between the outputs and the sense pins, the next stage (a second mdac15 and 50 fF a side) sampling in hold and holding in phi1, 10 points a decade | ota_gain_db, phase_margin_deg, ugf_mhz, cm_phase_margin_deg, beta | 8 to 14 s |
+| noise | the stage composed of its cells with the enables of digit 0, the loop bench's probe at the OTA output, and the loop bench's next stage, sampling in hold and antiphase in the static case | input_uvrms, sampled_uvrms, hold_uvrms, left_out_uvrms, hold_GROUP_uv2 of each device group, unlisted_uv2, load_uvrms, loop_ugf_mhz, loop_pm_deg, and at tt tran_uvrms and tran_error_pct | 8 to 11 s, tt 16.6 min |
+| supply | the whole mdac15 and the next stage in antiphase, DC input, swap toggling | ota_ma | 19 to 24 s |
+| residue | the whole mdac15 and the next stage in antiphase, 18 inputs from −1.25 to 1.25 Vref in each swap state, the digit from thresholds at ±Vref/4, phi2 a whole period | swing_vpp, dc_pct, dg_pct, offset_mv, fit_rms_mv | 49 to 61 s |
+| settle | the whole mdac15 and the next stage in antiphase, both full-scale signs in both swap states, each after the opposite residue, phi2 held 1.01 us | error_pct and the four cases, time_ns, slew_vus | 32 to 42 s |
+| startup | the whole mdac15 and the next stage, supplies, references and inputs ramped from 0 V in 100 ns with every node at 0 V, clocks running | cm_error_mv | 51 to 53 s |
 
 - The loop is closed for DC alone through dc=1k, ac=1e15 resistors in series with a (vcmi − vcmo) source, and the CMFB node is held by a bench-only servo through the same kind of resistor. A bench whose output common mode is more than 10 mV from vcmo at its operating point stops with "operating point failed", as it does with the control node left floating (a test).
 - The return ratio is taken from a voltage and a unit current injection at each break, with both the forward and the reverse coupling of the two sides, T = −(H·Zb + K·Za)/(Za + Zb). A test holds it to a two-port of known parts.
-- noise.input_uvrms is the sampled kT/C, 2kT·C_total/(Cs + Cf)², from C_total and Cs + Cf measured at the summing node in phi1, plus the hold-phase .noise from 12.5 kHz to 10 GHz over the stage gain of 2. A fully-on nfet's negative thermal noise is left out and reported (left_out_uvrms). Where it is a transmission gate's, the pfet's part scaled by gn/gp stands in for it, which is 4kT·Ron of the whole gate. The next stage's own switches are not in the figure, because their noise is the next stage's.
-- At tt the noise bench also holds 800 residues from a DC input with trrandom sources in place of the noise: the OTA's input-referred density from the .noise result at fdota's input pins, 4kT·Ron in series with each bottom plate, and 4kT·(Ron + 5 kΩ) in series with each summing-node switch. The bench resistor slows the sampling network to 10 ns, so that random steps of 2 ns carry its kT/C, which does not depend on the resistance. Half the spread of the held residues must agree with input_uvrms within 15 %, or input_uvrms is void.
-- Every transient other than startup starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, and runs 10 warm-up periods of alternating full-scale residues. The supply bench voids its figure when the output common mode at the end of the last hold phase is more than 10 mV from vcmo, and the residue and settle benches when it is at any instant that they read.
-- The residue and settle decks drive every clock, input and digit as a pwl source from one sequence of cycles, and the next stage takes the digit of this stage's ideal residue of the cycle before. They write the outputs with wrdata, and a script of the standard library (anistage/measure, run by sign-off after each run) reads them at the sampling instants, which the deck marks with a breakpoint. The residue is read 0.5 ns before phi2 falls. Its fit is the residue equation with an offset, r = a·(2x − D1·Vref) + b·N·(x − D1·Vref) + c, which is linear in a = 1 + δg, b = δC·(1 + δg) and c, by least squares over the inner half of the ideal outputs in both swap states. swing_vpp is twice the largest |r| up to which every sample stays within 1 mV of the fit.
-- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle. The settle deck's largest time step is 2 ns, and `--at fine=1` halves it and reltol. The residue and startup decks read only settled levels and take 5 ns. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The supply, residue, settle and startup decks and the noise bench's static case set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options, which about halves their run time. On the design of the `make sizing` run of 03:09 that moved settle.error_pct at ss_hot from 0.0554 to 0.0549 %, and the residue fit at tt by under 0.0006 % in δC, 0.0001 % in δg and 0.001 mV rms (ngspice runs of the sign-off decks with only reltol changed, 2026-12-21). On the design of 08:03 it moved the static case's spread at tt from 102.72 to 102.68 uVrms, 9.50 % from input_uvrms (the signoff run of 08:07 and the CI run of 09:57 on 4 cores). The loop bench moves its clocks from hold to phi1 with alter on the clock sources, where alterparam and reset would set up the kit's 400 devices again; that took 7 of 24 s a run, and the figures are the same to every printed digit at ss_hot with the next stage holding or sampling.
+- noise.input_uvrms is the sampled kT/C, 2kT·C_total/(Cs + Cf)², from C_total and Cs + Cf measured at the summing node in phi1, plus the hold-phase .noise from 12.5 kHz to 10 GHz over the stage gain of 2. The next stage's devices take part in the analysis and are left out of the figure (load_uvrms reports them). A fully-on nfet's negative thermal noise is left out and reported (left_out_uvrms). Where it is a transmission gate's, the pfet's part scaled by gn/gp stands in for it, which is 4kT·Ron of the whole gate. The bench prints the hold-phase noise of each device group of this stage, input-referred, and what no listed device gives (unlisted_uv2, within 1e-9 uV² of zero at every corner). Its probe gives the crossover and margin of its own loop, which equal the loop bench's to five digits at every corner.
+- At tt the noise bench also holds 800 residues from a DC input with trrandom sources in place of the noise: the OTA's input-referred density from the .noise result at fdota's input pins at 12.5 MHz, 4kT·Ron in series with each bottom plate, and 4kT·(Ron + 5 kΩ) in series with each summing-node switch. The bench resistor slows the sampling network to 10 ns, so that random steps of 2 ns carry its kT/C, which does not depend on the resistance. The residues are read 90 ns into each period. Half the spread of the held residues must agree with input_uvrms within 15 %, or input_uvrms is void.
+- Every transient other than startup starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, and runs 10 warm-up periods of alternating full-scale residues. The supply bench voids its figure when the output common mode in the last hold phase is more than 10 mV from vcmo, and the residue and settle benches when it is at any instant that they read.
+- The residue and settle decks drive every clock, input and digit as a pwl source from one sequence of cycles, and the next stage takes the digit of this stage's ideal residue of the cycle before. They write the outputs with wrdata, and a script of the standard library (anistage/measure, run by sign-off after each run) reads them at the read instants, which the deck marks with breakpoints. Every read instant of the residue and settle benches lies at least 5 ns from every edge of every clock, input and digit of both stages, and the generator refuses a sequence that breaks this (a test just inside and outside 5 ns on either side of an edge). The supply and startup benches read the common mode 30 to 41 ns after the last phi2 rises, 5.5 ns before the next stage's phi1e falls.
+- The residue is read 90 ns after phi2 rises, in cycles whose phi2 lasts 97.5 ns, where the settle bench's waveforms lie within 1 uV of their final values. Its fit is the residue equation with an offset, r = a·(2x − D1·Vref) + b·N·(x − D1·Vref) + c, which is linear in a = 1 + δg, b = δC·(1 + δg) and c, by least squares over the inner half of the ideal outputs in both swap states. swing_vpp is twice the largest |r| up to which every sample stays within 1 mV of the fit.
+- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle, whose phi2 lasts 1.01 us so that the final read lies 9 ns before the next stage's phi1e falls. time_ns is the last instant up to 50 ns after phi2 rises at which the error of a case still reaches 0.05 %, the worst case's, and slew_vus the steepest change a side over 2 ns from 4 ns after phi2 rises, the weakest case's. The trapezoidal rule over-damps a decay by about (h/τ)³/12 a step, so the figure read low at a coarse step (0.0532 % at a 2 ns step everywhere against 0.0582 % at 0.25 ns, at ss_hot on the design of 13:16). The settle deck therefore forces steps of at most 0.25 ns with breakpoints from 5 ns before phi2 rises to 50 ns after it in each measured case, and takes at most 5 ns elsewhere. `--at fine=1` halves both steps and reltol. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The residue and startup decks read only settled levels and take 5 ns. The supply, residue, settle and startup decks and the noise bench's static case set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options.
 
-The run times are those of the CI run of commit 7d9facc on 4 cores that started on 2026-12-21 at 09:57, with up to four runs sharing them; the 30 samples took 11.5 min of loop runs and 31 min of settle runs in all. At tt the static case of that run holds half the spread of its 800 residues at 102.7 uVrms against input_uvrms of 113.5 uVrms, 9.5 % apart. It reads low by construction, by about 3 % of the sampled power that the 2 ns random steps cut and by the flicker noise that it cannot carry (anistage:miss:static_noise_bias).
+The run times are those of the signoff run of 2026-12-21 at 15:24 on 8 cores, with eight runs sharing them. The 30 samples took 4.7 min of loop runs and 19.0 min of settle runs in all. Before the settle bench's windows, in the signoff run of 13:17 on the design of 13:16, a settle run took 30 to 36 s at the corners, a residue run 71 to 95 s, and the noise run at tt 6.3 min without the next stage.
 
 The phi1 common-mode probe puts the next stage in hold, where only its open input gates and the comparators load the outputs. The loop bench run with `--at next_samples=1` puts it back in sampling, as the plan first had it. At ss_hot, where the two differ most, the common-mode crossover in phi1 is 46.2 MHz with the next stage holding and 12.4 MHz with it sampling, and the phase margin 78.3° against 87.7° (runs of 2026-12-21 that ended at 03:50 and 03:51, on the design of the `make sizing` run of 03:09).
 
 ## 7. Budget against simulation
 
-The table below holds each figure of the sized design as the budget predicts it (`make sizing` of 2026-12-21 at 08:03) and as the schematic simulates it, in the signoff run of 08:07 (24 min on 8 cores). The budget's slew rate is the rate a side while both sides slew, and the simulated one is the steepest 2 ns of the settle bench's cases after the first 4 ns, which hold the charge sharing with the next stage. The budget's swing is four times the narrower of the output ends' distances from vcmo, with the headroom it keeps, and the residue sweep stops at 3 Vpp. The budget does not predict the common-mode loop.
+The table below holds each figure of the sized design as the budget predicts it (`make sizing` of 2026-12-21 at 15:24) and as the schematic simulates it, in the signoff run of 15:24 (21 min 40 s on 8 cores). The budget's slew rate is the rate a side while both sides slew, and the simulated one is the settle bench's slew_vus. The budget's swing is four times the narrower of the output ends' distances from vcmo, with the headroom it keeps, and the residue sweep stops at 3 Vpp. The budget does not predict the common-mode loop. At tt the bench's noise figure is void, because the static case disagrees with it by 15.8 % (below), and the table gives the .noise figure that it voids.
 
 | Corner | Gain (dB) | PM (deg) | UGF (MHz) | CM PM (deg) | Noise (uVrms) | Sampled kT/C (uVrms) | β | Current (mA) | Settling at 40 ns (%) | Slew a side (V/us) | Swing (Vpp) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 73.9 / 75.1 | 82.9 / 82.5 | 47.3 / 48.8 | — / 82.2 | 103.6 / 113.5 | 85.9 / 88.6 | 0.383 / 0.390 | 1.084 / 1.085 | 0.0052 / 0.0031 | 58.4 / 56.7 | 3.22 / 3.00 |
-| ss_cold | 73.7 / 75.2 | 85.0 / 85.3 | 53.5 / 54.3 | — / 81.2 | 85.7 / 92.2 | 69.7 / 71.5 | 0.397 / 0.404 | 1.084 / 1.084 | 0.0025 / 0.0039 | 53.3 / 51.9 | 3.74 / 3.00 |
-| ss_hot | 71.3 / 72.7 | 85.8 / 84.4 | 36.8 / 37.8 | — / 77.6 | 110.7 / 121.0 | 91.3 / 93.7 | 0.397 / 0.402 | 1.084 / 1.086 | 0.0498 / 0.0570 | 52.9 / 49.8 | 2.51 / 3.00 |
-| ff_cold | 74.2 / 75.8 | 80.1 / 80.9 | 58.7 / 60.6 | — / 86.8 | 99.1 / 108.7 | 82.6 / 85.5 | 0.369 / 0.377 | 1.084 / 1.085 | 0.0004 / 0.0023 | 64.8 / 62.6 | 3.78 / 3.00 |
-| ff_hot | 71.8 / 73.1 | 81.5 / 80.5 | 41.2 / 42.6 | — / 82.9 | 128.3 / 143.0 | 108.2 / 112.2 | 0.368 / 0.374 | 1.084 / 1.088 | 0.0131 / 0.0037 | 64.4 / 61.1 | 2.55 / 3.00 |
+| tt | 73.9 / 75.1 | 77.6 / 77.3 | 43.7 / 44.3 | — / 72.2 | 105.1 / 107.3 | 80.4 / 82.2 | 0.403 / 0.408 | 1.043 / 1.046 | 0.0020 / 0.0045 | 51.4 / 51.5 | 3.21 / 3.00 |
+| ss_cold | 73.1 / 75.2 | 80.9 / 80.5 | 48.4 / 48.6 | — / 71.4 | 87.7 / 89.3 | 65.3 / 66.6 | 0.415 / 0.420 | 1.043 / 1.046 | 0.0045 / 0.0073 | 47.0 / 48.4 | 3.73 / 3.00 |
+| ss_hot | 71.3 / 72.8 | 79.4 / 79.1 | 33.6 / 34.2 | — / 67.7 | 113.9 / 116.1 | 85.5 / 87.2 | 0.414 / 0.418 | 1.043 / 1.049 | 0.0499 / 0.0642 | 46.5 / 45.5 | 2.49 / 3.00 |
+| ff_cold | 73.7 / 75.9 | 76.0 / 75.8 | 54.9 / 55.1 | — / 77.3 | 99.4 / 101.0 | 77.1 / 79.2 | 0.391 / 0.396 | 1.043 / 1.043 | 0.0000 / 0.0018 | 57.0 / 58.3 | 3.77 / 3.00 |
+| ff_hot | 71.8 / 73.2 | 75.0 / 74.8 | 38.2 / 38.8 | — / 73.0 | 129.9 / 132.4 | 100.9 / 103.8 | 0.389 / 0.394 | 1.043 / 1.047 | 0.0012 / 0.0031 | 56.5 / 54.5 | 2.54 / 3.00 |
 
-The time to settle within 0.05 % is given below, from the budget and from the settle bench's worst case at each corner, the last instant at which the error still reaches 0.05 %. The bench figures are from the sign-off decks of the same run with `fine=1` (half the time step and reltol, plain ngspice runs of 2026-12-21 at 08:44), because at the 2 ns step the waveform between the read instants carries a ripple of about 0.03 %, which moved this figure by up to 2.2 ns at the fast corners. The figure that sign-off reads at 40 ns moves by 0.0001 to 0.0046 % between the two steps.
+The time to settle within 0.05 % is given below, from the budget and from the settle bench's time_ns, the last instant at which the worst case's error still reaches 0.05 %, from the same run. The bench takes steps of at most 0.25 ns over the whole of that stretch.
 
 | Corner | Budget (ns) | Schematic (ns) | Difference |
 |---|---:|---:|---:|
-| tt | 32.4 | 31.4 | +3.2 % |
-| ss_cold | 31.0 | 32.6 | −4.8 % |
-| ss_hot | 40.0 | 40.9 | −2.2 % |
-| ff_cold | 27.0 | 25.1 | +7.7 % |
-| ff_hot | 34.8 | 31.5 | +10.6 % |
+| tt | 30.85 | 31.36 | −1.6 % |
+| ss_cold | 32.70 | 33.36 | −2.0 % |
+| ss_hot | 39.99 | 41.09 | −2.7 % |
+| ff_cold | 24.60 | 24.98 | −1.5 % |
+| ff_hot | 29.71 | 29.92 | −0.7 % |
 
-At the binding corner, ss_hot, the budget's time is within 2.2 % of the simulation and its slew rate 6 % above it. At the fast corners the budget is 8 to 11 % slower than the simulation, past the 10 % it is held to at ff_hot (anistage:miss:settling_budget_ff). There the margin is 80 to 82°, and the closed loop's slowest pole lies 1.2 to 1.3 times above the crossover, so the budget's floor, the one-pole loop at the crossover, reads slow (a test holds the network's response to the closed-form two-pole loop). Settling from the network's own response alone was tried: the sizing then moved to 72 to 77° of margin and 0.87 mA, where the network read 0.049 % at ss_hot and the bench gave 0.077 % (and 0.172 % with the C1 of 12 units that the same run tried, Section 5.1), so the network's response is optimistic at lower margins. A second attempt kept the network's response and held the margin at 80° or more: the sizing gave 1.05 mA and the stage settled to 0.058 % at ss_hot, but the sizing widened the nfet source to gm/ID 6.7 from 5.4, and its gate capacitance on the CMFB node slowed the common-mode loop until the benches' 10 mV check failed at ss_cold and ff_hot (11.3 and 13.7 mV, signoff run of 08:53, stopped once its corners had run). The budget has no model of the common-mode loop, so the floor stays until it has one. The budget reads the gain 1.1 to 1.6 dB low, and the noise 7 to 10 % low, 10.3 % at ff_hot (anistage:miss:noise_budget_low). The other figures lie within 2° of phase margin, 4 % of unity-gain frequency, 4 % of sampled noise and 1 % of current.
+The budget reads the settling time within 3 % of the simulation at every corner, a little fast, and its slew rate within 4 %. At ss_hot the last 2.7 % of time is a 29 % larger error at 40 ns (0.0642 against 0.0499 %), inside the 0.1 % row. The budget's phase margin lies within 0.4° and its crossover within 2 % of the loop bench's, β within 1.3 %, the sampled kT/C within 3 % and the input-referred noise within 2.2 %. The budget reads the gain 1.2 to 2.2 dB low (anistage:miss:gain_budget_low).
 
-The first settle runs missed by far more, and each miss was corrected at its cause. In the design, the output short opened with phi1, and the OTA ran open loop through the 2 ns gap before phi2 and drove its outputs 1 V the wrong way (0.168 % at ss_hot). The short now follows the complement of phi2. In the budget, the step left out the next stage's held charge, the slew rate took both sides at the weaker one's current, a mean of the two let the branch fall to a quarter of half the tail until the cascode cut off while slewing, and the pole models could not see the doublet that the next stage's summing-node switch forms with its capacitors. The budget now takes the travel with the held charge, the mean slew rate with the branch at no less than half the tail, and the step response of the nodal network itself, and the summing-node switch's resistance at vcmi.
+Until the network held the cascodes' charge, the budget's settling rested on the one-pole loop at the crossover as a floor. On the design of the sizing of 14:49, sized with that floor at 80 to 86° of margin, the floor read the fast corners 10.6 and 13.8 % slower than the settle bench (26.76 and 34.40 ns against 24.19 and 30.24 ns), while the network's own response read every corner within 2.5 % (signoff run of 14:55). Two earlier attempts to retire the floor, on a network without the cascodes' charge, moved the sizing to 72 to 77° where the network read 0.049 % at ss_hot and the bench 0.077 %, and, with the margin held at 80°, slowed the common-mode loop until the benches' 10 mV check failed. The floor is now gone and the margin kept at 75°, where the network holds within 3 %.
 
-The residue bench found that the summing-node switches, sized like the plate switches at 68.7 um, bent the residue by up to 4.3 mV from the fitted line. The channel charge of that switch divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it. Ideal summing-node switches or ideal plate switches took the bend away, and a switch of a seventh of the width left a straight line, so the summing-node switch is now sized for 0.75 ns at vcmi (11.6 um). The fit at every corner now leaves 0.14 to 0.17 mV rms, δC reads within 0.0003 % of zero and δg reads −0.082 to −0.141 % (signoff run of 08:07; the design of 03:09 gave the same to within 0.01 %).
+The hold-phase noise of each device group is given below at tt and ff_hot, input-referred in uV², from the budget and from the noise bench's breakdown in the same run. rest is every other device of the stage (bias, CMFB, tail, open switches), which the budget leaves out.
 
-The residue fit was held once to a second simulation, a copy of the stage with one more Cs unit a side (`make residue-check`, which ended 2026-12-21 at 03:22). There δC is 1/9 = 11.11 % to first order. The residue equation is first order in δC, and with swap high the feedback capacitor's ratio is 9/10 rather than 1 − 1/9, so the fit over both swap states gives the mean of 1/9 and 1/10, 10.556 %. The bench read dc_pct = 10.56 % with the right sign, and fit_rms_mv = 2.2, the second-order term that the equation leaves out at this mismatch.
+| Group | tt budget | tt bench | ff_hot budget | ff_hot bench |
+|---|---:|---:|---:|---:|
+| input pair | 746 | 748 | 1138 | 1136 |
+| nfet source | 1380 | 1392 | 2011 | 2017 |
+| nfet cascode | 1580 | 1778 | 2212 | 2380 |
+| pfet cascode | 55 | 62 | 82 | 88 |
+| pfet source | 386 | 367 | 634 | 591 |
+| plate switches | 452 | 379 | 606 | 521 |
+| rest | — | 21 | — | 31 |
+| total | 4600 | 4747 | 6684 | 6764 |
 
-On the design of 03:09, at ss_hot, the settle bench gave 0.0554 % with the next stage in antiphase and 0.0186 % with the next stage always sampling (`--at old_clocking=1`, signoff sim that ended at 03:18), so the held charge triples the error. The same run with reltol and the time step halved (`--at fine=1`, ended at 03:16) gave 0.0590 %, 0.0036 % away. On the current design the sign-off deck at ss_hot gives 0.0570 % (signoff run of 08:07) and 0.0573 % run alone, and with fine=1 0.0616 %, 0.0043 % away (ngspice runs of 08:24 and 08:44). Those runs, and every probe named in this file as an ngspice run, used plain ngspice without sign-off's .spiceinit, which sets ngbehavior=hsa among others; the 0.0003 % between 0.0570 and 0.0573 % is that difference.
+The budget's hold-phase noise lies 3.1 % (tt) and 1.2 % (ff_hot) below the bench's, and 3.5, 3.5 and 0.4 % below it at ss_cold, ss_hot and ff_cold. By group the input pair and the nfet source agree within 1 %, the cascodes read 7 to 11 % low and the plate switches 16 to 19 % high. An AC injection into the bench's own deck at the folding node, across the nfet cascode and at the pfet cascode's source node (ngspice runs of 13:40 on the design of 13:16) gave transfers to the output that the network matches within 5 % up to 1.3 GHz. On the design of 13:16, 76 % of the nfet cascode's noise power and 35 % of the OTA's lay above 250 MHz.
 
-Over 30 samples at tt (the signoff run of 08:07) the OTA gain is 74.6 to 75.7 dB and the stage settles to 0.0027 to 0.0053 %, every sample with a figure. Where the settle bench reads, the output common mode lies between −4.3 and +7.8 mV from vcmo over the samples and between −7.0 and +6.3 mV at the corners, against the benches' 10 mV check (anistage:miss:cm_accuracy). With the one-finger vbn reference one sample of 30 was 12.3 mV off and gave no figure (signoff run of 03:13). The startup bench ends 0.05 mV (ss_cold) and 2.84 mV (ff_hot) from vcmo.
+The first settle runs missed by far more, and each miss was corrected at its cause. In the design, the output short opened with phi1, and the OTA ran open loop through the 2 ns gap before phi2 and drove its outputs 1 V the wrong way (0.168 % at ss_hot). The short now follows the complement of phi2. In the budget, the step left out the next stage's held charge, the slew rate took both sides at the weaker one's current, a mean of the two let the branch fall to a quarter of half the tail until the cascode cut off while slewing, and the pole models could not see the doublet that the next stage's summing-node switch forms with its capacitors. The budget now takes the travel with the held charge, the mean slew rate with the branch at no less than half the tail, the step response of the nodal network itself, and the summing-node switch's resistance at vcmi.
+
+The residue bench found that the summing-node switches, sized like the plate switches at 68.7 um, bent the residue by up to 4.3 mV from the fitted line. The channel charge of that switch divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it. Ideal summing-node switches or ideal plate switches took the bend away, and a switch of a seventh of the width left a straight line, so the summing-node switch is sized for 0.75 ns at vcmi. The fit at every corner now leaves 0.10 to 0.17 mV rms, δC reads within 0.0005 % of zero and δg reads −0.074 to −0.108 %, the static error of the settled residue (signoff run of 15:24). On the design of 13:16 the residue bench with every step and reltol halved moved the swing by under 0.0001 Vpp and δg by 0.2 to 2.3 % of itself (signoff sims of 13:35 and 13:37).
+
+The residue fit is held to a second simulation, a copy of the stage with one more Cs unit a side (`make residue-check`, which ended 2026-12-21 at 15:53 on the design of the sizing of 15:24). There δC is 1/10 = 10 % to first order. The residue equation is first order in δC, and with swap high the feedback capacitor's ratio is 10/11 rather than 1 − 1/10, so the fit over both swap states gives the mean of 1/10 and 1/11, 9.545 %. The bench read dc_pct = 9.554 % with the right sign, and fit_rms_mv = 1.58, the second-order term that the equation leaves out at this mismatch.
+
+On the design of the sizing of 15:24, at ss_hot, the settle bench gives 0.0642 % with the next stage in antiphase and 0.0223 % with the next stage always sampling (`--at old_clocking=1`, signoff sim that ended at 15:51), so the held charge triples the error. On the design of the sizing of 14:49 the figure at ss_hot read 0.04899 % with 0.5 ns windows, 0.04989 % with 0.25 ns and 0.04994 % with every step and reltol halved (`--at fine=1`, signoff sims of 14:50 to 14:53), so the signed figure moves by 0.1 % of itself, and by 0.00005 % of full scale, when its step is halved. On the design of 15:24 with fine=1 at every corner (signoff sim that ended at 15:56) the figure moves by 0.1 to 1.7 % of itself at tt, ss_hot, ff_cold and ff_hot, and by 4.6 % at ss_cold, where it is 0.0073 %, 14 times inside the row, so that the change is 0.0003 % of full scale. time_ns moves by under 0.5 % at every corner.
+
+Over 30 samples at tt (the signoff run of 15:24) the OTA gain is 74.27 to 76.28 dB and the stage settles to 0.0038 to 0.0079 %, every sample with a figure. Where the settle bench reads, the output common mode lies between −6.2 and +6.5 mV from vcmo over the samples and between −1.6 and +4.4 mV at the corners, against the benches' 10 mV check (anistage:miss:cm_accuracy). The startup bench ends 1.02 mV (ss_cold) and 3.05 mV (ff_hot) from vcmo.
+
+At tt the static case holds half the spread of its 800 residues at 90.3 uVrms against the .noise figure of 107.3 uVrms, 15.8 % apart, so input_uvrms at tt is void (mdac15:spec:noise/schematic). With the next stage as bare capacitors the same case read 9.6 % low on the design of 13:16 (102.4 against 113.3 uVrms, signoff run of 13:17). The real next stage's switches isolate its capacitors at high frequency, and a third of the hold-phase noise power then lies above 250 MHz, the cascodes' almost whole, where the case's 2 ns random steps carry little, and its white source at the OTA input stands for the cascodes' noise at its 12.5 MHz level. The case reproduces about a third of the hold-phase noise power (anistage:miss:static_noise_band).
 
 ## 8. CI times
 
