@@ -233,16 +233,16 @@ At tt the static case holds half the spread of its 800 residues at 90.3 uVrms ag
 
 ## 8. CI times
 
-.ci/run installs what it needs, builds the gm/ID tables, runs `make test` with `make sizing` beside it (the tests read only the tables, and the sizing runs on one thread), then `make -o sizing build` and `make signoff`, which together are `make` with the sizing just run, and prints signoff/pending. The steps below were timed on clean clones of commit 7d9facc with an empty HOME, in two CI runs that started together on 2026-12-21 at 09:57, one on 2 of this machine's 8 cores and one on 4 (taskset). Both ended in SIGNOFF OPEN.
+.ci/run installs what it needs, builds the gm/ID tables, runs `make test` with `make sizing` beside it (the tests read only the tables, and the sizing's three starts run on one thread each), then `make -o sizing build` and `make signoff`, which together are `make` with the sizing just run, and prints signoff/pending. The steps below were timed on a clean clone of commit b1a8bd8 with an empty HOME, on 2 of this machine's 8 cores (taskset), in a CI run that started on 2026-12-21 at 15:50. It ended in SIGNOFF OPEN. Short sign-off simulations and the tests ran on other cores of the machine at the same time.
 
-| Step | 2 cores | 4 cores |
-|---|---|---|
-| Python environment and make tables | 5 min 40 s | 3 min 14 s |
-| make test (274 tests and the guard-ring check) beside make sizing | 3 min 14 s | 3 min 20 s |
-| make sizing after the tests ended | 2 min 7 s | 1 min 57 s |
-| signoff spec (loop, noise, supply, residue and settle at five corners, 30 samples of loop and settle at tt, startup at ss_cold and ff_hot, the static noise case at tt) | 39 min 30 s | 20 min 43 s |
-| signoff faults (guard_ring_removed, half_input_pair_gain and _settling, ss_sized_from_ff with its own sizing) | 9 min 28 s | 9 min 37 s |
-| rest of make build, and what sign-off does outside spec and faults (its drc, pex, lvs, lef and rebuilt run beside spec) | 7 s | 7 s |
-| Whole .ci/run | 60 min 7 s, 109 min of processor time | 38 min 58 s, 111 min of processor time |
+| Step | 2 cores |
+|---|---|
+| Python environment and make tables | 2 min 49 s |
+| make test (307 tests and the guard-ring check) beside make sizing | 2 min 55 s |
+| make sizing after the tests ended | 0 s |
+| signoff spec (loop, noise, supply, residue and settle at five corners, 30 samples of loop and settle at tt, startup at ss_cold and ff_hot, the static noise case at tt) | 28 min 24 s |
+| signoff faults (guard_ring_removed, half_input_pair_gain and _settling, ss_sized_from_ff with its own sizing from three starts) | 5 min 56 s |
+| rest of make build, and what sign-off does outside spec and faults | 4 s |
+| Whole .ci/run | 40 min 9 s, 75 min of processor time |
 
-On 2 cores the run took 7 s more than the 60 minutes that CI is allowed (anistage:miss:ci_two_cores). The two runs shared the machine for their first 39 minutes, and the 2-core run's tables took 5 min 40 s against 3 min 37 s in the 2-core run of commit e431f28 at 09:05, which ran beside a 6-core run for 34 minutes and took 65 min 14 s in all. The commit before those changes took 83 min 59 s on 2 cores (CI run of 03:53). The CI run of commit 2ed536f, which changed this file, the open-items list and a comment in the bench generator, took 24 min 16 s on all 8 cores alone (11:01) and ended in SIGNOFF OPEN. The transient decks and the static noise case now run at reltol 1e-3 (Section 6), the loop bench no longer sets up the circuit twice, and the sizing runs beside the tests. The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: one settle run takes 45 to 70 s of processor time, and setting up the kit's 400 devices takes 7 to 9 s of every run, because each instance of the kit's thick-oxide devices costs about 17 ms to set up in ngspice.
+The run fits the 60 minutes that CI is allowed on 2 cores. The longest single run is the noise bench at tt, 18.3 min on one core, most of it the static case's 80 us transient of both stages. The earlier 2-core runs (60 min 7 s for commit 7d9facc and 83 min 59 s before it) ran beside other CI runs on the same machine for most of their time. The sizing from three starts took 2 min 12 s of processor time in the `make sizing` run of 15:24, and it ends before the tests do. The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: a settle run takes 30 to 50 s on a loaded machine, and setting up the kit's devices takes 7 to 9 s of every run, about 17 ms an instance.
