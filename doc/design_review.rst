@@ -328,7 +328,10 @@ and from measuring the design. They are listed in the same form.
      - Built. On the design of 03:09, at ss_hot, the stage settled to
        0.0554 % with the next stage in antiphase and to 0.0186 % with it
        always sampling (--at old_clocking=1), three times less (signoff run
-       of 2026-12-21 at 03:13 and signoff sim that ended at 03:18).
+       of 2026-12-21 at 03:13 and signoff sim that ended at 03:18). On the
+       design of 15:24, with the settle bench's fine windows, it settles to
+       0.0642 % and 0.0223 % (signoff run of 15:24 and signoff sim that
+       ended at 15:51).
    * - R2
      - The phi1 common-mode probe loaded the outputs with a sampling next
        stage, which is absent in phi1, and so read the margin at a

@@ -245,4 +245,4 @@ At tt the static case holds half the spread of its 800 residues at 90.3 uVrms ag
 | rest of make build, and what sign-off does outside spec and faults | 4 s |
 | Whole .ci/run | 40 min 9 s, 75 min of processor time |
 
-The run fits the 60 minutes that CI is allowed on 2 cores. The longest single run is the noise bench at tt, 18.3 min on one core, most of it the static case's 80 us transient of both stages. The earlier 2-core runs (60 min 7 s for commit 7d9facc and 83 min 59 s before it) ran beside other CI runs on the same machine for most of their time. The sizing from three starts took 2 min 12 s of processor time in the `make sizing` run of 15:24, and it ends before the tests do. The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: a settle run takes 30 to 50 s on a loaded machine, and setting up the kit's devices takes 7 to 9 s of every run, about 17 ms an instance.
+The run fits the 60 minutes that CI is allowed on 2 cores. A second run of the same kind on commit ea62fd2, which added tests, removed budget functions that nothing called, rewrote how the sizing hands each start its arguments and changed documents, started at 16:32 and took 40 min 5 s (tables 2 min 39 s, tests beside sizing 3 min 12 s, spec 26 min 33 s, faults 7 min 35 s), 75 min of processor time, and also ended in SIGNOFF OPEN. The longest single run is the noise bench at tt, 18.3 min on one core, most of it the static case's 80 us transient of both stages. The earlier 2-core runs (60 min 7 s for commit 7d9facc and 83 min 59 s before it) ran beside other CI runs on the same machine for most of their time. The sizing from three starts took 2 min 12 s of processor time in the `make sizing` run of 15:24, and it ends before the tests do. The plan's budget of 20 s for one settle transient does not hold for two full stages on the schematic: a settle run takes 30 to 50 s on a loaded machine, and setting up the kit's devices takes 7 to 9 s of every run, about 17 ms an instance.
