@@ -122,9 +122,9 @@ class Tables:
             self.stacks[key] = (names, np.ascontiguousarray(stacked.transpose(1, 3, 4, 0, 2)))
         return self.stacks[key]
 
-    def curves(self, process, device, temp, l, vds, vsb, names=NEEDED, window=None):
+    def curves(self, process, device, temp, l, vds, vsb, names=NEEDED):
         """{quantity: values over VGS} at one L, VDS and VSB, as the look-up takes them: splined in L, linear in
-        VDS and at the same overdrive between stored VSB. window (first, stop) keeps those VGS points alone."""
+        VDS and at the same overdrive between stored VSB."""
         table = self.table(process, device)
         stored, stacked = self.stack(process, device, temp)
         for axis, value in (("L", l), ("VDS", vds), ("VSB", vsb)):
@@ -145,45 +145,31 @@ class Tables:
         bulks = slice(exact[0], exact[0] + 1) if exact.size else slice(0, bulk_axis.size)
         wanted = list(names) if exact.size or "vth" in names else [*names, "vth"]
         rows = [stored.index(name) for name in wanted]
-        gates = table.data["VGS"]
-        columns = slice(*window) if window else slice(0, gates.size)
         lengths = table.data["L"]
         segment = lookup.length_segment(lengths, l)
-        block = stacked[segment, drains, bulks][:, :, :, rows, columns]        # (L, VDS, VSB, Q, VGS)
+        block = stacked[segment, drains, bulks][:, :, :, rows]                 # (L, VDS, VSB, Q, VGS)
         values = np.einsum("ldbqg,d->lbqg", block, wd)
         values = lookup.across_lengths(lengths[segment], values.reshape(values.shape[0], -1), l)
         values = values.reshape(-1, len(rows), block.shape[-1])
         if not exact.size:
-            vth = values[:, wanted.index("vth")]
-            # The two stored bulks about vsb are read up to their threshold shift away, which must stay inside
-            # the window.
-            pair = min(max(int(np.searchsorted(bulk_axis, vsb, side="right")) - 1, 0), bulk_axis.size - 2)
-            if window and np.ptp(vth[pair:pair + 2], axis=0).max() > (NEAR - 2) * (gates[1] - gates[0]):
-                whole = self.curves(process, device, temp, l, vds, vsb, names)
-                return {name: curve[columns] for name, curve in whole.items()}
             noise = tuple(wanted.index(name) for name in lookup.NOISE if name in wanted)
-            values = lookup.across_bulks(bulk_axis, gates[columns], values, vth, vsb, noise)[None]
+            values = lookup.across_bulks(bulk_axis, table.data["VGS"], values, values[:, wanted.index("vth")], vsb,
+                                         noise)[None]
         return {name: values[0, index] for index, name in enumerate(wanted) if name in names}
-
-
-NEAR = 12     # VGS points each side of an operating point that its quantities are taken from
 
 
 def at_current(tables, corner, group, l, width, current, vds, vsb):
     device = DEVICE[group]
     gates = tables.gates(corner.process, device)
-    ids = tables.curves(corner.process, device, corner.temp, l, vds, vsb, ("id",))["id"]
+    curves = tables.curves(corner.process, device, corner.temp, l, vds, vsb)
+    ids = curves["id"]
     target = current / width
     rising = np.nonzero(np.diff(ids) > 0)[0]
     if target >= ids[-1] or target <= 0:
         raise BudgetError(f"{group} at {corner.name}: {target * 1e6:.3g} uA/um is beyond the table at L = {l:.3g} um")
     start = rising[0] if rising.size else 0
     vgs = float(np.interp(target, ids[start:], gates[start:]))
-    # every quantity from the points about VGS alone, which gives the same values as the whole curves
-    middle = int(np.searchsorted(gates, vgs))
-    window = (max(middle - NEAR, 0), min(middle + NEAR, gates.size))
-    near = tables.curves(corner.process, device, corner.temp, l, vds, vsb, window=window)
-    values = {name: float(np.interp(vgs, gates[slice(*window)], curve)) for name, curve in near.items()}
+    values = {name: float(np.interp(vgs, gates, curve)) for name, curve in curves.items()}
     return Point(vgs, vds, vsb, width, values)
 
 
