@@ -108,15 +108,90 @@ def catalogue(kit="sky130A"):
 # MiM array
 # ---------------------------------------------------------------------------
 
-def mim_array(units):
-    """(rows, columns, dummies) of the common-centroid array of Cs and Cf of both halves, units a capacitor.
+CAPACITORS = ("sp", "fp", "sn", "fn")   # Cs and Cf of half p, then of half n
+DUMMY = "dummy"
+MIM_UNITS = (1, 50)
 
-    The 4·units active cells fill a near-square core, and a ring of dummies and any gap in the core's last row
-    are dummies.
-    """
-    if not isinstance(units, int) or units < 1:
-        raise ParameterError(f"units must be a whole number of at least 1, not {units!r}")
+
+@dataclasses.dataclass(frozen=True)
+class MimArray:
+    """The common-centroid array of Cs and Cf of both halves: grid[row][column] names the capacitor of each
+    unit, row 0 at the bottom, with a ring of dummies around the core."""
+
+    units: int
+    side: float
+    grid: tuple
+
+    @property
+    def rows(self):
+        return len(self.grid)
+
+    @property
+    def columns(self):
+        return len(self.grid[0])
+
+    @property
+    def dummies(self):
+        return sum(row.count(DUMMY) for row in self.grid)
+
+    def half(self, column):
+        """'p' or 'n' for a core column, None for a ring column."""
+        found = {name[1] for row in self.grid for name in (row[column],) if name != DUMMY}
+        return found.pop() if found else None
+
+
+def mim_core(units):
+    """(rows, columns) of the core: columns a multiple of four, so that each half takes mirrored column pairs."""
+    if isinstance(units, bool) or not isinstance(units, int) or not MIM_UNITS[0] <= units <= MIM_UNITS[1]:
+        raise ParameterError(f"the MiM array takes {MIM_UNITS[0]} to {MIM_UNITS[1]} units a capacitor, "
+                             f"not {units!r}")
     active = 4 * units
-    columns = 2 * math.ceil(math.sqrt(active) / 2)
-    rows = math.ceil(active / columns)
-    return rows + 2, columns + 2, (rows + 2) * (columns + 2) - active
+    columns = 4 * max(1, math.ceil(math.sqrt(active) / 4))
+    return math.ceil(active / columns), columns
+
+
+def mim_array(units, side=6.0):
+    """Cs and Cf of both halves placed as point-mirrored pairs of units about the core's centre.
+
+    Column pairs (c, C - 1 - c) go to the halves in turn, so each half's columns mirror onto themselves and the
+    top-plate straps of one half run over its own units only. Inside a half, each mirrored pair of units goes
+    to one capacitor, checkerboard fashion from the centre out, so every capacitor's centroid is the core's
+    centre. Pairs left over are dummies in the core. With an odd count each capacitor also takes one unit of a
+    split pair, which moves Cs and Cf of a half apart by about one pitch over the count.
+    """
+    rows, columns = mim_core(units)
+    core = [[DUMMY] * columns for _ in range(rows)]
+
+    def mirror(row, column):
+        return rows - 1 - row, columns - 1 - column
+
+    def half_of(column):
+        return "p" if min(column, columns - 1 - column) % 2 == 0 else "n"
+
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    for half in ("p", "n"):
+        own = [column for column in range(columns) if half_of(column) == half]
+        rank = {column: index for index, column in enumerate(own)}
+        pairs = [(row, column) for row in range(rows) for column in own if (row, column) < mirror(row, column)]
+        pairs.sort(key=lambda cell: ((cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2, cell))
+        if units % 2:
+            split = pairs.pop(0)
+            core[split[0]][split[1]] = f"s{half}"
+            row, column = mirror(*split)
+            core[row][column] = f"f{half}"
+        whole = units // 2
+        even = [cell for cell in pairs if (cell[0] + rank[cell[1]]) % 2 == 0]
+        odd = [cell for cell in pairs if (cell[0] + rank[cell[1]]) % 2 == 1]
+        chosen = {"s": [], "f": []}
+        for name, first, second in (("s", even, odd), ("f", odd, even)):
+            while len(chosen[name]) < whole:
+                source = first if first else second
+                chosen[name].append(source.pop(0))
+        for name, cells in chosen.items():
+            for cell in cells:
+                for row, column in (cell, mirror(*cell)):
+                    core[row][column] = f"{name}{half}"
+
+    ring = [DUMMY] * (columns + 2)
+    grid = [ring] + [[DUMMY, *row, DUMMY] for row in core] + [ring]
+    return MimArray(units, side, tuple(tuple(row) for row in grid))

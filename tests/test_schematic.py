@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from anistage import cells
 from anistage.budget import bias
 from anistage.layout import tech
 from anistage.schematic import benches, circuits, generate
@@ -96,12 +97,16 @@ def test_bias_slices_share_the_main_fingers(design):
     assert plan["feed_psrc"]["fingers"] * n == r * devices_["psrc"]["fingers"]
 
 
-def test_caparray_takes_the_unit_count(built, design):
+def test_caparray_draws_one_instance_a_unit(built, design):
     _, result = design
     text = (built / "netlist" / "caparray.spice").read_text()
     units = int(result["capacitors"]["units"])
-    assert re.search(rf"(?m)^XCSP topp csp sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF={units} m={units}$", text)
-    assert len(re.findall(r"(?m)^XC\w+ ", text)) == 5
+    found = re.findall(r"(?m)^XC\w+ (\w+) (\w+) sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1$", text)
+    for pair in (("topp", "csp"), ("topp", "cfp"), ("topn", "csn"), ("topn", "cfn")):
+        assert found.count(pair) == units
+    array = cells.mim_array(units)
+    assert found.count(("vss", "vss")) == array.dummies == array.rows * array.columns - 4 * units
+    assert len(re.findall(r"(?m)^XC\w+ ", text)) == len(found)
 
 
 CTRL_CASES = [(phi2, swap, dp, dm) for phi2 in (0, 1) for swap in (0, 1) for dp in (0, 1) for dm in (0, 1)]

@@ -34,7 +34,11 @@ CMFB_SENSE = 6          # units of the sense capacitor C1, each side
 CMFB_REFRESH = 4        # units of the refresh capacitor C2, each side
 CMFB_FRACTION = 1.0     # share of the nfet source fingers on the CMFB node, the rest on vbn
 CMFB_SWITCH = (1.0, 0.5)  # um, W and L of each device of a CMFB gate, which shares C2's charge within a few ns
-WIRE_TOP   = 20e-15     # F per side, summing-node wiring
+WIRE_TOP   = 20e-15     # F per side, summing-node wiring between the array, its switch and the OTA
+# Wiring of the drawn capacitor array itself, by unit: each summing node to vss, the substrate and the other half,
+# and each bottom plate to all but its own top plate (extraction of the 10-unit array, 2026-12-21)
+ARRAY_TOP   = 2.6e-15
+ARRAY_PLATE = 6.5e-15
 WIRE_OUT   = 30e-15     # F per side, output wiring to Cf and the next stage
 BIAS_MA    = 0.35       # mA, ibias and the bias branches, about; the design file holds the drawn network's
 FLICKER_LOW = 12.5e3    # Hz, 1/(800 periods): the span that the static noise check sees
@@ -350,8 +354,8 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
     # hold-phase loop, next stage sampling
     # The output carries Cf's closed out gate, the other plate's open out gate and the next stage's two
     # closed input gates. Each plate carries its own closed gate's far side and four open gates.
-    cp = inp.cgg - inp.cgd + switches["top"] * opened + WIRE_TOP
-    plate_sides = switches["plate"] * (closed + 4 * opened)
+    cp = inp.cgg - inp.cgd + switches["top"] * opened + WIRE_TOP + design.units * ARRAY_TOP
+    plate_sides = switches["plate"] * (closed + 4 * opened) + design.units * ARRAY_PLATE
     network = loop.HoldLoop(
         gm=inp.gm, g_up=0.0, g_cascode=ncas.gm + ncas.gmb, g_cascode_ds=ncas.gds, g_fold=inp.gds + nsrc.gds,
         c_fold=inp.cdd - inp.cgd + nsrc.cdd + ncas.css, c_cascode_ds=ncas.cds, c_gd=inp.cgd,

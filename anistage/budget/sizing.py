@@ -266,14 +266,16 @@ def refuse_misses(figures, rules, result):
 
 
 def size(stage, limits, corners, tables, iterations=ITERATIONS, start="near"):
-    """The sized design from one start: continuous first, then the unit count rounded up and the rest sized
+    """The sized design from one start: continuous first, then the unit count rounded up to even and the rest sized
     again.
 
     Lengths and finger widths are then put on the drawing grid, and the figures are those of the drawn sizes.
     """
     rules = constraints(limits, stage)
     first, _ = optimise(stage, limits, corners, tables, start_design(start), iterations=iterations)
-    units = float(math.ceil(first.units - 1e-6))
+    # Even, because each capacitor's units sit in mirrored pairs of the common-centroid array: an odd count
+    # leaves Cs and Cf of a half with centroids apart.
+    units = float(2 * math.ceil(first.units / 2 - 1e-6))
     design, result = optimise(stage, limits, corners, tables, first, fixed_units=units, iterations=iterations)
     design = dataclasses.replace(design, length={
         group: min(max(round(value / GRID) * GRID, LENGTH[group][0]), LENGTH[group][1])

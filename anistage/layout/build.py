@@ -9,7 +9,8 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import cells
-from . import draw, mos, tgate
+from ..budget import sizing
+from . import draw, mim, mos, tgate
 
 
 def draw_cell(name, cell, kit="sky130A"):
@@ -21,6 +22,8 @@ def draw_cell(name, cell, kit="sky130A"):
         drawn = tgate.draw_tgate(library, name, cell)
     elif isinstance(cell, cells.SwapSwitch):
         drawn = tgate.draw_swapsw(library, name, cell)
+    elif isinstance(cell, cells.MimArray):
+        drawn = mim.draw_caparray(library, name, cell)
     else:
         raise TypeError(f"no layout generator for a {type(cell).__name__}")
     box = drawn.cell.bbox()
@@ -28,14 +31,26 @@ def draw_cell(name, cell, kit="sky130A"):
     return library.layout, drawn.cell
 
 
+def sized(design, kit="sky130A"):
+    """The stage's cells whose parameters come from the sizing."""
+    capacitors = design["capacitors"]
+    units = int(capacitors["units"])
+    if units != capacitors["units"]:
+        raise cells.ParameterError(f"{capacitors['units']} MiM units a capacitor is not a whole number")
+    return {"caparray": cells.mim_array(units, float(capacitors["unit_side_um"]))}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="anistage.layout.build")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--design", type=Path, help="sizing result, for the stage's cells")
     parser.add_argument("names", nargs="*", help="cells to draw (default: every cell)")
     args = parser.parse_args(argv)
 
     catalogue = cells.catalogue(args.kit)
+    if args.design:
+        catalogue.update(sized(sizing.read_design(args.design), args.kit))
     unknown = [name for name in args.names if name not in catalogue]
     if unknown:
         parser.error(f"no cell {', '.join(unknown)}; the cells are {', '.join(catalogue)}")

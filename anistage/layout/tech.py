@@ -142,6 +142,12 @@ class Rules:
         "m3.4": "m3_via2",
         "m3.1": "m3_width",
         "m3.2": "m3_space",
+        "via3.1_a": "via3_size",
+        "via3.2": "via3_space",
+        "m4.3": "m4_via3",
+        "capm.2b": "capm_plate",
+        "capm.3": "capm_met3",
+        "capm.4": "capm_via3",
         "hvdifftap.14": "hv_diff_width",
         "hvdifftap.15b": "hv_ndiff_pdiff",
         "hvdifftap.17": "hv_nwell_pdiff",
@@ -174,6 +180,9 @@ class Rules:
         self.polycon_pdiff = magic_value(kit, "drc", r"^\s*spacing pc allpdifflv,allpdiffmv (\d+)")
         self.ndiff_ptap = magic_value(kit, "drc", r"^\s*spacing \*mvndiff,mvnfet.*?\*mvpsd (\d+)")
         self.hv_nwell_space = magic_value(kit, "drc", r"^\s*cifspacing mvnwell mvnwell (\d+)")
+        # Magic measures a plate's spacing from the other unit's capm, not from its met3
+        capm_metal3 = magic_value(kit, "drc", r"^\s*spacing \*metal3 \*mimcap (\d+)")
+        self.capm_plate_space = max(self.capm_plate, capm_metal3 - self.capm_met3)
 
     def __repr__(self):
         return f"Rules({self.kit})"

@@ -8,7 +8,7 @@ from ..budget import stage as stage_module
 from . import circuits
 from .xschem import Cell, Instance
 
-NAMES = ("loop", "noise", "supply", "residue", "settle", "startup")
+NAMES = ("loop", "noise", "supply", "residue", "settle", "startup", "capmatch")
 STAGE = stage_module.Stage()
 
 VREFP, VREFN = STAGE.vcm + STAGE.vref / 2, STAGE.vcm - STAGE.vref / 2
@@ -927,6 +927,30 @@ def noise_bench(design, cells):
     return Cell("noise", "Input-referred noise of the stage", [], instances, noise_code(design, cells, parts, load))
 
 
+# ---------------------------------------------------------------------------
+# Capacitor matching
+# ---------------------------------------------------------------------------
+
+CAPMATCH_HZ = 1e6
+PLATES = {"s_p": "csp", "f_p": "cfp", "s_n": "csn", "f_n": "cfn"}
+
+
+def capmatch_bench(design, cells):
+    """Each capacitor of the array alone, from the AC current into its bottom plate with both top plates driven."""
+    instances = [circuits.sub("xcap", cells["caparray"], {**{net: net for net in ("topp", "topn", *PLATES.values())},
+                                                           "vss": "0"})]
+    instances += [source("Vtopp", "topp", "0", "dc 0 ac 1"), source("Vtopn", "topn", "0", "dc 0 ac 1")]
+    instances += [source(f"V{net}", net, "0", "dc 0") for net in PLATES.values()]
+    lines = [".control", "set num_threads=1", f"ac lin 1 {CAPMATCH_HZ:g} {CAPMATCH_HZ:g}"]
+    for name, net in PLATES.items():
+        lines.append(f"let c{name}_ff = 1e15*mag(i(v{net}))/(2*pi*{CAPMATCH_HZ:g})")
+    for half in ("p", "n"):
+        lines.append(f"let dc_{half}_pct = 100*(cs_{half}_ff - cf_{half}_ff)/cf_{half}_ff")
+    lines += [f"print {' '.join(f'c{name}_ff' for name in PLATES)} dc_p_pct dc_n_pct", ".endc"]
+    return Cell("capmatch", "Capacitance of Cs and Cf of both halves", [], instances, "\n".join(lines))
+
+
 def benches(design, cells):
     return [loop_bench(design, cells), noise_bench(design, cells), supply_bench(design, cells),
-            residue_bench(design, cells), settle_bench(design, cells), startup_bench(design, cells)]
+            residue_bench(design, cells), settle_bench(design, cells), startup_bench(design, cells),
+            capmatch_bench(design, cells)]

@@ -152,18 +152,23 @@ CAPARRAY_PORTS = [(name, "inout") for name in ("topp", "topn", "csp", "cfp", "cs
 
 
 def caparray(design):
+    """One instance a unit, placed as the array places them, so that Monte Carlo draws one sample a unit."""
     capacitors = design["capacitors"]
     units, side = int(capacitors["units"]), float(capacitors["unit_side_um"])
-    if units != capacitors["units"] or not 1 <= units <= 50:
-        raise SchematicError(f"{capacitors['units']} MiM units a capacitor; the array takes 1 to 50")
-    _, _, dummies = primitives.mim_array(units)
-    return Cell("caparray", "Cs and Cf of both halves with dummy units", CAPARRAY_PORTS, [
-        mim("CSP", "topp", "csp", side, units),
-        mim("CFP", "topp", "cfp", side, units),
-        mim("CSN", "topn", "csn", side, units),
-        mim("CFN", "topn", "cfn", side, units),
-        mim("CDUM", "vss", "vss", side, dummies),
-    ])
+    if units != capacitors["units"] or not primitives.MIM_UNITS[0] <= units <= primitives.MIM_UNITS[1]:
+        raise SchematicError(f"{capacitors['units']} MiM units a capacitor; the array takes "
+                             f"{primitives.MIM_UNITS[0]} to {primitives.MIM_UNITS[1]}")
+    array = primitives.mim_array(units, side)
+    plates = {"sp": ("topp", "csp"), "fp": ("topp", "cfp"), "sn": ("topn", "csn"), "fn": ("topn", "cfn"),
+              primitives.DUMMY: ("vss", "vss")}
+    prefix = {"sp": "CSP", "fp": "CFP", "sn": "CSN", "fn": "CFN", primitives.DUMMY: "CDUM"}
+    counts = dict.fromkeys(plates, 0)
+    instances = []
+    for row in array.grid:
+        for name in row:
+            instances.append(mim(f"{prefix[name]}{counts[name]}", *plates[name], side, 1))
+            counts[name] += 1
+    return Cell("caparray", "Cs and Cf of both halves with dummy units", CAPARRAY_PORTS, instances)
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,132 @@
+# ---------------------------------------------------------------------------
+# extracted.py  Capacitors and wiring of an extracted array
+# ---------------------------------------------------------------------------
+
+import argparse
+import collections
+import dataclasses
+import re
+import sys
+from pathlib import Path
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+SUBSTRATE = "untied_substrate"
+HALVES = {"p": {"top": "topp", "s": "csp", "f": "cfp"}, "n": {"top": "topn", "s": "csn", "f": "cfn"}}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class ExtractedError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Array:
+    """MiM units by (top, bottom) net, each with its (w, l) in um, and wiring capacitance by net pair in F."""
+
+    units: dict
+    wiring: dict
+
+    def count(self, top, bottom):
+        return len(self.units.get((top, bottom), []))
+
+    def coupling(self, one, other):
+        return self.wiring.get(frozenset((one, other)), 0.0)
+
+    def grounded(self, net, quiet):
+        """Wiring capacitance of net to every net in quiet, the substrate included."""
+        return sum(value for pair, value in self.wiring.items() if net in pair and (set(pair) - {net}) <= quiet)
+
+
+def _number(text, line):
+    match = VALUE.match(text)
+    if not match or match.group(2).lower()[:1] not in SCALE:
+        raise ExtractedError(f"line {line}: {text!r} is not a value")
+    return float(match.group(1)) * SCALE[match.group(2).lower()[:1]]
+
+
+def read(path, cell="caparray"):
+    """The units and wiring of one flat subcircuit as Magic writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractedError(f"{path}: no extracted netlist")
+    units, wiring = collections.defaultdict(list), collections.defaultdict(float)
+    inside = found = False
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = found = len(words) > 1 and words[1] == cell
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            continue
+        if head.startswith("x") and len(words) >= 4 and words[3] == MIM:
+            sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            if not {"w", "l"} <= set(sizes):
+                raise ExtractedError(f"{path}: line {number}: a MiM unit without w and l")
+            units[(words[1], words[2])].append((_number(sizes["w"], number), _number(sizes["l"], number)))
+        elif head.startswith("c") and len(words) == 4:
+            wiring[frozenset(words[1:3])] += _number(words[3], number)
+        elif head.startswith("r") and SUBSTRATE in words[1:3]:
+            continue
+        else:
+            raise ExtractedError(f"{path}: line {number}: not a MiM unit or a wiring capacitor: {line}")
+    if not found:
+        raise ExtractedError(f"{path}: no subcircuit {cell}")
+    if not units:
+        raise ExtractedError(f"{path}: {cell} holds no MiM unit")
+    return Array(dict(units), dict(wiring))
+
+
+def capacitors(array, unit):
+    """Cs and Cf of each half in F: units at unit(w, l) each, plus the wiring between their own plates."""
+    found = {}
+    for half, nets in HALVES.items():
+        for plate in ("s", "f"):
+            pair = (nets["top"], nets[plate])
+            sizes = array.units.get(pair, [])
+            found[f"c{plate}_{half}"] = (sum(unit(w, l) for w, l in sizes) + array.coupling(*pair), len(sizes))
+    return found
+
+
+def parasitics(array):
+    """Each summing node's and each bottom plate's wiring to the nets that are still in the hold phase."""
+    quiet = {"vss", SUBSTRATE}
+    found = {}
+    for half, nets in HALVES.items():
+        other = HALVES["n" if half == "p" else "p"]
+        found[nets["top"]] = array.grounded(nets["top"], quiet | set(other.values()))
+        for plate in ("s", "f"):
+            others = {net for name, net in nets.items() if name not in ("top", plate)} | set(other.values())
+            found[nets[plate]] = array.grounded(nets[plate], quiet | others)
+    return found
+
+
+def main(argv=None):
+    from ..budget.mim import mim
+
+    parser = argparse.ArgumentParser(prog="python -m anistage.measure.extracted")
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--corner", default="nom", help="passive corner of the kit's MiM model")
+    args = parser.parse_args(argv)
+    try:
+        array = read(args.netlist)
+    except ExtractedError as error:
+        print(error, file=sys.stderr)
+        return 2
+    model = mim(args.corner)
+    for name, (value, count) in capacitors(array, lambda w, l: model.density * (w + model.grow) * (l + model.grow)).items():
+        print(f"{name}_ff = {value * 1e15:.3f}   ({count} units)")
+    for net, value in parasitics(array).items():
+        print(f"{net}_wiring_ff = {value * 1e15:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
