@@ -9,7 +9,7 @@ RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/
 CONFIG := signoff/mdac15.toml
 
 .PHONY: all build test tables sizing design predictions schematics layouts netlists views check-layout signoff clean \
-        residue-check
+        check-centroid residue-check
 
 all: $(VENV)/installed
 	$(MAKE) build
@@ -70,6 +70,9 @@ views: layouts
 
 check-layout: layouts
 	$(RUN) -m anistage.checks.guard_ring --all build/gds
+
+check-centroid: layouts
+	$(RUN) -m anistage.checks.centroid build/gds/caparray.gds
 
 # The budget's tests read the gm/ID tables, so they are built first.
 test: $(VENV)/installed build/gmid/complete
