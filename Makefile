@@ -68,16 +68,19 @@ views: layouts
 # Checks and sign-off
 # ---------------------------------------------------------------------------
 
+# The array holds no transistor, which the guard-ring check refuses.
+NO_MOS := build/gds/caparray.gds
+
 check-layout: layouts
-	$(RUN) -m anistage.checks.guard_ring --all build/gds
+	$(RUN) -m anistage.checks.guard_ring $(filter-out $(NO_MOS),$(wildcard build/gds/*.gds))
 
 check-centroid: layouts
 	$(RUN) -m anistage.checks.centroid build/gds/caparray.gds
 
-# The budget's tests read the gm/ID tables, so they are built first.
-test: $(VENV)/installed build/gmid/complete
+# The budget's tests read the gm/ID tables, and the array's extraction test the sized layout and its netlist.
+test: $(VENV)/installed build/gmid/complete layouts netlists
 	$(RUN) -m pytest -q
-	$(MAKE) check-layout
+	$(MAKE) check-layout check-centroid
 
 signoff:
 	signoff run $(CONFIG)

@@ -153,11 +153,11 @@ def mim_core(units):
 def mim_array(units, side=6.0):
     """Cs and Cf of both halves placed as point-mirrored pairs of units about the core's centre.
 
-    Column pairs (c, C - 1 - c) go to the halves in turn, so each half's columns mirror onto themselves and the
+    Column pairs (c, C - 1 - c) go to the halves, so each half's columns mirror onto themselves and the
     top-plate straps of one half run over its own units only. Inside a half, each mirrored pair of units goes
-    to one capacitor, checkerboard fashion from the centre out, so every capacitor's centroid is the core's
-    centre. Pairs left over are dummies in the core. With an odd count each capacitor also takes one unit of a
-    split pair, which moves Cs and Cf of a half apart by about one pitch over the count.
+    to one capacitor, so every capacitor's centroid is the core's centre. Pairs left over are dummies in the
+    core. With an odd count the pair nearest the centre is split between Cs and Cf of its half, which moves
+    their centroids apart by about one pitch over the count.
     """
     rows, columns = mim_core(units)
     core = [[DUMMY] * columns for _ in range(rows)]
@@ -165,8 +165,10 @@ def mim_array(units, side=6.0):
     def mirror(row, column):
         return rows - 1 - row, columns - 1 - column
 
+    # column pairs go p, n, n, p from the outside in, which brings the halves' second moments closer than
+    # alternating does
     def half_of(column):
-        return "p" if min(column, columns - 1 - column) % 2 == 0 else "n"
+        return "p" if min(column, columns - 1 - column) % 4 in (0, 3) else "n"
 
     centre = ((rows - 1) / 2, (columns - 1) / 2)
     for half in ("p", "n"):
@@ -179,14 +181,17 @@ def mim_array(units, side=6.0):
             core[split[0]][split[1]] = f"s{half}"
             row, column = mirror(*split)
             core[row][column] = f"f{half}"
+        # The nearest pairs are used, outermost first, each to the capacitor with the smaller second moment so
+        # far, which leaves a quadratic gradient little to tell Cs from Cf.
         whole = units // 2
-        even = [cell for cell in pairs if (cell[0] + rank[cell[1]]) % 2 == 0]
-        odd = [cell for cell in pairs if (cell[0] + rank[cell[1]]) % 2 == 1]
         chosen = {"s": [], "f": []}
-        for name, first, second in (("s", even, odd), ("f", odd, even)):
-            while len(chosen[name]) < whole:
-                source = first if first else second
-                chosen[name].append(source.pop(0))
+        moment = {"s": 0.0, "f": 0.0}
+        for cell in reversed(pairs[:2 * whole]):
+            distance = (cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2
+            open_ = [name for name in ("s", "f") if len(chosen[name]) < whole]
+            name = min(open_, key=lambda one: (moment[one], (cell[0] + rank[cell[1]] + (one == "f")) % 2))
+            chosen[name].append(cell)
+            moment[name] += distance
         for name, cells in chosen.items():
             for cell in cells:
                 for row, column in (cell, mirror(*cell)):
