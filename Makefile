@@ -59,7 +59,7 @@ netlists: schematics
 	$(RUN) -m anistage.schematic.spice --out build/netlist
 
 layouts: | $(VENV)/installed
-	$(RUN) -m anistage.layout.build --gds build/gds
+	$(RUN) -m anistage.layout.build --gds build/gds --design build/design/mdac15.json
 
 views: layouts
 	$(RUN) -m anistage.layout.lef --out build/lef build/gds/*.gds

@@ -105,6 +105,44 @@ def catalogue(kit="sky130A"):
 
 
 # ---------------------------------------------------------------------------
+# Stage switches
+# ---------------------------------------------------------------------------
+
+DRIVER_L      = 0.5     # um
+DRIVER_N      = 1.0     # um, least driver nfet
+DRIVER_PER_UM = 1 / 16  # um of driver nfet for each um of switch device
+PLATE_THROWS  = ("vin", "out", "vrefp", "vrefn", "vcm")
+
+
+def switch(width, length=0.5, kit="sky130A"):
+    """The transmission gate of a stage switch: nfet and pfet of one width, fingered as the sizing does, and a
+    driver sized to them."""
+    # imported here, because the sizing's gm/ID sweep imports this module
+    from .budget import sizing
+
+    def device(kind, total, l):
+        count, finger = sizing.fingers(total)
+        return Mos(kind, round(count * finger, 4), l, count, kit)
+
+    driver = max(DRIVER_N, round(width * DRIVER_PER_UM, 2))
+    return TGate(device("n", width, length), device("p", width, length),
+                 Inverter(device("n", driver, DRIVER_L), device("p", 2 * driver, DRIVER_L)))
+
+
+def switches(design, kit="sky130A"):
+    """The switch cells of the stage from a sizing result, by name."""
+    sized = design["switches_um"]
+    plate = switch(float(sized["plate"]), kit=kit)
+    cmfb = design["cmfb"]
+    return {
+        "tgplate": plate,
+        "tgtop": switch(float(sized["top"]), kit=kit),
+        "tgcm": switch(float(cmfb["switch_w_um"]), float(cmfb["switch_l_um"]), kit),
+        "platesw": SwapSwitch(plate, PLATE_THROWS),
+    }
+
+
+# ---------------------------------------------------------------------------
 # MiM array
 # ---------------------------------------------------------------------------
 

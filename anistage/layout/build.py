@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# build.py  Draws every primitive cell into its own GDS
+# build.py  Draws every primitive and switch cell into its own GDS
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -9,7 +9,8 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import cells
-from . import draw, mos, tgate
+from ..budget import sizing
+from . import draw, mos, tech, tgate
 
 
 def draw_cell(name, cell, kit="sky130A"):
@@ -32,10 +33,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="anistage.layout.build")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--design", type=Path, help="sizing result: draw the stage's switch cells too")
     parser.add_argument("names", nargs="*", help="cells to draw (default: every cell)")
     args = parser.parse_args(argv)
 
-    catalogue = cells.catalogue(args.kit)
+    try:
+        catalogue = cells.catalogue(args.kit)
+        if args.design:
+            catalogue.update(cells.switches(sizing.read_design(args.design), args.kit))
+    except KeyError as error:
+        print(f"layout: {args.design} gives no {error} of a switch", file=sys.stderr)
+        return 1
+    except (FileNotFoundError, ValueError, TypeError, tech.KitError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
     unknown = [name for name in args.names if name not in catalogue]
     if unknown:
         parser.error(f"no cell {', '.join(unknown)}; the cells are {', '.join(catalogue)}")

@@ -58,8 +58,14 @@ def drop(canvas, x, box):
 
 
 def strap(canvas, x, *boxes):
-    """A met3 strap at x joining met2 boxes through via2 landings."""
+    """A met3 strap at x joining met2 boxes through via2 landings.
+
+    A box that ends short of x is carried on to the landing in met2, as the buses of a one-finger device are.
+    """
     pads = [drop(canvas, x, box) for box in boxes]
+    for box, pad in zip(boxes, pads):
+        if not box.left <= x <= box.right:
+            canvas.box("met2", min(box.left, pad.left), box.bottom, max(box.right, pad.right), box.top)
     top = max(pad.top for pad in pads)
     bottom = min(pad.bottom for pad in pads)
     return canvas.box("met3", x - STRAP // 2, bottom, x + STRAP // 2, top)

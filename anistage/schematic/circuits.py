@@ -16,7 +16,6 @@ MODEL = {NFET: "nfet_g5v0d10v5", PFET: "pfet_g5v0d10v5"}
 LOGIC_L   = 0.5       # um, every logic and driver device
 LOGIC_N   = 1.0       # um, nfet of a minimum inverter
 LOGIC_P   = 2.0       # um, pfet of a minimum inverter
-DRIVER_PER_UM = 1 / 16  # um of driver nfet for each um of switch device
 
 
 # ---------------------------------------------------------------------------
@@ -62,16 +61,20 @@ TG_PORTS = [("a", "inout"), ("b", "inout"), ("en", "in"), ("vddd", "inout"), ("v
 
 def tgate(name, width, length=0.5, about="Transmission gate with its driver"):
     """nfet and pfet of one width between a and b, en high closes it, driver on vddd."""
-    driver = max(LOGIC_N, round(width * DRIVER_PER_UM, 2))
+    gate = primitives.switch(width, length)
+
+    def sized(device):
+        return {"width": device.w, "length": device.l, "count": device.fingers}
+
     return Cell(name, about, TG_PORTS, [
-        nfet("MN", "a", "en", "b", width, length),
-        pfet("MP", "a", "enb", "b", width, length, b="vddd"),
-        nfet("MDN", "enb", "en", "vss", driver, LOGIC_L),
-        pfet("MDP", "enb", "en", "vddd", 2 * driver, LOGIC_L, b="vddd"),
+        nfet("MN", "a", "en", "b", **sized(gate.n)),
+        pfet("MP", "a", "enb", "b", **sized(gate.p), b="vddd"),
+        nfet("MDN", "enb", "en", "vss", **sized(gate.driver.n)),
+        pfet("MDP", "enb", "en", "vddd", **sized(gate.driver.p), b="vddd"),
     ])
 
 
-THROWS = ("vin", "out", "vrefp", "vrefn", "vcm")
+THROWS = primitives.PLATE_THROWS
 PLATESW_PORTS = ([("plate", "inout")] + [(throw, "inout") for throw in THROWS]
                  + [(f"en_{throw}", "in") for throw in THROWS] + [("vddd", "inout"), ("vss", "inout")])
 
@@ -297,4 +300,4 @@ def cells_of(design):
 
 
 # the cells that sign-off lists, each netlisted as its own LVS reference
-SIGNED = ("tgplate", "tgtop", "platesw", "ctrl", "caparray", "fdota", "mdac15")
+SIGNED = ("tgplate", "tgtop", "tgcm", "platesw", "ctrl", "caparray", "fdota", "mdac15")
