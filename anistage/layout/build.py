@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# build.py  Draws every primitive cell into its own GDS
+# build.py  Draws every primitive and sized cell into its own GDS
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -10,7 +10,7 @@ import klayout.db as db
 
 from .. import cells
 from ..budget import sizing
-from . import draw, mim, mos, tgate
+from . import draw, mim, mos, tech, tgate
 
 
 def draw_cell(name, cell, kit="sky130A"):
@@ -32,25 +32,32 @@ def draw_cell(name, cell, kit="sky130A"):
 
 
 def sized(design, kit="sky130A"):
-    """The stage's cells whose parameters come from the sizing."""
+    """The stage's cells whose parameters come from the sizing: its switches and the capacitor array."""
     capacitors = design["capacitors"]
     units = int(capacitors["units"])
     if units != capacitors["units"]:
         raise cells.ParameterError(f"{capacitors['units']} MiM units a capacitor is not a whole number")
-    return {"caparray": cells.mim_array(units, float(capacitors["unit_side_um"]))}
+    return {**cells.switches(design, kit), "caparray": cells.mim_array(units, float(capacitors["unit_side_um"]))}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="anistage.layout.build")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--design", type=Path, help="sizing result, for the stage's cells")
+    parser.add_argument("--design", type=Path, help="sizing result: draw the stage's sized cells too")
     parser.add_argument("names", nargs="*", help="cells to draw (default: every cell)")
     args = parser.parse_args(argv)
 
-    catalogue = cells.catalogue(args.kit)
-    if args.design:
-        catalogue.update(sized(sizing.read_design(args.design), args.kit))
+    try:
+        catalogue = cells.catalogue(args.kit)
+        if args.design:
+            catalogue.update(sized(sizing.read_design(args.design), args.kit))
+    except KeyError as error:
+        print(f"layout: {args.design} gives no {error} of a sized cell", file=sys.stderr)
+        return 1
+    except (FileNotFoundError, ValueError, TypeError, tech.KitError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
     unknown = [name for name in args.names if name not in catalogue]
     if unknown:
         parser.error(f"no cell {', '.join(unknown)}; the cells are {', '.join(catalogue)}")
