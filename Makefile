@@ -8,7 +8,7 @@ VENV   := .venv
 RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python
 CONFIG := signoff/mdac15.toml
 
-.PHONY: all build test tables sizing design predictions schematics layouts netlists views check-layout signoff clean \
+.PHONY: all build test unit drawn tables sizing design predictions schematics layouts netlists views check-layout signoff clean \
         check-centroid residue-check
 
 all: $(VENV)/installed
@@ -77,9 +77,15 @@ check-layout: layouts
 check-centroid: layouts
 	$(RUN) -m anistage.checks.centroid build/gds/caparray.gds
 
-# The budget's tests read the gm/ID tables, and the array's extraction test the sized layout and its netlist.
-test: $(VENV)/installed build/gmid/complete layouts netlists
-	$(RUN) -m pytest -q
+# The budget's tests read the gm/ID tables, so they are built first. The drawn tests and the layout checks read
+# the sized layouts, so CI runs the unit tests beside the sizing and these after it.
+test: unit drawn
+
+unit: $(VENV)/installed build/gmid/complete
+	$(RUN) -m pytest -q -m "not drawn"
+
+drawn: $(VENV)/installed layouts netlists
+	$(RUN) -m pytest -q -m drawn
 	$(MAKE) check-layout check-centroid
 
 signoff:

@@ -158,7 +158,8 @@ def test_reader_refuses_a_missing_netlist_or_cell(tmp_path):
 # Extracted array against the kit's model
 # ---------------------------------------------------------------------------
 
-def test_extracted_capacitors_match_area_and_perimeter_by_hand(tmp_path):
+@pytest.mark.drawn
+def test_extracted_capacitors_match_area_and_perimeter_by_hand():
     """Cs and Cf of the drawn array from sign-off's extraction, against ca·(w + dw)·(l + dw) a unit at tt."""
     design = json.loads((ROOT / "build" / "design" / "mdac15.json").read_text())
     for built in ("build/gds/caparray.gds", "build/netlist/caparray.spice"):
