@@ -42,6 +42,10 @@ build/gmid/complete: anistage/gmid/sweep.py anistage/gmid/sweep.sp.j2 anistage/c
 sizing: build/gmid/complete
 	$(RUN) -m anistage.budget.sizing --out build/design/mdac15.json
 
+# a design file for the targets that need one, sized only where there is none or the tables are newer
+build/design/mdac15.json: build/gmid/complete
+	$(RUN) -m anistage.budget.sizing --out $@
+
 # The design file written again from its own design, sized nothing: the narrowest build of a change to the writer
 design: build/gmid/complete
 	$(RUN) -m anistage.budget.sizing --rewrite build/design/mdac15.json --out build/design/mdac15.json
@@ -84,7 +88,7 @@ test: unit drawn
 unit: $(VENV)/installed build/gmid/complete
 	$(RUN) -m pytest -q -m "not drawn"
 
-drawn: $(VENV)/installed layouts netlists
+drawn: $(VENV)/installed build/design/mdac15.json layouts netlists
 	$(RUN) -m pytest -q -m drawn
 	$(MAKE) check-layout check-centroid
 

@@ -16,9 +16,10 @@ limits, errors and mode changes, and recomputed the budgets.
 
 Today the design holds its primitive cells with their layouts, the budget and
 sizing, and the generated schematics of the stage and its cells with the loop,
-noise, supply, residue, settle and startup benches, run on the schematic at
-every corner and over 30 samples at tt. The stage has no layout yet, so no row
-is met after extraction. Each part that a fix below still needs stands as a row
+noise, supply, residue, settle, startup and capmatch benches, run on the
+schematic at every corner and over 30 samples at tt. The capacitor array and
+the stage's switch cells are drawn and signed off as cells. The OTA and the
+stage have no layout yet, so no row is met after extraction. Each part that a fix below still needs stands as a row
 of the open-items list (signoff/pending) until it is built, and the tables name
 that row. A run named below without a date is one of 2026-12-20, on the design
 of the `make sizing` run of 23:22; the runs of 2026-12-21 carry their date.
@@ -237,7 +238,8 @@ The minor findings are listed in the table below in the same form.
      - 6, 12
      - At most 50 units in the sizing's bounds, and the design file and the
        generator refuse more (test_unit_count_above_fifty_stops). The
-       fault is not written yet: anistage:fault:cs_unit_missing.
+       cs_unit_missing fault leaves one Cs unit out of the layout of 10 and
+       fails lvs (signoff run of 2026-12-21 at 19:50).
    * - M2
      - Estimator jitter is a large share of a 0.25 % mismatch. With
        ε = 2^−22 the time constant is about 15 M samples and the jitter about
@@ -284,7 +286,8 @@ The minor findings are listed in the table below in the same form.
        cell.
      - The sign-off pex of the array.
      - 12
-     - Not built yet. anistage:layout:mim
+     - Built. caparray has parasitics = "c" and passes pex (signoff run of
+       2026-12-21 at 19:50).
    * - M6
      - The noise budget left out the hold-phase switches and the MiM-low
        corner.
@@ -725,8 +728,90 @@ another is named.
        within 3 % at every corner. anistage:miss:settling_budget_ff is
        dropped.
 
+---------------------------------------------------------
+6. Findings of drawing the capacitor array and switches
+---------------------------------------------------------
+
+Drawing caparray, tgplate, tgtop, tgcm and platesw found the cases below. A run
+named in this section is one of 2026-12-21 on the design of the `make sizing`
+run of 19:47 (1.085 mA), the first to take the drawn array's wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 26 16 6 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Plan
+     - Status
+   * - R27
+     - The schematic drew each capacitor as one cap_mim_m3_1 of m units,
+       which draws one mismatch sample for all of them, so σ(δC) in Monte
+       Carlo was √m too large (anistage:miss:mim_mismatch_mult).
+     - Serious
+     - One instance a unit, the dummies with both plates on vss, placed in
+       the order of the array.
+     - The capmatch bench over 30 samples at tt against the budget's σ(δC).
+     - 6
+     - Built. 0.0283 and 0.0367 % on the schematic, 0.0412 and 0.0318 % on
+       the extracted array, against 0.0350 % (signoff sim runs of 19:50),
+       each within the ±26 % of a 30-sample estimate.
+   * - R28
+     - An odd unit count can't put Cs and Cf of a half on one centroid in
+       mirrored pairs: a 9-unit array leaves them 1.1 and 3.2 um apart.
+     - Minor
+     - The sizing rounds the count up to an even number. The generator
+       still draws any count from 1 to 50, and the common-centroid check
+       fails an odd one.
+     - The common-centroid check in make test; the placement tests.
+     - 6, 10
+     - Built. The design keeps 10 units.
+   * - R29
+     - The drawn array's own wiring exceeds what the budget assumed: 25.4
+       and 22.3 fF on the summing nodes against 20 fF for all their wiring,
+       and 52 to 60 fF on each bottom plate against none.
+     - Minor
+     - The budget takes 2.6 fF a unit on each summing node and 6.5 fF a
+       unit on each bottom plate on top of its own terms, and the sizing was
+       run again (1.043 mA before, 1.085 mA after).
+     - The README's table of the extraction of 19:50.
+     - 3, 6
+     - Built. The route from the array to the OTA keeps its 20 fF until
+       the stage is drawn.
+   * - R30
+     - Magic finds 14.1 to 14.2 fF of wiring between each capacitor's own
+       plates, so the extracted Cs and Cf are 1.9 % above the kit's model of
+       their units.
+     - Minor
+     - None. The ratio moves by less than 0.007 %, and the budget takes Cs
+       and Cf from the model.
+     - The hand check of tests/test_mim.py, within 2 %.
+     - 6
+     - Open margin: 0.1 % of the test's 2 %.
+   * - R31
+     - The guard-ring fault's patch took the ring from every one-finger
+       pfet, which now includes the switch pfets of tgtop and tgcm, and the
+       build crashed.
+     - Minor
+     - The patch takes the ring from the driver pfets alone.
+     - The guard_ring_removed fault.
+     - 7, 12
+     - Built.
+   * - R32
+     - The layout checks and the array's extraction test read the sized
+       layouts, which CI built only after its tests.
+     - Minor
+     - make test is make unit, run beside the sizing, and make drawn, run
+       after it.
+     - CI.
+     - 8
+     - Built.
+
 -------------
-6. References
+7. References
 -------------
 
 The documents below are cited by title.

@@ -9,9 +9,9 @@ Two commands are the whole set-up. Both create the Python environment in .venv o
 | Command | Does |
 |---|---|
 | `make` | builds everything up to views (`make build`), then runs sign-off once |
-| `make test` | runs pytest and the project's own guard-ring check on every built cell |
+| `make test` | runs pytest and the project's own layout checks, the guard ring on every built cell and the common centroid of the capacitor array |
 
-`make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts` and `make views`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are not part of `make build` or CI, and each figure of theirs in this file names its run.
+`make test` is `make unit`, the tests that read only the gm/ID tables, and `make drawn`, the tests and checks that read the sized layouts and netlists, which it builds from the design file first. `make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts` and `make views`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are not part of `make build` or CI, and each figure of theirs in this file names its run.
 
 The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
 
@@ -30,21 +30,55 @@ The cells signed off in CI are listed below. Areas are from the CI run of 2026-1
 
 In tgate, en high closes the switch. The nfet bodies are tied to vss and the pfet bodies to vddd. Signals run on met2 buses inside each ring and on met3 straps between devices, and the rings are on met1.
 
-The stage's own cells are generated as xschem schematics from the sizing result (Section 6) and have no layout yet. They are listed below.
+The stage's own cells are generated as xschem schematics from the sizing result (Section 6), and the layout build draws the sized ones from the same file. They are listed below. Areas are from the signoff run of 2026-12-21 at 19:50.
 
-| Cell | Contents |
-|---|---|
-| tgplate | transmission gate of the plate switch size with its driver on vddd |
-| tgtop | transmission gate of the summing-node switch size with its driver |
-| platesw | five tgplate from one bottom plate to vin, out, vrefp, vrefn and vcm |
-| ctrl | static CMOS decode of phi2, swap, dp and dm into the eight phase-2 enables, dp = dm = 1 taken as 0 |
-| caparray | Cs and Cf of both halves and the dummy units, from cap_mim_m3_1 |
-| fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb |
-| mdac15 | the stage, with the ports of the plan's Section 1.2 |
+| Cell | Contents | Layout | Area (um²) |
+|---|---|---|---:|
+| tgplate | transmission gate of the plate switch size with its driver on vddd | drawn | 368.9 |
+| tgtop | transmission gate of the summing-node switch size with its driver | drawn | 360.4 |
+| tgcm | transmission gate of the CMFB switch size with its driver | drawn | 140.7 |
+| platesw | five tgplate from one bottom plate to vin, out, vrefp, vrefn and vcm | drawn | 1795.7 |
+| ctrl | static CMOS decode of phi2, swap, dp and dm into the eight phase-2 enables and the output short, dp = dm = 1 taken as 0 | not yet | |
+| caparray | Cs and Cf of both halves and the dummy units, from cap_mim_m3_1 | drawn | 6031.8 |
+| fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb | not yet | |
+| mdac15 | the stage, with the ports of the plan's Section 1.2 | not yet | |
+
+The switches share one parameter set with their schematics (anistage.cells.switch): nfet and pfet of the sized width in the sizing's fingers, and a driver of the larger of 1 um and a sixteenth of the switch width, its pfet twice as wide, at L = 0.5 um.
+
+### 2.1 Capacitor array
+
+caparray holds the four capacitors of the stage, Cs and Cf of each half, as square cap_mim_m3_1 units of the sized side (6 um) in one array with a ring of dummy units. The core has a multiple of four columns and as many rows as the 4N units need (N units a capacitor). Column pairs mirrored about the core's centre go to the halves p, n, n, p from the outside in, so that each half's units lie in columns of its own. Inside a half, each pair of units mirrored through the centre belongs to one capacitor, so the centroids of all four capacitors fall on the core's centre exactly. The pairs nearest the centre are used, outermost first, each for the capacitor with the smaller second moment so far. Pairs left over are dummies inside the core. The sizing rounds the unit count up to an even number, because an odd count leaves one pair split between Cs and Cf, whose centroids then stand about a pitch over N apart (the common-centroid check finds Cs and Cf of a 9-unit array 1.1 um apart in half p and 3.2 um in half n, and fails it). The generator takes 1 to 50 units a capacitor and refuses any other count.
+
+Every unit is drawn alike. The bottom plate (met3 around the capm) has a met3 tab into the channel to its left, where a via2 lands it on one of three met2 tracks (vss, Cs and Cf of the column's half). The top plate of each active unit joins the met4 strap of its column through a column of via3. The straps of half p run up to a met4 bus above the array and those of half n down to one below, and every strap ends halfway across the gap past the last core row, so that each active unit sees the same strap. The bottom-plate tracks of half p leave at the top, under their own summing node's bus, and those of half n at the bottom, so that no wiring of one half's summing node crosses the other half's plates. Each dummy ties its capm to its own plate through one via3 on the capm, one beside it and a met4 link, and its plate goes to the vss track. Ports are labelled on the buses, topp and topn on met4 and csp, cfp, csn, cfn and vss on met3. The cell holds no transistor and no substrate tap, and its parasitics are extracted as capacitance alone.
+
+The schematic draws one cap_mim_m3_1 instance a unit, the dummies with both plates on vss, so that Monte Carlo draws one mismatch sample a unit. The bench capmatch holds caparray alone, drives both summing nodes with 1 V of AC at 1 MHz and reads each capacitor from the current into its bottom plate. Its figures over 30 fixed-seed samples at tt are compared with the budget's σ(δC) below. A 30-sample estimate of σ lies within about ±26 % of the true value at 95 %, and every figure does. Before this change a capacitor of m units drew one sample for all its units, and its σ was √m too large.
+
+| σ(δC) = σ((Cs − Cf)/Cf) | half p | half n | Run |
+|---|---:|---:|---|
+| budget, √2 · 0.0047/√(10 · 36 um²) | 0.0350 % | 0.0350 % | `make sizing` of 19:47 |
+| schematic, 30 samples | 0.0283 % | 0.0367 % | `signoff sim ... capmatch --corner tt --schematic --samples 30`, 2026-12-21 19:50 |
+| extracted array, 30 samples | 0.0412 % | 0.0318 % | the same without `--schematic`, 19:50 |
+
+The kit's model gives a unit ca·(w + dw)·(l + dw), with ca = 2 fF/um² and dw = 0.15 um at tt, so 75.65 fF for a 6 um unit and 756.5 fF for ten. A test (tests/test_mim.py) extracts the drawn array with `signoff extract` and holds each of Cs and Cf, its units at that value plus the wiring between its own two plates, within 2 % of the hand value. The extraction gives 770.6 to 770.7 fF, 1.9 % above it: Magic finds 14.1 to 14.2 fF of wiring between each capacitor's own plates, which raises Cs and Cf alike and leaves their ratio within 0.007 %.
+
+The extracted array's wiring is set beside the budget's values below (`signoff extract` of 2026-12-21 19:50 on the layout of the design of 19:47, read by `python -m anistage.measure.extracted`). A summing node's wiring is what it sees of vss, the substrate and the other half, and a bottom plate's what it sees of everything but its own top plate. Both exceeded what the budget assumed, so the budget now takes them, per unit, on top of its own terms (anistage/budget/ota.py, ARRAY_TOP and ARRAY_PLATE), and the sizing was run again: the design of 19:47 draws 1.085 mA, where that of 15:24 drew 1.043 mA.
+
+| Node | Extracted (fF) | Budget before | Budget now |
+|---|---:|---|---|
+| topp (summing node p) | 25.4 | 20 fF of summing-node wiring in all (WIRE_TOP) | WIRE_TOP for the route to the OTA, plus 2.6 fF a unit (26 fF) |
+| topn (summing node n) | 22.3 | as for topp | as for topp |
+| csp (Cs bottom plate, p) | 60.4 | none, the switches' junctions alone | the switches, plus 6.5 fF a unit (65 fF) |
+| cfp (Cf bottom plate, p) | 53.4 | as for csp | as for csp |
+| csn | 58.7 | as for csp | as for csp |
+| cfn | 52.1 | as for csp | as for csp |
 
 ## 3. Layout checks
 
-A removed guard ring is not seen by DRC, LVS or extraction, so the project has its own check. `make check-layout` runs it on every GDS in build/gds. It finds each thick-oxide transistor (poly over diffusion under hvi) and requires it to lie inside a hole of a closed tap region of the right type, and it prints every transistor that lacks one. The planted fault guard_ring_removed removes every layer of the ring of each driver pfet (tap, implant, contacts, li1 and met1) and takes the driver's source and the vddd pin to the switch pfet's ring, whose n-well the driver shares. The faulted layout passes the kit's DRC in KLayout and Magic and passes LVS (runs of 2026-12-20 on a patched copy, `signoff run signoff/mdac15.toml --only drc` and `--only lvs`), so only this check reports it, and sign-off requires this check to catch it.
+A removed guard ring is not seen by DRC, LVS or extraction, so the project has its own check. `make check-layout` runs it on every GDS in build/gds that holds a transistor (caparray holds none, and the check refuses a layout without one). It finds each thick-oxide transistor (poly over diffusion under hvi) and requires it to lie inside a hole of a closed tap region of the right type, and it prints every transistor that lacks one. The planted fault guard_ring_removed removes every layer of the ring of each driver pfet (tap, implant, contacts, li1 and met1) and takes the driver's source and the vddd pin to the switch pfet's ring, whose n-well the driver shares. The faulted layout passes the kit's DRC in KLayout and Magic and passes LVS (runs of 2026-12-20 on a patched copy, `signoff run signoff/mdac15.toml --only drc` and `--only lvs`), so only this check reports it, and sign-off requires this check to catch it.
+
+`make check-centroid` checks the common centroid of caparray (anistage/checks/centroid.py). It traces the nets of the flattened layout with KLayout's LayoutToNetlist, with via3 split at the capm edge so that via3 on a capm joins the top plate to met4, and names them by the port labels of the top cell. Each capm is a unit, and its top and bottom nets give its capacitor (topp and csp give Cs of half p, vss and vss a dummy). The check prints each capacitor's unit count and centroid, and fails when a unit's plates make no capacitor of the array, when the four counts differ, when Cs and Cf of one half or the two halves have centroids more than 0.01 um apart, or when an active unit has no unit on one of its four sides. It also prints, without gating on them, the ratio error of Cs/Cf of each half and of half p against half n under a linear gradient of 1 % per 100 um in x and in y, and under a quadratic one of 1 % per (100 um)² from the array's centre. On the array of the design of 19:47 the linear figures are 0 ppm, and the quadratic ones 135 ppm (Cs/Cf of half p), 8 ppm (half n) and 187 ppm (half p against half n).
+
+The planted fault cs_unit_missing leaves the first unit of Cs of half p out of the layout and keeps the schematic's ten, and sign-off requires LVS to fail on it. One missing unit of at most 50 is at least 2 %, past LVS's 1 %.
 
 ## 4. gm/ID tables
 
@@ -92,33 +126,33 @@ Settling starts from the worst sequence of the settle bench. After the opposite 
 
 The hold-phase noise takes the drain noise of each device group (input pair, nfet source, nfet cascode, pfet cascode and pfet source, thermal and flicker from the tables at their own bias) and 4kT/Ron of each closed plate switch through its own transfer in the closed network, integrated from 12.5 kHz to 10 GHz as the noise bench integrates it. A cascode's noise is degenerated below its node's pole and reaches the output through the node's capacitance above it, and the pfet source's noise passes its cascode with the pfet source node's own loss. The switches take their resistance at mid-scale, where the noise bench holds them. The tail's noise is common to both halves and leaves the differential output.
 
-`make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. SLSQP finds a local optimum that depends on where it starts, so the sizing starts from a fixed list of three (the plan's generic start of gm/ID 10 and L = 1 um everywhere, a start of strong sources and a weak cascode, and one near an earlier optimum), each in a process of its own on one thread, prints each start's result and keeps the least current. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes and each start's current, and the same tables give the same file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
+`make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. SLSQP finds a local optimum that depends on where it starts, so the sizing starts from a fixed list of three (the plan's generic start of gm/ID 10 and L = 1 um everywhere, a start of strong sources and a weak cascode, and one near an earlier optimum), each in a process of its own on one thread, prints each start's result and keeps the least current. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up to an even number (Section 2.1) and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes and each start's current, and the same tables give the same file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
 
-The table below is from the `make sizing` run of 2026-12-21 at 15:24 (1 min 16 s, beside a sign-off run) on the tables of the `make tables` run of 13:45. The generic and the near start give 1.1626 mA of budget current and the third 1.2229 mA.
+The table below is from the `make sizing` run of 2026-12-21 at 19:47 (9 min 35 s on a loaded machine) on the tables of the `make tables` run that ended at 19:21. It is the first to take the drawn array's wiring (Section 2.1). The generic and the near start give 1.2152 mA of budget current and the third 1.2157 mA. The third start took about 9 min of processor time and the others about 2 min each.
 
 | Constraint | Value | Limit | Margin | Binding corner |
 |---|---:|---:|---:|---|
-| gain (dB) | 71.30 | ≥ 66 | 3 | ss_hot |
+| gain (dB) | 71.29 | ≥ 66 | 3 | ss_hot |
 | phase margin (deg) | 75.01 | ≥ 60 | 15 | ff_hot |
 | settling time to 0.05 % (ns) | 39.99 | ≤ 40 | half the error limit | ss_hot |
 | noise (uVrms) | 129.9 | ≤ 150 | 20 | ff_hot |
-| output low end (V) | 0.683 | ≤ 1.15 | 0.05 | ff_hot |
+| output low end (V) | 0.674 | ≤ 1.15 | 0.05 | ff_hot |
 | output high end (V) | 2.273 | ≥ 2.15 | 0.05 | ss_hot |
-| input pair headroom (V) | 1.744 | ≥ 0 | 100 mV in each device | ff_hot |
-| tail headroom (V) | 0.237 | ≥ 0 | 100 mV in each device | ss_cold |
+| input pair headroom (V) | 1.753 | ≥ 0 | 100 mV in each device | ff_hot |
+| tail headroom (V) | 0.236 | ≥ 0 | 100 mV in each device | ss_cold |
 | branch over half the tail | 1.001 | ≥ 1 | none | tt |
-| supply current (mA) | 1.043 | ≤ 2 | 0.2 | tt |
+| supply current (mA) | 1.085 | ≤ 2 | 0.2 | tt |
 
-At their worst corners the static residue error is 0.065 %, the dynamic error 0.050 % and their sum 0.115 %. The feedback factor is 0.389 to 0.415 and the sampled kT/C noise 65 (ss_cold) to 101 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 10 units of 6 × 6 um each (756 fF nominal, σ(δC) of 0.035 %), the plate switches are 38.2 um and the summing-node switch 12.9 um a device, and vcmi is 1.65 V.
+At their worst corners the static residue error is 0.066 %, the dynamic error 0.050 % and their sum 0.116 %. The feedback factor is 0.379 to 0.407 and the sampled kT/C noise 66 (ss_cold) to 102 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 10 units of 6 × 6 um each (756 fF nominal, σ(δC) of 0.035 %), the plate switches are 38.2 um and the summing-node switch 12.9 um a device, and vcmi is 1.65 V.
 
 | Group | Device | W (um) | Fingers | L (um) | gm/ID at tt (1/V) | ID (uA) |
 |---|---|---:|---:|---:|---:|---:|
-| input pair | pfet_g5v0d10v5 | 278.0 | 28 | 0.5 | 13.9 | 203.0 |
-| tail | pfet_g5v0d10v5 | 490.9 | 64 | 1.0 | 10.0 | 406.1 |
-| nfet source | nfet_g5v0d10v5 | 131.7 | 16 | 1.99 | 5.0 | 406.3 |
-| nfet cascode | nfet_g5v0d10v5 | 873.8 | 88 | 1.99 | 15.8 | 203.2 |
-| pfet cascode | pfet_g5v0d10v5 | 65.5 | 7 | 1.0 | 5.0 | 203.2 |
-| pfet source | pfet_g5v0d10v5 | 163.4 | 16 | 2.0 | 5.0 | 203.2 |
+| input pair | pfet_g5v0d10v5 | 293.1 | 30 | 0.5 | 13.9 | 216.2 |
+| tail | pfet_g5v0d10v5 | 522.7 | 72 | 1.0 | 10.0 | 432.4 |
+| nfet source | nfet_g5v0d10v5 | 147.8 | 18 | 1.99 | 5.1 | 432.6 |
+| nfet cascode | nfet_g5v0d10v5 | 939.1 | 94 | 1.99 | 15.8 | 216.4 |
+| pfet cascode | pfet_g5v0d10v5 | 69.8 | 7 | 1.0 | 5.0 | 216.4 |
+| pfet source | pfet_g5v0d10v5 | 173.9 | 18 | 2.0 | 5.0 | 216.4 |
 
 The phase margin binds at the 75° that the sizing keeps, because the settling time now rests on the network's response alone, and the settle bench holds that response within 3 % at 75 to 81° but has not held it lower. The sources sit at the lower bound of gm/ID, 5 1/V, and the sizing prefers a wide nfet cascode at gm/ID 15.8 to a narrower one with more overdrive. Its noise is a third of the hold-phase noise power at tt (Section 7). The supply current is 0.81 mA in the OTA and 0.23 mA in the bias network and ibias. The sizing's objective takes the bias network at 0.35 mA, because the drawn network depends on finger counts, and the design file holds the drawn network's current.
 
