@@ -9,7 +9,7 @@ RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/
 CONFIG := signoff/mdac15.toml
 
 .PHONY: all build test tables sizing design predictions schematics layouts netlists views check-layout signoff clean \
-        residue-check
+        residue-check ctrl-skew
 
 all: $(VENV)/installed
 	$(MAKE) build
@@ -78,6 +78,12 @@ test: $(VENV)/installed build/gmid/complete
 
 signoff:
 	signoff run $(CONFIG)
+
+# Delays of ctrl's extracted plate enables from phi2, under their tgplate loads, at tt and ss_cold
+ctrl-skew: layouts netlists
+	signoff extract $(CONFIG) ctrl
+	$(RUN) -m anistage.measure.skew --netlist build/extracted/ctrl.spice --load build/netlist/tgplate.spice \
+		--corner tt --corner ss_cold --out build/skew
 
 # The residue fit on a copy of the stage whose Cs has one more unit than its Cf, so that dC is 1/units to first order
 CHECK := build/check

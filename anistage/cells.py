@@ -86,6 +86,56 @@ class SwapSwitch:
 
 
 # ---------------------------------------------------------------------------
+# Logic gates
+# ---------------------------------------------------------------------------
+
+LOGIC_L = 0.5   # um, every logic device
+LOGIC_N = 1.0   # um, nfet of a minimum inverter
+LOGIC_P = 2.0   # um, pfet of a minimum inverter
+GATE_KINDS = {"inv": (1, 1), "nand": (2, 3), "nor": (2, 2)}   # kind: least and most inputs
+
+
+@dataclasses.dataclass(frozen=True)
+class Gate:
+    """Static CMOS on vddd: inv, nand (series nfets) or nor (series pfets), one nfet and one pfet an input."""
+
+    kind: str
+    inputs: tuple
+    n: Mos
+    p: Mos
+
+    def __post_init__(self):
+        if self.kind not in GATE_KINDS:
+            raise ParameterError(f"kind must be one of {', '.join(GATE_KINDS)}, not {self.kind!r}")
+        low, high = GATE_KINDS[self.kind]
+        if not low <= len(self.inputs) <= high:
+            raise ParameterError(f"a {self.kind} gate takes {low} to {high} inputs, not {len(self.inputs)}")
+        if len(set(self.inputs)) != len(self.inputs):
+            raise ParameterError(f"the inputs {', '.join(self.inputs)} repeat a name")
+        if (self.n.kind, self.p.kind) != ("n", "p"):
+            raise ParameterError("a gate takes an nfet and then a pfet")
+
+
+def gate(kind, inputs, kit="sky130A"):
+    """The series devices are widened by the input count, so that the gate drives as a minimum inverter does."""
+    count = len(inputs)
+    n_series = count if kind == "nand" else 1
+    p_series = count if kind == "nor" else 1
+    return Gate(kind, tuple(inputs), Mos("n", LOGIC_N * n_series, LOGIC_L, 1, kit),
+                Mos("p", LOGIC_P * p_series, LOGIC_L, 1, kit))
+
+
+def gates(kit="sky130A"):
+    """The logic gates of the control logic, by name."""
+    return {
+        "inv":   gate("inv", ("a",), kit),
+        "nand2": gate("nand", ("a", "b"), kit),
+        "nand3": gate("nand", ("a", "b", "c"), kit),
+        "nor2":  gate("nor", ("a", "b"), kit),
+    }
+
+
+# ---------------------------------------------------------------------------
 # Catalogue
 # ---------------------------------------------------------------------------
 

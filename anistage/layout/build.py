@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import cells
-from . import draw, mos, tgate
+from . import draw, logic, mos, tgate
 
 
 def draw_cell(name, cell, kit="sky130A"):
@@ -21,6 +21,8 @@ def draw_cell(name, cell, kit="sky130A"):
         drawn = tgate.draw_tgate(library, name, cell)
     elif isinstance(cell, cells.SwapSwitch):
         drawn = tgate.draw_swapsw(library, name, cell)
+    elif isinstance(cell, (cells.Gate, logic.Control)):
+        drawn = logic.draw_cell(library, name, cell)
     else:
         raise TypeError(f"no layout generator for a {type(cell).__name__}")
     box = drawn.cell.bbox()
@@ -35,7 +37,7 @@ def main(argv=None):
     parser.add_argument("names", nargs="*", help="cells to draw (default: every cell)")
     args = parser.parse_args(argv)
 
-    catalogue = cells.catalogue(args.kit)
+    catalogue = {**cells.catalogue(args.kit), **logic.catalogue(args.kit)}
     unknown = [name for name in args.names if name not in catalogue]
     if unknown:
         parser.error(f"no cell {', '.join(unknown)}; the cells are {', '.join(catalogue)}")

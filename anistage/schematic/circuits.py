@@ -86,31 +86,32 @@ def platesw(gate):
 # Control logic
 # ---------------------------------------------------------------------------
 
-def gate_cell(name, inputs, kind):
-    """Static CMOS on vddd: inv, nand (series nfets) or nor (series pfets)."""
+def gate_cell(name, gate):
+    """Static CMOS on vddd, with the devices of the gate's parameters."""
+    inputs, count = gate.inputs, len(gate.inputs)
     ports = [(pin, "in") for pin in inputs] + [("y", "out"), ("vddd", "inout"), ("vss", "inout")]
-    count = len(inputs)
-    if kind == "inv":
-        devices = [nfet("MN", "y", "a", "vss", LOGIC_N, LOGIC_L), pfet("MP", "y", "a", "vddd", LOGIC_P, LOGIC_L, b="vddd")]
-    elif kind == "nand":
+    n = {"width": gate.n.w, "length": gate.n.l, "count": gate.n.fingers}
+    p = {"width": gate.p.w, "length": gate.p.l, "count": gate.p.fingers, "b": "vddd"}
+    if gate.kind == "inv":
+        devices = [nfet("MN", "y", "a", "vss", **n), pfet("MP", "y", "a", "vddd", **p)]
+    elif gate.kind == "nand":
         chain = ["y", *(f"n{index}" for index in range(1, count)), "vss"]
-        devices = [nfet(f"MN{index}", chain[index], pin, chain[index + 1], LOGIC_N * count, LOGIC_L)
-                   for index, pin in enumerate(inputs)]
-        devices += [pfet(f"MP{index}", "y", pin, "vddd", LOGIC_P, LOGIC_L, b="vddd") for index, pin in enumerate(inputs)]
-    elif kind == "nor":
+        devices = [nfet(f"MN{index}", chain[index], pin, chain[index + 1], **n) for index, pin in enumerate(inputs)]
+        devices += [pfet(f"MP{index}", "y", pin, "vddd", **p) for index, pin in enumerate(inputs)]
+    elif gate.kind == "nor":
         chain = ["vddd", *(f"p{index}" for index in range(1, count)), "y"]
-        devices = [pfet(f"MP{index}", chain[index + 1], pin, chain[index], LOGIC_P * count, LOGIC_L, b="vddd")
-                   for index, pin in enumerate(inputs)]
-        devices += [nfet(f"MN{index}", "y", pin, "vss", LOGIC_N, LOGIC_L) for index, pin in enumerate(inputs)]
+        devices = [pfet(f"MP{index}", chain[index + 1], pin, chain[index], **p) for index, pin in enumerate(inputs)]
+        devices += [nfet(f"MN{index}", "y", pin, "vss", **n) for index, pin in enumerate(inputs)]
     else:
-        raise SchematicError(f"no logic gate {kind}")
-    return Cell(name, f"{kind} gate", ports, devices)
+        raise SchematicError(f"no logic gate {gate.kind}")
+    return Cell(name, f"{gate.kind} gate", ports, devices)
 
 
-INV   = gate_cell("inv", ["a"], "inv")
-NAND2 = gate_cell("nand2", ["a", "b"], "nand")
-NAND3 = gate_cell("nand3", ["a", "b", "c"], "nand")
-NOR2  = gate_cell("nor2", ["a", "b"], "nor")
+GATES = primitives.gates()
+INV   = gate_cell("inv", GATES["inv"])
+NAND2 = gate_cell("nand2", GATES["nand2"])
+NAND3 = gate_cell("nand3", GATES["nand3"])
+NOR2  = gate_cell("nor2", GATES["nor2"])
 ENABLES = ("s_out", "f_out", "s_up", "s_dn", "s_zero", "f_up", "f_dn", "f_zero", "short")
 CTRL_PORTS = ([(name, "in") for name in ("phi2", "swap", "dp", "dm")] + [(name, "out") for name in ENABLES]
               + [("vddd", "inout"), ("vss", "inout")])
@@ -297,4 +298,4 @@ def cells_of(design):
 
 
 # the cells that sign-off lists, each netlisted as its own LVS reference
-SIGNED = ("tgplate", "tgtop", "platesw", "ctrl", "caparray", "fdota", "mdac15")
+SIGNED = ("inv", "nand2", "nand3", "nor2", "tgplate", "tgtop", "platesw", "ctrl", "caparray", "fdota", "mdac15")
