@@ -13,9 +13,8 @@ PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
 MIM  = "sky130_fd_pr/cap_mim_m3_1.sym"
 MODEL = {NFET: "nfet_g5v0d10v5", PFET: "pfet_g5v0d10v5"}
 
-LOGIC_L   = 0.5       # um, every logic and driver device
-LOGIC_N   = 1.0       # um, nfet of a minimum inverter
-LOGIC_P   = 2.0       # um, pfet of a minimum inverter
+LOGIC_L   = primitives.LOGIC_L    # um, every logic and driver device
+LOGIC_N   = primitives.LOGIC_N    # um, nfet of a minimum inverter
 DRIVER_PER_UM = 1 / 16  # um of driver nfet for each um of switch device
 
 
