@@ -10,7 +10,7 @@ import klayout.db as db
 
 from .. import cells
 from ..budget import sizing
-from . import draw, mim, mos, tech, tgate
+from . import draw, logic, mim, mos, tech, tgate
 
 
 def draw_cell(name, cell, kit="sky130A"):
@@ -24,6 +24,8 @@ def draw_cell(name, cell, kit="sky130A"):
         drawn = tgate.draw_swapsw(library, name, cell)
     elif isinstance(cell, cells.MimArray):
         drawn = mim.draw_caparray(library, name, cell)
+    elif isinstance(cell, (cells.Gate, logic.Control)):
+        drawn = logic.draw_cell(library, name, cell)
     else:
         raise TypeError(f"no layout generator for a {type(cell).__name__}")
     box = drawn.cell.bbox()
@@ -49,7 +51,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        catalogue = cells.catalogue(args.kit)
+        catalogue = {**cells.catalogue(args.kit), **logic.catalogue(args.kit)}
         if args.design:
             catalogue.update(sized(sizing.read_design(args.design), args.kit))
     except KeyError as error:
