@@ -16,13 +16,15 @@ class ParameterError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Mos:
-    """A thick-oxide transistor: total width w and length l in um, split into fingers, with one dummy at each end."""
+    """A thick-oxide transistor: total width w and length l in um, split into fingers, with one dummy at each end
+    unless dummies is off."""
 
     kind: str
     w: float
     l: float
     fingers: int = 1
     kit: str = "sky130A"
+    dummies: bool = True
 
     def __post_init__(self):
         tech.kit_root(self.kit)
@@ -121,8 +123,8 @@ def gate(kind, inputs, kit="sky130A"):
     count = len(inputs)
     n_series = count if kind == "nand" else 1
     p_series = count if kind == "nor" else 1
-    return Gate(kind, tuple(inputs), Mos("n", LOGIC_N * n_series, LOGIC_L, 1, kit),
-                Mos("p", LOGIC_P * p_series, LOGIC_L, 1, kit))
+    return Gate(kind, tuple(inputs), Mos("n", LOGIC_N * n_series, LOGIC_L, 1, kit, dummies=False),
+                Mos("p", LOGIC_P * p_series, LOGIC_L, 1, kit, dummies=False))
 
 
 def gates(kit="sky130A"):
@@ -172,7 +174,7 @@ def switch(width, length=0.5, kit="sky130A"):
 
     def device(kind, total, l):
         count, finger = sizing.fingers(total)
-        return Mos(kind, round(count * finger, 4), l, count, kit)
+        return Mos(kind, round(count * finger, 4), l, count, kit, dummies=False)
 
     driver = max(DRIVER_N, round(width * DRIVER_PER_UM, 2))
     return TGate(device("n", width, length), device("p", width, length),

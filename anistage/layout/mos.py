@@ -47,9 +47,15 @@ def draw_mos(layout, name, mos, labels=True):
     # Diffusion and gates
     # -----------------------------------------------------------------------
     right = count * pitch + sd
-    canvas.box("diff", 0, 0, right, wf)
     gate_x = [sd + index * pitch for index in range(count)]
     strip_x = [index * pitch for index in range(count + 1)]   # left edge of each source/drain strip
+    # A device without dummies keeps their places empty, so that its buses, bar and ring stay where a device
+    # with them has them.
+    outer = () if mos.dummies else (0, count)
+    if mos.dummies:
+        canvas.box("diff", 0, 0, right, wf)
+    else:
+        canvas.box("diff", strip_x[1], 0, strip_x[count - 1] + sd, wf)
 
     def net_of(strip):
         if strip == 0:
@@ -62,6 +68,8 @@ def draw_mos(layout, name, mos, labels=True):
 
     strips = {}
     for strip, x in enumerate(strip_x):
+        if strip in outer:
+            continue
         cut_box = db.Box(x + (sd - r.licon_size) // 2, column.bottom, x + (sd + r.licon_size) // 2, column.top)
         licons = canvas.cuts("licon1", cut_box, r.licon_size, r.licon_space, along="y")
         hull = draw._hull(licons)
@@ -95,8 +103,9 @@ def draw_mos(layout, name, mos, labels=True):
         return db.Box(left.left, y0 - r.m1_mcon_end, right_edge.right, y1 + r.m1_mcon_end)
 
     plates = {"s": [], "d": []}
-    plates["s"].append(dummy_contact(0, below=True))
-    plates[mos.dummy_net].append(dummy_contact(count - 1, below=mos.dummy_net == "s"))
+    if mos.dummies:
+        plates["s"].append(dummy_contact(0, below=True))
+        plates[mos.dummy_net].append(dummy_contact(count - 1, below=mos.dummy_net == "s"))
     bottom_reach = -gap - r.licon_size - r.m1_mcon_end
     top_reach = wf + gap + r.licon_size + r.m1_mcon_end
 
@@ -124,7 +133,7 @@ def draw_mos(layout, name, mos, labels=True):
     canvas.box("poly", *draw.corners(bar))
     for x in active:
         canvas.box("poly", x, -r.poly_ext, x + l, bar.bottom)
-    for gate in (0, count - 1):
+    for gate in (0, count - 1) if mos.dummies else ():
         canvas.box("poly", gate_x[gate], -r.poly_ext, gate_x[gate] + l, wf + r.poly_ext)
 
     cut_row = db.Box(bar.left + r.poly_licon, bar.bottom + r.poly_licon_end, bar.right - r.poly_licon, bar.top - r.poly_licon_end)
