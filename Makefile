@@ -90,7 +90,7 @@ unit: $(VENV)/installed build/gmid/complete
 
 drawn: $(VENV)/installed build/design/mdac15.json layouts netlists
 	$(RUN) -m pytest -q -m drawn
-	$(MAKE) check-layout check-centroid
+	$(MAKE) check-layout check-centroid ctrl-skew
 
 signoff:
 	signoff run $(CONFIG)

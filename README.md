@@ -38,12 +38,21 @@ The stage's own cells are generated as xschem schematics from the sizing result 
 | tgtop | transmission gate of the summing-node switch size with its driver | drawn | 360.4 |
 | tgcm | transmission gate of the CMFB switch size with its driver | drawn | 140.7 |
 | platesw | five tgplate from one bottom plate to vin, out, vrefp, vrefn and vcm | drawn | 1795.7 |
-| ctrl | static CMOS decode of phi2, swap, dp and dm into the eight phase-2 enables and the output short, dp = dm = 1 taken as 0 | not yet | |
+| inv, nand2, nand3, nor2 | the logic gates of ctrl, nfet 1/0.5 um and pfet 2/0.5 um, series devices widened by the input count | drawn | 76.5, 143.2, 210.0, 162.5 |
+| ctrl | static CMOS decode of phi2, swap, dp and dm into the eight phase-2 enables and the output short, dp = dm = 1 taken as 0 | drawn | 3804.0 |
 | caparray | Cs and Cf of both halves and the dummy units, from cap_mim_m3_1 | drawn | 6031.8 |
 | fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb | not yet | |
 | mdac15 | the stage, with the ports of the plan's Section 1.2 | not yet | |
 
-The switches share one parameter set with their schematics (anistage.cells.switch): nfet and pfet of the sized width in the sizing's fingers, and a driver of the larger of 1 um and a sixteenth of the switch width, its pfet twice as wide, at L = 0.5 um.
+The switches share one parameter set with their schematics (anistage.cells.switch): nfet and pfet of the sized width in the sizing's fingers, and a driver of the larger of 1 um and a sixteenth of the switch width, its pfet twice as wide, at L = 0.5 um. The logic gates share theirs in the same way (anistage.cells.gate).
+
+### 2.2 Switch and logic cells
+
+The switch and logic cells are drawn from the same MOS and transmission-gate generators as the primitives, every device inside its own ring. Their devices have no end dummies, because nothing in them is matched, while the primitives and the OTA keep theirs. The places of the dummies stay empty, so that buses, gate bars and rings sit where they sit in a device with them. With dummies, the extracted ctrl held 240 devices for the schematic's 80, and the loop bench at ff_hot took 141 s with the extracted switch cells and ctrl against 21 s on the schematic (ngspice runs of the sign-off deck that ended at 20:42 on 2026-12-21, five at once). The switch and logic cells are also extracted as capacitance alone. Their wiring is short metal in series with switches of hundreds of ohms (the plate switch is sized for about 345 Ω at ss_cold), and their resistance extraction put about 15,000 resistors into ctrl alone, most of them in the tap-ring meshes. Without the dummies and with capacitance alone the loop bench at ff_hot takes 36 s against 16 s on the schematic, and the settle bench at ss_hot 52 s (signoff sim runs that ended at 20:50 and 20:52).
+
+Each logic gate has one column a input, nfet below and pfet above, and every input and y is a vertical met3 strap reaching the top edge. vss and vddd are met2 rails along the rings, which join when gates abut. ctrl places its 23 gates in one row in the schematic's order and routes them in a met2 channel above, where nets that don't overlap share a track, with its ports on met3 at the top edge.
+
+The plate enables of Cs and Cf must change together. `make ctrl-skew` (part of `make test`) extracts ctrl with `signoff extract`, loads each plate enable with the en pins of two tgplate cells and short with one, drives phi2 with the benches' edges, and runs every state of swap and the digit at tt and ss_cold (anistage/measure/skew.py). For each state and phi2 edge it takes each switching enable's delay from phi2 at 50 % and fails when the slowest is more than 10 % later than the fastest, or when an enable switches that should not. The worst spread is 4.58 % at tt and 4.53 % at ss_cold, both on the falling edge of phi2 with swap 0 and digit 0, where f_out follows in 0.962 ns and s_zero in 1.007 ns at tt (`make ctrl-skew`, 2026-12-21 20:52). The nand2 before f_out against the nand3 before s_zero sets the spread.
 
 ### 2.1 Capacitor array
 
