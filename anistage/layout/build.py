@@ -10,7 +10,7 @@ import klayout.db as db
 
 from .. import cells
 from ..budget import sizing
-from . import draw, mim, mos, tech, tgate
+from . import draw, mim, mos, ota, tech, tgate
 
 
 def draw_cell(name, cell, kit="sky130A"):
@@ -24,6 +24,8 @@ def draw_cell(name, cell, kit="sky130A"):
         drawn = tgate.draw_swapsw(library, name, cell)
     elif isinstance(cell, cells.MimArray):
         drawn = mim.draw_caparray(library, name, cell)
+    elif isinstance(cell, ota.Ota):
+        drawn = ota.draw_fdota(library, name, cell)
     else:
         raise TypeError(f"no layout generator for a {type(cell).__name__}")
     box = drawn.cell.bbox()
@@ -32,12 +34,13 @@ def draw_cell(name, cell, kit="sky130A"):
 
 
 def sized(design, kit="sky130A"):
-    """The stage's cells whose parameters come from the sizing: its switches and the capacitor array."""
+    """The stage's cells whose parameters come from the sizing: its switches, the capacitor array and the OTA."""
     capacitors = design["capacitors"]
     units = int(capacitors["units"])
     if units != capacitors["units"]:
         raise cells.ParameterError(f"{capacitors['units']} MiM units a capacitor is not a whole number")
-    return {**cells.switches(design, kit), "caparray": cells.mim_array(units, float(capacitors["unit_side_um"]))}
+    return {**cells.switches(design, kit), "caparray": cells.mim_array(units, float(capacitors["unit_side_um"])),
+            "fdota": ota.Ota(design)}
 
 
 def main(argv=None):
