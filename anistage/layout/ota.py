@@ -203,10 +203,11 @@ def stack(canvas, x, y, top):
 
 def via3(canvas, x, y):
     r = canvas.rules
+    x, y = x - x % 5, y - y % 5
     half = r.via3_size // 2
     canvas.box("via3", x - half, y - half, x + half, y + half)
-    metal3 = half + 90
-    canvas.box("met3", x - metal3, y - metal3, x + metal3, y + metal3)
+    # long enough for met3's least area where the pad stands alone, and no wider than a column
+    canvas.box("met3", x - STRAP // 2, y - 3 * STRAP // 4, x + STRAP // 2, y + 3 * STRAP // 4)
     metal4 = half + max(r.m4_via3, 85)
     canvas.box("met4", x - metal4, y - metal4, x + metal4, y + metal4)
 
@@ -424,6 +425,7 @@ def draw_fdota(library, name, ota, labels=True):
         row = rows_of[-1] if net == "vdda" else rows_of[0]
         trans = dict((id(part), t) for part, t in placed)[id(row)]
         y = (trans * row.ring).center().y
+        y -= y % 5
         straps[net] = canvas.box("met4", -reach, y - SUPPLY // 2, reach, y + SUPPLY // 2)
         via3(canvas, core_columns[net].center().x, y)
 
@@ -435,9 +437,9 @@ def draw_fdota(library, name, ota, labels=True):
     for part, _ in switches:
         for net, y in (("vss", y_vss), ("vddd", y_vddd)):
             _, ring = part.terminal(net)
-            # on the driver's side of the ring, clear of the enable strap above it
+            # on the driver's side of the ring, clear of the enable strap above it and of the ring's corner
             local = part.drawn.terminals[net][1]
-            x = (part.trans * db.Point(local.left + 500, local.center().y)).x
+            x = (part.trans * db.Point(local.left + 1000, local.center().y)).x
             stack(canvas, x, y, "met4")
     vss_top = straps["vss"].top
     for sign in (-1, 1):
