@@ -240,21 +240,15 @@ def capacitor(canvas, units, side, left, bottom):
 # Cell
 # ---------------------------------------------------------------------------
 
-def draw_fdota(library, name, ota, labels=True):
-    canvas = draw.Canvas(library.layout, name, library.kit)
-    r = canvas.rules
-    cell = ota.netlist()
-    found = devices(cell)
+def place_rows(canvas, library, name, found):
+    """The rows of every group placed top to bottom on the axis x = 0, each group at its widest row's width:
+    the groups and [(row, trans)]."""
     groups = plan(found)
-
-    # -----------------------------------------------------------------------
-    # Rows, each group at the width of its widest row
-    # -----------------------------------------------------------------------
     scratch = draw.new_layout()
     widths = [half_width(draw_rows(scratch, "trial", group, found, library.kit)) for group in groups]
     upper, pair_rows, copies, lower = [draw_rows(library.layout, name, group, found, library.kit, width)
                                        for group, width in zip(groups, widths)]
-    placed = []                     # (row, trans)
+    placed = []
 
     def stacked(drawn, top):
         for row in drawn:
@@ -272,11 +266,21 @@ def draw_fdota(library, name, ota, labels=True):
         canvas.place(row.cell, x, trans.disp.y)
         placed.append((row, trans))
     y = min((trans * row.ring).bottom for row, trans in placed[-2:]) - TYPE_GAP
-    core_bottom = stacked(lower, y)
+    stacked(lower, y)
+    return upper, pair_rows, copies, lower, placed
+
+
+def draw_fdota(library, name, ota, labels=True):
+    canvas = draw.Canvas(library.layout, name, library.kit)
+    r = canvas.rules
+    found = devices(ota.netlist())
+
+    upper, pair_rows, copies, lower, placed = place_rows(canvas, library, name, found)
     core = db.Box()
     for row, trans in placed:
         core += trans * row.extent
     canvas.box("hvi", *draw.corners(core))
+    core_bottom = min((trans * row.ring).bottom for row, trans in placed)
 
     # -----------------------------------------------------------------------
     # CMFB: capacitors, channel and switches, below the core

@@ -84,8 +84,9 @@ def block(name, count):
 # ---------------------------------------------------------------------------
 
 def orient(sequence, devices):
-    """(left, right) nets of every finger, turned so that the fewest diffusion breaks are needed and,
-    after that, the fewest drains lie at the end of an island."""
+    """(left, right) nets of every finger, turned so that the fewest diffusion breaks are needed, then the
+    fewest inside one device's fingers, then the breaks farthest from the middle, then the fewest drains at
+    the end of an island. Breaks are pushed outwards so that a mirrored sequence breaks at mirrored places."""
     if not sequence:
         raise RowError("a row needs at least one finger")
     turns = [((devices[name].s, devices[name].d), (devices[name].d, devices[name].s)) for name in sequence]
@@ -93,7 +94,7 @@ def orient(sequence, devices):
     def drain_end(index, net):
         return int(net != devices[sequence[index]].s)
 
-    cost = [{turn: (0, drain_end(0, turns[0][turn][0])) for turn in (0, 1)}]
+    cost = [{turn: (0, 0, 0, drain_end(0, turns[0][turn][0])) for turn in (0, 1)}]
     back = [{}]
     for index in range(1, len(sequence)):
         here, there = {}, {}
@@ -101,20 +102,22 @@ def orient(sequence, devices):
             left, _ = turns[index][turn]
             best = None
             for previous in (0, 1):
-                breaks, ends = cost[-1][previous]
+                breaks, inner, spread, ends = cost[-1][previous]
                 right = turns[index - 1][previous][1]
                 joined = right == left and devices[sequence[index]].w == devices[sequence[index - 1]].w
                 if not joined:
                     breaks += 1
+                    inner += int(sequence[index] == sequence[index - 1])
+                    spread -= abs(2 * index - len(sequence))
                     ends += drain_end(index - 1, right) + drain_end(index, left)
-                if best is None or (breaks, ends) < best[0]:
-                    best = ((breaks, ends), previous)
+                if best is None or (breaks, inner, spread, ends) < best[0]:
+                    best = ((breaks, inner, spread, ends), previous)
             here[turn], there[turn] = best
         cost.append(here)
         back.append(there)
 
-    last = min((0, 1), key=lambda turn: (cost[-1][turn][0], cost[-1][turn][1] + drain_end(len(sequence) - 1,
-                                                                                        turns[-1][turn][1])))
+    last = min((0, 1), key=lambda turn: (*cost[-1][turn][:3], cost[-1][turn][3] + drain_end(len(sequence) - 1,
+                                                                                           turns[-1][turn][1])))
     chosen = [last]
     for index in range(len(sequence) - 1, 0, -1):
         chosen.append(back[index][chosen[-1]])
