@@ -13,8 +13,9 @@ from . import draw, mos, rows, tgate
 STRAP      = tgate.STRAP    # met3 column width
 PITCH      = 700            # met3 column pitch
 WELL_GAP   = 2700           # ring to ring between wells of two nets
+COPY_GAP   = 12000          # between the two bias copies of the input pair, for the columns between them
 TYPE_GAP   = 1400           # ring to ring between nfets and pfets
-CORRIDOR   = 7000           # from the axis to the inner edge of the CMFB capacitors
+CORRIDOR   = 9000           # from the axis to the inner edge of the CMFB capacitors
 CAP_GAP    = 1200           # between two capacitors of one row
 CAP_CLEAR  = 1340           # capm to unrelated met3, from Magic's rules
 SUPPLY     = 1600           # met4 supply strap
@@ -51,6 +52,7 @@ class RowPlan:
     bars: tuple        # (side, gate net)
     bulk: str
     centre: tuple = None
+    guard: str = None
 
 
 @dataclasses.dataclass
@@ -94,19 +96,20 @@ def plan(found):
     cascodes = block("MRPK") + block("MCNK") + pair("MPK") + block("MFPK") + block("MBCP")
     tail = block("MRT") + block("MTAIL") + block("MFT")
     upper = [
-        RowPlan("mps", tuple(sources), ("topp", "topn"), ("vdda", "rps", "cns", "fps"), (("above", "vbp"),), "vdda",
-                ("MPSp", "MPSn")),
-        RowPlan("mpk", tuple(cascodes), ("topp", "topn", "rps", "cns", "fps", "vdda"),
-                ("outp", "outn", "vbp", "vcasn", "vbn", "vcasp"), (("above", "vcasp"),), "vdda", ("MPKp", "MPKn")),
+        RowPlan("mps", tuple(sources), ("~vdda", "topp", "topn", "~vdda"), ("vdda", "rps", "cns", "fps"),
+                (("above", "vbp"),), "vdda", ("MPSp", "MPSn")),
+        RowPlan("mpk", tuple(cascodes), ("~vdda", "topp", "topn", "vdda", "rps", "cns", "fps"),
+                ("~vdda", "outp", "outn", "~vdda", "vbp", "vcasn", "vbn", "vcasp"), (("above", "vcasp"),), "vdda",
+                ("MPKp", "MPKn")),
         RowPlan("mtail", tuple(tail), ("tail",), ("vdda", "rt", "ft"), (("above", "vbtail"),), "vdda", ("MTAIL",)),
     ]
 
     first, second = split(count("MINp"), 2)
     pair_rows = [
         RowPlan("in1", tuple(pair("MIN", first)), ("foldp", "foldn"), ("tail",),
-                (("above", "inp"), ("below", "inn")), "tail"),
+                (("above", "inp"), ("below", "inn")), "tail", guard="tail"),
         RowPlan("in2", tuple(pair("MIN", second, first="n")), ("foldn", "foldp"), ("tail",),
-                (("above", "inn"), ("below", "inp")), "tail"),
+                (("above", "inn"), ("below", "inp")), "tail", guard="tail"),
     ]
     copies = [
         RowPlan("ri", tuple(block("MRI")), ("vbtail",), ("rt",), (("above", "vcmi"),), "rt"),
@@ -118,8 +121,8 @@ def plan(found):
     nsrc = block("MRNS", low) + pair("MNC") + (pair("MNS") if "MNSp" in found else []) + block("MRNS", high)
     lower = [
         RowPlan("bias", tuple(sinks), ("vbtail", "vcasp", "ibias", "vbp"), ("vss",), (("above", "ibias"),), "vss"),
-        RowPlan("mnc", tuple(nsrc), ("foldp", "foldn", "rn"), ("vss",), (("above", "cmfb"), ("below", "vbn")), "vss",
-                ("MNCp", "MNCn")),
+        RowPlan("mnc", tuple(nsrc), ("~vss", "foldp", "foldn", "~vss", "rn"), ("vss",),
+                (("above", "cmfb"), ("below", "vbn")), "vss", ("MNCp", "MNCn")),
     ]
     for index, share in enumerate(split(count("MNKp"), 4)):
         order = ("p", "n") if index % 2 == 0 else ("n", "p")
@@ -139,7 +142,7 @@ def plan(found):
 
 def draw_rows(layout, prefix, plans, found, kit, half_width=0):
     return [rows.draw_row(layout, f"{prefix}_{row.name}", list(row.sequence), found, row.above, row.below,
-                          dict(row.bars), row.bulk, kit, half_width, row.centre) for row in plans]
+                          dict(row.bars), row.bulk, kit, half_width, row.centre, row.guard) for row in plans]
 
 
 def half_width(drawn):
@@ -167,25 +170,32 @@ class Columns:
         self.placed.append(Column(net, x, bottom, top))
         return self.canvas.box("met3", x - STRAP // 2, bottom, x + STRAP // 2, top)
 
-    def find(self, net, low, high, bottom, top, mirror=None):
-        """The free x nearest the middle of low..high, and with mirror given, also free for it at -x."""
+    def find(self, net, low, high, bottom, top, keep_out=0):
+        """The free x nearest the middle of low..high and at least keep_out from the axis."""
         middle = (low + high) // 2
         steps = range(0, max(high - low, 0) // 2 + 100, 100)
         for step in steps:
             for x in (middle - step, middle + step):
                 x -= x % 5
-                if not low <= x <= high or not self.free(net, x, bottom, top):
-                    continue
-                if mirror and (x == 0 or not self.free(mirror, -x, bottom, top)):
-                    continue
-                return x
+                if low <= x <= high and abs(x) >= keep_out and self.free(net, x, bottom, top):
+                    return x
         raise OtaError(f"no room for a column of {net} between x = {low} and {high} nm")
 
 
-def landing_range(boxes):
-    low = max(box.left for box in boxes) + STRAP
-    high = min(box.right for box in boxes) - STRAP
-    return low, high
+def reaches(box, x):
+    return box.left + STRAP <= x <= box.right - STRAP
+
+
+def _connected(net, columns, boxes):
+    """Refuse a net whose columns do not all meet through the buses that they land on."""
+    groups = [{index} for index in range(len(columns))]
+    for box in boxes:
+        landed = {index for index, column in enumerate(columns)
+                  if reaches(box, column.center().x) and column.bottom <= box.bottom and box.top <= column.top}
+        joined = [group for group in groups if group & landed]
+        groups = [group for group in groups if not group & landed] + [set().union(*joined)] if joined else groups
+    if len(groups) > 1:
+        raise OtaError(f"the columns of {net} do not meet on a bus")
 
 
 # ---------------------------------------------------------------------------
@@ -261,7 +271,7 @@ def place_rows(canvas, library, name, found):
     y = stacked(upper, 0) - WELL_GAP
     y = stacked(pair_rows, y) - WELL_GAP
     left, right = copies
-    for row, x in ((left, -WELL_GAP // 2 - left.ring.right), (right, WELL_GAP // 2 - right.ring.left)):
+    for row, x in ((left, -COPY_GAP // 2 - left.ring.right), (right, COPY_GAP // 2 - right.ring.left)):
         trans = db.Trans(x, y - row.ring.top)
         canvas.place(row.cell, x, trans.disp.y)
         placed.append((row, trans))
@@ -382,43 +392,62 @@ def draw_fdota(library, name, ota, labels=True):
         boxes[net].append(db.Box(-CORRIDOR + CAP_CLEAR + STRAP, channel[net].bottom,
                                  CORRIDOR - CAP_CLEAR - STRAP, channel[net].top))
     width = mos.ring_width(r)
-
-    def extent_of(net):
-        shapes = list(boxes.get(net, []))
-        low, high = landing_range(shapes) if shapes else (-10 ** 9, 10 ** 9)
-        bottom = min([box.bottom for box in shapes] + [ring.bottom for ring in ties.get(net, [])])
-        top = max([box.top for box in shapes] + [ring.bottom + width for ring in ties.get(net, [])])
-        for ring in ties.get(net, []):
-            low, high = max(low, ring.left + 1500), min(high, ring.right - 1500)
-        return low, high, bottom, top
-
+    core_top = max((trans * row.ring).top for row, trans in placed)
+    targets = {net: list(shapes) for net, shapes in boxes.items()}
+    # a ring is tied where a column crosses its bottom side, clear of the corners
+    for net, rings in ties.items():
+        targets.setdefault(net, []).extend(db.Box(ring.left + 1500 - STRAP, ring.bottom, ring.right - 1500 + STRAP,
+                                                  ring.bottom + width) for ring in rings)
     core_columns = {}
-    nets = sorted(set(boxes) | set(ties), key=lambda net: (extent_of(net)[1] - extent_of(net)[0], net))
-    paired = {first: second for first, second in PAIRS}
-    skip = set(paired.values())
-    for net in nets:
-        if net in skip:
-            continue
-        low, high, bottom, top = extent_of(net)
-        if net in paired:
-            other = paired[net]
-            low_n, high_n, bottom_n, top_n = extent_of(other)
-            low, high = max(low, -high_n), min(high, -low_n)
-            bottom, top = min(bottom, bottom_n), max(top, top_n)
-            x = columns.find(net, low, min(high, -200), bottom, top, mirror=other)
-            core_columns[other] = columns.add(other, -x, bottom, top)
-        else:
+
+    def serve(net, x, bottom, top):
+        column = columns.add(net, x, bottom, top)
+        core_columns.setdefault(net, []).append(column)
+        served = [box for box in targets[net] if reaches(box, x) and bottom <= box.bottom and box.top <= top]
+        for box in served:
+            if box.height() == width:
+                stack(canvas, x, box.center().y, "met3")
+            else:
+                drop(canvas, x, box)
+        return served
+
+    # pairs mirrored in the middle, each half on its own side, then a supply column either side as a shield
+    lanes = iter(range(PITCH // 2, 10 ** 9, PITCH))
+    for first, second in PAIRS:
+        x = next(lanes)
+        shared = targets[first] + targets[second]
+        bottom, top = min(box.bottom for box in shared), max(box.top for box in shared)
+        for net, sign in ((first, -1), (second, 1)):
+            missed = [box for box in targets[net] if not reaches(box, sign * x)]
+            if missed or not columns.free(net, sign * x, bottom, top):
+                raise OtaError(f"the lane of {net} at x = {sign * x} nm is blocked")
+            serve(net, sign * x, bottom, top)
+    core = min((trans * row.ring).bottom for row, trans in placed), core_top
+    for net in ("vss", "vdda"):
+        x = next(lanes)
+        for sign in (-1, 1):
+            if not columns.free(net, sign * x, *core):
+                raise OtaError(f"the lane of {net} at x = {sign * x} nm is blocked")
+            serve(net, sign * x, *core)
+    keep_out = next(lanes) - PITCH // 2
+
+    # every other net on as few columns as reach all its buses, narrowest first
+    def narrowness(net):
+        return min(box.width() for box in targets[net])
+
+    for net in sorted(set(targets) - set(core_columns), key=lambda net: (narrowness(net), net)):
+        pending = list(targets[net])
+        while pending:
+            pending.sort(key=lambda box: (box.width(), box.bottom))
+            low, high = pending[0].left + STRAP, pending[0].right - STRAP
+            wider = [box for box in targets[net] if box.left + STRAP <= low and high <= box.right - STRAP]
+            bottom, top = min(box.bottom for box in wider), max(box.top for box in wider)
             # a column that only meets one bus still carries a whole pin
             top = max(top, bottom + 3 * STRAP)
-            x = columns.find(net, low, high, bottom, top)
-        core_columns[net] = columns.add(net, x, bottom, top)
-
-    for net, column in core_columns.items():
-        x = column.center().x
-        for box in boxes.get(net, []):
-            drop(canvas, x, box)
-        for ring in ties.get(net, []):
-            stack(canvas, x, ring.bottom + width // 2, "met3")
+            x = columns.find(net, low, high, bottom, top, keep_out=keep_out)
+            served = serve(net, x, bottom, top)
+            pending = [box for box in pending if box not in served]
+        _connected(net, core_columns[net], targets[net])
 
     # -----------------------------------------------------------------------
     # Supplies on met4
@@ -431,7 +460,8 @@ def draw_fdota(library, name, ota, labels=True):
         y = (trans * row.ring).center().y
         y -= y % 5
         straps[net] = canvas.box("met4", -reach, y - SUPPLY // 2, reach, y + SUPPLY // 2)
-        via3(canvas, core_columns[net].center().x, y)
+        for column in core_columns[net]:
+            via3(canvas, column.center().x, y)
 
     _, vss_ring = switches[0][0].terminal("vss")
     _, vddd_ring = switches[0][0].terminal("vddd")
@@ -455,7 +485,7 @@ def draw_fdota(library, name, ota, labels=True):
     # -----------------------------------------------------------------------
     terminals = {}
     for net in CORE_PINS:
-        column = core_columns[net]
+        column = core_columns[net][0]
         terminals[net] = ("met3", db.Box(column.left, column.top - 2 * STRAP, column.right, column.top))
     for net in EDGE_PINS:
         box = channel[net]

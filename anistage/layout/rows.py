@@ -12,6 +12,8 @@ BUS      = mos.BUS
 BUS_STEP = mos.BUS + 140    # met2 bus pitch: width and spacing
 BREAK    = 600              # between diffusion islands
 CLEAR    = mos.CLEAR
+SHIELD   = "~"
+GUARD_SPACE = 300
 
 
 class RowError(ValueError):
@@ -142,12 +144,16 @@ def islands(sequence, devices):
 # Row
 # ---------------------------------------------------------------------------
 
-def draw_row(layout, name, sequence, devices, above, below, bars, bulk, kit="sky130A", half_width=0, centre=None):
+def draw_row(layout, name, sequence, devices, above, below, bars, bulk, kit="sky130A", half_width=0, centre=None,
+             guard=None):
     """A row of fingers, left to right as sequence names them, with a dummy at each end.
 
-    above and below list the met2 buses of the source and drain nets from the diffusion outwards; bars maps
+    above and below list the met2 buses of the source and drain nets from the diffusion outwards, where a
+    name led by SHIELD is a bus of that net that no strip reaches, drawn to give a pair's buses like
+    neighbours; bars maps
     'above' and 'below' to the gate net whose poly bar lies beyond them. The fingers of the devices in centre
     (default every one) are centred on x = 0, and the ring's outer edge is at least half_width nm from it.
+    A guard net gets a met2 bus beyond each bar, so that a bar sees the same net outside it in every row.
     """
     canvas = draw.Canvas(layout, name, kit)
     r = canvas.rules
@@ -159,12 +165,12 @@ def draw_row(layout, name, sequence, devices, above, below, bars, bulk, kit="sky
     for device in set(sequence):
         part = devices[device]
         for net in (part.d, part.s):
-            if (net in above) == (net in below):
+            if (net in above) == (net in below) or (above + below).count(net) > 1:
                 raise RowError(f"{name}: net {net} of {device} needs a bus above or below, and one only")
         if part.g not in bars.values():
             raise RowError(f"{name}: gate {part.g} of {device} has no bar")
-    side_of = {net: ("above", index) for index, net in enumerate(above)}
-    side_of.update({net: ("below", index) for index, net in enumerate(below)})
+    side_of = {net: ("above", index) for index, net in enumerate(above) if not net.startswith(SHIELD)}
+    side_of.update({net: ("below", index) for index, net in enumerate(below) if not net.startswith(SHIELD)})
     gate_side = {net: side for side, net in bars.items()}
 
     sd = mos.strip_width(r)
@@ -216,18 +222,21 @@ def draw_row(layout, name, sequence, devices, above, below, bars, bulk, kit="sky
     reach = half_width - mos.ring_width(r) - CLEAR
     x_lo = min(diffs[0].left, -reach)
     x_hi = max(diffs[-1].right, reach)
-    buses = {}
+    buses, shields = {}, []
     for index, net in enumerate(above):
         y = top_reach + r.m1_space + index * BUS_STEP
-        buses[net] = db.Box(x_lo, y, x_hi, y + BUS)
+        box = db.Box(x_lo, y, x_hi, y + BUS)
+        shields.append((net[len(SHIELD):], box)) if net.startswith(SHIELD) else buses.update({net: box})
     for index, net in enumerate(below):
         y = bottom_reach - r.m1_space - index * BUS_STEP
-        buses[net] = db.Box(x_lo, y - BUS, x_hi, y)
+        box = db.Box(x_lo, y - BUS, x_hi, y)
+        shields.append((net[len(SHIELD):], box)) if net.startswith(SHIELD) else buses.update({net: box})
     landing = r.via2_size // 2 + max(r.via2_end, r.m3_via2)
     lift = tech.snap(r.m2_space + landing - r.poly_licon_end - r.licon_size // 2)
     pad = r.licon_size + 2 * r.poly_licon_end
-    high = max([box.top for net, box in buses.items() if net in above] + [top_reach])
-    low = min([box.bottom for net, box in buses.items() if net in below] + [bottom_reach])
+    every = list(buses.values()) + [box for _, box in shields]
+    high = max([box.top for box in every if box.bottom > 0] + [top_reach])
+    low = min([box.bottom for box in every if box.top < 0] + [bottom_reach])
     bar_y = {"above": (high + lift, high + lift + pad), "below": (low - lift - pad, low - lift)}
 
     # -----------------------------------------------------------------------
@@ -274,6 +283,8 @@ def draw_row(layout, name, sequence, devices, above, below, bars, bulk, kit="sky
     # Gates and their bars
     # -----------------------------------------------------------------------
     terminals = {net: [box] for net, box in buses.items()}
+    for net, box in shields:
+        terminals.setdefault(net, []).append(box)
     for side, net in bars.items():
         own = [finger for finger in fingers if finger.device and gate_side[devices[finger.device].g] == side]
         if not own:
@@ -296,7 +307,11 @@ def draw_row(layout, name, sequence, devices, above, below, bars, bulk, kit="sky
         metal = canvas.box("met1", centre.x - half, centre.y - BUS // 2, centre.x + half, centre.y + BUS // 2)
         via = canvas.via1(metal)
         terminals.setdefault(net, []).append(canvas.box("met2", x_lo, via.bottom, x_hi, via.top))
-    for box in buses.values():
+        if guard:
+            # clear of a via2 landing on the bar, which stands out of the bar's met2
+            y = via.top + GUARD_SPACE if side == "above" else via.bottom - GUARD_SPACE - BUS
+            terminals.setdefault(guard, []).append(canvas.box("met2", x_lo, y, x_hi, y + BUS))
+    for box in every:
         canvas.box("met2", *draw.corners(box))
 
     # -----------------------------------------------------------------------
