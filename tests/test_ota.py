@@ -196,3 +196,38 @@ def test_design_without_cmfb_refused(design, tmp_path):
     path = tmp_path / "broken.json"
     path.write_text(json.dumps(broken))
     assert build.main(["--gds", str(tmp_path), "--design", str(path), "fdota"]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Shields and guards
+# ---------------------------------------------------------------------------
+
+def small_row(above, guard=None):
+    found = {"a": device("a", "x", "vss"), "b": device("b", "y", "vss")}
+    layout = draw.new_layout()
+    row = rows.draw_row(layout, "row", ["a", "a", "b", "b"], found, above, ("vss",), {"above": "g"}, "vss",
+                        guard=guard)
+    vias = db.Region(row.cell.begin_shapes_rec(layout.layer(*rows.tech.layer("via"))))
+    return layout, row, vias
+
+
+def test_shield_bus_reaches_no_strip():
+    _, row, vias = small_row(("~vss", "x", "y", "~vss"))
+    source, *shields = row.terminals["vss"]
+    assert len(shields) == 2
+    assert not (vias & db.Region(source)).is_empty()
+    for shield in shields:
+        assert (vias & db.Region(shield)).is_empty()
+    assert shields[0].top < row.terminals["x"][0].bottom and shields[1].bottom > row.terminals["y"][0].top
+
+
+def test_guard_lies_beyond_the_bar():
+    _, row, _ = small_row(("x", "y"), guard="vss")
+    bar = row.terminals["g"][0]
+    guard = row.terminals["vss"][-1]
+    assert guard.bottom - bar.top == rows.GUARD_SPACE
+
+
+def test_strip_net_given_two_buses_refused():
+    with pytest.raises(rows.RowError, match="net vss of a needs a bus above or below, and one only"):
+        small_row(("x", "y", "vss"))

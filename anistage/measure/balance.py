@@ -1,0 +1,86 @@
+# ---------------------------------------------------------------------------
+# balance.py  Wiring capacitance of the OTA's paired nets, extracted
+# ---------------------------------------------------------------------------
+
+import argparse
+import collections
+import sys
+from pathlib import Path
+
+from .extracted import ExtractedError, _number
+
+PAIRS = (("outp", "outn"), ("foldp", "foldn"), ("inp", "inn"))
+LIMIT = 2.0     # percent of the pair's mean
+
+
+def net_of(node):
+    """The net of a node of Magic's resistance network, which it names NET__NODE."""
+    return node.split("__", 1)[0]
+
+
+def read(path, cell="fdota"):
+    """Wiring capacitance in F of every net of one subcircuit: the sum of its capacitors to other nets."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractedError(f"{path}: no extracted netlist")
+    wiring = collections.defaultdict(float)
+    inside = found = False
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        words = raw.split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = found = len(words) > 1 and words[1] == cell
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not head.startswith("c"):
+            continue
+        if len(words) != 4:
+            raise ExtractedError(f"{path}: line {number}: a capacitor needs two nodes and a value: {raw.strip()}")
+        one, other = net_of(words[1]), net_of(words[2])
+        value = _number(words[3], number)
+        if one != other:
+            wiring[one] += value
+            wiring[other] += value
+    if not found:
+        raise ExtractedError(f"{path}: no subcircuit {cell}")
+    if not wiring:
+        raise ExtractedError(f"{path}: {cell} holds no wiring capacitor")
+    return dict(wiring)
+
+
+def mismatch(wiring, first, second):
+    """(first - second) over their mean, in percent."""
+    missing = [net for net in (first, second) if wiring.get(net, 0.0) <= 0.0]
+    if missing:
+        raise ExtractedError(f"no wiring capacitance on {', '.join(missing)}")
+    one, other = wiring[first], wiring[second]
+    return 200.0 * (one - other) / (one + other)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m anistage.measure.balance")
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--cell", default="fdota")
+    parser.add_argument("--limit", type=float, default=LIMIT, help="largest mismatch of a pair, percent")
+    args = parser.parse_args(argv)
+    try:
+        wiring = read(args.netlist, args.cell)
+        found = [(first, second, mismatch(wiring, first, second)) for first, second in PAIRS]
+    except ExtractedError as error:
+        print(error, file=sys.stderr)
+        return 2
+    status = 0
+    for first, second, percent in found:
+        verdict = "pass" if abs(percent) <= args.limit else "FAIL"
+        status = status if verdict == "pass" else 1
+        print(f"{verdict}  {first:6s} {wiring[first] * 1e15:9.2f} fF  {second:6s} {wiring[second] * 1e15:9.2f} fF"
+              f"  {percent:+6.2f} %")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
