@@ -22,8 +22,8 @@ SUPPLY     = 1600           # met4 supply strap
 EDGE       = 2000           # from the outermost ring to the side supply straps
 PAIRS      = (("foldp", "foldn"), ("outp", "outn"), ("topp", "topn"), ("inp", "inn"))
 CHANNEL    = ("rbp", "rtp", "rbn", "rtn", "vcmo", "vbn", "sensep", "sensen", "phi1", "phi2", "cmfb")
-CORE_PINS  = ("inp", "inn", "outp", "outn", "ibias", "vcmi", "cmfb")
-EDGE_PINS  = ("vcmo", "sensep", "sensen", "phi1", "phi2")
+CORE_PINS  = ("inp", "inn", "outp", "outn", "ibias", "vcmi")
+EDGE_PINS  = ("vcmo", "sensep", "sensen", "phi1", "phi2", "cmfb")
 
 
 class OtaError(ValueError):
@@ -286,10 +286,10 @@ def draw_fdota(library, name, ota, labels=True):
     found = devices(ota.netlist())
 
     upper, pair_rows, copies, lower, placed = place_rows(canvas, library, name, found)
-    core = db.Box()
+    core_area = db.Box()
     for row, trans in placed:
-        core += trans * row.extent
-    canvas.box("hvi", *draw.corners(core))
+        core_area += trans * row.extent
+    canvas.box("hvi", *draw.corners(core_area))
     core_bottom = min((trans * row.ring).bottom for row, trans in placed)
 
     # -----------------------------------------------------------------------
@@ -449,6 +449,19 @@ def draw_fdota(library, name, ota, labels=True):
             pending = [box for box in pending if box not in served]
         _connected(net, core_columns[net], targets[net])
 
+    # ports carried up to the top edge where their lane is free, else raised onto met4 where they stop
+    raised = {}
+    for net in CORE_PINS:
+        column = core_columns[net][0]
+        x = column.center().x
+        if columns.free(net, x, column.top, core_area.top):
+            core_columns[net][0] = columns.add(net, x, column.bottom, core_area.top)
+        else:
+            y = column.top - STRAP
+            y -= y % 5
+            via3(canvas, x, y)
+            raised[net] = canvas.box("met4", x - STRAP, y - STRAP, x + STRAP, y + STRAP)
+
     # -----------------------------------------------------------------------
     # Supplies on met4
     # -----------------------------------------------------------------------
@@ -487,6 +500,10 @@ def draw_fdota(library, name, ota, labels=True):
     for net in CORE_PINS:
         column = core_columns[net][0]
         terminals[net] = ("met3", db.Box(column.left, column.top - 2 * STRAP, column.right, column.top))
+        if net in raised:
+            terminals[net] = ("met4", raised[net])
+            if any(raised[net].overlaps(strap) for strap in straps.values()):
+                raise OtaError(f"the met4 pin of {net} lands on a supply strap")
     for net in EDGE_PINS:
         box = channel[net]
         terminals[net] = ("met2", db.Box(box.left, box.bottom, box.left + 2 * STRAP, box.top))
