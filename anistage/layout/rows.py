@@ -162,7 +162,7 @@ def draw_row(layout, name, sequence, devices, above, below, bars, bulk, kit="sky
         raise RowError(f"{name} mixes nfets and pfets")
     kind = kinds.pop()
     n_type = kind == "n"
-    for device in set(sequence):
+    for device in sorted(set(sequence)):
         part = devices[device]
         for net in (part.d, part.s):
             if (net in above) == (net in below) or (above + below).count(net) > 1:
