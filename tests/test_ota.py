@@ -231,3 +231,20 @@ def test_guard_lies_beyond_the_bar():
 def test_strip_net_given_two_buses_refused():
     with pytest.raises(rows.RowError, match="net vss of a needs a bus above or below, and one only"):
         small_row(("x", "y", "vss"))
+
+
+# ---------------------------------------------------------------------------
+# CMFB
+# ---------------------------------------------------------------------------
+
+def test_cmfb_units_and_switches_as_the_design_sizes_them(drawn, design):
+    _, layout = drawn
+    top = layout.top_cell()
+    capm = db.Region(top.begin_shapes_rec(layout.layer(*rows.tech.layer("capm"))))
+    cmfb = design["cmfb"]
+    side = round(cmfb["unit_side_um"] * 1000)
+    assert capm.count() == 2 * (cmfb["sense_units"] + cmfb["refresh_units"])
+    assert {(box.bbox().width(), box.bbox().height()) for box in capm.each()} == {(side, side)}
+    switches = [instance for instance in top.each_inst() if instance.cell.name == "tgcm"]
+    assert len(switches) == 8
+    assert sorted(instance.trans.is_mirror() for instance in switches) == [False] * 4 + [True] * 4

@@ -21,6 +21,8 @@ CAP_CLEAR  = 1340           # capm to unrelated met3, from Magic's rules
 SUPPLY     = 1600           # met4 supply strap
 EDGE       = 2000           # from the outermost ring to the side supply straps
 PAIRS      = (("foldp", "foldn"), ("outp", "outn"), ("topp", "topn"), ("inp", "inn"))
+CAPACITORS = ("CS", "CR")                   # from the axis outwards
+SWITCHES   = ("xs2", "xr2", "xr1", "xs1")     # from the axis outwards
 CHANNEL    = ("rbp", "rtp", "rbn", "rtn", "vcmo", "vbn", "sensep", "sensen", "phi1", "phi2", "cmfb")
 CORE_PINS  = ("inp", "inn", "outp", "outn", "ibias", "vcmi")
 EDGE_PINS  = ("vcmo", "sensep", "sensen", "phi1", "phi2", "cmfb")
@@ -222,10 +224,6 @@ def via3(canvas, x, y):
     canvas.box("met4", x - metal4, y - metal4, x + metal4, y + metal4)
 
 
-def drop(canvas, x, box):
-    return tgate.drop(canvas, x, box)
-
-
 # ---------------------------------------------------------------------------
 # CMFB capacitors
 # ---------------------------------------------------------------------------
@@ -283,7 +281,8 @@ def place_rows(canvas, library, name, found):
 def draw_fdota(library, name, ota, labels=True):
     canvas = draw.Canvas(library.layout, name, library.kit)
     r = canvas.rules
-    found = devices(ota.netlist())
+    netlist = ota.netlist()
+    found = devices(netlist)
 
     upper, pair_rows, copies, lower, placed = place_rows(canvas, library, name, found)
     core_area = db.Box()
@@ -295,27 +294,29 @@ def draw_fdota(library, name, ota, labels=True):
     # -----------------------------------------------------------------------
     # CMFB: capacitors, channel and switches, below the core
     # -----------------------------------------------------------------------
-    cmfb = ota.design["cmfb"]
-    side = round(float(cmfb["unit_side_um"]) * 1000)
-    sense, refresh = int(cmfb["sense_units"]), int(cmfb["refresh_units"])
+    mims = {instance.name: instance for instance in netlist.instances if instance.symbol == circuits.MIM}
+    gates = {instance.name: instance.pins for instance in netlist.instances if instance.symbol == "tgcm.sym"}
+    names = {f"{stem}{half}" for half in "pn" for stem in CAPACITORS}
+    if set(mims) != names or set(gates) != {f"{stem}{half}" for half in "pn" for stem in SWITCHES}:
+        raise OtaError(f"the CMFB draws {', '.join(sorted(names))} and the switches "
+                       f"{', '.join(SWITCHES)} of each half, not {', '.join(sorted(set(mims) | set(gates)))}")
+    side = round(float(next(iter(mims.values())).params["W"]) * 1000)
     plate_height = side + 2 * r.capm_met3
     cap_bottom = core_bottom - 1500 - plate_height
     caps = {}
     for half, sign in (("p", -1), ("n", 1)):
         x = CORRIDOR
-        for capacitor_name, units, top_net, bottom_net in (("CS", sense, "cmfb", f"sense{half}"),
-                                                           ("CR", refresh, f"rt{half}", f"rb{half}")):
+        for stem in CAPACITORS:
+            mim = mims[f"{stem}{half}"]
+            units = int(mim.params["MF"])
             width = units * side + (units - 1) * CAP_GAP + 2 * r.capm_met3
             start = x if sign > 0 else -x - width
             plate, top = capacitor(canvas, units, side, start, cap_bottom)
-            caps[f"{capacitor_name}{half}"] = (plate, top, top_net, bottom_net)
+            caps[mim.name] = (plate, top, mim.pins["c0"], mim.pins["c1"])
             x += width + 2 * CAP_CLEAR
 
     gate = tgate.draw_tgate(library, "tgcm", ota.gate(library.kit))
     step = gate.ring.width()
-    order = ("xs2", "xr2", "xr1", "xs1")
-    pins = {"xr1": ("vcmo", "rb", "phi1"), "xr2": ("vbn", "rt", "phi1"), "xs1": ("sense", "rb", "phi2"),
-            "xs2": ("cmfb", "rt", "phi2")}
     pad_y = cap_bottom - CAP_CLEAR - 2 * STRAP
     channel_top = pad_y - 600
     channel = {}
@@ -326,14 +327,13 @@ def draw_fdota(library, name, ota, labels=True):
     gate_top = channel_bottom - 800
     switches = []
     for half, sign in (("p", -1), ("n", 1)):
-        for index, instance in enumerate(order):
+        for index, instance in enumerate(SWITCHES):
             if sign < 0:
                 trans = db.Trans(-(index + 1) * step - gate.ring.left, gate_top - gate.extent.top)
             else:
                 trans = db.Trans(db.Trans.M90, index * step + gate.ring.right, gate_top - gate.extent.top)
             canvas.cell.insert(db.CellInstArray(gate.cell.cell_index(), trans))
-            a, b, en = pins[instance]
-            nets = {"a": a if a in ("vcmo", "vbn", "cmfb") else f"{a}{half}", "b": f"{b}{half}", "en": en}
+            nets = {pin: gates[f"{instance}{half}"][pin] for pin in ("a", "b", "en")}
             switches.append((tgate.Placed(gate, trans), nets))
     extent = db.Box()
     for part, _ in switches:
@@ -354,20 +354,20 @@ def draw_fdota(library, name, ota, labels=True):
             x = strap.center().x
             bus = channel[net]
             columns.add(net, x, strap.bottom, bus.top)
-            drop(canvas, x, bus)
+            tgate.drop(canvas, x, bus)
 
     # capacitor plates down to their channel bus
     for plate, top, top_net, bottom_net in caps.values():
         bus = channel[bottom_net]
         x = columns.find(bottom_net, plate.left + STRAP, plate.right - STRAP, bus.bottom, plate.bottom)
         columns.add(bottom_net, x, bus.bottom, plate.bottom + STRAP)
-        drop(canvas, x, bus)
+        tgate.drop(canvas, x, bus)
         bus = channel[top_net]
         x = columns.find(top_net, top.left + STRAP, top.right - STRAP, bus.bottom, pad_y + STRAP)
         canvas.box("met4", x - STRAP // 2, pad_y - STRAP // 2, x + STRAP // 2, top.bottom + STRAP)
         via3(canvas, x, pad_y)
         columns.add(top_net, x, bus.bottom, pad_y + STRAP // 2)
-        drop(canvas, x, bus)
+        tgate.drop(canvas, x, bus)
 
     # -----------------------------------------------------------------------
     # Core columns
@@ -408,7 +408,7 @@ def draw_fdota(library, name, ota, labels=True):
             if box.height() == width:
                 stack(canvas, x, box.center().y, "met3")
             else:
-                drop(canvas, x, box)
+                tgate.drop(canvas, x, box)
         return served
 
     # pairs mirrored in the middle, each half on its own side, then a supply column either side as a shield

@@ -77,10 +77,6 @@ def interleave(first, second, count, run=2):
     return left + [swap[name] for name in reversed(left)]
 
 
-def block(name, count):
-    return [name] * count
-
-
 # ---------------------------------------------------------------------------
 # Orientation
 # ---------------------------------------------------------------------------
