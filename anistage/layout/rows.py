@@ -8,12 +8,12 @@ import klayout.db as db
 
 from . import draw, mos, tech
 
-BUS      = mos.BUS
-BUS_STEP = mos.BUS + 140    # met2 bus pitch: width and spacing
-BREAK    = 600              # between diffusion islands
-CLEAR    = mos.CLEAR
-SHIELD   = "~"
-GUARD_SPACE = 300
+BUS         = mos.BUS
+BUS_STEP    = mos.BUS + 140    # met2 bus pitch, width and spacing
+BREAK       = 600              # between diffusion islands
+CLEAR       = mos.CLEAR
+SHIELD      = "~"              # leads the name of a bus that no strip reaches
+GUARD_SPACE = 300              # from a bar's met2 to its guard bus
 
 
 class RowError(ValueError):
@@ -64,7 +64,8 @@ class Row:
 # ---------------------------------------------------------------------------
 
 def interleave(first, second, count, run=2):
-    """2 count fingers of two devices in runs, the right half the left half reversed with the devices swapped.
+    """count fingers of each of two devices in runs, the right half the left half reversed with the devices
+    swapped.
 
     The first run is cut to one finger for an odd count, so that every run meeting another is whole.
     """
@@ -325,7 +326,11 @@ def draw_row(layout, name, sequence, devices, above, below, bars, bulk, kit="sky
 
 
 def ring(canvas, inner, n_type):
-    """A closed tap ring around inner, with its implant, and the well of a pfet row: (outer, extent)."""
+    """A closed tap ring around inner, with its implant, and the well of a pfet row: (outer, extent).
+
+    It is drawn as draw_mos draws its own ring. That code is left where it is, because a planted fault
+    of the guard-ring check patches those lines.
+    """
     r = canvas.rules
     width = mos.ring_width(r)
     outer = inner.enlarged(width, width)
