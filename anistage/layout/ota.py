@@ -13,7 +13,6 @@ from . import draw, mos, rows, tgate
 STRAP      = tgate.STRAP    # met3 column width
 PITCH      = 700            # met3 column pitch
 WELL_GAP   = 2700           # ring to ring between wells of two nets
-COPY_GAP   = 12000          # between the two bias copies of the input pair, for the columns between them
 TYPE_GAP   = 1400           # ring to ring between nfets and pfets
 CORRIDOR   = 9000           # from the axis to the inner edge of the CMFB capacitors
 CAP_GAP    = 1200           # between two capacitors of one row
@@ -249,8 +248,8 @@ def capacitor(canvas, units, side, left, bottom):
 # ---------------------------------------------------------------------------
 
 def place_rows(canvas, library, name, found):
-    """The rows of every group placed top to bottom on the axis x = 0, each group at its widest row's width:
-    the groups and [(row, trans)]."""
+    """The rows of every group placed top to bottom on the axis x = 0, each group at its widest row's width,
+    and the input pair's copies to its right: the groups and [(row, trans)]."""
     groups = plan(found)
     scratch = draw.new_layout()
     widths = [half_width(draw_rows(scratch, "trial", group, found, library.kit)) for group in groups]
@@ -266,14 +265,16 @@ def place_rows(canvas, library, name, found):
             top = (trans * row.ring).bottom
         return top
 
-    y = stacked(upper, 0) - WELL_GAP
-    y = stacked(pair_rows, y) - WELL_GAP
-    left, right = copies
-    for row, x in ((left, -COPY_GAP // 2 - left.ring.right), (right, COPY_GAP // 2 - right.ring.left)):
-        trans = db.Trans(x, y - row.ring.top)
-        canvas.place(row.cell, x, trans.disp.y)
+    top = stacked(upper, 0) - WELL_GAP
+    stacked(pair_rows, top)
+    # the copies of the input pair stand beside it, each in its own well, their tops level with its top
+    x = max((trans * row.ring).right for row, trans in placed[-len(pair_rows):]) + WELL_GAP
+    for row in copies:
+        trans = db.Trans(x - row.ring.left, top - row.ring.top)
+        canvas.place(row.cell, trans.disp.x, trans.disp.y)
         placed.append((row, trans))
-    y = min((trans * row.ring).bottom for row, trans in placed[-2:]) - TYPE_GAP
+        x = (trans * row.ring).right + WELL_GAP
+    y = min((trans * row.ring).bottom for row, trans in placed[len(upper):]) - TYPE_GAP
     stacked(lower, y)
     return upper, pair_rows, copies, lower, placed
 
