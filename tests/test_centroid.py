@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from anistage.checks import centroid
+from anistage.checks import centroid, gds
 
 
 def _load_cases():
@@ -232,7 +232,7 @@ def test_common_centroid_cancels_linear_gradients(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_missing_gds_is_an_error(tmp_path):
-    with pytest.raises(centroid.MissingGds, match="absent.gds: no such file"):
+    with pytest.raises(gds.MissingGds, match="absent.gds: no such file"):
         centroid.check(tmp_path / "absent.gds")
 
 
@@ -240,7 +240,7 @@ def test_missing_gds_is_an_error(tmp_path):
                          ids=["garbled", "text", "truncated"])
 def test_unreadable_gds_is_an_error(tmp_path, writer):
     path = writer(tmp_path)
-    with pytest.raises(centroid.UnreadableGds, match=path.name):
+    with pytest.raises(gds.UnreadableGds, match=path.name):
         centroid.check(path)
 
 
@@ -251,9 +251,9 @@ def test_layout_without_capm_is_an_error(tmp_path):
 
 def test_top_cell_must_be_found_and_single(tmp_path):
     path = cases.two_tops(tmp_path)
-    with pytest.raises(centroid.TopCellError, match="several top cells"):
+    with pytest.raises(gds.TopCellError, match="several top cells"):
         centroid.check(path)
-    with pytest.raises(centroid.TopCellError, match="no cell named nocell"):
+    with pytest.raises(gds.TopCellError, match="no cell named nocell"):
         centroid.check(path, top="nocell")
     assert "Csp has no unit" in centroid.check(path, top="first")
 

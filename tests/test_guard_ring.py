@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from anistage.checks import guard_ring
+from anistage.checks import gds, guard_ring
 from anistage.layout import mos, tech
 
 
@@ -68,7 +68,7 @@ def test_only_the_unringed_transistor_is_reported(tmp_path, bare_first):
 # ---------------------------------------------------------------------------
 
 def test_missing_gds_is_an_error(tmp_path):
-    with pytest.raises(guard_ring.MissingGds, match="absent.gds: no such file"):
+    with pytest.raises(gds.MissingGds, match="absent.gds: no such file"):
         guard_ring.check(tmp_path / "absent.gds")
 
 
@@ -76,7 +76,7 @@ def test_missing_gds_is_an_error(tmp_path):
                          ids=["garbled", "cif_text", "truncated"])
 def test_unreadable_gds_is_an_error(tmp_path, writer):
     path = writer(tmp_path)
-    with pytest.raises(guard_ring.UnreadableGds, match=path.name):
+    with pytest.raises(gds.UnreadableGds, match=path.name):
         guard_ring.check(path)
 
 
@@ -87,9 +87,9 @@ def test_layout_without_thick_oxide_transistor_is_an_error(tmp_path):
 
 def test_top_cell_must_be_found_and_single(tmp_path):
     path = cases.two_tops(tmp_path)
-    with pytest.raises(guard_ring.TopCellError, match="several top cells"):
+    with pytest.raises(gds.TopCellError, match="several top cells"):
         guard_ring.check(path)
-    with pytest.raises(guard_ring.TopCellError, match="no cell named nocell"):
+    with pytest.raises(gds.TopCellError, match="no cell named nocell"):
         guard_ring.check(path, top="nocell")
     assert guard_ring.check(path, top="top_p") == []
 

@@ -11,11 +11,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from anistage.checks.gds import GdsError, load
 from anistage.layout import tech
 
 PASS, FAIL, ERROR = 0, 1, 2
-
-GDS_HEADER = b"\x00\x06\x00\x02"     # HEADER record: 6 bytes, type 00, 2-byte integer
 
 # capacitor: (top net, bottom net)
 CAPACITORS = {
@@ -42,18 +41,6 @@ GRADIENTS = {
 
 
 class CentroidError(RuntimeError):
-    pass
-
-
-class MissingGds(CentroidError):
-    pass
-
-
-class UnreadableGds(CentroidError):
-    pass
-
-
-class TopCellError(CentroidError):
     pass
 
 
@@ -99,44 +86,6 @@ class Survey:
 # ---------------------------------------------------------------------------
 # Reading the layout
 # ---------------------------------------------------------------------------
-
-def load(path, top=None):
-    """The layout of a GDS file and the cell to check in it."""
-    path = Path(path)
-    if not path.exists():
-        raise MissingGds(f"{path}: no such file")
-    if not path.is_file():
-        raise MissingGds(f"{path}: not a file")
-
-    # KLayout reads CIF, DXF and other formats by content, so the GDSII header is checked first.
-    try:
-        with path.open("rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise UnreadableGds(f"{path}: can't be read ({error.strerror})") from None
-    if head != GDS_HEADER:
-        raise UnreadableGds(f"{path}: not a GDSII stream, as it does not start with a HEADER record")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        message = str(error).split(", in file:")[0].removesuffix(" in Layout.read")
-        raise UnreadableGds(f"{path}: unreadable GDS ({message})") from None
-
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise TopCellError(f"{path}: no cell named {top}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise TopCellError(f"{path}: the layout holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise TopCellError(f"{path}: several top cells ({names}), so one must be named with --top")
-    return layout, tops[0]
-
 
 def labels(layout, cell):
     """[(metal, text, point)] of the port labels in the cell itself, on each metal's label and pin layers."""
@@ -387,7 +336,7 @@ def report(path, top=None, output=None, errors=None):
     output, errors = output or sys.stdout, errors or sys.stderr
     try:
         found = survey(path, top)
-    except (CentroidError, tech.KitError) as error:
+    except (CentroidError, GdsError, tech.KitError) as error:
         print(error, file=errors)
         return ERROR
 

@@ -932,21 +932,21 @@ def noise_bench(design, cells):
 # ---------------------------------------------------------------------------
 
 CAPMATCH_HZ = 1e6
-PLATES = {"s_p": "csp", "f_p": "cfp", "s_n": "csn", "f_n": "cfn"}
+CAPACITORS = {"s_p": "csp", "f_p": "cfp", "s_n": "csn", "f_n": "cfn"}
 
 
 def capmatch_bench(design, cells):
     """Each capacitor of the array alone, from the AC current into its bottom plate with both top plates driven."""
-    instances = [circuits.sub("xcap", cells["caparray"], {**{net: net for net in ("topp", "topn", *PLATES.values())},
-                                                           "vss": "0"})]
+    nets = {net: net for net in ("topp", "topn", *CAPACITORS.values())}
+    instances = [circuits.sub("xcap", cells["caparray"], {**nets, "vss": "0"})]
     instances += [source("Vtopp", "topp", "0", "dc 0 ac 1"), source("Vtopn", "topn", "0", "dc 0 ac 1")]
-    instances += [source(f"V{net}", net, "0", "dc 0") for net in PLATES.values()]
+    instances += [source(f"V{net}", net, "0", "dc 0") for net in CAPACITORS.values()]
     lines = [".control", "set num_threads=1", f"ac lin 1 {CAPMATCH_HZ:g} {CAPMATCH_HZ:g}"]
-    for name, net in PLATES.items():
+    for name, net in CAPACITORS.items():
         lines.append(f"let c{name}_ff = 1e15*mag(i(v{net}))/(2*pi*{CAPMATCH_HZ:g})")
     for half in ("p", "n"):
         lines.append(f"let dc_{half}_pct = 100*(cs_{half}_ff - cf_{half}_ff)/cf_{half}_ff")
-    lines += [f"print {' '.join(f'c{name}_ff' for name in PLATES)} dc_p_pct dc_n_pct", ".endc"]
+    lines += [f"print {' '.join(f'c{name}_ff' for name in CAPACITORS)} dc_p_pct dc_n_pct", ".endc"]
     return Cell("capmatch", "Capacitance of Cs and Cf of both halves", [], instances, "\n".join(lines))
 
 
