@@ -9,7 +9,7 @@ RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/
 CONFIG := signoff/mdac15.toml
 
 .PHONY: all build test unit drawn tables sizing design predictions schematics layouts netlists views check-layout signoff clean \
-        check-centroid residue-check ctrl-skew
+        check-centroid residue-check ctrl-skew merged
 
 all: $(VENV)/installed
 	$(MAKE) build
@@ -28,7 +28,7 @@ $(VENV)/installed: pyproject.toml
 # Build: everything up to views
 # ---------------------------------------------------------------------------
 
-build: tables sizing schematics netlists layouts views
+build: tables sizing schematics netlists layouts views merged
 
 tables: build/gmid/complete
 
@@ -68,6 +68,16 @@ layouts: | $(VENV)/installed
 views: layouts
 	$(RUN) -m anistage.layout.lef --out build/lef build/gds/*.gds
 
+# Magic's extraction of the switch and logic cells, each set of parallel fingers made one device, which the
+# benches simulate in place of one device a finger
+MERGED := tgplate tgtop tgcm platesw ctrl inv nand2 nand3 nor2
+
+# The configuration names these files as the cells' extraction, so Magic's own is taken with a copy that does not.
+merged: layouts netlists
+	sed '/^extracted /d' $(CONFIG) > build/extract.toml
+	signoff extract build/extract.toml $(MERGED)
+	$(RUN) -m anistage.layout.merge --out build/merged $(MERGED:%=build/extracted/%.spice)
+
 # ---------------------------------------------------------------------------
 # Checks and sign-off
 # ---------------------------------------------------------------------------
@@ -96,9 +106,8 @@ signoff:
 	signoff run $(CONFIG)
 
 # Delays of ctrl's extracted plate enables from phi2, under their tgplate loads, at tt and ss_cold
-ctrl-skew: layouts netlists
-	signoff extract $(CONFIG) ctrl
-	$(RUN) -m anistage.measure.skew --netlist build/extracted/ctrl.spice --load build/netlist/tgplate.spice \
+ctrl-skew: merged
+	$(RUN) -m anistage.measure.skew --netlist build/merged/ctrl.spice --load build/netlist/tgplate.spice \
 		--corner tt --corner ss_cold --out build/skew
 
 # The residue fit on a copy of the stage whose Cs has one more unit than its Cf, so that dC is 1/units to first order

@@ -810,6 +810,22 @@ run of 19:47 (1.085 mA), the first to take the drawn array's wiring.
      - 8
      - Built.
 
+   * - R33
+     - With the switch and logic cells drawn, every bench of the stage
+       simulates their extraction. Each finger is a device of its own, each
+       end dummy a device more, and the resistance extraction of the tap
+       rings put about 15,000 resistors into ctrl: the loop bench at ff_hot
+       took 141 s against 21 s on the schematic.
+     - Serious
+     - The switch and logic devices are drawn without end dummies, which
+       nothing in them needs, and these cells are extracted as capacitance
+       alone. The loop bench at ff_hot then takes 36 s against 16 s.
+     - CI's time.
+     - 7, 12
+     - Built. The OTA's extraction has 72,783 resistors and about 400
+       device fingers, so fdota is drawn but not yet listed
+       (anistage:layout:ota).
+
 -------------
 7. References
 -------------

@@ -41,7 +41,7 @@ The stage's own cells are generated as xschem schematics from the sizing result 
 | inv, nand2, nand3, nor2 | the logic gates of ctrl, nfet 1/0.5 um and pfet 2/0.5 um, series devices widened by the input count | drawn | 76.5, 143.2, 210.0, 162.5 |
 | ctrl | static CMOS decode of phi2, swap, dp and dm into the eight phase-2 enables and the output short, dp = dm = 1 taken as 0 | drawn | 3804.0 |
 | caparray | Cs and Cf of both halves and the dummy units, from cap_mim_m3_1 | drawn | 6031.8 |
-| fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb | not yet | |
+| fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb | drawn, not listed | 29759 |
 | mdac15 | the stage, with the ports of the plan's Section 1.2 | not yet | |
 
 The switches share one parameter set with their schematics (anistage.cells.switch): nfet and pfet of the sized width in the sizing's fingers, and a driver of the larger of 1 um and a sixteenth of the switch width, its pfet twice as wide, at L = 0.5 um. The logic gates share theirs in the same way (anistage.cells.gate).
@@ -53,6 +53,8 @@ The switch and logic cells are drawn from the same MOS and transmission-gate gen
 Each logic gate has one column a input, nfet below and pfet above, and every input and y is a vertical met3 strap reaching the top edge. vss and vddd are met2 rails along the rings, which join when gates abut. ctrl places its 23 gates in one row in the schematic's order and routes them in a met2 channel above, where nets that don't overlap share a track, with its ports on met3 at the top edge.
 
 The plate enables of Cs and Cf must change together. `make ctrl-skew` (part of `make test`) extracts ctrl with `signoff extract`, loads each plate enable with the en pins of two tgplate cells and short with one, drives phi2 with the benches' edges, and runs every state of swap and the digit at tt and ss_cold (anistage/measure/skew.py). For each state and phi2 edge it takes each switching enable's delay from phi2 at 50 % and fails when the slowest is more than 10 % later than the fastest, or when an enable switches that should not. The worst spread is 4.58 % at tt and 4.53 % at ss_cold, both on the falling edge of phi2 with swap 0 and digit 0, where f_out follows in 0.962 ns and s_zero in 1.007 ns at tt (`make ctrl-skew`, 2026-12-21 20:52). The nand2 before f_out against the nand3 before s_zero sets the spread.
+
+fdota is drawn by anistage/layout/ota.py and rows.py in interleaved rows, each in its own ring with a dummy at each end: the input pair in two rows with the halves swapped between them, the other groups as mirrored pairs of the two halves, the bias slices at the ends of the rows that they copy, and the CMFB's capacitors and tgcm switches below. It passes drc, lvs, pex and lef and the guard-ring check (signoff run of 2026-12-21 at 21:14 with fdota listed, `--only drc,lvs,pex,lef`), and its extracted wiring on outp and outn, foldp and foldn, and inp and inn agrees within 0.21 % between the halves (`python -m anistage.measure.balance` on the extraction of 21:15). It is not listed in signoff/mdac15.toml yet, because every bench of the stage would then simulate its extraction, about 400 device fingers and 72,783 resistors, and its extracted figures have not been held against the schematic.
 
 ### 2.1 Capacitor array
 
