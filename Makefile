@@ -76,7 +76,7 @@ MERGED := tgplate tgtop tgcm platesw ctrl inv nand2 nand3 nor2
 merged: layouts netlists
 	sed '/^extracted /d' $(CONFIG) > build/extract.toml
 	signoff extract build/extract.toml $(MERGED)
-	$(RUN) -m anistage.layout.merge --out build/merged $(MERGED:%=build/extracted/%.spice)
+	$(RUN) -m anistage.layout.merge --out build/merged --schematics build/netlist $(MERGED:%=build/extracted/%.spice)
 
 # ---------------------------------------------------------------------------
 # Checks and sign-off

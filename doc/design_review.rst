@@ -819,7 +819,10 @@ run of 19:47 (1.085 mA), the first to take the drawn array's wiring.
      - Serious
      - The switch and logic devices are drawn without end dummies, which
        nothing in them needs, and these cells are extracted as capacitance
-       alone. The loop bench at ff_hot then takes 36 s against 16 s.
+       alone. The loop bench at ff_hot then takes 36 s against 16 s. The
+       benches simulate Magic's extraction with each set of parallel fingers
+       made one device (make merged), which takes 19 s and gives the same
+       figures to six digits.
      - CI's time.
      - 7, 12
      - Built. The OTA's extraction has 72,783 resistors and about 400

@@ -63,5 +63,43 @@ def test_missing_cell_or_end_or_devices_refused():
 
 
 def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
-    assert merge.main(["--out", str(tmp_path / "out"), str(tmp_path / "tgplate.spice")]) == 1
+    assert merge.main(["--out", str(tmp_path / "out"), "--schematics", str(tmp_path),
+                       str(tmp_path / "tgplate.spice")]) == 1
     assert "no such netlist" in capsys.readouterr().err
+
+
+SCHEMATIC = """.subckt pair a b en vddd vss
+xone a b en vddd vss gate
+.ends
+.subckt gate a b en vddd vss
+XMN a en b vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=9.54 nf=1
++ mult=3 m=3
+XMP a enb b vddd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=9.54 nf=1 mult=1 m=1
+.ends
+"""
+
+EXTRACTED = """* pair, extracted by Magic
+.subckt pair a b en vddd vss
+X0 a en b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=2 ps=20 w=9.54 l=0.5
+X1 b en a vss sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=20 as=1 ps=10 w=9.54 l=0.5
+X2 a en b vss sky130_fd_pr__nfet_g5v0d10v5 ad=3 pd=30 as=1 ps=10 w=9.54 l=0.5
+X3 a xone_enb b vddd sky130_fd_pr__pfet_g5v0d10v5 ad=1 pd=10 as=1 ps=10 w=9.54 l=0.5
+Cw0 a xone_enb 1e-15
+.ends pair
+"""
+
+
+def test_devices_keep_their_schematic_paths_in_wrappers():
+    lines = merge.merge(EXTRACTED, "pair", SCHEMATIC).splitlines()
+    assert lines[1] == ".subckt pair__xone a en b vss xone_enb vddd"
+    assert [line.split()[0] for line in lines[2:4]] == ["xmn", "xmp"]
+    assert lines[2].endswith("mult=3 m=3")
+    assert lines[5] == ".subckt pair a b en vddd vss"
+    assert lines[6] == "xone a en b vss xone_enb vddd pair__xone"
+    assert lines[7] == "Cw0 a xone_enb 1e-15"
+
+
+@pytest.mark.parametrize("old, new", [("mult=3 m=3", "mult=2 m=2"), ("XMN a en b vss", "XMN a en b vddd")])
+def test_a_device_the_schematic_lacks_is_refused(old, new):
+    with pytest.raises(merge.MergeError, match="match 0 devices of the schematic"):
+        merge.merge(EXTRACTED, "pair", SCHEMATIC.replace(old, new))

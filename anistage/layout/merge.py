@@ -36,9 +36,75 @@ def _device(words, number):
     return (d, g, s, b, model, params["w"], params["l"]), areas
 
 
-def merge(text, cell):
+# ---------------------------------------------------------------------------
+# Schematic names
+# ---------------------------------------------------------------------------
+
+def _subcircuits(text):
+    """{name: (ports, [words of each line])} of a netlist, continued lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found, current = {}, None
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = found.setdefault(words[1], (words[2:], []))
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current is not None:
+            current[1].append(words)
+    return found
+
+
+def schematic_devices(text, cell):
+    """{key: [path]} of every transistor of cell in a schematic netlist, flattened as the extraction names
+    nets (x1/n becomes x1_n), each path the instance names down to the device (x1, xmn)."""
+    subcircuits = _subcircuits(text)
+    if cell not in subcircuits:
+        raise MergeError(f"the schematic has no subcircuit {cell}")
+    found = {}
+
+    def walk(name, nets, path):
+        ports, lines = subcircuits[name]
+        local = dict(zip(ports, nets))
+
+        def net(word):
+            return local.get(word, "_".join([*path, word]))
+
+        for words in lines:
+            if words[0][0] not in "Xx":
+                continue
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) > 4 and "fet" in plain[4]:
+                params = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+                d, g, s, b = (net(word) for word in plain[:4])
+                d, s = sorted((d, s))
+                key = (d, g, s, b, plain[4], float(params["w"]), float(params["l"]), int(params.get("m", 1)))
+                found.setdefault(key, []).append((*path, words[0].lower()))
+            elif plain[-1] in subcircuits:
+                walk(plain[-1], [net(word) for word in plain[:-1]], [*path, words[0].lower()])
+
+    walk(cell, subcircuits[cell][0], [])
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Merging
+# ---------------------------------------------------------------------------
+
+def merge(text, cell, schematic=None):
     """The subcircuit cell of an extracted netlist with every set of fingers that share their four nets, model
-    and size made one device of that many, m and mult both, with the mean of their diffusion areas."""
+    and size made one device of that many, m and mult both, with the mean of their diffusion areas.
+
+    With the schematic's netlist, each device takes the name of the schematic device that it is, so that a
+    bench can reach it by its schematic path.
+    """
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]), None)
     if start is None:
@@ -62,27 +128,76 @@ def merge(text, cell):
     if not groups:
         raise MergeError(f"subcircuit {cell} holds no transistor")
 
-    merged = []
+    names = schematic_devices(schematic, cell) if schematic is not None else None
+    tree = {}      # path of instances: [(leaf name, nets, rest of the line)]
     for index, ((d, g, s, b, model, w, l), members) in enumerate(groups.items()):
         count = len(members)
         ad, as_, pd, ps = (sum(areas[column] for areas in members) / count for column in range(4))
-        merged.append(f"X{index} {d} {g} {s} {b} {model} w={w} l={l} ad={ad:.6g} as={as_:.6g} pd={pd:.6g} "
-                      f"ps={ps:.6g} mult={count} m={count}")
-    return "\n".join([HEADER.format(cell=cell), lines[start], *merged, *others, lines[end], ""])
+        path = (f"X{index}",)
+        if names is not None:
+            matches = names.get((d, g, s, b, model, float(w), float(l), count), [])
+            if len(matches) != 1:
+                raise MergeError(f"{count} fingers of {model} {w}/{l} on {d} {g} {s} {b} match "
+                                 f"{len(matches)} devices of the schematic, not one")
+            path = matches[0]
+        rest = f"{model} w={w} l={l} ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g} mult={count} m={count}"
+        tree.setdefault(path[:-1], []).append((path[-1], (d, g, s, b), rest))
+    return "\n".join([HEADER.format(cell=cell), *_wrappers(cell, tree), lines[start], *_body(cell, tree, ()),
+                      *others, lines[end], ""])
+
+
+def _nets(tree, path):
+    """The nets that the devices at and below path use, in order of first use."""
+    found = []
+    for inner, devices in sorted(tree.items()):
+        if inner[:len(path)] == path:
+            for _, nets, _ in devices:
+                for net in nets:
+                    if net not in found:
+                        found.append(net)
+    return found
+
+
+def _children(tree, path):
+    return sorted({inner[:len(path) + 1] for inner in tree if len(inner) > len(path) and inner[:len(path)] == path})
+
+
+def _body(cell, tree, path):
+    """A level's own devices, then one instance of a wrapper for each instance below it."""
+    lines = [f"{name} {' '.join(nets)} {rest}" for name, nets, rest in tree.get(path, [])]
+    for child in _children(tree, path):
+        lines.append(f"{child[-1]} {' '.join(_nets(tree, child))} {_wrapper_name(cell, child)}")
+    return lines
+
+
+def _wrapper_name(cell, path):
+    return "__".join([cell, *path])
+
+
+def _wrappers(cell, tree):
+    """A subcircuit for each schematic instance inside the cell, so that each device keeps its schematic path
+    (xswfp.xout.xmn) in a bench, deepest first."""
+    paths = sorted({inner[:depth] for inner in tree for depth in range(1, len(inner) + 1)}, key=len, reverse=True)
+    lines = []
+    for path in paths:
+        lines += [f".subckt {_wrapper_name(cell, path)} {' '.join(_nets(tree, path))}", *_body(cell, tree, path),
+                  ".ends"]
+    return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m anistage.layout.merge")
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--schematics", type=Path, required=True, help="folder of the schematic netlists")
     parser.add_argument("netlists", nargs="+", type=Path, help="build/extracted/CELL.spice")
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     for path in args.netlists:
         cell = path.stem
         try:
-            text = merge(path.read_text(), cell)
-        except FileNotFoundError:
-            print(f"merge: {path}: no such netlist", file=sys.stderr)
+            text = merge(path.read_text(), cell, (args.schematics / path.name).read_text())
+        except FileNotFoundError as error:
+            print(f"merge: {error.filename}: no such netlist", file=sys.stderr)
             return 1
         except MergeError as error:
             print(f"merge: {path}: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ Two commands are the whole set-up. Both create the Python environment in .venv o
 | `make` | builds everything up to views (`make build`), then runs sign-off once |
 | `make test` | runs pytest and the project's own layout checks, the guard ring on every built cell and the common centroid of the capacitor array |
 
-`make test` is `make unit`, the tests that read only the gm/ID tables, and `make drawn`, the tests and checks that read the sized layouts and netlists, which it builds from the design file first. `make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts` and `make views`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are not part of `make build` or CI, and each figure of theirs in this file names its run.
+`make test` is `make unit`, the tests that read only the gm/ID tables, and `make drawn`, the tests and checks that read the sized layouts and netlists, which it builds from the design file first. `make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts`, `make views` and `make merged`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are not part of `make build` or CI, and each figure of theirs in this file names its run.
 
 The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
 
@@ -48,7 +48,7 @@ The switches share one parameter set with their schematics (anistage.cells.switc
 
 ### 2.2 Switch and logic cells
 
-The switch and logic cells are drawn from the same MOS and transmission-gate generators as the primitives, every device inside its own ring. Their devices have no end dummies, because nothing in them is matched, while the primitives and the OTA keep theirs. The places of the dummies stay empty, so that buses, gate bars and rings sit where they sit in a device with them. With dummies, the extracted ctrl held 240 devices for the schematic's 80, and the loop bench at ff_hot took 141 s with the extracted switch cells and ctrl against 21 s on the schematic (ngspice runs of the sign-off deck that ended at 20:42 on 2026-12-21, five at once). The switch and logic cells are also extracted as capacitance alone. Their wiring is short metal in series with switches of hundreds of ohms (the plate switch is sized for about 345 Ω at ss_cold), and their resistance extraction put about 15,000 resistors into ctrl alone, most of them in the tap-ring meshes. Without the dummies and with capacitance alone the loop bench at ff_hot takes 36 s against 16 s on the schematic, and the settle bench at ss_hot 52 s (signoff sim runs that ended at 20:50 and 20:52).
+The switch and logic cells are drawn from the same MOS and transmission-gate generators as the primitives, every device inside its own ring. Their devices have no end dummies, because nothing in them is matched, while the primitives and the OTA keep theirs. The places of the dummies stay empty, so that buses, gate bars and rings sit where they sit in a device with them. With dummies, the extracted ctrl held 240 devices for the schematic's 80, and the loop bench at ff_hot took 141 s with the extracted switch cells and ctrl against 21 s on the schematic (ngspice runs of the sign-off deck that ended at 20:42 on 2026-12-21, five at once). The switch and logic cells are also extracted as capacitance alone. Their wiring is short metal in series with switches of hundreds of ohms (the plate switch is sized for about 345 Ω at ss_cold), and their resistance extraction put about 15,000 resistors into ctrl alone, most of them in the tap-ring meshes. Without the dummies and with capacitance alone the loop bench at ff_hot takes 36 s against 16 s on the schematic, and the settle bench at ss_hot 52 s (signoff sim runs that ended at 20:50 and 20:52). Each finger is still a device of its own in Magic's netlist, where the schematic has one device of m fingers. `make merged` (part of `make build`) therefore takes Magic's extraction of these cells and makes each set of fingers that share their four nets, model and size one device with m and mult of their count and the mean of their diffusion areas (anistage/layout/merge.py), and the configuration names these netlists as the cells' extraction. They hold every capacitor of Magic's, and sign-off's lvs and pex pass on them. The loop bench at ff_hot then takes 19 s and gives the same gain, crossover and margins to six digits as the netlist of one device a finger (signoff sim that ended at 21:37).
 
 Each logic gate has one column a input, nfet below and pfet above, and every input and y is a vertical met3 strap reaching the top edge. vss and vddd are met2 rails along the rings, which join when gates abut. ctrl places its 23 gates in one row in the schematic's order and routes them in a met2 channel above, where nets that don't overlap share a track, with its ports on met3 at the top edge.
 
