@@ -24,7 +24,7 @@ class Library:
         key = ("mos", mos)
         if key not in self.drawn:
             name = f"{mos.kind}fet_w{mos.finger_w:g}_l{mos.l:g}_f{mos.fingers}".replace(".", "p")
-            name += "" if mos.dummies else "_bare"
+            name += "" if mos.dummies else "_plain"
             self.drawn[key] = mos_layout.draw_mos(self.layout, name, mos, labels=False)
         return self.drawn[key]
 

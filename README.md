@@ -44,11 +44,13 @@ The stage's own cells are generated as xschem schematics from the sizing result 
 | fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb | drawn, not listed | 29759 |
 | mdac15 | the stage, with the ports of the plan's Section 1.2 | not yet | |
 
+Sign-off's drawn checks took 25 s of drc, 7 s of lvs, 8 s of pex and 2 s of lef on all 14 drawn cells together in the signoff run of 21:04, and the planted fault cs_unit_missing was caught by lvs there (XCSP0 of 360 um² in the schematic against 324 um² in the layout). With fdota listed as well (the run of 21:14) they took 38, 17, 67 and 4 s.
+
 The switches share one parameter set with their schematics (anistage.cells.switch): nfet and pfet of the sized width in the sizing's fingers, and a driver of the larger of 1 um and a sixteenth of the switch width, its pfet twice as wide, at L = 0.5 um. The logic gates share theirs in the same way (anistage.cells.gate).
 
 ### 2.2 Switch and logic cells
 
-The switch and logic cells are drawn from the same MOS and transmission-gate generators as the primitives, every device inside its own ring. Their devices have no end dummies, because nothing in them is matched, while the primitives and the OTA keep theirs. The places of the dummies stay empty, so that buses, gate bars and rings sit where they sit in a device with them. With dummies, the extracted ctrl held 240 devices for the schematic's 80, and the loop bench at ff_hot took 141 s with the extracted switch cells and ctrl against 21 s on the schematic (ngspice runs of the sign-off deck that ended at 20:42 on 2026-12-21, five at once). The switch and logic cells are also extracted as capacitance alone. Their wiring is short metal in series with switches of hundreds of ohms (the plate switch is sized for about 345 Ω at ss_cold), and their resistance extraction put about 15,000 resistors into ctrl alone, most of them in the tap-ring meshes. Without the dummies and with capacitance alone the loop bench at ff_hot takes 36 s against 16 s on the schematic, and the settle bench at ss_hot 52 s (signoff sim runs that ended at 20:50 and 20:52). Each finger is still a device of its own in Magic's netlist, where the schematic has one device of m fingers. `make merged` (part of `make build`) therefore takes Magic's extraction of these cells and makes each set of fingers that share their four nets, model and size one device with m and mult of their count and the mean of their diffusion areas (anistage/layout/merge.py), and the configuration names these netlists as the cells' extraction. They hold every capacitor of Magic's, and sign-off's lvs and pex pass on them. The loop bench at ff_hot then takes 19 s and gives the same gain, crossover and margins to six digits as the netlist of one device a finger (signoff sim that ended at 21:37).
+The switch and logic cells are drawn from the same MOS and transmission-gate generators as the primitives, every device inside its own ring. Their devices have no end dummies, because nothing in them is matched, while the primitives and the OTA keep theirs. The places of the dummies stay empty, so that buses, gate bars and rings sit where they sit in a device with them. With dummies, the extracted ctrl held 240 devices for the schematic's 80, and the loop bench at ff_hot took 141 s with the extracted switch cells and ctrl against 21 s on the schematic (ngspice runs of the sign-off deck that ended at 20:42 on 2026-12-21, five at once). The switch and logic cells are also extracted as capacitance alone. Their wiring is short metal in series with switches of hundreds of ohms (the plate switch is sized for about 345 Ω at ss_cold), and their resistance extraction put about 15,000 resistors into ctrl alone, most of them in the tap-ring meshes. Without the dummies and with capacitance alone the loop bench at ff_hot takes 36 s against 16 s on the schematic, and the settle bench at ss_hot 52 s (signoff sim runs that ended at 20:50 and 20:52). Each finger is still a device of its own in Magic's netlist, where the schematic has one device of m fingers. `make merged` (part of `make build`) therefore takes Magic's extraction of these cells and makes each set of fingers that share their four nets, model and size one device with m and mult of their count and the mean of their diffusion areas (anistage/layout/merge.py), and the configuration names these netlists as the cells' extraction. Each merged device takes the name of the schematic device that it is, inside a subcircuit for each schematic instance of the cell, so that the noise bench reaches the switches' devices by the paths it uses on the schematic. Without that, every noise run failed on the renamed devices (signoff run of 21:04). They hold every capacitor of Magic's, and sign-off's lvs and pex pass on them. The loop bench at ff_hot then takes 19 s and gives the same gain, crossover and margins to six digits as the netlist of one device a finger (signoff sim that ended at 21:37).
 
 Each logic gate has one column a input, nfet below and pfet above, and every input and y is a vertical met3 strap reaching the top edge. vss and vddd are met2 rails along the rings, which join when gates abut. ctrl places its 23 gates in one row in the schematic's order and routes them in a met2 channel above, where nets that don't overlap share a track, with its ports on met3 at the top edge.
 
