@@ -756,9 +756,11 @@ run of 19:47 (1.085 mA), the first to take the drawn array's wiring.
        the order of the array.
      - The capmatch bench over 30 samples at tt against the budget's σ(δC).
      - 6
-     - Built. 0.0283 and 0.0367 % on the schematic, 0.0412 and 0.0318 % on
-       the extracted array, against 0.0350 % (signoff sim runs of 19:50),
-       each within the ±26 % of a 30-sample estimate.
+     - Built for caparray. 0.0283 and 0.0367 % on the schematic, 0.0412
+       and 0.0318 % on the extracted array, against 0.0350 % (signoff sim
+       runs of 19:50), each within the ±26 % of a 30-sample estimate. The
+       CMFB capacitors of fdota are still one instance of m units each, so
+       anistage:miss:mim_mismatch_mult stays for them.
    * - R28
      - An odd unit count can't put Cs and Cf of a half on one centroid in
        mirrored pairs: a 9-unit array leaves them 1.1 and 3.2 um apart.

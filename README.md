@@ -64,7 +64,7 @@ caparray holds the four capacitors of the stage, Cs and Cf of each half, as squa
 
 Every unit is drawn alike. The bottom plate (met3 around the capm) has a met3 tab into the channel to its left, where a via2 lands it on one of three met2 tracks (vss, Cs and Cf of the column's half). The top plate of each active unit joins the met4 strap of its column through a column of via3. The straps of half p run up to a met4 bus above the array and those of half n down to one below, and every strap ends halfway across the gap past the last core row, so that each active unit sees the same strap. The bottom-plate tracks of half p leave at the top, under their own summing node's bus, and those of half n at the bottom, so that no wiring of one half's summing node crosses the other half's plates. Each dummy ties its capm to its own plate through one via3 on the capm, one beside it and a met4 link, and its plate goes to the vss track. Ports are labelled on the buses, topp and topn on met4 and csp, cfp, csn, cfn and vss on met3. The cell holds no transistor and no substrate tap, and its parasitics are extracted as capacitance alone.
 
-The schematic draws one cap_mim_m3_1 instance a unit, the dummies with both plates on vss, so that Monte Carlo draws one mismatch sample a unit. The bench capmatch holds caparray alone, drives both summing nodes with 1 V of AC at 1 MHz and reads each capacitor from the current into its bottom plate. Its figures over 30 fixed-seed samples at tt are compared with the budget's σ(δC) below. A 30-sample estimate of σ lies within about ±26 % of the true value at 95 %, and every figure does. Before this change a capacitor of m units drew one sample for all its units, and its σ was √m too large.
+The schematic draws one cap_mim_m3_1 instance a unit, the dummies with both plates on vss, so that Monte Carlo draws one mismatch sample a unit. The bench capmatch holds caparray alone, drives both summing nodes with 1 V of AC at 1 MHz and reads each capacitor from the current into its bottom plate. Its figures over 30 fixed-seed samples at tt are compared with the budget's σ(δC) below. A 30-sample estimate of σ lies within about ±26 % of the true value at 95 %, and every figure does. Before this change a capacitor of m units drew one sample for all its units, and its σ was √m too large. The CMFB capacitors of fdota are still drawn that way (anistage:miss:mim_mismatch_mult).
 
 | σ(δC) = σ((Cs − Cf)/Cf) | half p | half n | Run |
 |---|---:|---:|---|
