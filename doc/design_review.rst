@@ -831,6 +831,22 @@ run of 19:47 (1.085 mA), the first to take the drawn array's wiring.
        device fingers, so fdota is drawn but not yet listed
        (anistage:layout:ota).
 
+   * - R34
+     - On the design of 19:47, which takes the array's wiring and draws
+       1.085 mA, the stage settles to 0.0403 % at ss_hot where the design
+       of 15:24 settled to 0.0642 %. The halved input pair then settles to
+       0.0822 % and the ff-sized design to 0.0861 %, both inside the 0.1 %
+       row, so neither planted fault is caught (signoff sims of 22:41 and
+       22:43 on patched copies).
+     - Minor
+     - None: a design is never made weaker so that a fault gets caught. The
+       faults now name the rows' schematic items, which are the ones that
+       pass without a layout.
+     - The faults check.
+     - 10, 12
+     - Open: mdac15:faults:half_input_pair_settling and
+       mdac15:faults:ss_sized_from_ff.
+
 -------------
 7. References
 -------------

@@ -186,14 +186,14 @@ The CMFB senses each output on C1 (6 units of 4 × 4 um, 207 fF) to the control 
 
 ### 5.2 Planted sizing changes
 
-`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target (`make sizing` for ss_sized_from_ff, `make design` for half_input_pair) on the product's tables, and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. The table below is from the `make predictions` run of 2026-12-21 at 15:44 (beside a sign-off run).
+`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target (`make sizing` for ss_sized_from_ff, `make design` for half_input_pair) on the product's tables, and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. The table below is from the `make predictions` run of 2026-12-21 that ended at 23:17, on the design of 19:47.
 
 | Planted change | Least gain (dB) | Least PM (deg) | Largest settling error (%) | Largest noise (uVrms) | Rows crossed |
 |---|---:|---:|---:|---:|---|
-| ss_sized_from_ff | 71.44 (ss_hot) | 75.0 (ff_hot) | 0.112 (ss_hot) | 129.9 (ff_hot) | settling |
-| half_input_pair | 69.79 (ss_hot) | 76.3 (ff_hot) | 0.105 (ss_hot) | 128.4 (ff_hot) | settling |
+| ss_sized_from_ff | 71.52 (ss_hot) | 75.2 (ff_hot) | 0.110 (ss_hot) | 123.1 (ff_hot) | settling |
+| half_input_pair | 69.78 (ss_hot) | 76.2 (ff_hot) | 0.105 (ss_hot) | 128.1 (ff_hot) | settling |
 
-Both are predicted to cross the settling row, and their fault entries fail that row. In the signoff run of 15:24 the settle bench on the schematics of the faults' copies gives 0.130 % (ss_sized_from_ff) and 0.129 % (half_input_pair) at ss_hot, so sign-off catches both. The halved input pair keeps 71.3 dB of gain on the schematic, above the 66 dB row that half_input_pair_gain names, so that fault stands as a listed miss (anistage:miss:half_input_pair_gain_prediction) and stays pending until the stage has a layout, because the gain row fails without it until then.
+Both are predicted to cross the settling row, and their fault entries fail that row's schematic item. The settle bench, with the drawn switch cells, ctrl and array extracted, gives 0.0861 % (ss_sized_from_ff) and 0.0822 % (half_input_pair) at ss_hot on the faults' copies (signoff sims of 22:43 and 22:41), inside the 0.1 % row, so sign-off catches neither. The budget reads the unchanged design's error at ss_hot 0.0499 % against the bench's 0.0403 %, and the faults' errors high in the same way. On the design of 15:24 both were caught (0.130 and 0.129 %). Both faults stand as pending rows with these figures, and no design is made slower to catch them. The halved input pair is predicted to keep 69.78 dB of gain at ss_hot, above the 66 dB row that half_input_pair_gain names (anistage:miss:half_input_pair_gain_prediction).
 
 The budget takes the pfet input pair that the plan names as its default. An nfet input pair was not evaluated.
 
