@@ -30,14 +30,14 @@ The cells signed off in CI are listed below. Areas are from the CI run of 2026-1
 
 In tgate, en high closes the switch. The nfet bodies are tied to vss and the pfet bodies to vddd. Signals run on met2 buses inside each ring and on met3 straps between devices, and the rings are on met1.
 
-The stage's own cells are generated as xschem schematics from the sizing result (Section 6), and the layout build draws the sized ones from the same file. They are listed below. Areas are from the signoff run of 2026-12-21 at 19:50.
+The stage's own cells are generated as xschem schematics from the sizing result (Section 6), and the layout build draws the sized ones from the same file. They are listed below. Areas are from the signoff run of 2026-12-21 at 21:04.
 
 | Cell | Contents | Layout | Area (um²) |
 |---|---|---|---:|
-| tgplate | transmission gate of the plate switch size with its driver on vddd | drawn | 368.9 |
-| tgtop | transmission gate of the summing-node switch size with its driver | drawn | 360.4 |
-| tgcm | transmission gate of the CMFB switch size with its driver | drawn | 140.7 |
-| platesw | five tgplate from one bottom plate to vin, out, vrefp, vrefn and vcm | drawn | 1795.7 |
+| tgplate | transmission gate of the plate switch size with its driver on vddd | drawn | 367.0 |
+| tgtop | transmission gate of the summing-node switch size with its driver | drawn | 358.2 |
+| tgcm | transmission gate of the CMFB switch size with its driver | drawn | 139.8 |
+| platesw | five tgplate from one bottom plate to vin, out, vrefp, vrefn and vcm | drawn | 1786.4 |
 | inv, nand2, nand3, nor2 | the logic gates of ctrl, nfet 1/0.5 um and pfet 2/0.5 um, series devices widened by the input count | drawn | 76.5, 143.2, 210.0, 162.5 |
 | ctrl | static CMOS decode of phi2, swap, dp and dm into the eight phase-2 enables and the output short, dp = dm = 1 taken as 0 | drawn | 3804.0 |
 | caparray | Cs and Cf of both halves and the dummy units, from cap_mim_m3_1 | drawn | 6031.8 |
