@@ -239,7 +239,7 @@ The minor findings are listed in the table below in the same form.
      - At most 50 units in the sizing's bounds, and the design file and the
        generator refuse more (test_unit_count_above_fifty_stops). The
        cs_unit_missing fault leaves one Cs unit out of the layout of 10 and
-       fails lvs (signoff run of 2026-12-21 at 19:50).
+       fails lvs (signoff run of 2026-12-21 at 21:04).
    * - M2
      - Estimator jitter is a large share of a 0.25 % mismatch. With
        ε = 2^−22 the time constant is about 15 M samples and the jitter about
@@ -287,7 +287,7 @@ The minor findings are listed in the table below in the same form.
      - The sign-off pex of the array.
      - 12
      - Built. caparray has parasitics = "c" and passes pex (signoff run of
-       2026-12-21 at 19:50).
+       2026-12-21 at 21:04).
    * - M6
      - The noise budget left out the hold-phase switches and the MiM-low
        corner.
