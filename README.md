@@ -293,5 +293,5 @@ On the design of 15:24 the static case at tt held half the spread of its 800 res
 | signoff faults (cs_unit_missing, guard_ring_removed, half_input_pair_gain and _settling, ss_sized_from_ff with its own sizing) | 6 min 52 s |
 | Whole .ci/run | 42 min 15 s, 127 min of processor time |
 
-That run ended in SIGNOFF FAIL, because the static noise case now meets the noise row's schematic item at tt and its pending row had to go. The next commit drops that row and changes nothing else that CI runs. The spec is bound by the noise bench at tt, 25 min on one core from 22:54, most of it the static case's 80 us transient of both stages with the switch cells, ctrl and the array extracted, against 16.6 min on the schematic. Every other spec run had ended by 23:06. The run fits the 60 minutes that CI is allowed with 18 min to spare. The noise bench's own limit is 45 minutes a run. A 2-core run was not made for this commit. The earlier 2-core runs took 40 min (commits b1a8bd8 and ea62fd2) on the schematic benches, and the noise bench at tt alone now needs 25 min of one core.
+That run ended in SIGNOFF FAIL, because the static noise case now meets the noise row's schematic item at tt and its pending row had to go. The next commit, 5460374, drops that row and changes nothing else that CI runs. Its CI run, on a clean clone with an empty HOME on 8 cores, started at 23:20 and took 41 min 44 s and 135 min of processor time: make tables 118 s, the unit tests beside make sizing 149 s, the sizing after them 171 s, the rest of make test 45 s, and the rest of make build and make signoff 2021 s, of which spec took 1631 s and faults 376 s. It ended in SIGNOFF OPEN. The spec is bound by the noise bench at tt, 25 min on one core from 22:54, most of it the static case's 80 us transient of both stages with the switch cells, ctrl and the array extracted, against 16.6 min on the schematic. Every other spec run had ended by 23:06. The run fits the 60 minutes that CI is allowed with 18 min to spare. The noise bench's own limit is 45 minutes a run. A 2-core run was not made for this commit. The earlier 2-core runs took 40 min (commits b1a8bd8 and ea62fd2) on the schematic benches, and the noise bench at tt alone now needs 25 min of one core.
 
