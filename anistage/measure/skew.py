@@ -12,6 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from anistage.measure import waveform
 from anistage.measure.waveform import MeasureError
 from anistage.schematic import benches
 
@@ -165,49 +166,8 @@ def simulate(text, folder):
 
 def read_waveform(path):
     """{vector: [values]} and the times of wrdata output with one time column and named vectors."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such waveform") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
-    if not lines:
-        raise MeasureError(f"{path.name} is empty")
-    header = lines[0].split()
-    if len(header) < 2 or any(_is_number(word) for word in header):
-        raise MeasureError(f"{path.name} line 1 is not a header of vector names")
-    if len(set(header)) != len(header):
-        raise MeasureError(f"{path.name} line 1 repeats a vector name")
-
-    columns = [[] for _ in header]
-    for line_number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(header):
-            raise MeasureError(f"{path.name} line {line_number} holds {len(words)} values, not {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {line_number} can't be read as numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path.name} line {line_number} holds a value that is not finite")
-        if columns[0] and values[0] < columns[0][-1]:
-            raise MeasureError(f"{path.name} line {line_number} goes back in time")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise MeasureError(f"{path.name} needs at least 2 data rows but holds {len(columns[0])}")
+    header, columns = waveform.read_table(path)
     return columns[0], dict(zip(header[1:], columns[1:]))
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
 
 
 def crossing(times, values, level, rising, start, stop):

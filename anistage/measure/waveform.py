@@ -131,7 +131,9 @@ class Waveform:
         return [self.point(start), *(self.point(time) for time in self.times[first:last]), self.point(stop)]
 
 
-def read_waveform(path):
+def read_table(path, count=None):
+    """(header, columns) of wrdata output, a time column first and then one column a vector, count of them all
+    where given."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -144,31 +146,37 @@ def read_waveform(path):
     if not lines:
         raise MeasureError(f"{path.name} is empty")
     header = lines[0].split()
-    if len(header) != COLUMNS or any(is_number(word) for word in header):
-        raise MeasureError(f"{path.name} line 1 is not a header of {COLUMNS} vector names")
+    if len(header) != (count or len(header)) or len(header) < 2 or any(is_number(word) for word in header):
+        raise MeasureError(f"{path.name} line 1 is not a header of {f'{count} ' if count else ''}vector names")
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{path.name} line 1 repeats a vector name")
 
     # rows
-    times, voutp, voutn = [], [], []
+    columns = [[] for _ in header]
     for line_number, line in enumerate(lines[1:], start=2):
         words = line.split()
         if not words:
             continue
-        if len(words) != COLUMNS:
-            raise MeasureError(f"{path.name} line {line_number} holds {len(words)} values, not {COLUMNS}")
+        if len(words) != len(header):
+            raise MeasureError(f"{path.name} line {line_number} holds {len(words)} values, not {len(header)}")
         try:
             values = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path.name} line {line_number} can't be read as numbers") from None
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path.name} line {line_number} holds a value that is not finite")
-        if times and values[0] < times[-1]:
+        if columns[0] and values[0] < columns[0][-1]:
             raise MeasureError(f"{path.name} line {line_number} goes back in time")
-        times.append(values[0])
-        voutp.append(values[1])
-        voutn.append(values[2])
-    if len(times) < 2:
-        raise MeasureError(f"{path.name} needs at least 2 data rows but holds {len(times)}")
-    return Waveform(times, voutp, voutn, path.name)
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise MeasureError(f"{path.name} needs at least 2 data rows but holds {len(columns[0])}")
+    return header, columns
+
+
+def read_waveform(path):
+    _, (times, voutp, voutn) = read_table(path, COLUMNS)
+    return Waveform(times, voutp, voutn, Path(path).name)
 
 
 def path_of(schedule, folder):
