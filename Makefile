@@ -7,9 +7,10 @@ VENV   := .venv
 # one thread for BLAS, so that sizing gives the same result on every machine
 RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python
 CONFIG := signoff/mdac15.toml
+OTA_CONFIG := signoff/fdota.toml
 
 .PHONY: all build test unit drawn tables sizing design predictions schematics layouts netlists views check-layout signoff clean \
-        check-centroid residue-check ctrl-skew merged
+        check-centroid residue-check ctrl-skew merged check-balance nodes
 
 all: $(VENV)/installed
 	$(MAKE) build
@@ -68,15 +69,18 @@ layouts: | $(VENV)/installed
 views: layouts
 	$(RUN) -m anistage.layout.lef --out build/lef build/gds/*.gds
 
-# Magic's extraction of the switch and logic cells, each set of parallel fingers made one device, which the
-# benches simulate in place of one device a finger
+# Magic's extraction of the switch and logic cells and of the OTA, each set of parallel fingers made one device,
+# which the benches simulate in place of one device a finger
 MERGED := tgplate tgtop tgcm platesw ctrl inv nand2 nand3 nor2
 
 # The configuration names these files as the cells' extraction, so Magic's own is taken with a copy that does not.
+# The OTA is not listed there yet, so its own configuration extracts it.
 merged: layouts netlists
 	sed '/^extracted /d' $(CONFIG) > build/extract.toml
 	signoff extract build/extract.toml $(MERGED)
-	$(RUN) -m anistage.layout.merge --out build/merged --schematics build/netlist $(MERGED:%=build/extracted/%.spice)
+	signoff extract $(OTA_CONFIG) fdota
+	$(RUN) -m anistage.layout.merge --out build/merged --schematics build/netlist \
+		$(MERGED:%=build/extracted/%.spice) build/extracted/fdota.spice
 
 # ---------------------------------------------------------------------------
 # Checks and sign-off
@@ -100,10 +104,20 @@ unit: $(VENV)/installed build/gmid/complete
 
 drawn: $(VENV)/installed build/design/mdac15.json layouts netlists
 	$(RUN) -m pytest -q -m drawn
-	$(MAKE) check-layout check-centroid ctrl-skew
+	$(MAKE) check-layout check-centroid ctrl-skew check-balance
 
+# The OTA's drawn checks first, as the stage's configuration does not list it yet
 signoff:
+	signoff run $(OTA_CONFIG) --only drc,lvs,pex,lef
 	signoff run $(CONFIG)
+
+# The wiring of the OTA's paired nets, within 2 % between the halves
+check-balance: merged
+	$(RUN) -m anistage.measure.balance build/merged/fdota.spice
+
+# The half circuit's wiring of the OTA's signal nodes beside the budget's node capacitances
+nodes: merged build/design/mdac15.json
+	$(RUN) -m anistage.measure.nodes build/merged/fdota.spice --design build/design/mdac15.json
 
 # Delays of ctrl's extracted plate enables from phi2, under their tgplate loads, at tt and ss_cold
 ctrl-skew: merged

@@ -18,8 +18,10 @@ Today the design holds its primitive cells with their layouts, the budget and
 sizing, and the generated schematics of the stage and its cells with the loop,
 noise, supply, residue, settle, startup and capmatch benches, run on the
 schematic at every corner and over 30 samples at tt. The capacitor array and
-the stage's switch cells are drawn and signed off as cells. The OTA and the
-stage have no layout yet, so no row is met after extraction. Each part that a fix below still needs stands as a row
+the stage's switch cells are drawn and signed off as cells, and the OTA is
+drawn and passes the drawn checks through its own configuration. The stage
+has no layout yet, so no row is met after extraction. Each part that a fix
+below still needs stands as a row
 of the open-items list (signoff/pending) until it is built, and the tables name
 that row. A run named below without a date is one of 2026-12-20, on the design
 of the `make sizing` run of 23:22; the runs of 2026-12-21 carry their date.
@@ -756,11 +758,10 @@ run of 19:47 (1.085 mA), the first to take the drawn array's wiring.
        the order of the array.
      - The capmatch bench over 30 samples at tt against the budget's σ(δC).
      - 6
-     - Built for caparray. 0.0283 and 0.0367 % on the schematic, 0.0412
-       and 0.0318 % on the extracted array, against 0.0350 % (signoff sim
-       runs of 19:50), each within the ±26 % of a 30-sample estimate. The
-       CMFB capacitors of fdota are still one instance of m units each, so
-       anistage:miss:mim_mismatch_mult stays for them.
+     - Built. 0.0283 and 0.0367 % on the schematic, 0.0412 and 0.0318 %
+       on the extracted array, against 0.0350 % (signoff sim runs of
+       19:50), each within the ±26 % of a 30-sample estimate. The CMFB
+       capacitors of fdota have one instance a unit since 2026-12-22.
    * - R28
      - An odd unit count can't put Cs and Cf of a half on one centroid in
        mirrored pairs: a 9-unit array leaves them 1.1 and 3.2 um apart.
@@ -847,8 +848,137 @@ run of 19:47 (1.085 mA), the first to take the drawn array's wiring.
      - Open: mdac15:faults:half_input_pair_settling and
        mdac15:faults:ss_sized_from_ff.
 
+------------------------------------------
+7. Findings of extracting the OTA
+------------------------------------------
+
+Holding fdota's extraction against its schematic found the cases below. A
+run named in this section is one of 2026-12-22. The comparisons were made
+on the design of the `make sizing` run of 01:48 (1.165 mA), which a budget
+with the OTA's wiring sized and which is not landed (R36, R42). The OTA's
+rows are ota_gain, ota_gain_mc, phase_margin, cm_phase_margin and noise,
+read by the loop and noise benches, and current, read by the supply bench.
+CI simulates them with the OTA's schematic, because signoff/mdac15.toml does
+not list it yet, and checks the drawn OTA through signoff/fdota.toml. The
+extracted and schematic OTA were held against each other at every corner in
+the signoff sims that started at 01:52 and 02:01 (README, Section 8.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 26 16 6 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Plan
+     - Status
+   * - R35
+     - Magic's resistance extraction of fdota holds 72,783 resistors, 85 %
+       of them in the tap rings of vss and vdda, and the loop bench at tt
+       on it had not found its operating point after 31 min (signoff sim
+       that started at 00:53).
+     - Serious
+     - fdota is extracted as capacitance alone and simulated with each
+       device's fingers merged (make merged), its end dummies kept as
+       devices where they load a net, so that a loop run takes 18 to 29 s.
+     - The README's run-time table.
+     - 7, 12
+     - Built for the comparisons. The OTA's wiring resistance is in no
+       bench (anistage:miss:ota_wiring_resistance).
+   * - R36
+     - The OTA's own wiring lowers the crossover by 12 to 15 % and β by
+       3.5 to 4.3 % against its schematic. The budget has none of it, so it
+       reads the extracted OTA's crossover 14 to 17 % fast.
+     - Serious
+     - A budget that takes the half circuit's wiring of the summing,
+       folding, output, pfet cascode and sense nodes, by um of the widths
+       on each, sized the design of 01:48 (1.165 mA against 1.085 mA) and
+       read its extracted crossover within 2.2 % at every corner. It is not
+       landed, because of R42.
+     - make nodes, which prints the extracted wiring beside the budget's
+       nodes; the five-corner table.
+     - 3, 6
+     - Open: anistage:miss:budget_ota_wiring.
+   * - R37
+     - In the CMFB channel cmfb lay beside phi2 and sensen beside phi1.
+       With the extracted OTA the output common mode sat 6.3 to 9.6 mV
+       above vcmo, 0.4 mV inside the benches' 10 mV check (signoff sim
+       that ended at 01:37, on the design of 01:23).
+     - Serious
+     - The channel keeps the clocks beyond vcmo and gives each sense net
+       the same neighbours as the other.
+     - A test of the channel's order; the supply bench with the extracted
+       OTA.
+     - 7
+     - Built. 3.0 to 4.5 mV below vcmo, where the schematic OTA is 1.6 to
+       4.3 mV above (anistage:miss:cmfb_channel_coupling).
+   * - R38
+     - Each OTA input is coupled to its own output by 4.0 fF, a parasitic
+       feedback capacitor of 0.53 % of Cf: the residue's dg_pct moves from
+       −0.098 % to −0.558 % at tt.
+     - Serious
+     - None yet. Moving the input lanes next to the axis left 1.76 fF
+       (probe of 02:12).
+     - The residue bench with the extracted OTA.
+     - 7
+     - Open: anistage:miss:input_output_coupling.
+   * - R39
+     - The extracted OTA raises the common-mode phase margin by 4.2 to 4.8°,
+       through its output and CMFB nodes.
+     - Minor
+     - None. The margin rises, and the budget has no common-mode loop.
+     - The loop bench.
+     - 3
+     - Open: anistage:miss:cm_margin_extraction.
+   * - R40
+     - With the extracted OTA the stage settles to 0.0893 % at ss_hot
+       against 0.0450 % with its schematic, where the budget with the
+       wiring reads 0.0499 %. That budget's settling time is 4.7 to 6.7 %
+       fast at every corner, and the output node's wiring alone gives the
+       whole of the difference.
+     - Serious
+     - None yet. The figure is inside the 0.1 % row.
+     - The settle bench through a deck that holds the stage as its own
+       subcircuit.
+     - 3, 11
+     - Open: anistage:miss:settling_budget_output_wiring.
+   * - R41
+     - The planted sizing faults rebuilt the schematics, but the loop
+       and noise benches simulated the product's extraction of the cells
+       that the sizing draws.
+     - Minor
+     - Each sizing fault draws and extracts the cells again in its copy.
+     - The faults check.
+     - 10, 12
+     - Built.
+   * - R42
+     - On the design of 01:48 the noise bench's static case reads 15.8 %
+       below the .noise figure at tt with the schematic OTA and 15.6 % with
+       the extracted one, past its 15 %, and voids the met noise row. Its
+       white source at the 12.5 MHz density, stepping every 2 ns, carries
+       neither the nfet cascode's noise nor anything above 250 MHz.
+     - Serious
+     - None yet. The density at the crossover left it 15.2 % low, and
+       random steps of 1 ns did not finish within the bench's 45 minutes.
+     - The noise bench at tt.
+     - 11
+     - Open: anistage:miss:static_noise_band and
+       anistage:miss:budget_ota_wiring.
+   * - R43
+     - With the extracted OTA listed, the noise run at tt took 37.5 min
+       alone on the machine, against 25 min in CI on the schematic, which
+       brings CI within minutes of its 60.
+     - Serious
+     - fdota is not listed in signoff/mdac15.toml until the static case
+       is faster.
+     - CI's time.
+     - 12
+     - Open: anistage:layout:ota.
+
 -------------
-7. References
+8. References
 -------------
 
 The documents below are cited by title.

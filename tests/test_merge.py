@@ -103,3 +103,25 @@ def test_devices_keep_their_schematic_paths_in_wrappers():
 def test_a_device_the_schematic_lacks_is_refused(old, new):
     with pytest.raises(merge.MergeError, match="match 0 devices of the schematic"):
         merge.merge(EXTRACTED, "pair", SCHEMATIC.replace(old, new))
+
+
+def test_end_dummies_stay_at_the_cell_level():
+    dummy = "X4 a a a vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=3 ps=30 w=9.54 l=0.5\n"
+    lines = merge.merge(EXTRACTED.replace("Cw0", dummy + "Cw0"), "pair", SCHEMATIC).splitlines()
+    kept = [line for line in lines if line.startswith("xdummy")]
+    assert len(kept) == 1
+    assert kept[0].split()[1:5] == ["a", "a", "a", "vss"]
+    assert lines.index(kept[0]) > lines.index(".subckt pair a b en vddd vss")
+
+
+def test_a_device_with_two_nets_is_no_dummy():
+    stray = "X4 a a b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=3 ps=30 w=9.54 l=0.5\n"
+    with pytest.raises(merge.MergeError, match="match 0 devices of the schematic"):
+        merge.merge(EXTRACTED.replace("Cw0", stray + "Cw0"), "pair", SCHEMATIC)
+
+
+def test_scaled_numbers_are_read_by_their_letters():
+    text = NETLIST.replace("ad=3 pd=30", "ad=3 pd=1.201k")
+    first = devices(merge.merge(text, "tgplate"))[0]
+    # pd of the three fingers on a: 10, 10 and 1201
+    assert first[10] == "pd=407"

@@ -248,3 +248,16 @@ def test_cmfb_units_and_switches_as_the_design_sizes_them(drawn, design):
     switches = [instance for instance in top.each_inst() if instance.cell.name == "tgcm"]
     assert len(switches) == 8
     assert sorted(instance.trans.is_mirror() for instance in switches) == [False] * 4 + [True] * 4
+
+
+def test_cmfb_channel_keeps_the_clocks_off_cmfb_and_the_sense_nets():
+    order = list(ota.CHANNEL)
+    neighbours = {net: {order[index + step] for step in (-1, 1) if 0 <= index + step < len(order)}
+                  for index, net in enumerate(order)}
+    for net in ("cmfb", "sensep", "sensen"):
+        assert not neighbours[net] & {"phi1", "phi2"}, net
+    # each sense net beside the same kind of net as the other, half for half
+    mirror = {"sensep": "sensen", "rbp": "rbn", "rtp": "rtn"}
+    mirror |= {n: p for p, n in mirror.items()}
+    assert {mirror.get(net, net) for net in neighbours["sensep"]} == neighbours["sensen"]
+    assert set(order) == {"cmfb", "sensep", "sensen", "rbp", "rbn", "rtp", "rtn", "vbn", "vcmo", "phi1", "phi2"}

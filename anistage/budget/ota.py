@@ -413,6 +413,8 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
         "slew_vus": slew * 1e-6,
         "beta": beta,
         "cp_ff": (cf / beta - cf - cs) * 1e15,
+        "nodes_ff": {"c_fold": network.c_fold * 1e15, "c_out": network.c_out * 1e15, "c_top": network.c_top * 1e15,
+                     "c_ota": network.c_ota * 1e15, "cp": network.cp * 1e15},
         "load_ff": load * 1e15,
         "noise_uv": noise * 1e6,
         "sampled_uv": math.sqrt(sampled) * 1e6,

@@ -375,7 +375,7 @@ def crossed(figures, limits, stage):
 DESIGN_FILE = Path("build/design/mdac15.json")
 SHOWN = ("gain_db", "phase_deg", "settle_pct", "settle_ns", "slewing_ns", "static_pct", "noise_uv", "sampled_uv",
          "swing_low", "swing_high", "unity_mhz", "crossover_mhz", "slew_vus", "beta", "cp_ff", "load_ff", "gm_in_ms",
-         "current_ma", "hold_uv2")
+         "current_ma", "hold_uv2", "nodes_ff")
 
 
 def rounded(value, digits=6):

@@ -10,7 +10,17 @@ from pathlib import Path
 HEADER = "* {cell}: Magic's extraction with its parallel fingers merged, written by anistage.layout.merge"
 AREAS = ("ad", "as", "pd", "ps")
 SIZES = ("w", "l")
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def _number(text):
+    """The value of a SPICE number, with its scale letters (1.201k is 1201)."""
+    found = NUMBER.match(text)
+    if found is None:
+        raise ValueError(text)
+    scale = found.group(2)
+    return float(found.group(1)) * (SCALE[scale.lower()] if scale else 1.0)
 
 
 class MergeError(RuntimeError):
@@ -29,7 +39,7 @@ def _device(words, number):
     missing = [name for name in (*SIZES, *AREAS) if name not in params]
     if missing or set(params) - set(SIZES) - set(AREAS):
         raise MergeError(f"line {number}: a transistor needs exactly w, l, ad, as, pd and ps")
-    areas = [float(params[name]) for name in AREAS]
+    areas = [_number(params[name]) for name in AREAS]
     if s < d:
         d, s = s, d
         areas = [areas[1], areas[0], areas[3], areas[2]]
@@ -85,7 +95,7 @@ def schematic_devices(text, cell):
                 params = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
                 d, g, s, b = (net(word) for word in plain[:4])
                 d, s = sorted((d, s))
-                key = (d, g, s, b, plain[4], float(params["w"]), float(params["l"]), int(params.get("m", 1)))
+                key = (d, g, s, b, plain[4], _number(params["w"]), _number(params["l"]), int(params.get("m", 1)))
                 found.setdefault(key, []).append((*path, words[0].lower()))
             elif plain[-1] in subcircuits:
                 walk(plain[-1], [net(word) for word in plain[:-1]], [*path, words[0].lower()])
@@ -103,7 +113,8 @@ def merge(text, cell, schematic=None):
     and size made one device of that many, m and mult both, with the mean of their diffusion areas.
 
     With the schematic's netlist, each device takes the name of the schematic device that it is, so that a
-    bench can reach it by its schematic path.
+    bench can reach it by its schematic path. End dummies (drain, gate and source on one net) that the schematic
+    lacks are kept at the cell's own level as xdummyN.
     """
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]), None)
@@ -135,11 +146,16 @@ def merge(text, cell, schematic=None):
         ad, as_, pd, ps = (sum(areas[column] for areas in members) / count for column in range(4))
         path = (f"X{index}",)
         if names is not None:
-            matches = names.get((d, g, s, b, model, float(w), float(l), count), [])
-            if len(matches) != 1:
+            matches = names.get((d, g, s, b, model, _number(w), _number(l), count), [])
+            if not matches and d == g == s:
+                # an end dummy, its drain, gate and source on one net, which the schematic leaves out as
+                # lvs drops it; it stays, as its junctions load that net
+                path = (f"xdummy{index}",)
+            elif len(matches) != 1:
                 raise MergeError(f"{count} fingers of {model} {w}/{l} on {d} {g} {s} {b} match "
                                  f"{len(matches)} devices of the schematic, not one")
-            path = matches[0]
+            else:
+                path = matches[0]
         rest = f"{model} w={w} l={l} ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g} mult={count} m={count}"
         tree.setdefault(path[:-1], []).append((path[-1], (d, g, s, b), rest))
     return "\n".join([HEADER.format(cell=cell), *_wrappers(cell, tree), lines[start], *_body(cell, tree, ()),

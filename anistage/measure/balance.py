@@ -18,12 +18,12 @@ def net_of(node):
     return node.split("__", 1)[0]
 
 
-def read(path, cell="fdota"):
-    """Wiring capacitance in F of every net of one subcircuit: the sum of its capacitors to other nets."""
+def read_pairs(path, cell="fdota"):
+    """Capacitance in F between every pair of nets of one subcircuit, by frozenset of the two nets."""
     path = Path(path)
     if not path.is_file():
         raise ExtractedError(f"{path}: no extracted netlist")
-    wiring = collections.defaultdict(float)
+    pairs = collections.defaultdict(float)
     inside = found = False
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         words = raw.split()
@@ -43,12 +43,20 @@ def read(path, cell="fdota"):
         one, other = net_of(words[1]), net_of(words[2])
         value = _number(words[3], number)
         if one != other:
-            wiring[one] += value
-            wiring[other] += value
+            pairs[frozenset((one, other))] += value
     if not found:
         raise ExtractedError(f"{path}: no subcircuit {cell}")
-    if not wiring:
+    if not pairs:
         raise ExtractedError(f"{path}: {cell} holds no wiring capacitor")
+    return dict(pairs)
+
+
+def read(path, cell="fdota"):
+    """Wiring capacitance in F of every net of one subcircuit: the sum of its capacitors to other nets."""
+    wiring = collections.defaultdict(float)
+    for pair, value in read_pairs(path, cell).items():
+        for net in pair:
+            wiring[net] += value
     return dict(wiring)
 
 

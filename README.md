@@ -9,11 +9,11 @@ Two commands are the whole set-up. Both create the Python environment in .venv o
 | Command | Does |
 |---|---|
 | `make` | builds everything up to views (`make build`), then runs sign-off once |
-| `make test` | runs pytest and the project's own layout checks, the guard ring on every built cell and the common centroid of the capacitor array |
+| `make test` | runs pytest and the project's own layout checks: the guard ring on every built cell, the common centroid of the capacitor array, the skew of ctrl's enables and the balance of the OTA's paired nets |
 
 `make test` is `make unit`, the tests that read only the gm/ID tables, and `make drawn`, the tests and checks that read the sized layouts and netlists, which it builds from the design file first. `make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts`, `make views` and `make merged`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are not part of `make build` or CI, and each figure of theirs in this file names its run.
 
-The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
+`make signoff` first runs sign-off's drawn checks (drc, lvs, pex and lef) on the OTA through signoff/fdota.toml, which ends in SIGNOFF PARTIAL when they pass, and then the whole sign-off of the stage through signoff/mdac15.toml, whose verdict is the project's. The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
 
 ## 2. Cells
 
@@ -30,7 +30,7 @@ The cells signed off in CI are listed below. Areas are from the CI run of 2026-1
 
 In tgate, en high closes the switch. The nfet bodies are tied to vss and the pfet bodies to vddd. Signals run on met2 buses inside each ring and on met3 straps between devices, and the rings are on met1.
 
-The stage's own cells are generated as xschem schematics from the sizing result (Section 6), and the layout build draws the sized ones from the same file. They are listed below. Areas are from the signoff run of 2026-12-21 at 21:04.
+The stage's own cells are generated as xschem schematics from the sizing result (Section 6), and the layout build draws the sized ones from the same file. They are listed below. Areas are from the signoff run of 2026-12-21 at 21:04, and fdota's from the run of signoff/fdota.toml of 2026-12-22 at 03:42, both on the design of 2026-12-21 at 19:47.
 
 | Cell | Contents | Layout | Area (um²) |
 |---|---|---|---:|
@@ -41,10 +41,10 @@ The stage's own cells are generated as xschem schematics from the sizing result 
 | inv, nand2, nand3, nor2 | the logic gates of ctrl, nfet 1/0.5 um and pfet 2/0.5 um, series devices widened by the input count | drawn | 76.5, 143.2, 210.0, 162.5 |
 | ctrl | static CMOS decode of phi2, swap, dp and dm into the eight phase-2 enables and the output short, dp = dm = 1 taken as 0 | drawn | 3804.0 |
 | caparray | Cs and Cf of both halves and the dummy units, from cap_mim_m3_1 | drawn | 6031.8 |
-| fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb | drawn, not listed | 29759 |
+| fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb | drawn, checked in signoff/fdota.toml | 29759 |
 | mdac15 | the stage, with the ports of the plan's Section 1.2 | not yet | |
 
-Sign-off's drawn checks took 25 s of drc, 7 s of lvs, 8 s of pex and 2 s of lef on all 14 drawn cells together in the signoff run of 21:04, and the planted fault cs_unit_missing was caught by lvs there (XCSP0 of 360 um² in the schematic against 324 um² in the layout). With fdota listed as well (the run of 21:14) they took 38, 17, 67 and 4 s.
+Sign-off's drawn checks took 25 s of drc, 7 s of lvs, 8 s of pex and 2 s of lef on all 14 drawn cells together in the signoff run of 21:04, and the planted fault cs_unit_missing was caught by lvs there (XCSP0 of 360 um² in the schematic against 324 um² in the layout). With fdota listed as well and extracted with its resistance (the run of 21:14) they took 38, 17, 67 and 4 s, and fdota alone, extracted as capacitance, takes 19, 13, 12 and 2 s (03:42).
 
 The switches share one parameter set with their schematics (anistage.cells.switch): nfet and pfet of the sized width in the sizing's fingers, and a driver of the larger of 1 um and a sixteenth of the switch width, its pfet twice as wide, at L = 0.5 um. The logic gates share theirs in the same way (anistage.cells.gate).
 
@@ -56,7 +56,7 @@ Each logic gate has one column a input, nfet below and pfet above, and every inp
 
 The plate enables of Cs and Cf must change together. `make ctrl-skew` (part of `make test`) extracts ctrl with `signoff extract`, loads each plate enable with the en pins of two tgplate cells and short with one, drives phi2 with the benches' edges, and runs every state of swap and the digit at tt and ss_cold (anistage/measure/skew.py). For each state and phi2 edge it takes each switching enable's delay from phi2 at 50 % and fails when the slowest is more than 10 % later than the fastest, or when an enable switches that should not. The worst spread is 4.58 % at tt and 4.53 % at ss_cold, both on the falling edge of phi2 with swap 0 and digit 0, where f_out follows in 0.962 ns and s_zero in 1.007 ns at tt (`make ctrl-skew`, 2026-12-21 20:52). The nand2 before f_out against the nand3 before s_zero sets the spread.
 
-fdota is drawn by anistage/layout/ota.py and rows.py in interleaved rows, each in its own ring with a dummy at each end: the input pair in two rows with the halves swapped between them, the other groups as mirrored pairs of the two halves, the bias slices at the ends of the rows that they copy, and the CMFB's capacitors and tgcm switches below. It passes drc, lvs, pex and lef and the guard-ring check (signoff run of 2026-12-21 at 21:14 with fdota listed, `--only drc,lvs,pex,lef`), and its extracted wiring on outp and outn, foldp and foldn, and inp and inn agrees within 0.21 % between the halves (`python -m anistage.measure.balance` on the extraction of 21:15). It is not listed in signoff/mdac15.toml yet, because every bench of the stage would then simulate its extraction, about 400 device fingers and 72,783 resistors, and its extracted figures have not been held against the schematic.
+fdota is drawn by anistage/layout/ota.py and rows.py in interleaved rows, each in its own ring with a dummy at each end: the input pair in two rows with the halves swapped between them, the other groups as mirrored pairs of the two halves, the bias slices at the ends of the rows that they copy, and the CMFB's capacitors and tgcm switches below, with a met2 channel between them. CI runs sign-off's drc, lvs, pex and lef on it through its own configuration, signoff/fdota.toml, because signoff/mdac15.toml does not list it yet (Section 8). Its extracted wiring on outp and outn, foldp and foldn, and inp and inn agrees within 2 % between the halves (`make check-balance`, part of `make test`).
 
 ### 2.1 Capacitor array
 
@@ -64,7 +64,7 @@ caparray holds the four capacitors of the stage, Cs and Cf of each half, as squa
 
 Every unit is drawn alike. The bottom plate (met3 around the capm) has a met3 tab into the channel to its left, where a via2 lands it on one of three met2 tracks (vss, Cs and Cf of the column's half). The top plate of each active unit joins the met4 strap of its column through a column of via3. The straps of half p run up to a met4 bus above the array and those of half n down to one below, and every strap ends halfway across the gap past the last core row, so that each active unit sees the same strap. The bottom-plate tracks of half p leave at the top, under their own summing node's bus, and those of half n at the bottom, so that no wiring of one half's summing node crosses the other half's plates. Each dummy ties its capm to its own plate through one via3 on the capm, one beside it and a met4 link, and its plate goes to the vss track. Ports are labelled on the buses, topp and topn on met4 and csp, cfp, csn, cfn and vss on met3. The cell holds no transistor and no substrate tap, and its parasitics are extracted as capacitance alone.
 
-The schematic draws one cap_mim_m3_1 instance a unit, the dummies with both plates on vss, so that Monte Carlo draws one mismatch sample a unit. The bench capmatch holds caparray alone, drives both summing nodes with 1 V of AC at 1 MHz and reads each capacitor from the current into its bottom plate. Its figures over 30 fixed-seed samples at tt are compared with the budget's σ(δC) below. A 30-sample estimate of σ lies within about ±26 % of the true value at 95 %, and every figure does. Before this change a capacitor of m units drew one sample for all its units, and its σ was √m too large. The CMFB capacitors of fdota are still drawn that way (anistage:miss:mim_mismatch_mult).
+The schematic draws one cap_mim_m3_1 instance a unit, the dummies with both plates on vss, so that Monte Carlo draws one mismatch sample a unit. The bench capmatch holds caparray alone, drives both summing nodes with 1 V of AC at 1 MHz and reads each capacitor from the current into its bottom plate. Its figures over 30 fixed-seed samples at tt are compared with the budget's σ(δC) below. A 30-sample estimate of σ lies within about ±26 % of the true value at 95 %, and every figure does. Before this change a capacitor of m units drew one sample for all its units, and its σ was √m too large. The CMFB capacitors of fdota are drawn one instance a unit as well since 2026-12-22.
 
 | σ(δC) = σ((Cs − Cf)/Cf) | half p | half n | Run |
 |---|---:|---:|---|
@@ -281,7 +281,72 @@ Over 30 samples at tt (the signoff run of 15:24) the OTA gain is 74.27 to 76.28 
 
 On the design of 15:24 the static case at tt held half the spread of its 800 residues at 90.3 uVrms against the .noise figure of 107.3 uVrms, 15.8 % apart, which voided input_uvrms at tt (signoff run of 15:24). With the next stage as bare capacitors the same case read 9.6 % low on the design of 13:16 (102.4 against 113.3 uVrms, signoff run of 13:17). The real next stage's switches isolate its capacitors at high frequency, and a third of the hold-phase noise power then lies above 250 MHz, the cascodes' almost whole, where the case's 2 ns random steps carry little, and its white source at the OTA input stands for the cascodes' noise at its 12.5 MHz level. The case reproduces about a third of the hold-phase noise power (anistage:miss:static_noise_band).
 
-## 8. CI times
+## 8. The extracted OTA against its schematic
+
+### 8.1 Extraction
+
+fdota is extracted as capacitance alone, like the switch and logic cells, and simulated with each device's fingers merged (`make merged`). Magic's resistance extraction of it holds 72,783 resistors, 85 % of them in the tap rings of vss and vdda, and the loop bench at tt on it had not found its operating point after 31 min, when it was stopped (signoff sim of 2026-12-22 that started at 00:53), where the same bench takes 18 to 29 s on the capacitance alone. The OTA's wiring resistance is therefore in no bench (anistage:miss:ota_wiring_resistance). The end dummies, whose drain, gate and source share one net and which the schematic leaves out, are kept as devices of their own at the cell's level where their junctions load a net (five on each folding node and one on each output on the landed drawing), and the merge refuses any other device that the schematic lacks.
+
+signoff/mdac15.toml does not list fdota yet, for two reasons found in the runs below. Listed, every loop and noise run simulates its extraction in both stages, and the noise run at tt, whose static case is the long pole of CI, took 37.5 min alone on the machine (signoff sim that started at 02:45, with the static case's source taken at 39.5 MHz, which costs the same) against 25 min in CI on the schematic. And the budget that takes the OTA's wiring sizes a design on which that static case voids the met noise row (Section 8.2). CI checks the drawn OTA through signoff/fdota.toml instead, and the comparisons below were made with two configurations built for them, build/study_sch.toml and build/study_ext.toml, which are signoff/mdac15.toml with fdota unlisted and listed.
+
+The CMFB capacitors of fdota are now one cap_mim_m3_1 instance a unit in the schematic, as the array's are, so Monte Carlo draws one mismatch sample a unit. The layout draws each capacitor's units in one row as before.
+
+The CMFB channel under the core holds eleven met2 tracks across both halves. In its first order cmfb lay beside phi2 and sensen beside phi1, about 20 fF each, and with the extracted OTA the supply bench found the output common mode 6.3 to 9.6 mV above vcmo, 0.4 mV inside its 10 mV check at ff_cold (signoff sim that ended at 01:37, on the design of 01:23). Moving every coupling among the CMFB nets to ground brought it to 0.3 to 2.3 mV, and moving the two clock couplings alone to 5.1 to 6.7 mV (probes of 01:38 and 01:40). The channel now runs, from the core down, cmfb, rtp, rbp, sensep, vbn, sensen, rbn, rtn, vcmo, phi1 and phi2, so that the clocks lie beyond vcmo, each sense net has the same neighbours as the other, and cmfb lies beside a plate of C2 that is joined to it in phi2. The supply bench then reads the common mode 3.0 to 4.5 mV below vcmo, where the schematic OTA leaves it 1.6 to 4.3 mV above (signoff sims that started at 01:52, on the design of 01:48, anistage:miss:cmfb_channel_coupling).
+
+On the landed design fdota passes drc, lvs, pex and lef (`signoff run signoff/fdota.toml --only drc,lvs,pex,lef` of 2026-12-22 at 03:42, 19 s of drc, 13 s of lvs, 12 s of pex and 2 s of lef), and the guard-ring check finds its 110 transistors inside closed rings. Its area is 29,759 um², 132.3 × 225.0 um. On the design of 01:48 it is 40,410 um², 175.5 um wide.
+
+### 8.2 Node capacitances
+
+The table below sets the extracted wiring of the OTA's signal nodes beside the budget's node capacitances at tt (`make nodes` of 2026-12-22 at 03:37, on the landed design of 2026-12-21 19:47). The half circuit sees each net's capacitance to every other net, and its coupling to the same net of the other half twice. The budget's nodes hold the devices' capacitances and none of the OTA's wiring.
+
+| Node | Nets | Wiring, each net (fF) | Between the halves (fF) | Half circuit (fF) | Width on it (um) | Half circuit by width (fF/um) | Budget term | Budget's node at tt, no OTA wiring (fF) |
+|---|---|---:|---:|---:|---:|---:|---|---:|
+| summing node (OTA input) | inp inn | 78.3, 78.1 | 2.1 | 80.4 | 293.1 | 0.274 | cp | 308.9 |
+| folding node | foldp foldn | 407.9, 408.7 | 137.3 | 545.6 | 1379.9 | 0.395 | c_fold | 3536.0 |
+| OTA output | outp outn | 267.9, 268.0 | 78.1 | 346.1 | 1008.8 | 0.343 | c_ota | 580.7 |
+| pfet cascode source | topp topn | 105.3, 106.6 | 33.2 | 139.1 | 243.7 | 0.571 | c_top | 242.5 |
+| CMFB sense (stage output) | sensep sensen | 52.8, 52.7 | 0.2 | 52.9 |  |  | c_out | 718.3 |
+| CMFB node | cmfb | 219.2 | | | | | none | |
+
+Put as capacitors to vss on the schematic's folding, output, input, pfet cascode, CMFB and tail nodes, this wiring brought the loop bench's crossover within 1.9 % of the extracted OTA's at every corner, where the schematic alone read it 14 to 17 % fast (signoff sim of 2026-12-22 at 01:10). With the wiring of one node at a time, the output's lowered the crossover at tt by 6.2 %, the input's by 4.5 % and the folding node's by 0.5 % (signoff sims of 01:08), and the output's raised the common-mode phase margin by 3.7° and the CMFB node's by 1.9°.
+
+A budget that takes this wiring by um of the device widths on each node (in fF a um: 0.272 on each input, 0.398 on each folding node, 0.379 on each output, 0.675 on each pfet cascode source, and 63.1 fF on each sense net) was sized three times, because the drawn wiring a um moved by up to 22 % on the smaller nodes between the first two sizings and the CMFB channel's new order then lowered the sense nets' wiring. Its design of 2026-12-22 at 01:48 draws 1.165 mA against 1.085 mA, and on its drawing the budget's wiring lay within 1 % of the extraction on every node. The budget then reads the extracted OTA's crossover within 2.2 % and its β within 1.7 % at every corner. On that design, though, the noise bench's static case reads 15.8 % below the .noise figure at tt with the schematic OTA and 15.6 % with the extracted one (signoff sims that started at 02:01), past its 15 %, which voids the noise row's figure at tt. On the design of 19:47 it read 10.6 % low (CI run of 2026-12-21 at 22:44). The static case's OTA source is white at the OTA's input-referred density at 12.5 MHz and steps every 2 ns, so it carries neither the nfet cascode's noise, which reaches the output above the folding node's pole, nor anything above about 250 MHz. Taking the density at the crossover (39.5 MHz) in place of 12.5 MHz raised it by 3.9 % and left the case 15.2 % low (signoff sim of 02:45), and random steps of 1 ns had not finished within the bench's 45 minutes (signoff sim that started at 02:45). The budget's wiring is therefore not landed (anistage:miss:budget_ota_wiring, anistage:miss:static_noise_band), and the figures below are those of the design of 01:48, which shows what the extraction does to a design sized for it.
+
+### 8.3 Figures at five corners
+
+The figures below are those of the loop, noise and supply benches on the design of 01:48, each as schematic / extracted OTA, with every other drawn cell extracted in both (signoff sims of 2026-12-22 that started at 01:52 and 02:01). The supply, residue and settle benches hold the whole mdac15, for which sign-off takes every cell's schematic until mdac15 is drawn, so these runs used decks in which the stage is a subcircuit of the deck's own (build/study, written from build/bench with the stage renamed). The budget's figures are those of the design file of 01:48.
+
+| Corner | Gain (dB) | PM (deg) | Crossover (MHz) | Budget crossover (MHz) | CM PM (deg) | Noise (uVrms) | Budget noise (uVrms) | Current (mA) |
+|---|---|---|---|---:|---|---|---:|---|
+| tt | 74.78 / 74.84 | 77.47 / 77.14 | 45.60 / 39.15 (−14.1 %) | 39.70 | 80.60 / 85.12 | void / void | 104.8 | 1.1727 / 1.1728 |
+| ss_cold | 74.77 / 74.83 | 80.49 / 79.56 | 50.60 / 44.31 (−12.4 %) | 44.26 | 79.86 / 84.37 | 89.9 / 87.2 (−3.0 %) | 86.8 | 1.1763 / 1.1765 |
+| ss_hot | 72.49 / 72.54 | 79.20 / 78.36 | 35.94 / 31.11 (−13.5 %) | 31.15 | 74.61 / 79.42 | 117.1 / 113.7 (−2.9 %) | 112.9 | 1.1799 / 1.1800 |
+| ff_cold | 75.62 / 75.68 | 76.21 / 76.37 | 55.58 / 47.38 (−14.7 %) | 48.41 | 87.07 / 91.27 | 101.3 / 99.7 (−1.6 %) | 99.4 | 1.1648 / 1.1650 |
+| ff_hot | 73.05 / 73.09 | 75.41 / 75.39 | 39.33 / 33.65 (−14.5 %) | 34.03 | 81.01 / 85.59 | 133.0 / 130.7 (−1.8 %) | 129.9 | 1.1712 / 1.1713 |
+
+The extraction lowers the crossover by 12 to 15 % and β by 3.5 to 4.3 %, and the gain and phase margin move by under 0.1 dB and 1°. The common-mode phase margin rises by 4.2 to 4.8°, past the 3° that this comparison is held to, because the output and CMFB nodes slow the common-mode loop, and the budget has no model of that loop (anistage:miss:cm_margin_extraction). The noise falls by 1.6 to 3.0 % with the narrower loop, and the budget reads it within 0.7 % of the extracted figure at ss_cold, ss_hot, ff_cold and ff_hot. At tt the static case voids both figures, whose .noise parts are 107.9 and 105.4 uVrms. The current does not move.
+
+The settle bench gives, as schematic / extracted, 0.0055 / 0.0098 % at tt, 0.0075 / 0.0159 % at ss_cold, 0.0450 / 0.0893 % at ss_hot, 0.0028 / 0.0033 % at ff_cold and 0.0041 / 0.0071 % at ff_hot, and time_ns of 39.53 / 42.85 ns at ss_hot, where the budget reads 39.99 ns and 0.0499 %. The budget's settling time is 4.7 to 6.7 % fast against the extracted OTA at every corner, though its crossover and margin hold. The output and sense wiring alone, put on the schematic, gives 42.49 ns at ss_hot and the folding node's alone 38.26 ns (signoff sims of 02:06), so the budget misses the output node's share, and the cause is not found (anistage:miss:settling_budget_output_wiring).
+
+### 8.4 Offset and gain error
+
+The residue bench at tt gives offset_mv of 0.0020 mV with the schematic OTA and −0.0106 mV with the extracted one (signoff sims that ended at 02:04, design of 01:48). The drawn OTA thus adds a systematic offset of about −0.013 mV at the residue, a twentieth of a 13-bit LSB of a 2 V full scale. Its dg_pct is −0.098 % with the schematic OTA and −0.558 % with the extracted one, because each input is coupled to its own output by 4.0 fF, which adds 0.53 % to Cf (anistage:miss:input_output_coupling). dc_pct moves from −0.0063 to −0.0068 %, and swing_vpp from 2.997 to 2.983 V.
+
+### 8.5 Run times
+
+The run times a corner are given below, schematic / extracted OTA, in seconds. Each pair ran at the same time with up to ten ngspice runs sharing the 8 cores, so they hold against each other rather than against an idle machine.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| loop | 18 / 29 | 28 / 25 | 12 / 18 | 23 / 22 | 19 / 22 |
+| noise | 2,258 / 2,432 (with the static case) | 40 / 47 | 31 / 36 | 49 / 51 | 42 / 39 |
+| supply | 48 / 68 | 52 / 70 | 52 / 51 | 57 / 56 | 52 / 53 |
+| settle | 108 / 131 | 117 / 132 | 117 / 121 | 106 / 124 | 111 / 141 |
+| residue | 180 / 192 | | | | |
+
+The extracted OTA adds −11 to +61 % to a loop run, −2 to +42 % to a supply run, 3 to 27 % to a settle run and 8 % to the noise run at tt. Alone on the machine, the noise run at tt with the extracted OTA took 37.5 min (signoff sim that started at 02:45), and it would bound the spec step. Once every cell is extracted, the supply, residue, settle and startup benches will simulate the extracted stage as the loop and noise benches do now, and at the settle bench's 27 % the 30 settle samples at tt, 19 min of processor time in CI, would take about 24 min. The whole CI would then take about 8 min before sign-off, 39 min of spec bound by the noise run at tt, and 6 to 7 min of faults, about 54 min against the 60 minutes that it is allowed, before the stage's own top-level wiring. The static case must get faster before the stage is listed.
+
+## 9. CI times
 
 .ci/run installs what it needs, builds the gm/ID tables, runs `make unit` with `make sizing` beside it (the unit tests read only the tables, and the sizing's three starts run on one thread each), then `make -o unit test`, the drawn tests and layout checks on the sized layouts, then `make -o sizing build` and `make signoff`, which together are `make` with the sizing just run, and prints signoff/pending. The steps below were timed on a clean clone of commit 2f9b9f4 with an empty HOME, on this machine's 8 cores, in a CI run that started on 2026-12-21 at 22:44, while no other run used the machine for most of its time.
 
