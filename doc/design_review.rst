@@ -758,10 +758,12 @@ run of 19:47 (1.085 mA), the first to take the drawn array's wiring.
        the order of the array.
      - The capmatch bench over 30 samples at tt against the budget's σ(δC).
      - 6
-     - Built. 0.0283 and 0.0367 % on the schematic, 0.0412 and 0.0318 %
-       on the extracted array, against 0.0350 % (signoff sim runs of
-       19:50), each within the ±26 % of a 30-sample estimate. The CMFB
-       capacitors of fdota have one instance a unit since 2026-12-22.
+     - Built for caparray. 0.0283 and 0.0367 % on the schematic, 0.0412
+       and 0.0318 % on the extracted array, against 0.0350 % (signoff sim
+       runs of 19:50), each within the ±26 % of a 30-sample estimate. The
+       CMFB capacitors of fdota are still one instance of m units each:
+       with one a unit the noise run at tt did not finish within 45 minutes
+       in CI (2026-12-22), so anistage:miss:mim_mismatch_mult stays.
    * - R28
      - An odd unit count can't put Cs and Cf of a half on one centroid in
        mirrored pairs: a 9-unit array leaves them 1.1 and 3.2 um apart.

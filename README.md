@@ -64,7 +64,7 @@ caparray holds the four capacitors of the stage, Cs and Cf of each half, as squa
 
 Every unit is drawn alike. The bottom plate (met3 around the capm) has a met3 tab into the channel to its left, where a via2 lands it on one of three met2 tracks (vss, Cs and Cf of the column's half). The top plate of each active unit joins the met4 strap of its column through a column of via3. The straps of half p run up to a met4 bus above the array and those of half n down to one below, and every strap ends halfway across the gap past the last core row, so that each active unit sees the same strap. The bottom-plate tracks of half p leave at the top, under their own summing node's bus, and those of half n at the bottom, so that no wiring of one half's summing node crosses the other half's plates. Each dummy ties its capm to its own plate through one via3 on the capm, one beside it and a met4 link, and its plate goes to the vss track. Ports are labelled on the buses, topp and topn on met4 and csp, cfp, csn, cfn and vss on met3. The cell holds no transistor and no substrate tap, and its parasitics are extracted as capacitance alone.
 
-The schematic draws one cap_mim_m3_1 instance a unit, the dummies with both plates on vss, so that Monte Carlo draws one mismatch sample a unit. The bench capmatch holds caparray alone, drives both summing nodes with 1 V of AC at 1 MHz and reads each capacitor from the current into its bottom plate. Its figures over 30 fixed-seed samples at tt are compared with the budget's σ(δC) below. A 30-sample estimate of σ lies within about ±26 % of the true value at 95 %, and every figure does. Before this change a capacitor of m units drew one sample for all its units, and its σ was √m too large. The CMFB capacitors of fdota are drawn one instance a unit as well since 2026-12-22.
+The schematic draws one cap_mim_m3_1 instance a unit, the dummies with both plates on vss, so that Monte Carlo draws one mismatch sample a unit. The bench capmatch holds caparray alone, drives both summing nodes with 1 V of AC at 1 MHz and reads each capacitor from the current into its bottom plate. Its figures over 30 fixed-seed samples at tt are compared with the budget's σ(δC) below. A 30-sample estimate of σ lies within about ±26 % of the true value at 95 %, and every figure does. Before this change a capacitor of m units drew one sample for all its units, and its σ was √m too large. The CMFB capacitors of fdota are still drawn that way (anistage:miss:mim_mismatch_mult).
 
 | σ(δC) = σ((Cs − Cf)/Cf) | half p | half n | Run |
 |---|---:|---:|---|
@@ -289,7 +289,7 @@ fdota is extracted as capacitance alone, like the switch and logic cells, and si
 
 signoff/mdac15.toml does not list fdota yet, for two reasons found in the runs below. Listed, every loop and noise run simulates its extraction in both stages, and the noise run at tt, whose static case is the long pole of CI, took 37.5 min alone on the machine (signoff sim that started at 02:45, with the static case's source taken at 39.5 MHz, which costs the same) against 25 min in CI on the schematic. And the budget that takes the OTA's wiring sizes a design on which that static case voids the met noise row (Section 8.2). CI checks the drawn OTA through signoff/fdota.toml instead, and the comparisons below were made with two configurations built for them, build/study_sch.toml and build/study_ext.toml, which are signoff/mdac15.toml with fdota unlisted and listed.
 
-The CMFB capacitors of fdota are now one cap_mim_m3_1 instance a unit in the schematic, as the array's are, so Monte Carlo draws one mismatch sample a unit. The layout draws each capacitor's units in one row as before.
+The CMFB capacitors of fdota stay one cap_mim_m3_1 instance of m units each. With one instance a unit, as the array has, the noise run at tt in CI had not finished after its 45 minutes, where it had taken 25 min (CI run of commit 141ab20, started 2026-12-22 at 03:43), and the noise row's figure at tt was void, so the change was taken back (anistage:miss:mim_mismatch_mult). The cause of the slowdown is not found: the two decks differed only in those instances and in the order of the merged cells' subcircuits.
 
 The CMFB channel under the core holds eleven met2 tracks across both halves. In its first order cmfb lay beside phi2 and sensen beside phi1, about 20 fF each, and with the extracted OTA the supply bench found the output common mode 6.3 to 9.6 mV above vcmo, 0.4 mV inside its 10 mV check at ff_cold (signoff sim that ended at 01:37, on the design of 01:23). Moving every coupling among the CMFB nets to ground brought it to 0.3 to 2.3 mV, and moving the two clock couplings alone to 5.1 to 6.7 mV (probes of 01:38 and 01:40). The channel now runs, from the core down, cmfb, rtp, rbp, sensep, vbn, sensen, rbn, rtn, vcmo, phi1 and phi2, so that the clocks lie beyond vcmo, each sense net has the same neighbours as the other, and cmfb lies beside a plate of C2 that is joined to it in phi2. The supply bench then reads the common mode 3.0 to 4.5 mV below vcmo, where the schematic OTA leaves it 1.6 to 4.3 mV above (signoff sims that started at 01:52, on the design of 01:48, anistage:miss:cmfb_channel_coupling).
 
