@@ -3,24 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
+
+from ..measure.extracted import spice_number as _number
 
 HEADER = "* {cell}: Magic's extraction with its parallel fingers merged, written by anistage.layout.merge"
 AREAS = ("ad", "as", "pd", "ps")
 SIZES = ("w", "l")
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def _number(text):
-    """The value of a SPICE number, with its scale letters (1.201k is 1201)."""
-    found = NUMBER.match(text)
-    if found is None:
-        raise ValueError(text)
-    scale = found.group(2)
-    return float(found.group(1)) * (SCALE[scale.lower()] if scale else 1.0)
 
 
 class MergeError(RuntimeError):
@@ -33,8 +23,10 @@ def _device(words, number):
     params = {}
     for word in words[6:]:
         name, _, value = word.partition("=")
-        if not value or not NUMBER.match(value):
-            raise MergeError(f"line {number}: {word!r} is not a number parameter")
+        try:
+            _number(value)
+        except ValueError:
+            raise MergeError(f"line {number}: {word!r} is not a number parameter") from None
         params[name.lower()] = value
     missing = [name for name in (*SIZES, *AREAS) if name not in params]
     if missing or set(params) - set(SIZES) - set(AREAS):

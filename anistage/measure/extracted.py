@@ -13,7 +13,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 SUBSTRATE = "untied_substrate"
 HALVES = {"p": {"top": "topp", "s": "csp", "f": "cfp"}, "n": {"top": "topn", "s": "csn", "f": "cfn"}}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 
 
 class ExtractedError(RuntimeError):
@@ -38,11 +38,21 @@ class Array:
         return sum(value for pair, value in self.wiring.items() if net in pair and (set(pair) - {net}) <= quiet)
 
 
-def _number(text, line):
+def spice_number(text):
+    """The value of a SPICE number with its scale letters (1.201k is 1201, 2meg is 2e6); ValueError if none."""
     match = VALUE.match(text)
-    if not match or match.group(2).lower()[:1] not in SCALE:
-        raise ExtractedError(f"line {line}: {text!r} is not a value")
-    return float(match.group(1)) * SCALE[match.group(2).lower()[:1]]
+    suffix = match.group(2).lower() if match else ""
+    scale = 1e6 if suffix.startswith("meg") else SCALE.get(suffix[:1])
+    if not match or scale is None:
+        raise ValueError(text)
+    return float(match.group(1)) * scale
+
+
+def _number(text, line):
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise ExtractedError(f"line {line}: {text!r} is not a value") from None
 
 
 def read(path, cell="caparray"):
