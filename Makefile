@@ -7,7 +7,6 @@ VENV   := .venv
 # one thread for BLAS, so that sizing gives the same result on every machine
 RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python
 CONFIG := signoff/mdac15.toml
-OTA_CONFIG := signoff/fdota.toml
 
 .PHONY: all build test unit drawn tables sizing design predictions schematics layouts netlists views check-layout signoff clean \
         check-centroid residue-check ctrl-skew merged check-balance nodes
@@ -74,11 +73,9 @@ views: layouts
 MERGED := tgplate tgtop tgcm platesw ctrl inv nand2 nand3 nor2
 
 # The configuration names these files as the cells' extraction, so Magic's own is taken with a copy that does not.
-# The OTA is not listed there yet, so its own configuration extracts it.
 merged: layouts netlists
 	sed '/^extracted /d' $(CONFIG) > build/extract.toml
-	signoff extract build/extract.toml $(MERGED)
-	signoff extract $(OTA_CONFIG) fdota
+	signoff extract build/extract.toml $(MERGED) fdota
 	$(RUN) -m anistage.layout.merge --out build/merged --schematics build/netlist \
 		$(MERGED:%=build/extracted/%.spice) build/extracted/fdota.spice
 
@@ -106,9 +103,7 @@ drawn: $(VENV)/installed build/design/mdac15.json layouts netlists
 	$(RUN) -m pytest -q -m drawn
 	$(MAKE) check-layout check-centroid ctrl-skew check-balance
 
-# The OTA's drawn checks first, as the stage's configuration does not list it yet
 signoff:
-	signoff run $(OTA_CONFIG) --only drc,lvs,pex,lef
 	signoff run $(CONFIG)
 
 # The wiring of the OTA's paired nets, within 2 % between the halves

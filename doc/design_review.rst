@@ -17,10 +17,9 @@ limits, errors and mode changes, and recomputed the budgets.
 Today the design holds its primitive cells with their layouts, the budget and
 sizing, and the generated schematics of the stage and its cells with the loop,
 noise, supply, residue, settle, startup and capmatch benches, run on the
-schematic at every corner and over 30 samples at tt. The capacitor array and
-the stage's switch cells are drawn and signed off as cells, and the OTA is
-drawn and passes the drawn checks through its own configuration. The stage
-has no layout yet, so no row is met after extraction. Each part that a fix
+schematic at every corner and over 30 samples at tt. The capacitor array,
+the stage's switch cells and the OTA are drawn and signed off as cells. The
+stage has no layout yet, so no row is met after extraction. Each part that a fix
 below still needs stands as a row
 of the open-items list (signoff/pending) until it is built, and the tables name
 that row. A run named below without a date is one of 2026-12-20, on the design
@@ -860,10 +859,10 @@ on the design of the `make sizing` run of 01:48 (1.165 mA), which a budget
 with the OTA's wiring sized and which is not landed (R36, R42). The OTA's
 rows are ota_gain, ota_gain_mc, phase_margin, cm_phase_margin and noise,
 read by the loop and noise benches, and current, read by the supply bench.
-CI simulates them with the OTA's schematic, because signoff/mdac15.toml does
-not list it yet, and checks the drawn OTA through signoff/fdota.toml. The
-extracted and schematic OTA were held against each other at every corner in
-the signoff sims that started at 01:52 and 02:01 (README, Section 8.3).
+The extracted and schematic OTA were held against each other at every corner
+in the signoff sims that started at 01:52 and 02:01, and again on the landed
+design of 16:49 in those that started between 16:53 and 16:56 (README,
+Section 8.3). signoff/mdac15.toml lists the OTA since R46.
 
 .. list-table::
    :header-rows: 1
@@ -897,12 +896,13 @@ the signoff sims that started at 01:52 and 02:01 (README, Section 8.3).
      - A budget that takes the half circuit's wiring of the summing,
        folding, output, pfet cascode and sense nodes, by um of the widths
        on each, sized the design of 01:48 (1.165 mA against 1.085 mA) and
-       read its extracted crossover within 2.2 % at every corner. It is not
-       landed, because of R42.
+       read its extracted crossover within 2.2 % at every corner. It was
+       landed with R45, and on the landed design of 16:49 the budget reads
+       the extracted crossover 0.3 to 2.5 % fast.
      - make nodes, which prints the extracted wiring beside the budget's
        nodes; the five-corner table.
      - 3, 6
-     - Open: anistage:miss:budget_ota_wiring.
+     - Built.
    * - R37
      - In the CMFB channel cmfb lay beside phi2 and sensen beside phi1.
        With the extracted OTA the output common mode sat 6.3 to 9.6 mV
@@ -962,22 +962,148 @@ the signoff sims that started at 01:52 and 02:01 (README, Section 8.3).
        white source at the 12.5 MHz density, stepping every 2 ns, carries
        neither the nfet cascode's noise nor anything above 250 MHz.
      - Serious
-     - None yet. The density at the crossover left it 15.2 % low, and
-       random steps of 1 ns did not finish within the bench's 45 minutes.
+     - The static case of R45, which reads 98.30 against 98.81 uVrms at
+       tt on the extracted OTA and 99.71 against 97.97 uVrms on its
+       schematic (signoff sims that started at 17:14 and 17:25).
      - The noise bench at tt.
      - 11
-     - Open: anistage:miss:static_noise_band and
-       anistage:miss:budget_ota_wiring.
+     - Built.
    * - R43
      - With the extracted OTA listed, the noise run at tt took 37.5 min
        alone on the machine, against 25 min in CI on the schematic, which
        brings CI within minutes of its 60.
      - Serious
-     - fdota is not listed in signoff/mdac15.toml until the static case
-       is faster.
+     - The static case of R45 takes about 25 min of processor time on 8
+       threads where the old one took 25 min on one, and fdota is listed
+       (R46).
      - CI's time.
      - 12
-     - Open: anistage:layout:ota.
+     - Built.
+
+-----------------------------------------------------
+8. Findings of the third review and of its repairs
+-----------------------------------------------------
+
+The third review read the noise bench where the next stage holds the
+residue, and repairing it found R47 to R50. A run named in this section is
+one of 2026-12-22 on the design of the `make sizing` run of 16:49 (1.158 mA),
+the first with the OTA's wiring and the held noise in the budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 26 16 6 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Plan
+     - Status
+   * - R44
+     - The noise bench integrated the OTA's output pins to 10 GHz, but the
+       conversion keeps the voltage across the next stage's capacitors when
+       its switches open, which its switches and 1.5 pF a side filter at one
+       pole. At the pins 36 % of the hold-phase power lay above 250 MHz.
+     - Serious
+     - noise.input_uvrms is read at the held voltage, the mean of the next
+       stage's Cs and Cf bottom plates less its summing node, and the pins'
+       figure is printed beside it as input_pins_uvrms, which no row judges.
+       The budget's hold-phase noise is read at the same voltage of its
+       network.
+     - A test of the transfer from the pins to the held voltage at 300 MHz
+       against the next stage's switches and capacitors at the operating
+       point; tests that each group's held noise is less than at the pins
+       and that the groups make up both figures; the budget against the
+       bench at five corners (README, Section 7.1).
+     - 3, 11
+     - Built.
+   * - R45
+     - The static case stepped one white source at the OTA's input every
+       2 ns and read the pins 90 ns into each period, so it carried neither
+       the cascodes' noise nor the next stage's pole, and its 80 us
+       transient took 25 min of one core in CI.
+     - Serious
+     - A random current across each of the five device groups of each half,
+       sized from that group's own thermal density at the held voltage over
+       the source's own transfer there, with the plate and summing-node
+       switch sources as before. The case reads the next stage's output 40 ns
+       into its hold over its gain, in 8 runs of 25 periods side by side,
+       each on one thread with its own seed.
+     - The noise bench at tt.
+     - 11
+     - Built. 98.30 against 98.81 uVrms at tt on the extracted OTA, 0.5 %
+       apart (signoff sim that started at 17:14), and 99.71 against
+       97.97 uVrms on its schematic (17:25).
+   * - R46
+     - The OTA was drawn but not listed in signoff/mdac15.toml, the budget
+       left out its wiring, and its CMFB capacitors were one instance of m
+       units each, which draws one mismatch sample for all its units.
+     - Serious
+     - fdota is listed with its merged extraction, signoff/fdota.toml is
+       gone, the budget takes its wiring by um of width on each node, and
+       each CMFB capacitor is one instance a unit.
+     - make nodes; the sign-off's drawn checks; the five-corner tables.
+     - 3, 7, 12
+     - Built.
+   * - R47
+     - A random current source of ngspice-45 (trrandom on an I element)
+       does not step unless a random voltage source steps too, and then
+       stops stepping partway through a run. The first static runs carried
+       none of the device noise.
+     - Serious
+     - Each group's current is 1 A/V of a random voltage source of its own.
+     - A test that a random voltage and a current of 1 A/V of one carry
+       kT/C into an RC within 6 %.
+     - 11
+     - Built.
+   * - R48
+     - A current source reached as xota.outp names a port of fdota, for
+       which ngspice makes a new, floating node, so the cascodes' sources
+       were joined to nothing.
+     - Serious
+     - A port is reached through the net that the instance's pin joins.
+     - A test that every random source joins one of fdota's own nets or a
+       net of the bench.
+     - 11
+     - Built.
+   * - R49
+     - The first probes of the step, whose runs all repeated one seed (R51),
+       read steps of 2 ns as carrying 74 % of the hold-phase noise's rms at
+       the held voltage and 1 ns as 94 %. With 8 seeds of 25 reads each at
+       tt on the extracted OTA, 2 ns read 98.30 and 1 ns 89.60 uVrms against
+       the .noise figure of 98.81 uVrms, each within about 2σ of the other.
+     - Minor
+     - The held voltage's .noise spectrum at tt weighted by the sinc² of a
+       held step keeps 83 % of the hold-phase power at 2 ns and 91 % at
+       1 ns, 1.9 and 1.0 % of the input-referred figure, and a period costs
+       twice the processor time at 1 ns. The sources step every 2 ns, and
+       the case reads 200 values.
+     - The noise bench at tt.
+     - 11
+     - Built.
+   * - R50
+     - A transient of the stage with random steps costs about 2.4 s of
+       processor time a period at 2 ns steps and 4.8 s at 1 ns, against
+       1.1 s without them, so 800 reads at 2 ns would take about 35 min of
+       one core alone, and more where runs share the cores.
+     - Minor
+     - The case reads 200 values, whose spread is known to about 5 %, in
+       runs side by side on the machine's cores.
+     - CI's time.
+     - 12
+     - Built.
+   * - R51
+     - ngspice keeps the first .option seed of a deck, which sign-off's
+       header sets, and neither a later .option seed, set rndseed nor
+       setseed moves the random sources, so the eight static runs repeated
+       one sequence.
+     - Serious
+     - Each run includes a copy of the header with its own seed.
+     - Tests that the copy replaces or adds the seed, and that two seeds
+       give two sequences and one seed the same.
+     - 11
+     - Built.
 
 -------------
 8. References

@@ -169,14 +169,14 @@ def test_cascode_noise_of_one_cascode_by_hand(c_fold):
     quiet = types.SimpleNamespace(sth=0.0, sfl=0.0)
     points = {group: quiet for group in ota.NOISE_SOURCES} | {"ncas": types.SimpleNamespace(sth=1e-24, sfl=0.0)}
     exponents = {group: 1.0 for group in ota.NOISE_SOURCES}
-    found = ota.hold_noise(network, points, exponents, 1e12, 27.0, low=1.0, high=1e12)
+    found = ota.hold_noise(network, points, exponents, 1e12, 27.0, low=1.0, high=1e12, at="out")
     wanted = 2 * 1e-24 * cascode_noise_by_hand(20e-6, c_fold, 2e-3, 1e-4, 2e-12)
     assert found["ncas"] == pytest.approx(wanted, rel=0.01)
     assert wanted == pytest.approx(2e-24 * (1.23e11 if c_fold == 0 else 5.34e13), rel=0.01)
     assert all(found[group] == 0.0 for group in ota.NOISE_SOURCES if group != "ncas")
     # the folding node's own noise current takes the same path without the cascode's degeneration
     assert ota.hold_noise(network, points | {"ncas": quiet, "nsrc": points["ncas"]}, exponents, 1e12, 27.0, low=1.0,
-                          high=1e12)["nsrc"] > found["ncas"]
+                          high=1e12, at="out")["nsrc"] > found["ncas"]
 
 
 def test_pfet_source_reaches_the_output_through_its_cascode_by_hand():
@@ -190,6 +190,27 @@ def test_pfet_source_reaches_the_output_through_its_cascode_by_hand():
         wanted = 1 / (1 + (omega * 0.3e-12 / 1e-3) ** 2) / (1e-8 + (omega * 2e-12) ** 2)
         assert gain == pytest.approx(wanted, rel=0.01)
     assert gains[0] == pytest.approx(3.88e7, rel=0.01)
+
+
+def test_held_voltage_is_the_output_through_the_next_stage_sampling_pole_by_hand():
+    # The next stage's two plates of a half, 1 pF each, through its input switches of 2 kOhm each and its
+    # summing-node switch of 500 Ohm: the held voltage is the output through one pole of
+    # tau = (2 kOhm/2 + 500 Ohm)·2 pF = 3 ns, at 53 MHz. At 100 MHz |H|² = 1/(1 + (2π·1e8·3e-9)²) = 0.220.
+    network = cascode_loop(r_next=2e3, c_next=1e-12, c_plate_next=0.0, r_top_next=500.0, cp_next=0.0)
+    frequencies = [1e6, 1e8, 1e9]
+    out = network.noise_gains(frequencies, {"psrc": ("ota", None)})["psrc"]
+    held = network.noise_gains(frequencies, {"psrc": ("ota", None)}, at="held")["psrc"]
+    for frequency, ratio in zip(frequencies, held / out):
+        assert ratio == pytest.approx(1 / (1 + (2 * math.pi * frequency * 3e-9) ** 2), rel=0.01)
+    assert (held / out)[1] == pytest.approx(0.220, rel=0.01)
+    # every group's noise is filtered by the same pole, so the held noise is less than the output's
+    points = {group: types.SimpleNamespace(sth=1e-24, sfl=0.0) for group in ota.NOISE_SOURCES}
+    exponents = {group: 1.0 for group in ota.NOISE_SOURCES}
+    held_noise = ota.hold_noise(network, points, exponents, 1e3, 27.0)
+    out_noise = ota.hold_noise(network, points, exponents, 1e3, 27.0, at="out")
+    assert all(0 < held_noise[group] < out_noise[group] for group in held_noise)
+    with pytest.raises(loop.LoopError):
+        network.noise_gains(frequencies, {"psrc": ("ota", None)}, at="pins")
 
 
 def test_switch_branch_is_a_pole_zero_pair():

@@ -195,18 +195,6 @@ def test_floating_control_node_stops_the_loop_bench(built, tmp_path):
     assert "operating point failed" in result.stdout
 
 
-@pytest.mark.parametrize("error, stands", [(15.01, False), (14.99, True)])
-def test_static_case_voids_the_noise_figure_just_past_its_limit(tmp_path, error, stands):
-    deck = [header(), "V1 a 0 1", "R1 a 0 1k", ".control", "set num_threads=1", "op", "let input_uvrms = 100",
-            "set agrees = 1", f"let tran_error_pct = {error}", *benches.agreement_check("tran_error_pct"),
-            *benches.agreement_report("input_uvrms"), ".endc", ".end"]
-    result = run_ngspice(tmp_path, "\n".join(deck))
-    assert result.returncode == 0
-    found = values(result.stdout)
-    assert ("input_uvrms" in found) == stands
-    assert ("input_uvrms = failed" in result.stdout) != stands
-
-
 def test_common_mode_check_passes_just_inside(tmp_path):
     deck = [header(), "Vout cmout 0 1.6595", "Vlevel x 0 1", "R1 x 0 1k", ".control", "set num_threads=1",
             "tran 1n 10n", *benches.common_mode_check((2e-9, 8e-9), "ota_ma"), "echo done", ".endc", ".end"]
@@ -297,7 +285,7 @@ def test_feedback_and_sampled_noise_of_the_sized_design_against_the_benches(buil
     noise = bench_values(built, "noise", tmp_path / "noise", ".param static=0\n")
     assert loop["beta"] == pytest.approx(tt["beta"], rel=0.10)
     assert noise["sampled_uvrms"] == pytest.approx(tt["sampled_uv"], rel=0.10)
-    assert "tran_uvrms" not in noise
+    assert not any(name.startswith("density_") for name in noise)
     # the noise deck holds the loop bench's next stage and probe, so its loop is the loop bench's
     assert noise["loop_ugf_mhz"] == pytest.approx(loop["ugf_mhz"], rel=1e-4)
     assert noise["loop_pm_deg"] == pytest.approx(loop["phase_margin_deg"], abs=0.01)
@@ -307,6 +295,61 @@ def test_feedback_and_sampled_noise_of_the_sized_design_against_the_benches(buil
     assert sum(groups) == pytest.approx(noise["hold_uvrms"] ** 2, rel=1e-6)
     assert abs(noise["unlisted_uv2"]) < 1e-6 * sum(groups)
     assert noise["load_uvrms"] > 0
+    # the same groups at the OTA's pins make up the pins' figure, and the next stage's sampling pole filters
+    # every group, so each holds less at the held voltage than at the pins
+    pins = [noise[f"pins_{name}_uv2"] for name, _ in benches.NOISE_GROUPS] + [noise["pins_rest_uv2"]]
+    assert sum(pins) == pytest.approx(noise["pins_uvrms"] ** 2, rel=1e-6)
+    assert all(0 < held < at_pins for held, at_pins in zip(groups, pins))
+    assert noise["input_uvrms"] == pytest.approx(math.hypot(noise["sampled_uvrms"], noise["hold_uvrms"]), rel=1e-4)
+    assert noise["input_pins_uvrms"] == pytest.approx(math.hypot(noise["sampled_uvrms"], noise["pins_uvrms"]),
+                                                      rel=1e-4)
+
+
+def held_transfer_by_hand(noise):
+    """|H|² from the OTA's pins to the held voltage at benches.TRANSFER_AT, from the next stage at its operating
+    point: the pins drive its plates of both capacitors, Cp = Cs + Cf, through half a plate switch's resistance,
+    and the summing node is its top-plate switch in parallel with the summing node's own capacitance, c_total - Cp
+    as phi1 reads it. H = 1/(1 + jωCp(R_plate/2 + R_top/(1 + jωR_top(c_total - Cp))))."""
+    omega = 2 * math.pi * benches.TRANSFER_AT
+    plates, summing = noise["c_plates_ff"] * 1e-15, (noise["c_total_ff"] - noise["c_plates_ff"]) * 1e-15
+    top = noise["next_r_top_ohm"] / (1 + 1j * omega * noise["next_r_top_ohm"] * summing)
+    return abs(1 / (1 + 1j * omega * plates * (noise["next_r_plate_ohm"] / 2 + top))) ** 2
+
+
+def test_transfer_to_the_held_voltage_by_hand(built, tmp_path):
+    # at the sized design of the test cases, |H|² at 300 MHz is 0.81 by .ac and 0.84 by hand, a pole near 630 MHz;
+    # twice the capacitance gives 0.55 by hand, and no pole (the OTA's pins) 1, each more than 10 % off
+    noise = bench_values(built, "noise", tmp_path / "noise", ".param static=0\n")
+    assert noise["held_h2"] == pytest.approx(held_transfer_by_hand(noise), rel=0.10)
+    assert 0.3 < noise["held_h2"] < 0.9
+    doubled = dict(noise, c_plates_ff=2 * noise["c_plates_ff"], c_total_ff=noise["c_total_ff"] + noise["c_plates_ff"])
+    assert held_transfer_by_hand(doubled) < 0.9 * noise["held_h2"]
+
+
+def test_every_random_source_of_the_static_case_joins_nets_that_exist(built):
+    # a net reached as xota.NAME must be one of fdota's own nets, not a port, which ngspice would make a new,
+    # floating node; every other net must be one of the bench's
+    bench = (built / "bench" / "noise.spice").read_text()
+    fdota = (built / "netlist" / "fdota.spice").read_text()
+    body = re.search(r"(?ms)^\.subckt fdota (.*?)$(.*?)^\.ends", fdota)
+    ports, inner = body[1].split(), set(re.findall(r"(?m)^X\S+ (\S+) \S+ (\S+)", body[2]))
+    inner = {net for pair in inner for net in pair} - set(ports)
+    top = re.split(r"(?m)^\.subckt", bench, maxsplit=1)[0]
+    nets = set()
+    for line in top.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            nets.update(words[1:-1])
+        elif words and words[0][0].lower() in "virce":
+            nets.update(words[1:3])
+    sources = re.findall(r"(?m)^(Gn\w+) (\S+) (\S+) rnd\w+ 0 1$", bench)
+    assert len(sources) == 2 * len(benches.DEVICE_NETS)
+    for name, *ends in sources:
+        for net in ends:
+            if net.startswith("xota."):
+                assert net[5:] in inner, f"{name}: {net} is not a net inside fdota"
+            else:
+                assert net in nets | {"0"}, f"{name}: {net} is no net of the bench"
 
 
 @pytest.mark.parametrize("path, group", [

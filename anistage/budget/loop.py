@@ -174,9 +174,13 @@ class HoldLoop:
         modes = np.exp(np.outer(np.asarray(times, dtype=float), rates))
         return (modes @ (parts / rates)).real / final
 
-    def noise_gains(self, frequencies, sources):
-        """{name: |v(out)/i|² over frequencies (Hz)} of a current between two nodes (None for ground) of each
-        source, with the loop closed: the output's own noise of one half per unit of current density."""
+    def noise_gains(self, frequencies, sources, at="out"):
+        """{name: |v/i|² over frequencies (Hz)} of a current between two nodes (None for ground) of each source,
+        with the loop closed: one half's own noise per unit of current density. v is the output's (at="out") or
+        the held voltage's (at="held"), the next stage's bottom plates less its summing node, which its
+        capacitors keep when its switches open."""
+        if at not in ("out", "held"):
+            raise LoopError(f"no noise voltage {at!r}: out or held")
         y = self.admittance(2j * math.pi * np.asarray(frequencies, dtype=float), closed=True)
         currents = np.zeros((len(self.nodes), len(sources)))
         for column, (a, b) in enumerate(sources.values()):
@@ -184,8 +188,11 @@ class HoldLoop:
                 if node is not None:
                     currents[self.nodes.index(node), column] = sign
         voltages = np.linalg.solve(y, np.broadcast_to(currents, y.shape[:-1] + (len(sources),)))
-        out = self.nodes.index("out")
-        return {name: np.abs(voltages[:, out, column]) ** 2 for column, name in enumerate(sources)}
+        if at == "out":
+            read = voltages[:, self.nodes.index("out")]
+        else:
+            read = voltages[:, self.nodes.index("next_plates")] - voltages[:, self.nodes.index("next_top")]
+        return {name: np.abs(read[:, column]) ** 2 for column, name in enumerate(sources)}
 
     def load(self, omega):
         """Capacitance seen at the output with the OTA's gm taken out, at a frequency below every switch pole."""

@@ -40,6 +40,12 @@ WIRE_TOP   = 20e-15     # F per side, summing-node wiring between the array, its
 ARRAY_TOP   = 2.6e-15
 ARRAY_PLATE = 6.5e-15
 WIRE_OUT   = 30e-15     # F per side, output wiring to Cf and the next stage
+# Wiring of the drawn OTA's own signal nodes, by um of the widths that sit on each node: the half circuit of its
+# merged extraction, each net's capacitance to every other net with its coupling to the other half counted
+# twice (make nodes on the design of 1.064 mA sized on 2026-12-22, the first with the held noise)
+OTA_WIRING = {"cp": (0.255e-15, ("in",)), "c_fold": (0.381e-15, ("in", "nsrc", "ncas")),
+              "c_ota": (0.369e-15, ("ncas", "pcas")), "c_top": (0.681e-15, ("psrc", "pcas"))}
+SENSE_WIRING = 61.0e-15  # F, each CMFB sense net inside the OTA, which the stage joins to its output
 BIAS_MA    = 0.35       # mA, ibias and the bias branches, about; the design file holds the drawn network's
 FLICKER_LOW = 12.5e3    # Hz, 1/(800 periods): the span that the static noise check sees
 NOISE_HIGH = 10e9       # Hz, top of the noise bench's span
@@ -293,8 +299,9 @@ NOISE_SOURCES = {"in": ("fold", None), "nsrc": ("fold", None), "ncas": ("fold", 
                  "psrc": ("top", None)}
 
 
-def hold_noise(network, points, exponents, r_plate, celsius, low=FLICKER_LOW, high=NOISE_HIGH):
-    """Differential output noise power of the hold phase (V²), a group each, from low to high (Hz).
+def hold_noise(network, points, exponents, r_plate, celsius, low=FLICKER_LOW, high=NOISE_HIGH, at="held"):
+    """Differential noise power of the hold phase (V²) that the next stage holds, a group each, from low to
+    high (Hz); at="out" gives the output's instead, which the next stage's sampling pole does not filter.
 
     Each device's drain current noise is taken through its own transfer in the closed hold network, so a
     cascode's noise is degenerated below the folding node's pole and reaches the output through the node's
@@ -305,7 +312,8 @@ def hold_noise(network, points, exponents, r_plate, celsius, low=FLICKER_LOW, hi
     # without the pfet cascode's source node, the pfet side's current enters at the OTA's output pin
     place = lambda node: node if node is None or node in network.nodes else "ota"
     sources = {name: (place(a), place(b)) for name, (a, b) in NOISE_SOURCES.items()}
-    gains = network.noise_gains(frequencies, sources | {"plate_f": ("cf_plate", "out"), "plate_s": ("cs_plate", None)})
+    gains = network.noise_gains(frequencies, sources | {"plate_f": ("cf_plate", "out"), "plate_s": ("cs_plate", None)},
+                                at)
     four_kt = 4.0 * residue.BOLTZMANN * residue.kelvin(celsius)
     found = {}
     for group in NOISE_SOURCES:
@@ -319,6 +327,11 @@ def hold_noise(network, points, exponents, r_plate, celsius, low=FLICKER_LOW, hi
 # ---------------------------------------------------------------------------
 # The stage at one corner
 # ---------------------------------------------------------------------------
+
+def ota_wiring(sizes):
+    """{budget term: F} of the OTA's own wiring on each of its signal nodes, from the widths (um) on it."""
+    return {term: per_um * sum(sizes[group] for group in groups) for term, (per_um, groups) in OTA_WIRING.items()}
+
 
 def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=None):
     """Every budget figure of the sized stage at one corner; settling time is taken to the relative accuracy.
@@ -354,14 +367,15 @@ def evaluate(stage, design, sizes, switches, tables, corner, accuracy, gates=Non
     # hold-phase loop, next stage sampling
     # The output carries Cf's closed out gate, the other plate's open out gate and the next stage's two
     # closed input gates. Each plate carries its own closed gate's far side and four open gates.
-    cp = inp.cgg - inp.cgd + switches["top"] * opened + WIRE_TOP + design.units * ARRAY_TOP
+    wiring = ota_wiring(sizes)
+    cp = inp.cgg - inp.cgd + switches["top"] * opened + WIRE_TOP + design.units * ARRAY_TOP + wiring["cp"]
     plate_sides = switches["plate"] * (closed + 4 * opened) + design.units * ARRAY_PLATE
     network = loop.HoldLoop(
         gm=inp.gm, g_up=0.0, g_cascode=ncas.gm + ncas.gmb, g_cascode_ds=ncas.gds, g_fold=inp.gds + nsrc.gds,
-        c_fold=inp.cdd - inp.cgd + nsrc.cdd + ncas.css, c_cascode_ds=ncas.cds, c_gd=inp.cgd,
-        c_out=switches["plate"] * (3 * closed + opened) + stage.comparator + cmfb + WIRE_OUT,
-        c_ota=ncas.cdd + pcas.cdd,
-        g_pcas=pcas.gm + pcas.gmb, g_pcas_ds=pcas.gds, g_top=psrc.gds, c_top=psrc.cdd + pcas.css,
+        c_fold=inp.cdd - inp.cgd + nsrc.cdd + ncas.css + wiring["c_fold"], c_cascode_ds=ncas.cds, c_gd=inp.cgd,
+        c_out=switches["plate"] * (3 * closed + opened) + stage.comparator + cmfb + WIRE_OUT + SENSE_WIRING,
+        c_ota=ncas.cdd + pcas.cdd + wiring["c_ota"],
+        g_pcas=pcas.gm + pcas.gmb, g_pcas_ds=pcas.gds, g_top=psrc.gds, c_top=psrc.cdd + pcas.css + wiring["c_top"],
         c_pcas_ds=pcas.cds,
         r_plate=ron["plate"], c_plate_f=plate_sides, c_plate_s=plate_sides, cf=cf, cs=cs, cp=cp,
         r_next=ron["plate"], c_next=cs, c_plate_next=plate_sides, r_top_next=ron["top"], cp_next=cp + inp.cgd)

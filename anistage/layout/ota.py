@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import re
 
 import klayout.db as db
 
@@ -295,25 +296,35 @@ def draw_fdota(library, name, ota, labels=True):
     # -----------------------------------------------------------------------
     # CMFB: capacitors, channel and switches, below the core
     # -----------------------------------------------------------------------
-    mims = {instance.name: instance for instance in netlist.instances if instance.symbol == circuits.MIM}
+    # the schematic holds one instance a unit (CSp1, CSp2, ...), drawn as one row of units a capacitor
+    mims = {}
+    for instance in netlist.instances:
+        if instance.symbol == circuits.MIM:
+            found = re.fullmatch(r"(C[SR][pn])\d+", instance.name)
+            if found is None or int(instance.params["MF"]) != 1:
+                raise OtaError(f"{instance.name} is not one unit of CS or CR of a half")
+            mims.setdefault(found.group(1), []).append(instance)
     gates = {instance.name: instance.pins for instance in netlist.instances if instance.symbol == "tgcm.sym"}
     names = {f"{stem}{half}" for half in "pn" for stem in CAPACITORS}
     if set(mims) != names or set(gates) != {f"{stem}{half}" for half in "pn" for stem in SWITCHES}:
         raise OtaError(f"the CMFB draws {', '.join(sorted(names))} and the switches "
                        f"{', '.join(SWITCHES)} of each half, not {', '.join(sorted(set(mims) | set(gates)))}")
-    side = round(float(next(iter(mims.values())).params["W"]) * 1000)
+    for name, units in mims.items():
+        if len({(unit.pins["c0"], unit.pins["c1"], unit.params["W"]) for unit in units}) != 1:
+            raise OtaError(f"the units of {name} differ in plates or size")
+    side = round(float(mims["CSp"][0].params["W"]) * 1000)
     plate_height = side + 2 * r.capm_met3
     cap_bottom = core_bottom - 1500 - plate_height
     caps = {}
     for half, sign in (("p", -1), ("n", 1)):
         x = CORRIDOR
         for stem in CAPACITORS:
-            mim = mims[f"{stem}{half}"]
-            units = int(mim.params["MF"])
+            mim = mims[f"{stem}{half}"][0]
+            units = len(mims[f"{stem}{half}"])
             width = units * side + (units - 1) * CAP_GAP + 2 * r.capm_met3
             start = x if sign > 0 else -x - width
             plate, top = capacitor(canvas, units, side, start, cap_bottom)
-            caps[mim.name] = (plate, top, mim.pins["c0"], mim.pins["c1"])
+            caps[f"{stem}{half}"] = (plate, top, mim.pins["c0"], mim.pins["c1"])
             x += width + 2 * CAP_CLEAR
 
     gate = tgate.draw_tgate(library, "tgcm", ota.gate(library.kit))

@@ -42,7 +42,7 @@ def half_circuit(pairs, first, second):
 
 def table(pairs, design):
     """One row of figures a node: the extraction's half circuit, by um of the widths on it, and the budget's
-    capacitance of the node at tt, which holds no wiring of the OTA."""
+    capacitance of the node at tt, which holds the OTA wiring that its per-um figures give."""
     devices = design["devices"]
     budget = design.get("figures", {}).get("tt", {}).get("nodes_ff")
     if not isinstance(budget, dict):
@@ -62,7 +62,7 @@ def table(pairs, design):
 
 def markdown(rows, cmfb=None):
     lines = ["| Node | Nets | Wiring, each net (fF) | Between the halves (fF) | Half circuit (fF) | Width on it (um) "
-             "| Half circuit by width (fF/um) | Budget term | Budget's node at tt, no OTA wiring (fF) |",
+             "| Half circuit by width (fF/um) | Budget term | Budget's node at tt, its OTA wiring by width included (fF) |",
              "|---|---|---:|---:|---:|---:|---:|---|---:|"]
     for row in rows:
         node = row["node"]

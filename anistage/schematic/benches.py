@@ -676,14 +676,20 @@ def schedules():
 # Noise bench
 # ---------------------------------------------------------------------------
 
-NOISE_LOW    = 12.5e3     # Hz, 1/(800 periods): the span that the static case sees
+NOISE_LOW    = 12.5e3     # Hz, 1/(800 periods): the span of the static case's residues
 NOISE_HIGH   = 10e9
-NOISE_STEP   = 2e-9       # s, step of the random sources of the static case
 SAMPLES      = 800
 TOP_RESISTOR = 5e3        # Ohm, bench resistor in series with each summing-node switch
 STATIC_AGREEMENT = 15    # %, the static case's spread against the .noise figure
 BOLTZMANN    = 1.380649e-23
 PLATES = ("csp", "cfp", "csn", "cfn")
+TRANSFER_AT  = 300e6      # Hz, where the transfer to the held voltage is printed, past the next stage's sampling pole
+STAGE_GAIN   = 2.0
+
+# Drain and source nets inside fdota of each device group that carries the hold-phase noise, by side. The
+# static case puts a random current source between them, so that the circuit shapes that noise as .noise does.
+DEVICE_NETS = {"in": ("fold{side}", "tail"), "nsrc": ("fold{side}", "vss"), "ncas": ("out{side}", "fold{side}"),
+               "pcas": ("out{side}", "top{side}"), "psrc": ("top{side}", "vdda")}
 
 
 def device_paths(cell, cells, prefix):
@@ -707,8 +713,8 @@ def device_paths(cell, cells, prefix):
 
 def noise_parts(design, cells):
     """This stage from its cells with the decode replaced by the enables of digit 0 and swap 0, with the OTA
-    outputs apart from the outputs for the loop probe, and with a source in series with each OTA input, each
-    capacitor bottom plate and each summing-node switch."""
+    outputs apart from the outputs for the loop probe, and with a source in series with each capacitor bottom
+    plate and each summing-node switch."""
     instances = circuits.stage_parts(cells, outputs=("voutp", "voutn"), ota_outputs=("ap", "an"))
     enables = {name: "0" for name in circuits.ENABLES} | {"f_out": "phi2", "s_zero": "phi2", "short": "phi1"}
     kept = []
@@ -716,24 +722,15 @@ def noise_parts(design, cells):
         if instance.name == "xctrl":
             continue
         instance.pins = {pin: ("0" if net == "vss" else enables.get(net, net)) for pin, net in instance.pins.items()}
-        if instance.name == "xota":
-            instance.pins["inp"], instance.pins["inn"] = "otaxp", "otaxn"
         if instance.name.startswith("xsw"):
             instance.pins["plate"] += "_sw"
         if instance.name in ("xtopp", "xtopn"):
             instance.pins["b"] = f"topb{instance.name[-1]}"
         kept.append(instance)
-    # The random sources step half an edge off the clock edges, which lie on a 0.5 ns grid, because ngspice
-    # stalls on breakpoints that nearly coincide.
-    random = "trrandom(2 {step} " + f"{EDGE / 2:g}" + " {sigma} 0)"
-    kept += [source(f"Vn{side}", f"otax{side}", f"x{side}",
-                    "dc 0 ac 0 " + random.format(step=f"{NOISE_STEP:g}", sigma="{ota_sigma}")) for side in "pn"]
-    kept += [source(f"Vn{plate}", f"{plate}_sw", plate,
-                    "dc 0 " + random.format(step=f"{NOISE_STEP:g}", sigma="{plate_sigma}")) for plate in PLATES]
+    kept += [source(f"Vn{plate}", f"{plate}_sw", plate, "dc 0 " + random_source("{plate_sigma}")) for plate in PLATES]
     for side in "pn":
         kept += [resistor(f"Rtop{side}", f"topb{side}", f"topr{side}", f"{{bench > 0.5 ? 1m : {TOP_RESISTOR:g}}} noisy=0"),
-                 source(f"Vntop{side}", f"topr{side}", "vcmi",
-                        "dc 0 " + random.format(step=f"{NOISE_STEP:g}", sigma="{top_sigma}"))]
+                 source(f"Vntop{side}", f"topr{side}", "vcmi", "dc 0 " + random_source("{top_sigma}"))]
     kept += [current(f"Ik{side}", "0" if side == "p" else "xn", "xp" if side == "p" else "0", "dc 0 ac 0")
              for side in "pn"]
     # the loop probe at the OTA's output pins, as in the loop bench
@@ -742,9 +739,43 @@ def noise_parts(design, cells):
     return kept
 
 
+def random_source(sigma):
+    """A gaussian level held for one step of the static case. The steps lie half an edge off the clock edges,
+    which sit on a 0.5 ns grid, because ngspice stalls on breakpoints that nearly coincide."""
+    return f"trrandom(2 {{noise_step}} {EDGE / 2:g} {sigma} 0)"
+
+
+def device_sources(ota):
+    """Element lines of a random current across each device group of each side of the OTA: a current of 1 A/V
+    of a random voltage, off in the .noise and .ac analyses. ngspice-45 steps a random current source only
+    while a random voltage source also steps, and stops stepping it partway, so a random voltage drives each.
+    A net inside fdota is reached through the instance's name; a port of fdota is the net that the
+    instance's pin joins, since ngspice makes a new, floating node of instance.port."""
+    def net(name, side):
+        name = name.format(side=side)
+        return ota.pins.get(name, f"{ota.name}.{name}")
+
+    lines = []
+    for group, (drain, source_net) in DEVICE_NETS.items():
+        for side in "pn":
+            level = f"rnd{group}{side}"
+            lines += [f"Vr{group}{side} {level} 0 dc 0 ac 0 " + random_source(f"{{sigma_{group}_{side}}}"),
+                      f"Gn{group}{side} {net(drain, side)} {net(source_net, side)} {level} 0 1"]
+    return lines
+
+
+def held_sources(stage="xnext"):
+    """Noiseless sources forming the held voltage of each half of the next stage: the mean of its Cs and Cf
+    bottom plates minus its summing node. v(heldp, heldn) is what its capacitors hold when its switches open."""
+    lines = []
+    for side in "pn":
+        lines += [f"Eheld{side}1 held{side}1 0 {stage}.cs{side} {stage}.x{side} 0.5",
+                  f"Eheld{side} held{side} held{side}1 {stage}.cf{side} {stage}.x{side} 0.5"]
+    return lines
+
+
 SPOT_INDEX = 60           # points of 20 a decade from NOISE_LOW up to the spot frequency
 SPOT = NOISE_LOW * 10 ** (SPOT_INDEX / 20)
-STATIC_AT = 90e-9         # s into a period, where the static case reads the held residue, clear of every edge
 # device groups of this stage's noise, by the name of the instance in its cell
 NOISE_GROUPS = (("in", r"m\.xota\.xmin"), ("nsrc", r"m\.xota\.xmn[cs]"), ("ncas", r"m\.xota\.xmnk"),
                 ("pcas", r"m\.xota\.xmpk"), ("psrc", r"m\.xota\.xmps"), ("switches", r"m\.xsw"))
@@ -752,6 +783,11 @@ NOISE_GROUPS = (("in", r"m\.xota\.xmin"), ("nsrc", r"m\.xota\.xmn[cs]"), ("ncas"
 
 def noise_group(path):
     return next((name for name, pattern in NOISE_GROUPS if re.match(pattern, path)), "rest")
+
+
+def device_side(path):
+    """p or n, the half that an OTA device of the signal path belongs to, from its instance name."""
+    return path.split(".")[2][-1]
 
 
 def loop_probe():
@@ -773,42 +809,11 @@ def loop_probe():
     return lines
 
 
-def noise_code(design, cells, parts, load):
-    """The .noise figure at every corner, and at tt the static case of held residues. The next stage (load)
-    takes part in every analysis, and its devices' noise is left out of the figure."""
-    pairs, singles = device_paths(Cell("bench", "", [], parts), cells, "")
-    _, loaded = device_paths(Cell("load", "", [], load), cells, "")
-    ota_devices = [path for path, _ in singles if path.startswith("m.xota.")]
-    gates = {nfet: (index, pfet) for index, (nfet, pfet) in enumerate(pairs)}
-    level = design["devices"]["nsrc"]["vgs_tt"]
-    stop = (WARM_UP + SAMPLES) * PERIOD
-    step = f"{NOISE_STEP:g}"
-    groups = [name for name, _ in NOISE_GROUPS] + ["rest"]
-    lines = [parameters(design).strip(),
-             ".param hold=1 bench=1 ota_sigma=0 plate_sigma=0 top_sigma=0 static=1",
-             "Btk kelvin 0 V=temper+273.15",
-             "Bstatic static 0 V=static",
-             ".options interp",
-             f".ic v(cmfb)={level:.4g} v(xnext.cmfb)={level:.4g} v(voutp)={STAGE.vcm:g} v(voutn)={STAGE.vcm:g}",
-             ".control", "set num_threads=1", "set sqrnoise",
-             *operating_point_check(),
-             "* hold: conductance of every transmission gate",
-             "let kelvin = v(kelvin)", "let static = v(static)"]
-    for index, (nfet, pfet) in enumerate(pairs):
-        lines += [f"let gn{index} = @{nfet}[gds]", f"let gp{index} = @{pfet}[gds]"]
-    lines += ["let rplate = 1/(@m.xswfp.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]"
-              " + @m.xswfp.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds])",
-              f"noise v(voutp,voutn) vvinp dec 20 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
-              "* OTA output density at the spot frequency, negative thermal parts left out",
-              "setplot noise1", "let ota_out = 0"]
-    for path in ota_devices:
-        lines += [f"let part = onoise.{path}.id[{SPOT_INDEX}]",
-                  "if part > 0", "  let ota_out = ota_out + part", "end",
-                  f"let ota_out = ota_out + onoise.{path}.1overf[{SPOT_INDEX}]"]
-    lines += ["* integrated, this stage's devices alone and a group each: a fully-on nfet's negative thermal",
-              "* noise is left out, and where it is a transmission gate's, the pfet's part scaled by gn/gp stands in",
-              "setplot noise2", "let left = 0", "let added = 0", "let load_out = 0",
-              *(f"let group_{name} = 0" for name in groups)]
+def group_sums(singles, gates, loaded, groups, name):
+    """Lines that sum the integrated noise of the plot just run into its device groups, and leave the hold-phase
+    total in {name}_out. A fully-on nfet's negative thermal noise is left out, and where it is a transmission
+    gate's, the pfet's part scaled by gn/gp stands in."""
+    lines = ["let left = 0", "let added = 0", "let load_out = 0", *(f"let group_{group} = 0" for group in groups)]
     for path, is_nfet in singles:
         group = noise_group(path)
         lines.append(f"let device = onoise_total.{path}")
@@ -823,15 +828,67 @@ def noise_code(design, cells, parts, load):
         lines.append(f"let group_{group} = group_{group} + device")
     for path, _ in loaded:
         lines.append(f"let load_out = load_out + onoise_total.{path}")
-    lines += [f"let hold_out = {' + '.join(f'group_{name}' for name in groups)}",
+    lines.append(f"let {name}_out = {' + '.join(f'group_{group}' for group in groups)}")
+    return lines
+
+
+def noise_code(design, cells, parts, load):
+    """The .noise figure at the held voltage at every corner, the figure at the OTA's pins beside it, and at tt
+    the levels of the static case's random sources. The next stage (load) takes part in every analysis, and its
+    devices' noise is left out of the figures."""
+    pairs, singles = device_paths(Cell("bench", "", [], parts), cells, "")
+    _, loaded = device_paths(Cell("load", "", [], load), cells, "")
+    signal = [(path, group) for path, _ in singles if (group := noise_group(path)) in DEVICE_NETS]
+    gates = {nfet: (index, pfet) for index, (nfet, pfet) in enumerate(pairs)}
+    level = design["devices"]["nsrc"]["vgs_tt"]
+    groups = [name for name, _ in NOISE_GROUPS] + ["rest"]
+    spot = f"ac lin 1 {SPOT:g} {SPOT:g}"
+    sigmas = " ".join(f"sigma_{group}_{side}=0" for group in DEVICE_NETS for side in "pn")
+    lines = [parameters(design).strip(),
+             f".param hold=1 bench=1 plate_sigma=0 top_sigma=0 static=1 noise_step=2n {sigmas}",
+             *held_sources(), *device_sources(next(part for part in parts if part.name == "xota")),
+             "Btk kelvin 0 V=temper+273.15",
+             "Bstatic static 0 V=static",
+             ".options interp",
+             f".ic v(cmfb)={level:.4g} v(xnext.cmfb)={level:.4g} v(voutp)={STAGE.vcm:g} v(voutn)={STAGE.vcm:g}",
+             ".control", "set num_threads=1", "set sqrnoise",
+             *operating_point_check(),
+             "* hold: conductance of every transmission gate, and the next stage's input and summing-node switches",
+             "let kelvin = v(kelvin)", "let static = v(static)"]
+    for index, (nfet, pfet) in enumerate(pairs):
+        lines += [f"let gn{index} = @{nfet}[gds]", f"let gp{index} = @{pfet}[gds]"]
+    lines += ["let rplate = 1/(@m.xswfp.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]"
+              " + @m.xswfp.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds])",
+              "let next_r_plate_ohm = 1/(@m.xnext.xswsp.xvin.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]"
+              " + @m.xnext.xswsp.xvin.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds])",
+              "let next_r_top_ohm = 1/(@m.xnext.xtopp.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]"
+              " + @m.xnext.xtopp.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds])",
+              "print next_r_plate_ohm next_r_top_ohm",
+              "* at the held voltage",
+              f"noise v(heldp,heldn) vvinp dec 20 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
+              "setplot noise2",
+              *group_sums(singles, gates, loaded, groups, "hold"),
               *(f"let hold_{name}_uv2 = 1e12*group_{name}/4" for name in groups),
               "* what no listed device gives, which is zero where every noise source is a device of a stage",
               "let unlisted_uv2 = 1e12*(onoise_total - load_out - hold_out - left + added)/4",
               "let load_uvrms = 1e6*sqrt(load_out/4)",
+              "let left_out_uvrms = 1e6*sqrt(abs(left)/4)",
               "print " + " ".join(f"hold_{name}_uv2" for name in groups),
-              "print unlisted_uv2 load_uvrms",
+              "print unlisted_uv2 load_uvrms left_out_uvrms",
+              "* at the OTA's output pins",
+              f"noise v(voutp,voutn) vvinp dec 20 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
+              "setplot noise4",
+              *group_sums(singles, gates, loaded, groups, "pins"),
+              *(f"let pins_{name}_uv2 = 1e12*group_{name}/4" for name in groups),
+              "print " + " ".join(f"pins_{name}_uv2" for name in groups),
               "* loop crossover and margin of this deck, hold configuration",
               *loop_probe(),
+              f"* transfer from the OTA's pins to the held voltage at {TRANSFER_AT / 1e6:g} MHz",
+              "alter @idmp[acmag]=1", "alter @idmn[acmag]=1", "alter @idmn[acphase]=180",
+              f"ac lin 1 {TRANSFER_AT:g} {TRANSFER_AT:g}",
+              "let held_h2 = mag((v(heldp) - v(heldn))/(v(voutp) - v(voutn)))^2",
+              "alter @idmp[acmag]=0", "alter @idmn[acmag]=0", "alter @idmn[acphase]=0",
+              "print held_h2",
               "* sampled kT/C: phi1, with a unit current into each summing node",
               "alterparam hold=0", "reset", "op",
               "let rtop = 1/(@m.xtopp.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]"
@@ -839,68 +896,44 @@ def noise_code(design, cells, parts, load):
               "set phi1_op = $curplot",
               "alter @ikp[acmag]=1", "alter @ikn[acmag]=1",
               "ac lin 1 1e6 1e6",
-              "set sampled_plot = $curplot",
               "let omega = 2*pi*1e6",
               "let c_total = imag(1/v(xp))/omega",
               "let c_plates = imag(i(vvinp)/v(xp))/omega",
+              "let c_plates_ff = 1e15*c_plates",
               f"let sampled = 2*{BOLTZMANN:g}*op1.kelvin*c_total/c_plates^2",
-              "let input_uvrms = 1e6*sqrt(sampled + noise2.hold_out/4)",
+              f"let input_uvrms = 1e6*sqrt(sampled + noise2.hold_out/{STAGE_GAIN ** 2:g})",
+              f"let input_pins_uvrms = 1e6*sqrt(sampled + noise4.pins_out/{STAGE_GAIN ** 2:g})",
               "let sampled_uvrms = 1e6*sqrt(sampled)",
-              "let hold_uvrms = 1e6*sqrt(noise2.hold_out/4)",
-              "let left_out_uvrms = 1e6*sqrt(abs(noise2.left)/4)",
-              "print sampled_uvrms hold_uvrms left_out_uvrms",
-              "set agrees = 1",
-              "* static case at tt: 800 residues held from a DC input with random sources in place of the noise",
+              f"let hold_uvrms = 1e6*sqrt(noise2.hold_out/{STAGE_GAIN ** 2:g})",
+              f"let pins_uvrms = 1e6*sqrt(noise4.pins_out/{STAGE_GAIN ** 2:g})",
+              "let c_total_ff = 1e15*c_total",
+              "print c_plates_ff c_total_ff sampled_uvrms hold_uvrms pins_uvrms input_pins_uvrms",
+              "print input_uvrms",
+              "alter @ikp[acmag]=0", "alter @ikn[acmag]=0",
+              "* static case at tt: the density of each random source, from the thermal noise of its own devices",
+              "* at the held voltage over its transfer there, and 4kT R of each switch, which the static case's",
+              "* command turns into the levels of its steps",
               "if abs(op1.kelvin - 300.15) < 0.01 & op1.static > 0.5",
-              "  alter @ikp[acmag]=0", "  alter @ikn[acmag]=0",
-              "  alterparam hold=1", "  reset",
-              "  alter @vnp[acmag]=1",
-              f"  ac lin 1 {SPOT:g} {SPOT:g}",
-              "  let gain = mag(v(voutp) - v(voutn))",
-              "  let density = noise1.ota_out/gain^2",
-              f"  let ota_sigma = sqrt(density/2/(2*{step}))",
-              f"  let plate_sigma = sqrt(4*{BOLTZMANN:g}*op1.kelvin*op1.rplate/(2*{step}))",
-              f"  let top_sigma = sqrt(4*{BOLTZMANN:g}*op1.kelvin*({{$phi1_op}}.rtop + {TOP_RESISTOR:g})/(2*{step}))",
-              "  print density ota_sigma plate_sigma top_sigma",
-              "  alter @vnp[acmag]=0",
-              "  alterparam bench=0",
-              "  alterparam ota_sigma=$&ota_sigma", "  alterparam plate_sigma=$&plate_sigma",
-              "  alterparam top_sigma=$&top_sigma",
-              "  reset",
-              f"  option reltol={RELTOL:g}",
-              f"  tran {step} {stop:.6g}",
-              "  let input_uvrms = {$sampled_plot}.input_uvrms",
-              "  let held = v(voutp) - v(voutn)",
-              "  let k = 0", "  let total = 0", "  let squares = 0",
-              f"  while k < {SAMPLES}",
-              f"    let index = ({WARM_UP} + k)*{round(PERIOD / NOISE_STEP)} + {round(STATIC_AT / NOISE_STEP)}",
-              "    let value = held[$&index]",
-              "    let total = total + value",
-              "    let squares = squares + value*value",
-              "    let k = k + 1",
-              "  end",
-              f"  let spread = sqrt(squares/{SAMPLES} - (total/{SAMPLES})^2)",
-              "  let tran_uvrms = 1e6*spread/2",
-              "  let tran_error_pct = 100*abs(tran_uvrms/input_uvrms - 1)",
-              "  print tran_uvrms tran_error_pct",
-              *("  " + line for line in agreement_check("tran_error_pct")),
+              "  alterparam hold=1", "  reset"]
+    for group in DEVICE_NETS:
+        for side in "pn":
+            members = [path for path, found in signal if found == group and device_side(path) == side]
+            if not members:
+                raise ValueError(f"no device of group {group} on side {side} in the noise bench")
+            name = f"vr{group}{side}"
+            # each spot analysis makes a plot of its own, so the density is summed and printed in it
+            lines += [f"  alter @{name}[acmag]=1", f"  {spot}", f"  alter @{name}[acmag]=0",
+                      "  let transfer = mag(v(heldp) - v(heldn))^2", "  let density = 0"]
+            lines += [f"  let density = density + noise1.onoise.{path}[{SPOT_INDEX}]"
+                      f" - noise1.onoise.{path}.1overf[{SPOT_INDEX}]" for path in members]
+            lines += [f"  let density_{group}_{side} = density/transfer", f"  print density_{group}_{side}"]
+    lines += [f"  let four_kt = 4*{BOLTZMANN:g}*op1.kelvin",
+              "  let density_plate = four_kt*op1.rplate",
+              f"  let density_top = four_kt*({{$phi1_op}}.rtop + {TOP_RESISTOR:g})",
+              "  print density_plate density_top",
               "end",
-              *agreement_report("input_uvrms"),
               ".endc"]
     return "\n".join(lines)
-
-
-def agreement_check(error):
-    """Lines that mark the .noise figure void when the static case's error, in %, is past the limit."""
-    return [f"if {error} > {STATIC_AGREEMENT:g}", "  set agrees = 0", "end"]
-
-
-def agreement_report(figure):
-    """Lines that print the figure, or its failure where the static case disagreed."""
-    name = figure.rpartition(".")[2]
-    return ["* the figure stands only where the static case, if it ran, agrees with it",
-            "if $agrees = 1", f"  print {figure}", "else",
-            f"  echo \"{name} = failed, the static case differs by more than {STATIC_AGREEMENT:g} %\"", "end"]
 
 
 def noise_bench(design, cells):

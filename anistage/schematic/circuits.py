@@ -233,9 +233,10 @@ def fdota(design, cmfb_gate):
     side_um, sense, refresh = float(cmfb["unit_side_um"]), int(cmfb["sense_units"]), int(cmfb["refresh_units"])
     supply = {"vddd": "vddd", "vss": "vss"}
     for side in ("p", "n"):
+        # one instance a unit, so that Monte Carlo draws one sample a unit
+        instances += [mim(f"CS{side}{unit}", "cmfb", f"sense{side}", side_um, 1) for unit in range(1, sense + 1)]
+        instances += [mim(f"CR{side}{unit}", f"rt{side}", f"rb{side}", side_um, 1) for unit in range(1, refresh + 1)]
         instances += [
-            mim(f"CS{side}", "cmfb", f"sense{side}", side_um, sense),
-            mim(f"CR{side}", f"rt{side}", f"rb{side}", side_um, refresh),
             sub(f"xr1{side}", cmfb_gate, {"a": "vcmo", "b": f"rb{side}", "en": "phi1", **supply}),
             sub(f"xr2{side}", cmfb_gate, {"a": "vbn", "b": f"rt{side}", "en": "phi1", **supply}),
             sub(f"xs1{side}", cmfb_gate, {"a": f"sense{side}", "b": f"rb{side}", "en": "phi2", **supply}),

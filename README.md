@@ -13,7 +13,7 @@ Two commands are the whole set-up. Both create the Python environment in .venv o
 
 `make test` is `make unit`, the tests that read only the gm/ID tables, and `make drawn`, the tests and checks that read the sized layouts and netlists, which it builds from the design file first. `make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts`, `make views` and `make merged`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are not part of `make build` or CI, and each figure of theirs in this file names its run.
 
-`make signoff` first runs sign-off's drawn checks (drc, lvs, pex and lef) on the OTA through signoff/fdota.toml, which ends in SIGNOFF PARTIAL when they pass, and then the whole sign-off of the stage through signoff/mdac15.toml, whose verdict is the project's. The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
+`make signoff` runs the whole sign-off of the stage through signoff/mdac15.toml, whose verdict is the project's. The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
 
 ## 2. Cells
 
@@ -30,7 +30,7 @@ The cells signed off in CI are listed below. Areas are from the CI run of 2026-1
 
 In tgate, en high closes the switch. The nfet bodies are tied to vss and the pfet bodies to vddd. Signals run on met2 buses inside each ring and on met3 straps between devices, and the rings are on met1.
 
-The stage's own cells are generated as xschem schematics from the sizing result (Section 6), and the layout build draws the sized ones from the same file. They are listed below. Areas are from the signoff run of 2026-12-21 at 21:04, and fdota's from the run of signoff/fdota.toml of 2026-12-22 at 03:42, both on the design of 2026-12-21 at 19:47.
+The stage's own cells are generated as xschem schematics from the sizing result (Section 6), and the layout build draws the sized ones from the same file. They are listed below. Areas are from the signoff run of 2026-12-21 at 21:04 on the design of 2026-12-21 at 19:47, and fdota's from `signoff run signoff/mdac15.toml --only drc,lvs,pex,lef` of 2026-12-22 at 17:28 on the landed design of 16:49, where the other cells' areas are unchanged.
 
 | Cell | Contents | Layout | Area (um²) |
 |---|---|---|---:|
@@ -41,10 +41,10 @@ The stage's own cells are generated as xschem schematics from the sizing result 
 | inv, nand2, nand3, nor2 | the logic gates of ctrl, nfet 1/0.5 um and pfet 2/0.5 um, series devices widened by the input count | drawn | 76.5, 143.2, 210.0, 162.5 |
 | ctrl | static CMOS decode of phi2, swap, dp and dm into the eight phase-2 enables and the output short, dp = dm = 1 taken as 0 | drawn | 3804.0 |
 | caparray | Cs and Cf of both halves and the dummy units, from cap_mim_m3_1 | drawn | 6031.8 |
-| fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb | drawn, checked in signoff/fdota.toml | 29759 |
+| fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb | drawn | 40480 |
 | mdac15 | the stage, with the ports of the plan's Section 1.2 | not yet | |
 
-Sign-off's drawn checks took 25 s of drc, 7 s of lvs, 8 s of pex and 2 s of lef on all 14 drawn cells together in the signoff run of 21:04, and the planted fault cs_unit_missing was caught by lvs there (XCSP0 of 360 um² in the schematic against 324 um² in the layout). With fdota listed as well and extracted with its resistance (the run of 21:14) they took 38, 17, 67 and 4 s, and fdota alone, extracted as capacitance, takes 19, 13, 12 and 2 s (03:42).
+Sign-off's drawn checks took 25 s of drc, 7 s of lvs, 8 s of pex and 2 s of lef on all 14 drawn cells together in the signoff run of 21:04, and the planted fault cs_unit_missing was caught by lvs there (XCSP0 of 360 um² in the schematic against 324 um² in the layout). With fdota listed and extracted as capacitance, all 15 drawn cells took 60 s of drc, 27 s of lvs, 26 s of pex and 5 s of lef (the run of 2026-12-22 at 17:28, with other runs sharing the machine).
 
 The switches share one parameter set with their schematics (anistage.cells.switch): nfet and pfet of the sized width in the sizing's fingers, and a driver of the larger of 1 um and a sixteenth of the switch width, its pfet twice as wide, at L = 0.5 um. The logic gates share theirs in the same way (anistage.cells.gate).
 
@@ -56,7 +56,7 @@ Each logic gate has one column a input, nfet below and pfet above, and every inp
 
 The plate enables of Cs and Cf must change together. `make ctrl-skew` (part of `make test`) extracts ctrl with `signoff extract`, loads each plate enable with the en pins of two tgplate cells and short with one, drives phi2 with the benches' edges, and runs every state of swap and the digit at tt and ss_cold (anistage/measure/skew.py). For each state and phi2 edge it takes each switching enable's delay from phi2 at 50 % and fails when the slowest is more than 10 % later than the fastest, or when an enable switches that should not. The worst spread is 4.58 % at tt and 4.53 % at ss_cold, both on the falling edge of phi2 with swap 0 and digit 0, where f_out follows in 0.962 ns and s_zero in 1.007 ns at tt (`make ctrl-skew`, 2026-12-21 20:52). The nand2 before f_out against the nand3 before s_zero sets the spread.
 
-fdota is drawn by anistage/layout/ota.py and rows.py in interleaved rows, each in its own ring with a dummy at each end: the input pair in two rows with the halves swapped between them, the other groups as mirrored pairs of the two halves, the bias slices at the ends of the rows that they copy, and the CMFB's capacitors and tgcm switches below, with a met2 channel between them. CI runs sign-off's drc, lvs, pex and lef on it through its own configuration, signoff/fdota.toml, because signoff/mdac15.toml does not list it yet (Section 8). Its extracted wiring on outp and outn, foldp and foldn, and inp and inn agrees within 2 % between the halves (`make check-balance`, part of `make test`).
+fdota is drawn by anistage/layout/ota.py and rows.py in interleaved rows, each in its own ring with a dummy at each end: the input pair in two rows with the halves swapped between them, the other groups as mirrored pairs of the two halves, the bias slices at the ends of the rows that they copy, and the CMFB's capacitors and tgcm switches below, with a met2 channel between them. signoff/mdac15.toml lists it, so CI runs sign-off's drc, lvs, pex and lef on it with the other cells, and the loop and noise benches simulate its extraction wherever sign-off takes the drawn cells (Section 8). Each CMFB capacitor is one MiM instance a unit. Its extracted wiring on outp and outn, foldp and foldn, and inp and inn agrees within 2 % between the halves (`make check-balance`, part of `make test`).
 
 ### 2.1 Capacitor array
 
@@ -133,41 +133,41 @@ The `make tables` run of 2026-12-21 at 13:45 on 8 cores took 54 s (tt 31 s, the 
 
 The budget starts from the residue of the flip-over stage, r = [2x(1 + N·δC/2) − D1(1 + N·δC)·Vref](1 + δg), and maps it onto three quantities: the capacitor size (kT/C with the summing-node parasitic, and MiM mismatch read from the kit's models), the OTA gain (static error from the loop gain at 10 Hz) and the settling time. Noise adds the sampled kT/C to the hold-phase noise of every device in the signal path. Each plate switch's Ron·C is held to 0.3 ns at ss_cold and 2.15 V, which sizes the transmission gates. The summing-node switch is held to 0.75 ns with both capacitors at vcmi, where it sits. Its channel charge divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it, and a switch sized like the others bent the residue by up to 4 mV from the fitted line (Section 7).
 
-The hold phase is evaluated as a small nodal network (anistage/budget/loop.py) rather than as a list of poles. Every switch is its on-resistance, so the capacitor it feeds forms a pole-zero pair with it. The input pair's gate-drain capacitance couples the summing node to the folding node, whose swing multiplies it. The folding node keeps its own share of the signal current ahead of the cascode. Both cascodes sit on nodes of their own, the folding node and the pfet cascode's source node, each holding its cascode's source capacitance (css), and a swing of either node moves its cascode's channel charge, whose drain share (cds) reaches the output. Without that share the folding node's capacitance shunted its whole current above the node's pole, and the network's transfer to the output fell to a ninth of the bench's at 1.3 GHz. The phase margin and crossover are read from the return ratio at the OTA's output pin, from one voltage and one current injection as the loop bench does.
+The hold phase is evaluated as a small nodal network (anistage/budget/loop.py) rather than as a list of poles. Its summing, folding, output and pfet cascode source nodes carry the OTA's own wiring by um of the device widths on each node (0.255, 0.381, 0.369 and 0.681 fF/um) and each output 61 fF of CMFB sense wiring, from the half circuit of the drawn OTA's extraction (`make nodes`, Section 8.2). Every switch is its on-resistance, so the capacitor it feeds forms a pole-zero pair with it. The input pair's gate-drain capacitance couples the summing node to the folding node, whose swing multiplies it. The folding node keeps its own share of the signal current ahead of the cascode. Both cascodes sit on nodes of their own, the folding node and the pfet cascode's source node, each holding its cascode's source capacitance (css), and a swing of either node moves its cascode's channel charge, whose drain share (cds) reaches the output. Without that share the folding node's capacitance shunted its whole current above the node's pole, and the network's transfer to the output fell to a ninth of the bench's at 1.3 GHz. The phase margin and crossover are read from the return ratio at the OTA's output pin, from one voltage and one current injection as the loop bench does.
 
 Settling starts from the worst sequence of the settle bench. After the opposite full-scale residue the next stage's plates hold that residue, and as phi2 closes they share their charge with the output, so the output travels the full-scale step plus that share of it (held_share, about 0.6 of a step). The difference slews on the mean of the two sides' currents, (min(I_tail/2, I_branch) + I_tail/2)/2 per side into C_L, and the branch is held at no less than half the tail, so that the nfet cascode never cuts off while the stage slews. The linear part that follows is the step response of the nodal network itself, computed from its modes, which catches the doublet that the next stage's summing-node switch forms with its capacitors. Until the network held the cascodes' charge, the one-pole loop at the crossover stood as a floor under it, and that floor read the fast corners 11 to 14 % slower than the settle bench where the network alone read them within 2.5 % (Section 7). The cascode gate levels at each corner come from the bias diodes that the sizing corner designs, so the sources' headroom at the other corners is the bias network's, not an assumed 100 mV.
 
-The hold-phase noise takes the drain noise of each device group (input pair, nfet source, nfet cascode, pfet cascode and pfet source, thermal and flicker from the tables at their own bias) and 4kT/Ron of each closed plate switch through its own transfer in the closed network, integrated from 12.5 kHz to 10 GHz as the noise bench integrates it. A cascode's noise is degenerated below its node's pole and reaches the output through the node's capacitance above it, and the pfet source's noise passes its cascode with the pfet source node's own loss. The switches take their resistance at mid-scale, where the noise bench holds them. The tail's noise is common to both halves and leaves the differential output.
+The hold-phase noise takes the drain noise of each device group (input pair, nfet source, nfet cascode, pfet cascode and pfet source, thermal and flicker from the tables at their own bias) and 4kT/Ron of each closed plate switch through its own transfer in the closed network to the voltage that the next stage holds, its bottom plates less its summing node, integrated from 12.5 kHz to 10 GHz as the noise bench integrates it. The next stage's switches and capacitors form a pole near 180 MHz at tt between the output and that voltage, which the integral thus takes in. A cascode's noise is degenerated below its node's pole and reaches the output through the node's capacitance above it, and the pfet source's noise passes its cascode with the pfet source node's own loss. The switches take their resistance at mid-scale, where the noise bench holds them. The tail's noise is common to both halves and leaves the differential output.
 
 `make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. SLSQP finds a local optimum that depends on where it starts, so the sizing starts from a fixed list of three (the plan's generic start of gm/ID 10 and L = 1 um everywhere, a start of strong sources and a weak cascode, and one near an earlier optimum), each in a process of its own on one thread, prints each start's result and keeps the least current. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up to an even number (Section 2.1) and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes and each start's current, and the same tables give the same file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
 
-The table below is from the `make sizing` run of 2026-12-21 at 19:47 (9 min 35 s on a loaded machine) on the tables of the `make tables` run that ended at 19:21. It is the first to take the drawn array's wiring (Section 2.1). The generic and the near start give 1.2152 mA of budget current and the third 1.2157 mA. The third start took about 9 min of processor time and the others about 2 min each.
+The table below is from the `make sizing` run of 2026-12-22 that ended at 16:49 (about 5 min on a loaded machine) on the tables of the `make tables` run of 15:59. It is the first to take the OTA's own wiring and the noise at the held voltage. Only the start of strong sources and a weak cascode meets every constraint, at 1.2957 mA of budget current. The generic start ends 0.05 ns past the settling limit at ss_hot and the near start 0.04 dB short of the gain margin there, so the sizing stops on both without a design.
 
 | Constraint | Value | Limit | Margin | Binding corner |
 |---|---:|---:|---:|---|
-| gain (dB) | 71.29 | ≥ 66 | 3 | ss_hot |
+| gain (dB) | 71.26 | ≥ 66 | 3 | ss_hot |
 | phase margin (deg) | 75.01 | ≥ 60 | 15 | ff_hot |
 | settling time to 0.05 % (ns) | 39.99 | ≤ 40 | half the error limit | ss_hot |
-| noise (uVrms) | 129.9 | ≤ 150 | 20 | ff_hot |
-| output low end (V) | 0.674 | ≤ 1.15 | 0.05 | ff_hot |
-| output high end (V) | 2.273 | ≥ 2.15 | 0.05 | ss_hot |
-| input pair headroom (V) | 1.753 | ≥ 0 | 100 mV in each device | ff_hot |
+| noise (uVrms) | 123.4 | ≤ 150 | 20 | ff_hot |
+| output low end (V) | 0.632 | ≤ 1.15 | 0.05 | ff_hot |
+| output high end (V) | 2.278 | ≥ 2.15 | 0.05 | ss_hot |
+| input pair headroom (V) | 1.798 | ≥ 0 | 100 mV in each device | ff_hot |
 | tail headroom (V) | 0.236 | ≥ 0 | 100 mV in each device | ss_cold |
 | branch over half the tail | 1.001 | ≥ 1 | none | tt |
-| supply current (mA) | 1.085 | ≤ 2 | 0.2 | tt |
+| supply current (mA) | 1.158 | ≤ 2 | 0.2 | tt |
 
-At their worst corners the static residue error is 0.066 %, the dynamic error 0.050 % and their sum 0.116 %. The feedback factor is 0.379 to 0.407 and the sampled kT/C noise 66 (ss_cold) to 102 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 10 units of 6 × 6 um each (756 fF nominal, σ(δC) of 0.035 %), the plate switches are 38.2 um and the summing-node switch 12.9 um a device, and vcmi is 1.65 V.
+At their worst corners the static residue error is 0.071 %, the dynamic error 0.050 % and their sum 0.120 %. The feedback factor is 0.356 to 0.387 and the sampled kT/C noise 68 (ss_cold) to 105 uVrms (ff_hot). The sized groups of one half are listed below, with the tail shared. Cs and Cf are 10 units of 6 × 6 um each (756 fF nominal, σ(δC) of 0.035 %), the plate switches are 38.2 um and the summing-node switch 12.9 um a device, and vcmi is 1.65 V.
 
 | Group | Device | W (um) | Fingers | L (um) | gm/ID at tt (1/V) | ID (uA) |
 |---|---|---:|---:|---:|---:|---:|
-| input pair | pfet_g5v0d10v5 | 293.1 | 30 | 0.5 | 13.9 | 216.2 |
-| tail | pfet_g5v0d10v5 | 522.7 | 72 | 1.0 | 10.0 | 432.4 |
-| nfet source | nfet_g5v0d10v5 | 147.8 | 18 | 1.99 | 5.1 | 432.6 |
-| nfet cascode | nfet_g5v0d10v5 | 939.1 | 94 | 1.99 | 15.8 | 216.4 |
-| pfet cascode | pfet_g5v0d10v5 | 69.8 | 7 | 1.0 | 5.0 | 216.4 |
-| pfet source | pfet_g5v0d10v5 | 173.9 | 18 | 2.0 | 5.0 | 216.4 |
+| input pair | pfet_g5v0d10v5 | 317.8 | 32 | 0.5 | 13.8 | 236.3 |
+| tail | pfet_g5v0d10v5 | 571.5 | 52 | 1.0 | 10.0 | 472.6 |
+| nfet source | nfet_g5v0d10v5 | 219.7 | 26 | 1.99 | 6.0 | 472.8 |
+| nfet cascode | nfet_g5v0d10v5 | 914.5 | 92 | 1.99 | 15.3 | 236.5 |
+| pfet cascode | pfet_g5v0d10v5 | 76.2 | 8 | 1.0 | 5.0 | 236.5 |
+| pfet source | pfet_g5v0d10v5 | 195.0 | 26 | 2.0 | 5.1 | 236.5 |
 
-The phase margin binds at the 75° that the sizing keeps, because the settling time now rests on the network's response alone, and the settle bench holds that response within 3 % at 75 to 81° but has not held it lower. The sources sit at the lower bound of gm/ID, 5 1/V, and the sizing prefers a wide nfet cascode at gm/ID 15.8 to a narrower one with more overdrive. Its noise is a third of the hold-phase noise power at tt (Section 7). The supply current is 0.81 mA in the OTA and 0.23 mA in the bias network and ibias. The sizing's objective takes the bias network at 0.35 mA, because the drawn network depends on finger counts, and the design file holds the drawn network's current.
+The OTA's wiring costs current. The design of 2026-12-21 at 19:47, sized without it, drew 1.085 mA, and the wiring lowered its crossover by 12 to 15 % once drawn (Section 8). The phase margin binds at the 75° that the sizing keeps, because the settling time rests on the network's response alone, and the settle bench holds that response within 3 % at 75 to 81° but has not held it lower. The sources sit near the lower bound of gm/ID, 5 1/V, and the sizing prefers a wide nfet cascode at gm/ID 15.3 to a narrower one with more overdrive. The supply current is 0.95 mA in the OTA and 0.21 mA in the bias network and ibias. The sizing's objective takes the bias network at 0.35 mA, because the drawn network depends on finger counts, and the design file holds the drawn network's current.
 
 ### 5.1 Bias network and CMFB
 
@@ -206,7 +206,7 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 | Bench | What it holds | Figures | Run time a corner |
 |---|---|---|---|
 | loop | the stage composed of its cells, a probe at the OTA output and one between the outputs and the sense pins, the next stage (a second mdac15 and 50 fF a side) sampling in hold and holding in phi1, 10 points a decade | ota_gain_db, phase_margin_deg, ugf_mhz, cm_phase_margin_deg, beta | 8 to 14 s |
-| noise | the stage composed of its cells with the enables of digit 0, the loop bench's probe at the OTA output, and the loop bench's next stage, sampling in hold and antiphase in the static case | input_uvrms, sampled_uvrms, hold_uvrms, left_out_uvrms, hold_GROUP_uv2 of each device group, unlisted_uv2, load_uvrms, loop_ugf_mhz, loop_pm_deg, and at tt tran_uvrms and tran_error_pct | 8 to 11 s, tt 16.6 min |
+| noise | the stage composed of its cells with the enables of digit 0, the loop bench's probe at the OTA output, and the loop bench's next stage, sampling in hold and antiphase in the static case, run by its command (anistage/measure/noise.py) | input_uvrms, sampled_uvrms, hold_uvrms, hold_GROUP_uv2 of each device group, and the same at the OTA's pins (input_pins_uvrms, pins_uvrms, pins_GROUP_uv2), held_h2, left_out_uvrms, unlisted_uv2, load_uvrms, loop_ugf_mhz, loop_pm_deg, and at tt the static case's densities, tran_uvrms and tran_error_pct | see Section 8.5 |
 | supply | the whole mdac15 and the next stage in antiphase, DC input, swap toggling | ota_ma | 19 to 24 s |
 | residue | the whole mdac15 and the next stage in antiphase, 18 inputs from −1.25 to 1.25 Vref in each swap state, the digit from thresholds at ±Vref/4, phi2 a whole period | swing_vpp, dc_pct, dg_pct, offset_mv, fit_rms_mv | 49 to 61 s |
 | settle | the whole mdac15 and the next stage in antiphase, both full-scale signs in both swap states, each after the opposite residue, phi2 held 1.01 us | error_pct and the four cases, time_ns, slew_vus | 32 to 42 s |
@@ -214,12 +214,16 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 
 - The loop is closed for DC alone through dc=1k, ac=1e15 resistors in series with a (vcmi − vcmo) source, and the CMFB node is held by a bench-only servo through the same kind of resistor. A bench whose output common mode is more than 10 mV from vcmo at its operating point stops with "operating point failed", as it does with the control node left floating (a test).
 - The return ratio is taken from a voltage and a unit current injection at each break, with both the forward and the reverse coupling of the two sides, T = −(H·Zb + K·Za)/(Za + Zb). A test holds it to a two-port of known parts.
-- noise.input_uvrms is the sampled kT/C, 2kT·C_total/(Cs + Cf)², from C_total and Cs + Cf measured at the summing node in phi1, plus the hold-phase .noise from 12.5 kHz to 10 GHz over the stage gain of 2. The next stage's devices take part in the analysis and are left out of the figure (load_uvrms reports them). A fully-on nfet's negative thermal noise is left out and reported (left_out_uvrms). Where it is a transmission gate's, the pfet's part scaled by gn/gp stands in for it, which is 4kT·Ron of the whole gate. The bench prints the hold-phase noise of each device group of this stage, input-referred, and what no listed device gives (unlisted_uv2, within 1e-9 uV² of zero at every corner). Its probe gives the crossover and margin of its own loop, which equal the loop bench's to five digits at every corner.
-- At tt the noise bench also holds 800 residues from a DC input with trrandom sources in place of the noise: the OTA's input-referred density from the .noise result at fdota's input pins at 12.5 MHz, 4kT·Ron in series with each bottom plate, and 4kT·(Ron + 5 kΩ) in series with each summing-node switch. The bench resistor slows the sampling network to 10 ns, so that random steps of 2 ns carry its kT/C, which does not depend on the resistance. The residues are read 90 ns into each period. Half the spread of the held residues must agree with input_uvrms within 15 %, or input_uvrms is void.
+- noise.input_uvrms is the sampled kT/C, 2kT·C_total/(Cs + Cf)², from C_total and Cs + Cf measured at the summing node in phi1, plus the hold-phase .noise from 12.5 kHz to 10 GHz over the stage gain of 2. The hold-phase noise is read where the next stage holds it, the mean of its Cs and Cf bottom plates less its summing node on each half, p less n, through noiseless controlled sources. The same analysis at the OTA's output pins gives input_pins_uvrms, which no row judges. The next stage's devices take part in the analysis and are left out of the figure (load_uvrms reports them). A fully-on nfet's negative thermal noise is left out and reported (left_out_uvrms). Where it is a transmission gate's, the pfet's part scaled by gn/gp stands in for it, which is 4kT·Ron of the whole gate. The bench prints the hold-phase noise of each device group of this stage, input-referred, and what no listed device gives (unlisted_uv2, within 1e-8 uV² of zero at every corner on the schematic and within 0.7 uV² with the extracted OTA, whose end dummies are devices that no group lists). Its probe gives the crossover and margin of its own loop, which equal the loop bench's to five digits at every corner.
+- held_h2 is |H|² from the pins to the held voltage at 300 MHz by .ac. A test holds it within 10 % of the value from the next stage at its operating point, its Cs + Cf driven through half a plate switch's resistance and its summing node held by its top-plate switch in parallel with the node's own capacitance, 1/|1 + jωCp(R_plate/2 + R_top/(1 + jωR_top·(C_total − Cp)))|². On the schematic OTA that gives 0.283 against 0.272 by .ac at tt and lies 2.4 to 5.1 % above the .ac value at every corner (signoff sim of build/study_sch.toml that started at 16:56, Section 8.3). Without the summing node's capacitance the one-pole value lies 12 to 26 % above it, because that capacitance turns part of the top switch's drop into phase.
+- At tt the bench's command also runs the static case: both stages in antiphase from a DC input for 35 periods, in 8 runs side by side on the machine's cores, each on one thread with its own seed and folder. A random current steps every 2 ns across each of the five device groups of each half (input pair, nfet source, nfet cascode, pfet cascode and pfet source), at the group's thermal density at the held voltage at 12.5 MHz over the current's own transfer there, and σ² = S/(2·step) of a level held for one step. A random voltage of 4kT·Ron sits in series with each bottom plate, and one of 4kT·(Ron + 5 kΩ) in series with each summing-node switch, whose bench resistor slows the sampling network to about 10 ns so that the steps carry its kT/C, which does not depend on the resistance. The next stage's differential output is read 40 ns into its hold after each of the last 25 periods and divided by the gains of both stages, 4. The spread of the 200 values about each run's own mean must agree with input_uvrms within 15 %, or input_uvrms reads "failed". A test holds σ² = S/(2·step) to kT/C through an RC in a second simulation, for a random voltage and for a current of 1 A/V of one.
+- The step was chosen from the held voltage's .noise spectrum at tt, which the sinc² of a held step weights to 83 % of the hold-phase power at 2 ns and 91 % at 1 ns, 1.9 and 1.0 % of the input-referred figure, while a period costs about 2.4 s of processor time at 2 ns and 4.8 s at 1 ns (1.1 s without random steps). With 8 seeds of 25 reads each on the extracted OTA, 2 ns read 98.30 and 1 ns 89.60 uVrms against the .noise figure of 98.81 uVrms (static runs of 2026-12-22 that started at 17:04). Their difference is 1.9 times the spread of about 5 % that 200 reads leave on each.
 - Every transient other than startup starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, and runs 10 warm-up periods of alternating full-scale residues. The supply bench voids its figure when the output common mode in the last hold phase is more than 10 mV from vcmo, and the residue and settle benches when it is at any instant that they read.
 - The residue and settle decks drive every clock, input and digit as a pwl source from one sequence of cycles, and the next stage takes the digit of this stage's ideal residue of the cycle before. They write the outputs with wrdata, and a script of the standard library (anistage/measure, run by sign-off after each run) reads them at the read instants, which the deck marks with breakpoints. Every read instant of the residue and settle benches lies at least 5 ns from every edge of every clock, input and digit of both stages, and the generator refuses a sequence that breaks this (a test just inside and outside 5 ns on either side of an edge). The supply and startup benches read the common mode 30 to 41 ns after the last phi2 rises, 5.5 ns before the next stage's phi1e falls.
 - The residue is read 90 ns after phi2 rises, in cycles whose phi2 lasts 97.5 ns, where the settle bench's waveforms lie within 1 uV of their final values. Its fit is the residue equation with an offset, r = a·(2x − D1·Vref) + b·N·(x − D1·Vref) + c, which is linear in a = 1 + δg, b = δC·(1 + δg) and c, by least squares over the inner half of the ideal outputs in both swap states. swing_vpp is twice the largest |r| up to which every sample stays within 1 mV of the fit.
 - settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle, whose phi2 lasts 1.01 us so that the final read lies 9 ns before the next stage's phi1e falls. time_ns is the last instant up to 50 ns after phi2 rises at which the error of a case still reaches 0.05 %, the worst case's, and slew_vus the steepest change a side over 2 ns from 4 ns after phi2 rises, the weakest case's. The trapezoidal rule over-damps a decay by about (h/τ)³/12 a step, so the figure read low at a coarse step (0.0532 % at a 2 ns step everywhere against 0.0582 % at 0.25 ns, at ss_hot on the design of 13:16). The settle deck therefore forces steps of at most 0.25 ns with breakpoints from 5 ns before phi2 rises to 50 ns after it in each measured case, and takes at most 5 ns elsewhere. `--at fine=1` halves both steps and reltol. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The residue and startup decks read only settled levels and take 5 ns. The supply, residue, settle and startup decks and the noise bench's static case set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options.
+
+Two limits of ngspice-45 shaped the static case. A random current source (trrandom on an I element) steps only while a random voltage source steps too, and then stops stepping partway through a run, so each group's current is 1 A/V of a random voltage of its own. And a deck keeps its first .option seed, which sign-off's header sets, so the command writes each run a copy of the header with that run's seed.
 
 The run times are those of the signoff run of 2026-12-21 at 15:24 on 8 cores, with eight runs sharing them. The 30 samples took 4.7 min of loop runs and 19.0 min of settle runs in all. Before the settle bench's windows, in the signoff run of 13:17 on the design of 13:16, a settle run took 30 to 36 s at the corners, a residue run 71 to 95 s, and the noise run at tt 6.3 min without the next stage.
 
@@ -227,7 +231,7 @@ The phi1 common-mode probe puts the next stage in hold, where only its open inpu
 
 ## 7. Budget against simulation
 
-The table below holds each figure of the sized design as the budget predicts it (`make sizing` of 2026-12-21 at 19:47) and as the benches simulate it, with the drawn switch cells, ctrl and caparray extracted and fdota on its schematic, in the CI run of 22:44 on commit 2f9b9f4. The budget's slew rate is the rate a side while both sides slew, and the simulated one is the settle bench's slew_vus. The budget's swing is four times the narrower of the output ends' distances from vcmo, with the headroom it keeps, and the residue sweep stops at 3 Vpp. The budget does not predict the common-mode loop.
+The table below holds each figure of the design of 2026-12-21 at 19:47, the last whose every figure was set beside the budget, as the budget predicted it and as the benches simulated it, with the drawn switch cells, ctrl and caparray extracted and fdota on its schematic, in the CI run of 22:44 on commit 2f9b9f4. The budget's slew rate is the rate a side while both sides slew, and the simulated one is the settle bench's slew_vus. The budget's swing is four times the narrower of the output ends' distances from vcmo, with the headroom it keeps, and the residue sweep stops at 3 Vpp. The budget does not predict the common-mode loop.
 
 | Corner | Gain (dB) | PM (deg) | UGF (MHz) | CM PM (deg) | Noise (uVrms) | Sampled kT/C (uVrms) | β | Current (mA) | Settling at 40 ns (%) | Slew a side (V/us) | Swing (Vpp) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -249,7 +253,7 @@ The time to settle within 0.05 % is given below, from the budget and from the se
 
 With the array's wiring in the budget, the budget now reads the settling time 2.3 to 8.3 % slower than the benches, on the safe side, where on the design of 15:24 and the schematic it read it within 3 %, a little fast. At ss_hot that is an error of 0.0499 % against 0.0403 % at 40 ns. The budget's phase margin lies within 0.4° and its crossover within 3.5 % of the loop bench's, β within 1.3 %, the sampled kT/C within 2 % and the input-referred noise within 1.1 %. The budget reads the gain 1.2 to 2.1 dB low (anistage:miss:gain_budget_low). At tt the static case holds half the spread of its 800 residues at 94.8 uVrms against the .noise figure of 106.1 uVrms, 10.6 % apart and inside its 15 % (anistage:miss:static_noise_band). Over 30 samples at tt the OTA gain is 74.22 to 76.28 dB and the stage settles to 0.0029 to 0.0055 %. The startup bench ends 1.01 mV (ss_cold) and 2.42 mV (ff_hot) from vcmo.
 
-The hold-phase noise of each device group is given below at tt and ff_hot, input-referred in uV², from the budget and from the noise bench's breakdown in the same run. rest is every other device of the stage (bias, CMFB, tail, open switches), which the budget leaves out.
+The hold-phase noise of each device group of that design is given below at tt and ff_hot, input-referred in uV², from the budget and from the noise bench's breakdown in the same run, both then read at the OTA's pins. rest is every other device of the stage (bias, CMFB, tail, open switches), which the budget leaves out.
 
 | Group | tt budget | tt bench | ff_hot budget | ff_hot bench |
 |---|---:|---:|---:|---:|
@@ -260,6 +264,34 @@ The hold-phase noise of each device group is given below at tt and ff_hot, input
 | pfet source | 371 | 341 | 608 | 542 |
 | plate switches | 441 | 364 | 593 | 500 |
 | rest | — | 18 | — | 26 |
+
+### 7.1 Noise at the held voltage
+
+The table below holds the input-referred noise of the landed design (`make sizing` of 2026-12-22 at 16:49) as the budget predicts it and as the noise bench reads it at the held voltage, with the schematic OTA and with the extracted one, and the bench's figure at the OTA's pins beside it (signoff sims of build/study_sch.toml and signoff/mdac15.toml that started between 16:53 and 16:56, Section 8.3). |H|² is the transfer from the pins to the held voltage at 300 MHz.
+
+| Corner | Budget (uVrms) | Bench, schematic OTA (uVrms) | Bench, extracted OTA (uVrms) | Budget against both | At the pins, schematic OTA (uVrms) | Sampled kT/C, budget / bench (uVrms) | Hold phase, budget / bench (uVrms) | \|H\|² at 300 MHz |
+|---|---:|---:|---:|---|---:|---|---|---:|
+| tt | 98.10 | 97.97 | 98.81 | +0.1 % / −0.7 % | 107.91 | 83.46 / 83.29 | 51.55 / 51.59 | 0.272 |
+| ss_cold | 79.60 | 79.24 | 79.94 | +0.5 % / −0.4 % | 89.91 | 67.57 / 67.38 | 42.07 / 41.69 | 0.223 |
+| ss_hot | 103.89 | 103.77 | 104.68 | +0.1 % / −0.8 % | 117.14 | 88.42 / 88.29 | 54.56 / 54.53 | 0.144 |
+| ff_cold | 94.65 | 94.41 | 95.22 | +0.3 % / −0.6 % | 101.41 | 80.52 / 80.27 | 49.76 / 49.70 | 0.475 |
+| ff_hot | 123.40 | 123.39 | 124.49 | +0.0 % / −0.9 % | 133.16 | 105.36 / 105.25 | 64.23 / 64.41 | 0.291 |
+
+The next stage's sampling pole takes 7 to 12 % off the input-referred figure, and the budget, which integrates the noise to the same held voltage of its network, lies within 0.5 % of the schematic's figure and 0.9 % of the extracted OTA's at every corner. The hold-phase noise of each device group is given below at tt and ff_hot at the held voltage, input-referred in uV², from the budget and from the noise bench on the schematic OTA in the same runs. rest is every other device of the stage (bias, CMFB, tail, open switches), which the budget leaves out.
+
+| Group | tt budget | tt bench | ff_hot budget | ff_hot bench |
+|---|---:|---:|---:|---:|
+| input pair | 566 | 566 | 892 | 888 |
+| nfet source | 1247 | 1247 | 1864 | 1883 |
+| nfet cascode | 408 | 444 | 682 | 734 |
+| pfet cascode | 9 | 6 | 17 | 11 |
+| pfet source | 276 | 265 | 474 | 448 |
+| plate switches | 151 | 127 | 196 | 175 |
+| rest | — | 7 | — | 11 |
+
+At the held voltage the nfet cascode's noise is a sixth of the hold-phase power, where at the pins it was near a third, because it reaches the output above the folding node's pole, which the next stage's pole cuts. The budget reads the nfet cascode 7 to 8 % low and the plate switches 12 to 19 % high, and the two nearly cancel.
+
+On the extracted OTA at tt the static case reads 98.30 uVrms from 200 values against the .noise figure of 98.81 uVrms, 0.5 % apart and inside its 15 % (signoff sim of signoff/mdac15.toml that started at 17:14, whose 8 runs read 40 values each, the first 25 of which are the case that CI runs). All 320 values give 96.50 uVrms, 2.3 % apart.
 
 The paragraphs below are from earlier runs, each named, on the designs of 15:24 and before.
 
@@ -287,46 +319,44 @@ On the design of 15:24 the static case at tt held half the spread of its 800 res
 
 fdota is extracted as capacitance alone, like the switch and logic cells, and simulated with each device's fingers merged (`make merged`). Magic's resistance extraction of it holds 72,783 resistors, 85 % of them in the tap rings of vss and vdda, and the loop bench at tt on it had not found its operating point after 31 min, when it was stopped (signoff sim of 2026-12-22 that started at 00:53), where the same bench takes 18 to 29 s on the capacitance alone. The OTA's wiring resistance is therefore in no bench (anistage:miss:ota_wiring_resistance). The end dummies, whose drain, gate and source share one net and which the schematic leaves out, are kept as devices of their own at the cell's level where their junctions load a net (five on each folding node and one on each output on the landed drawing), and the merge refuses any other device that the schematic lacks.
 
-signoff/mdac15.toml does not list fdota yet, for two reasons found in the runs below. Listed, every loop and noise run simulates its extraction in both stages, and the noise run at tt, whose static case is the long pole of CI, took 37.5 min alone on the machine (signoff sim that started at 02:45, with the static case's source taken at 39.5 MHz, which costs the same) against 25 min in CI on the schematic. And the budget that takes the OTA's wiring sizes a design on which that static case voids the met noise row (Section 8.2). CI checks the drawn OTA through signoff/fdota.toml instead, and the comparisons below were made with two configurations built for them, build/study_sch.toml and build/study_ext.toml, which are signoff/mdac15.toml with fdota unlisted and listed.
+signoff/mdac15.toml lists fdota with its merged extraction, and CI runs sign-off's drawn checks on it with the other cells. Until mdac15 is drawn, sign-off holds each row on its schematic item. `signoff sim signoff/mdac15.toml BENCH` without --schematic simulates the extracted OTA with every other drawn cell extracted, and the comparisons below set it beside build/study_sch.toml, which is signoff/mdac15.toml with fdota unlisted, so that only the OTA differs.
 
-The CMFB capacitors of fdota stay one cap_mim_m3_1 instance of m units each. With one instance a unit, as the array has, the noise run at tt in CI had not finished after its 45 minutes, where it had taken 25 min (CI run of commit 141ab20, started 2026-12-22 at 03:43), and the noise row's figure at tt was void, so the change was taken back (anistage:miss:mim_mismatch_mult). The cause of the slowdown is not found: the two decks differed only in those instances and in the order of the merged cells' subcircuits.
+Each CMFB capacitor of fdota is one cap_mim_m3_1 instance a unit, as the array's are, so that Monte Carlo draws one sample a unit. With one instance of m units, the kit's model takes the mismatch of one unit for the whole capacitor, √m times too large.
 
 The CMFB channel under the core holds eleven met2 tracks across both halves. In its first order cmfb lay beside phi2 and sensen beside phi1, about 20 fF each, and with the extracted OTA the supply bench found the output common mode 6.3 to 9.6 mV above vcmo, 0.4 mV inside its 10 mV check at ff_cold (signoff sim that ended at 01:37, on the design of 01:23). Moving every coupling among the CMFB nets to ground brought it to 0.3 to 2.3 mV, and moving the two clock couplings alone to 5.1 to 6.7 mV (probes of 01:38 and 01:40). The channel now runs, from the core down, cmfb, rtp, rbp, sensep, vbn, sensen, rbn, rtn, vcmo, phi1 and phi2, so that the clocks lie beyond vcmo, each sense net has the same neighbours as the other, and cmfb lies beside a plate of C2 that is joined to it in phi2. The supply bench then reads the common mode 3.0 to 4.5 mV below vcmo, where the schematic OTA leaves it 1.6 to 4.3 mV above (signoff sims that started at 01:52, on the design of 01:48, anistage:miss:cmfb_channel_coupling).
 
-On the landed design fdota passes drc, lvs, pex and lef (`signoff run signoff/fdota.toml --only drc,lvs,pex,lef` of 2026-12-22 at 03:42, 19 s of drc, 13 s of lvs, 12 s of pex and 2 s of lef), and the guard-ring check finds its 110 transistors inside closed rings. Its area is 29,759 um², 132.3 × 225.0 um. On the design of 01:48 it is 40,410 um², 175.5 um wide.
+On the landed design fdota passes drc, lvs, pex and lef (the run of 17:28), and the guard-ring check finds its 114 transistors inside closed rings (`make drawn` of 17:25). Its area is 40,480 um², 175.5 × 230.7 um, against 29,759 um² on the design of 2026-12-21 at 19:47, whose devices were narrower.
 
 ### 8.2 Node capacitances
 
-The table below sets the extracted wiring of the OTA's signal nodes beside the budget's node capacitances at tt (`make nodes` of 2026-12-22 at 03:37, on the landed design of 2026-12-21 19:47). The half circuit sees each net's capacitance to every other net, and its coupling to the same net of the other half twice. The budget's nodes hold the devices' capacitances and none of the OTA's wiring.
+The table below sets the extracted wiring of the OTA's signal nodes beside the budget's node capacitances at tt (`make nodes` of 2026-12-22 at 16:53, on the design of 16:49). The half circuit sees each net's capacitance to every other net, and its coupling to the same net of the other half twice. The budget's nodes now hold the OTA's wiring by um of the widths on each node, at the per-um figures of the drawing of the design of 1.064 mA that the budget sized with the held noise before it took the wiring.
 
-| Node | Nets | Wiring, each net (fF) | Between the halves (fF) | Half circuit (fF) | Width on it (um) | Half circuit by width (fF/um) | Budget term | Budget's node at tt, no OTA wiring (fF) |
-|---|---|---:|---:|---:|---:|---:|---|---:|
-| summing node (OTA input) | inp inn | 78.3, 78.1 | 2.1 | 80.4 | 293.1 | 0.274 | cp | 308.9 |
-| folding node | foldp foldn | 407.9, 408.7 | 137.3 | 545.6 | 1379.9 | 0.395 | c_fold | 3536.0 |
-| OTA output | outp outn | 267.9, 268.0 | 78.1 | 346.1 | 1008.8 | 0.343 | c_ota | 580.7 |
-| pfet cascode source | topp topn | 105.3, 106.6 | 33.2 | 139.1 | 243.7 | 0.571 | c_top | 242.5 |
-| CMFB sense (stage output) | sensep sensen | 52.8, 52.7 | 0.2 | 52.9 |  |  | c_out | 718.3 |
-| CMFB node | cmfb | 219.2 | | | | | none | |
+| Node | Nets | Wiring, each net (fF) | Between the halves (fF) | Half circuit (fF) | Width on it (um) | Half circuit by width (fF/um) | Budget's figure (fF/um) | Budget term | Budget's node at tt (fF) |
+|---|---|---:|---:|---:|---:|---:|---:|---|---:|
+| summing node (OTA input) | inp inn | 82.3, 82.1 | 2.2 | 84.4 | 317.8 | 0.265 | 0.255 | cp | 410.9 |
+| folding node | foldp foldn | 427.0, 428.2 | 144.3 | 571.9 | 1451.9 | 0.394 | 0.381 | c_fold | 4159.4 |
+| OTA output | outp outn | 286.8, 286.8 | 88.2 | 375.0 | 990.7 | 0.379 | 0.369 | c_ota | 934.7 |
+| pfet cascode source | topp topn | 134.7, 136.5 | 45.7 | 181.3 | 271.2 | 0.668 | 0.681 | c_top | 453.0 |
+| CMFB sense (stage output) | sensep sensen | 63.0, 62.9 | 0.2 | 63.1 |  |  | 61.0 fF | c_out | 779.3 |
+| CMFB node | cmfb | 279.3 | | | | | | none | |
 
-Put as capacitors to vss on the schematic's folding, output, input, pfet cascode, CMFB and tail nodes, this wiring brought the loop bench's crossover within 1.9 % of the extracted OTA's at every corner, where the schematic alone read it 14 to 17 % fast (signoff sim of 2026-12-22 at 01:10). With the wiring of one node at a time, the output's lowered the crossover at tt by 6.2 %, the input's by 4.5 % and the folding node's by 0.5 % (signoff sims of 01:08), and the output's raised the common-mode phase margin by 3.7° and the CMFB node's by 1.9°.
-
-A budget that takes this wiring by um of the device widths on each node (in fF a um: 0.272 on each input, 0.398 on each folding node, 0.379 on each output, 0.675 on each pfet cascode source, and 63.1 fF on each sense net) was sized three times, because the drawn wiring a um moved by up to 22 % on the smaller nodes between the first two sizings and the CMFB channel's new order then lowered the sense nets' wiring. Its design of 2026-12-22 at 01:48 draws 1.165 mA against 1.085 mA, and on its drawing the budget's wiring lay within 1 % of the extraction on every node. The budget then reads the extracted OTA's crossover within 2.2 % and its β within 1.7 % at every corner. On that design, though, the noise bench's static case reads 15.8 % below the .noise figure at tt with the schematic OTA and 15.6 % with the extracted one (signoff sims that started at 02:01), past its 15 %, which voids the noise row's figure at tt. On the design of 19:47 it read 10.6 % low (CI run of 2026-12-21 at 22:44). The static case's OTA source is white at the OTA's input-referred density at 12.5 MHz and steps every 2 ns, so it carries neither the nfet cascode's noise, which reaches the output above the folding node's pole, nor anything above about 250 MHz. Taking the density at the crossover (39.5 MHz) in place of 12.5 MHz raised it by 3.9 % and left the case 15.2 % low (signoff sim of 02:45), and random steps of 1 ns had not finished within the bench's 45 minutes (signoff sim that started at 02:45). The budget's wiring is therefore not landed (anistage:miss:budget_ota_wiring, anistage:miss:static_noise_band), and the figures below are those of the design of 01:48, which shows what the extraction does to a design sized for it.
+The drawing of the landed design holds 1.9 to 3.9 % more wiring a um than the budget takes on the input, folding and output nodes and on the sense nets, and 1.9 % less on the pfet cascode's source, 3.4 fF at most on a node of hundreds. On the design of 2026-12-21 at 19:47, whose budget held none of this wiring, the wiring put as capacitors to vss on the schematic's nodes brought the loop bench's crossover within 1.9 % of the extracted OTA's at every corner, where the schematic alone read it 14 to 17 % fast (signoff sim of 2026-12-22 at 01:10). With the wiring of one node at a time, the output's lowered the crossover at tt by 6.2 %, the input's by 4.5 % and the folding node's by 0.5 % (signoff sims of 01:08).
 
 ### 8.3 Figures at five corners
 
-The figures below are those of the loop, noise and supply benches on the design of 01:48, each as schematic / extracted OTA, with every other drawn cell extracted in both (signoff sims of 2026-12-22 that started at 01:52 and 02:01). The supply, residue and settle benches hold the whole mdac15, for which sign-off takes every cell's schematic until mdac15 is drawn, so these runs used decks in which the stage is a subcircuit of the deck's own (build/study, written from build/bench with the stage renamed). The budget's figures are those of the design file of 01:48.
+The figures below are those of the loop, noise and supply benches on the landed design of 16:49, each as schematic / extracted OTA, with every other drawn cell extracted in both (signoff sims of build/study_sch.toml and signoff/mdac15.toml that started between 16:53 and 16:56, the noise benches with the static case off). The supply bench holds the whole mdac15, for which sign-off takes every cell's schematic until mdac15 is drawn, so its two columns both hold the schematic OTA. The budget's figures are those of the design file.
 
-| Corner | Gain (dB) | PM (deg) | Crossover (MHz) | Budget crossover (MHz) | CM PM (deg) | Noise (uVrms) | Budget noise (uVrms) | Current (mA) |
-|---|---|---|---|---:|---|---|---:|---|
-| tt | 74.78 / 74.84 | 77.47 / 77.14 | 45.60 / 39.15 (−14.1 %) | 39.70 | 80.60 / 85.12 | void / void | 104.8 | 1.1727 / 1.1728 |
-| ss_cold | 74.77 / 74.83 | 80.49 / 79.56 | 50.60 / 44.31 (−12.4 %) | 44.26 | 79.86 / 84.37 | 89.9 / 87.2 (−3.0 %) | 86.8 | 1.1763 / 1.1765 |
-| ss_hot | 72.49 / 72.54 | 79.20 / 78.36 | 35.94 / 31.11 (−13.5 %) | 31.15 | 74.61 / 79.42 | 117.1 / 113.7 (−2.9 %) | 112.9 | 1.1799 / 1.1800 |
-| ff_cold | 75.62 / 75.68 | 76.21 / 76.37 | 55.58 / 47.38 (−14.7 %) | 48.41 | 87.07 / 91.27 | 101.3 / 99.7 (−1.6 %) | 99.4 | 1.1648 / 1.1650 |
-| ff_hot | 73.05 / 73.09 | 75.41 / 75.39 | 39.33 / 33.65 (−14.5 %) | 34.03 | 81.01 / 85.59 | 133.0 / 130.7 (−1.8 %) | 129.9 | 1.1712 / 1.1713 |
+| Corner | Gain (dB) | PM (deg) | Crossover (MHz) | Budget crossover (MHz) | CM PM (deg) | β | Noise (uVrms) | Budget noise (uVrms) | Current (mA) |
+|---|---|---|---|---:|---|---|---|---:|---|
+| tt | 74.86 / 74.91 | 77.43 / 77.10 | 45.46 / 39.02 (−14.2 %) | 39.73 | 80.49 / 85.03 | 0.392 / 0.377 | 97.97 / 98.81 | 98.10 | 1.1661 / 1.1661 |
+| ss_cold | 74.84 / 74.91 | 80.43 / 79.51 | 50.49 / 44.21 (−12.4 %) | 44.35 | 79.75 / 84.28 | 0.405 / 0.391 | 79.24 / 79.94 | 79.60 | 1.1698 / 1.1698 |
+| ss_hot | 72.58 / 72.62 | 79.15 / 78.32 | 35.82 / 30.99 (−13.5 %) | 31.21 | 74.50 / 79.34 | 0.403 / 0.389 | 103.77 / 104.68 | 103.89 | 1.1732 / 1.1732 |
+| ff_cold | 75.69 / 75.75 | 76.18 / 76.35 | 55.39 / 47.21 (−14.8 %) | 48.41 | 86.95 / 91.17 | 0.379 / 0.363 | 94.41 / 95.22 | 94.65 | 1.1584 / 1.1584 |
+| ff_hot | 73.13 / 73.17 | 75.38 / 75.39 | 39.16 / 33.46 (−14.6 %) | 34.03 | 80.90 / 85.50 | 0.377 / 0.361 | 123.39 / 124.49 | 123.40 | 1.1646 / 1.1646 |
 
-The extraction lowers the crossover by 12 to 15 % and β by 3.5 to 4.3 %, and the gain and phase margin move by under 0.1 dB and 1°. The common-mode phase margin rises by 4.2 to 4.8°, past the 3° that this comparison is held to, because the output and CMFB nodes slow the common-mode loop, and the budget has no model of that loop (anistage:miss:cm_margin_extraction). The noise falls by 1.6 to 3.0 % with the narrower loop, and the budget reads it within 0.7 % of the extracted figure at ss_cold, ss_hot, ff_cold and ff_hot. At tt the static case voids both figures, whose .noise parts are 107.9 and 105.4 uVrms. The current does not move.
+The extraction lowers the crossover by 12 to 15 % and β by 3.5 to 4.3 %, and the budget, which now takes the OTA's wiring, reads the extracted crossover 0.3 to 2.5 % fast and β 1.0 to 1.5 % low. The gain and phase margin move by under 0.1 dB and 1°. The common-mode phase margin rises by 4.2 to 4.8°, past the 3° that this comparison is held to, because the output and CMFB nodes slow the common-mode loop, and the budget has no model of that loop (anistage:miss:cm_margin_extraction). The noise rises by 0.8 to 0.9 %, and the budget reads it within 0.5 % of the schematic's and 0.9 % of the extracted OTA's at every corner (Section 7.1). The current does not move.
 
-The settle bench gives, as schematic / extracted, 0.0055 / 0.0098 % at tt, 0.0075 / 0.0159 % at ss_cold, 0.0450 / 0.0893 % at ss_hot, 0.0028 / 0.0033 % at ff_cold and 0.0041 / 0.0071 % at ff_hot, and time_ns of 39.53 / 42.85 ns at ss_hot, where the budget reads 39.99 ns and 0.0499 %. The budget's settling time is 4.7 to 6.7 % fast against the extracted OTA at every corner, though its crossover and margin hold. The output and sense wiring alone, put on the schematic, gives 42.49 ns at ss_hot and the folding node's alone 38.26 ns (signoff sims of 02:06), so the budget misses the output node's share, and the cause is not found (anistage:miss:settling_budget_output_wiring).
+On the design of 01:48, which a budget with this wiring sized first, the settle bench gave, as schematic / extracted, 0.0450 / 0.0893 % at ss_hot and time_ns of 39.53 / 42.85 ns, where the budget read 39.99 ns and 0.0499 %. The budget's settling time was 4.7 to 6.7 % fast against the extracted OTA at every corner, though its crossover and margin held. The output and sense wiring alone, put on the schematic, gave 42.49 ns at ss_hot and the folding node's alone 38.26 ns (signoff sims of 02:06), so the budget misses the output node's share, and the cause is not found (anistage:miss:settling_budget_output_wiring). The settle bench was not run with the extracted OTA on the landed design.
 
 ### 8.4 Offset and gain error
 
