@@ -701,7 +701,8 @@ another is named.
        would make the 80 us transient several times longer than CI allows.
      - The static case of the noise bench.
      - 11
-     - Open: anistage:miss:static_noise_band.
+     - Built with R45 (Section 8), which carries a random current at each
+       device group and reads where the next stage holds the residue.
    * - R25
      - Found by the repaired sizing: a bias sink was whole reference fingers
        matched within 1 % to a whole number of a group's fingers, so a finger
@@ -760,9 +761,9 @@ run of 19:47 (1.085 mA), the first to take the drawn array's wiring.
      - Built for caparray. 0.0283 and 0.0367 % on the schematic, 0.0412
        and 0.0318 % on the extracted array, against 0.0350 % (signoff sim
        runs of 19:50), each within the ±26 % of a 30-sample estimate. The
-       CMFB capacitors of fdota are still one instance of m units each:
-       with one a unit the noise run at tt did not finish within 45 minutes
-       in CI (2026-12-22), so anistage:miss:mim_mismatch_mult stays.
+       CMFB capacitors of fdota were one instance of m units each until R46,
+       because with one a unit the old static case at tt did not finish
+       within 45 minutes in CI. They are one instance a unit since R46.
    * - R28
      - An odd unit count can't put Cs and Cf of a half on one centroid in
        mirrored pairs: a 9-unit array leaves them 1.1 and 3.2 um apart.
@@ -829,9 +830,8 @@ run of 19:47 (1.085 mA), the first to take the drawn array's wiring.
        figures to six digits.
      - CI's time.
      - 7, 12
-     - Built. The OTA's extraction has 72,783 resistors and about 400
-       device fingers, so fdota is drawn but not yet listed
-       (anistage:layout:ota).
+     - Built. The OTA's extraction has 72,783 resistors, so fdota is
+       extracted as capacitance alone, and it is listed since R46.
 
    * - R34
      - On the design of 19:47, which takes the array's wiring and draws

@@ -251,7 +251,7 @@ The time to settle within 0.05 % is given below, from the budget and from the se
 | ff_cold | 24.98 | 23.48 | +6.4 % |
 | ff_hot | 30.30 | 27.98 | +8.3 % |
 
-With the array's wiring in the budget, the budget now reads the settling time 2.3 to 8.3 % slower than the benches, on the safe side, where on the design of 15:24 and the schematic it read it within 3 %, a little fast. At ss_hot that is an error of 0.0499 % against 0.0403 % at 40 ns. The budget's phase margin lies within 0.4° and its crossover within 3.5 % of the loop bench's, β within 1.3 %, the sampled kT/C within 2 % and the input-referred noise within 1.1 %. The budget reads the gain 1.2 to 2.1 dB low (anistage:miss:gain_budget_low). At tt the static case holds half the spread of its 800 residues at 94.8 uVrms against the .noise figure of 106.1 uVrms, 10.6 % apart and inside its 15 % (anistage:miss:static_noise_band). Over 30 samples at tt the OTA gain is 74.22 to 76.28 dB and the stage settles to 0.0029 to 0.0055 %. The startup bench ends 1.01 mV (ss_cold) and 2.42 mV (ff_hot) from vcmo.
+With the array's wiring in the budget, the budget now reads the settling time 2.3 to 8.3 % slower than the benches, on the safe side, where on the design of 15:24 and the schematic it read it within 3 %, a little fast. At ss_hot that is an error of 0.0499 % against 0.0403 % at 40 ns. The budget's phase margin lies within 0.4° and its crossover within 3.5 % of the loop bench's, β within 1.3 %, the sampled kT/C within 2 % and the input-referred noise within 1.1 %. The budget reads the gain 1.2 to 2.1 dB low (anistage:miss:gain_budget_low). At tt the static case holds half the spread of its 800 residues at 94.8 uVrms against the .noise figure of 106.1 uVrms, 10.6 % apart and inside its 15 %, an agreement that did not rest on carrying the cascodes' noise. Over 30 samples at tt the OTA gain is 74.22 to 76.28 dB and the stage settles to 0.0029 to 0.0055 %. The startup bench ends 1.01 mV (ss_cold) and 2.42 mV (ff_hot) from vcmo.
 
 The hold-phase noise of each device group of that design is given below at tt and ff_hot, input-referred in uV², from the budget and from the noise bench's breakdown in the same run, both then read at the OTA's pins. rest is every other device of the stage (bias, CMFB, tail, open switches), which the budget leaves out.
 
@@ -311,7 +311,7 @@ On the design of the sizing of 15:24, at ss_hot, the settle bench gives 0.0642 %
 
 Over 30 samples at tt (the signoff run of 15:24) the OTA gain is 74.27 to 76.28 dB and the stage settles to 0.0038 to 0.0079 %, every sample with a figure. Where the settle bench reads, the output common mode lies between −6.2 and +6.5 mV from vcmo over the samples and between −1.6 and +4.4 mV at the corners, against the benches' 10 mV check (anistage:miss:cm_accuracy). The startup bench ends 1.02 mV (ss_cold) and 3.05 mV (ff_hot) from vcmo.
 
-On the design of 15:24 the static case at tt held half the spread of its 800 residues at 90.3 uVrms against the .noise figure of 107.3 uVrms, 15.8 % apart, which voided input_uvrms at tt (signoff run of 15:24). With the next stage as bare capacitors the same case read 9.6 % low on the design of 13:16 (102.4 against 113.3 uVrms, signoff run of 13:17). The real next stage's switches isolate its capacitors at high frequency, and a third of the hold-phase noise power then lies above 250 MHz, the cascodes' almost whole, where the case's 2 ns random steps carry little, and its white source at the OTA input stands for the cascodes' noise at its 12.5 MHz level. The case reproduces about a third of the hold-phase noise power (anistage:miss:static_noise_band).
+On the design of 15:24 the static case at tt held half the spread of its 800 residues at 90.3 uVrms against the .noise figure of 107.3 uVrms, 15.8 % apart, which voided input_uvrms at tt (signoff run of 15:24). With the next stage as bare capacitors the same case read 9.6 % low on the design of 13:16 (102.4 against 113.3 uVrms, signoff run of 13:17). The real next stage's switches isolate its capacitors at high frequency, and a third of the hold-phase noise power then lies above 250 MHz, the cascodes' almost whole, where the case's 2 ns random steps carry little, and its white source at the OTA input stands for the cascodes' noise at its 12.5 MHz level. The case reproduced about a third of the hold-phase noise power, and it was replaced by the static case of Section 6, which carries a random current at each device group and reads the charge that the next stage holds (Section 7.1).
 
 ## 8. The extracted OTA against its schematic
 
@@ -360,33 +360,47 @@ On the design of 01:48, which a budget with this wiring sized first, the settle 
 
 ### 8.4 Offset and gain error
 
-The residue bench at tt gives offset_mv of 0.0020 mV with the schematic OTA and −0.0106 mV with the extracted one (signoff sims that ended at 02:04, design of 01:48). The drawn OTA thus adds a systematic offset of about −0.013 mV at the residue, a twentieth of a 13-bit LSB of a 2 V full scale. Its dg_pct is −0.098 % with the schematic OTA and −0.558 % with the extracted one, because each input is coupled to its own output by 4.0 fF, which adds 0.53 % to Cf (anistage:miss:input_output_coupling). dc_pct moves from −0.0063 to −0.0068 %, and swing_vpp from 2.997 to 2.983 V.
+The residue bench holds the whole mdac15, for which sign-off takes every cell's schematic, so it was run at tt from build/study/residue.spice, the bench deck with the stage renamed so that it is a subcircuit of the deck's own, through build/study_res_sch.toml and build/study_res_ext.toml, which take the residue deck from there and leave fdota unlisted and listed (signoff sims of 2026-12-22 that started at 18:22, on the landed design of 16:49). Every other drawn cell is extracted in both.
+
+| Figure | Schematic OTA | Extracted OTA |
+|---|---:|---:|
+| offset_mv | 0.0017 | −0.0108 |
+| dg_pct | −0.098 | −0.560 |
+| dc_pct | −0.0065 | −0.0068 |
+| swing_vpp | 2.997 | 2.983 |
+| fit_rms_mv | 0.144 | 0.127 |
+
+The drawn OTA adds a systematic offset of about −0.012 mV at the residue, a twentieth of a 13-bit LSB of a 2 V full scale. Its dg_pct moves by 0.46 %, because each input is coupled to its own output and adds to Cf, as on the design of 01:48 (−0.098 and −0.558 %, signoff sims that ended at 02:04, anistage:miss:input_output_coupling).
 
 ### 8.5 Run times
 
-The run times a corner are given below, schematic / extracted OTA, in seconds. Each pair ran at the same time with up to ten ngspice runs sharing the 8 cores, so they hold against each other rather than against an idle machine.
+The wall time of each run a corner in the CI run of commit 608c590 (Section 9) is given below in seconds, from the first to the last file of its folder, with up to eight runs and the noise bench's eight static runs sharing the 8 cores. The loop and noise benches simulate the extracted OTA there, with the other drawn cells extracted, and the supply, residue, settle and startup benches every cell's schematic, because they hold the whole mdac15.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| loop | 18 / 29 | 28 / 25 | 12 / 18 | 23 / 22 | 19 / 22 |
-| noise | 2,258 / 2,432 (with the static case) | 40 / 47 | 31 / 36 | 49 / 51 | 42 / 39 |
-| supply | 48 / 68 | 52 / 70 | 52 / 51 | 57 / 56 | 52 / 53 |
-| settle | 108 / 131 | 117 / 132 | 117 / 121 | 106 / 124 | 111 / 141 |
-| residue | 180 / 192 | | | | |
+|---|---:|---:|---:|---:|---:|
+| loop | 49 | 27 | 23 | 33 | 39 |
+| noise | 448 (with the static case) | 47 | 57 | 98 | 68 |
+| supply | 89 | 80 | 86 | 102 | 73 |
+| residue | 141 | 157 | 103 | 155 | 178 |
+| settle | 108 | 96 | 91 | 87 | 96 |
+| startup | | 122 | | | 124 |
 
-The extracted OTA adds −11 to +61 % to a loop run, −2 to +42 % to a supply run, 3 to 27 % to a settle run and 8 % to the noise run at tt. Alone on the machine, the noise run at tt with the extracted OTA took 37.5 min (signoff sim that started at 02:45), and it would bound the spec step. Once every cell is extracted, the supply, residue, settle and startup benches will simulate the extracted stage as the loop and noise benches do now, and at the settle bench's 27 % the 30 settle samples at tt, 19 min of processor time in CI, would take about 24 min. The whole CI would then take about 8 min before sign-off, 39 min of spec bound by the noise run at tt, and 6 to 7 min of faults, about 54 min against the 60 minutes that it is allowed, before the stage's own top-level wiring. The static case must get faster before the stage is listed.
+The 30 samples at tt took 1,622 s of loop runs and 2,970 s of settle runs in all. The noise bench at tt started 1 min 48 s into the spec step, ran its deck for 97 s and its static runs for 5 min 51 s, and ended 9 min 16 s after the spec step's start. Alone on the machine it takes 4 min 6 s of wall time and 23.5 min of processor time (signoff sim of 2026-12-22 that started at 18:14), where the static case of 800 residues took 25 min of one core in CI on the schematic. The extracted OTA added 8 to 61 % to a loop run and about 8 % to a noise run on the design of 01:48 (signoff sims of 01:52 and 02:01). Once every cell is extracted, the supply, residue, settle and startup benches will simulate the extracted stage as the loop and noise benches do now, and at the 27 % that the extracted OTA added to a settle run on the design of 01:48, they would add about 1,200 s of runs, about 2.5 min of spec on 8 cores. The whole CI would then take about 35 min against the 60 minutes that it is allowed, before the stage's own top-level wiring.
 
 ## 9. CI times
 
-.ci/run installs what it needs, builds the gm/ID tables, runs `make unit` with `make sizing` beside it (the unit tests read only the tables, and the sizing's three starts run on one thread each), then `make -o unit test`, the drawn tests and layout checks on the sized layouts, then `make -o sizing build` and `make signoff`, which together are `make` with the sizing just run, and prints signoff/pending. The steps below were timed on a clean clone of commit 2f9b9f4 with an empty HOME, on this machine's 8 cores, in a CI run that started on 2026-12-21 at 22:44, while no other run used the machine for most of its time.
+.ci/run installs what it needs, builds the gm/ID tables, runs `make unit` with `make sizing` beside it (the unit tests read only the tables, and the sizing's three starts run on one thread each), then `make -o unit test`, the drawn tests and layout checks on the sized layouts, then `make -o sizing build` and `make signoff`, which together are `make` with the sizing just run, and prints its own processor time and signoff/pending. The steps below were timed on a clean clone of commit 608c590 with an empty HOME, on this machine's 8 cores, in a CI run that started on 2026-12-22 at 17:33, while no other run used the machine.
 
 | Step | 8 cores |
 |---|---|
-| Python environment, make tables, make unit (490 tests) beside make sizing, the drawn tests, guard-ring, centroid and skew checks, and the rest of make build | about 8 min |
-| signoff drc, lvs, pex and lef on the 14 drawn cells | 28 s |
-| signoff spec (loop, noise, supply, residue and settle at five corners, 30 samples of loop and settle at tt, startup at ss_cold and ff_hot, the static noise case at tt) | 26 min 52 s |
-| signoff faults (cs_unit_missing, guard_ring_removed, half_input_pair_gain and _settling, ss_sized_from_ff with its own sizing) | 6 min 52 s |
-| Whole .ci/run | 42 min 15 s, 127 min of processor time |
+| make tables | 149 s |
+| make unit (538 tests) beside make sizing | 240 s |
+| make sizing after the unit tests | 93 s |
+| the rest of make test (drawn tests, guard-ring, centroid, skew and balance checks) | 63 s |
+| the rest of make build, and make signoff | 1364 s |
+| of which signoff drc, lvs, pex and lef on the 15 drawn cells | 42, 22, 21 and 3 s |
+| of which signoff spec (loop, noise, supply, residue and settle at five corners, 30 samples of loop and settle at tt, startup at ss_cold and ff_hot, the static noise case at tt) | 918 s |
+| of which signoff faults (cs_unit_missing, guard_ring_removed, half_input_pair_gain and _settling, ss_sized_from_ff with its own sizing) | 422 s |
+| Whole .ci/run | 31 min 49 s, 162 min of processor time (159.8 min user, 2.4 min system) |
 
-That run ended in SIGNOFF FAIL, because the static noise case now meets the noise row's schematic item at tt and its pending row had to go. The next commit, 5460374, drops that row and changes nothing else that CI runs. Its CI run, on a clean clone with an empty HOME on 8 cores, started at 23:20 and took 41 min 44 s and 135 min of processor time: make tables 118 s, the unit tests beside make sizing 149 s, the sizing after them 171 s, the rest of make test 45 s, and the rest of make build and make signoff 2021 s, of which spec took 1631 s and faults 376 s. It ended in SIGNOFF OPEN. The spec is bound by the noise bench at tt, 25 min on one core from 22:54, most of it the static case's 80 us transient of both stages with the switch cells, ctrl and the array extracted, against 16.6 min on the schematic. Every other spec run had ended by 23:06. The run fits the 60 minutes that CI is allowed with 18 min to spare. The noise bench's own limit is 45 minutes a run. A 2-core run was not made for this commit. The earlier 2-core runs took 40 min (commits b1a8bd8 and ea62fd2) on the schematic benches, and the noise bench at tt alone now needs 25 min of one core.
-
+It ended in SIGNOFF OPEN. The spec step took 15.3 min where it took 27 min with the old static case (CI run of commit 5460374 on 2026-12-21 at 23:20), and the noise bench at tt ended 9 min 16 s after its start. The fault ss_sized_from_ff now fails to build, because its sizing finds no design inside the budget's margins (gain 68.98 dB at ss_hot against 69 dB with its margin), which sign-off counts as no catch (mdac15:faults:ss_sized_from_ff). No 2-core run of this commit had ended when this section was written. The spec step's processor time is most of the run's 162 min, so on 2 cores the run would take about 80 min or more, past the 60 minutes that CI is allowed, as the run of 135 min of processor time before it would have.
