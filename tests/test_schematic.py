@@ -317,8 +317,8 @@ def held_transfer_by_hand(noise):
 
 
 def test_transfer_to_the_held_voltage_by_hand(built, tmp_path):
-    # at the sized design of the test cases, |H|² at 300 MHz is 0.81 by .ac and 0.84 by hand, a pole near 630 MHz;
-    # twice the capacitance gives 0.55 by hand, and no pole (the OTA's pins) 1, each more than 10 % off
+    # at the sized design of the test cases, |H|² at 300 MHz is 0.81 by .ac and 0.84 by the formula, a pole near
+    # 630 MHz; twice the capacitance gives 0.59 by the formula, and no pole (the OTA's pins) 1, each more than 10 % off
     noise = bench_values(built, "noise", tmp_path / "noise", ".param static=0\n")
     assert noise["held_h2"] == pytest.approx(held_transfer_by_hand(noise), rel=0.10)
     assert 0.3 < noise["held_h2"] < 0.9

@@ -81,12 +81,7 @@ def bench_lines(path):
     """The bench deck's own lines: its title, subcircuit definitions and .end left out, since the cells come from
     sign-off's netlist."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such bench deck") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable bench deck ({error})") from None
+    text = waveform.read_text(path, "bench deck")
     kept, depth = [], 0
     for line in text.splitlines()[1:]:
         word = line.split()[0].lower() if line.split() else ""
@@ -128,7 +123,7 @@ def seeded(header, seed):
     return found if count else f".option seed={seed}\n{header}"
 
 
-def simulate(text, folder, timeout=None):
+def simulate(text, folder):
     """Run a deck in batch in its own folder on one thread, and give its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -139,7 +134,7 @@ def simulate(text, folder, timeout=None):
         environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
     try:
         result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True,
-                                env=environment, timeout=timeout)
+                                env=environment)
     except FileNotFoundError:
         raise MeasureError("ngspice is not on PATH") from None
     log = result.stdout + result.stderr
@@ -241,11 +236,7 @@ def static_case(lines, setting, values, runs=RUNS, step=STEP, periods=PERIODS, w
     noise. The runs go side by side on the machine's cores, each on one thread with its own seed and folder."""
     parameters = [("bench", 0), ("noise_step", f"{step:g}"), *((name, f"{sigma:.6g}") for name, sigma in levels(values, step))]
     workers = workers or min(runs, len(os.sched_getaffinity(0)))
-
-    try:
-        header = setting.header.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{setting.header}: unreadable header ({error})") from None
+    header = waveform.read_text(setting.header, "header")
 
     def run(seed):
         folder = setting.folder / f"static{seed}"

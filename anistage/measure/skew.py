@@ -83,13 +83,7 @@ def read_corners(path):
 def ports(path, name):
     """The ports of a subcircuit in a netlist, in order."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such netlist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable netlist ({error})") from None
-    lines = text.replace("\n+", " ").splitlines()
+    lines = waveform.read_text(path, "netlist").replace("\n+", " ").splitlines()
     for line in lines:
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:

@@ -40,13 +40,22 @@ class Point:
 # Schedule
 # ---------------------------------------------------------------------------
 
+def read_text(path, what):
+    """The text of a file, or a MeasureError that names it as what."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such {what}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: unreadable {what} ({error})") from None
+
+
 def read_schedule(path):
     path = Path(path)
     try:
-        schedule = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such schedule") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        schedule = json.loads(read_text(path, "schedule"))
+    except json.JSONDecodeError as error:
         raise MeasureError(f"{path}: unreadable schedule ({error})") from None
     if not isinstance(schedule, dict):
         raise MeasureError(f"{path}: the schedule is not a JSON object")
@@ -135,12 +144,7 @@ def read_table(path, count=None):
     """(header, columns) of wrdata output, a time column first and then one column a vector, count of them all
     where given."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such waveform") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+    lines = read_text(path, "waveform").splitlines()
 
     # header
     if not lines:
