@@ -40,7 +40,7 @@ def test_wiring_sums_every_node_of_a_net(tmp_path):
 
 def test_equal_pairs_pass(tmp_path, capsys):
     assert balance.main([str(write(tmp_path, netlist()))]) == 0
-    assert capsys.readouterr().out.count("pass") == 3
+    assert capsys.readouterr().out.count("pass") == 3 + len(balance.COUPLED)
 
 
 @pytest.mark.parametrize("outp, outn", [(102.1, 100.0), (100.0, 102.1)], ids=["greater", "smaller"])
@@ -83,3 +83,36 @@ def test_missing_netlist_and_cell_refused(tmp_path):
     assert balance.main([str(tmp_path / "none.spice")]) == 2
     with pytest.raises(ExtractedError, match="no subcircuit fdota"):
         balance.read(write(tmp_path, netlist().replace("fdota", "other")))
+
+
+# ---------------------------------------------------------------------------
+# Input to output coupling
+# ---------------------------------------------------------------------------
+
+# inputs heavy enough that a coupling leaves their balance alone
+INPUTS = "Cw7 inp vss 500f\nCw8 inn vss 500f\n"
+
+@pytest.mark.parametrize("first, second", balance.COUPLED)
+@pytest.mark.parametrize("order", ["input first", "output first"])
+def test_coupling_just_past_the_limit_fails(tmp_path, capsys, first, second, order):
+    nodes = f"{first}__n5 {second}" if order == "input first" else f"{second} {first}__n5"
+    path = write(tmp_path, netlist(extra=INPUTS + f"Cw9 {nodes} 0.71f\n"))
+    assert balance.main([str(path)]) == 1
+    failed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("FAIL")]
+    assert len(failed) == 1 and f"{first:6s} to {second}" in failed[0] and "0.710 fF" in failed[0]
+
+
+def test_coupling_at_the_limit_passes(tmp_path):
+    extra = "".join(f"Cw{9 + index} {first} {second} 0.7f\n" for index, (first, second) in enumerate(balance.COUPLED))
+    assert balance.main([str(write(tmp_path, netlist(extra=INPUTS + extra)))]) == 0
+
+
+def test_coupling_adds_every_node_of_both_nets(tmp_path):
+    path = write(tmp_path, netlist(extra=INPUTS + "Cw9 inp__n1 outp 0.4f\nCw10 outp__n3 inp__n8 0.4f\n"))
+    assert balance.coupling(balance.read_pairs(path), "outp", "inp") == pytest.approx(0.8e-15)
+    assert balance.main([str(path)]) == 1
+
+
+def test_coupling_limit_follows_the_option(tmp_path):
+    path = write(tmp_path, netlist(extra=INPUTS + "Cw9 inp outp 0.71f\n"))
+    assert balance.main([str(path), "--coupling", "0.75"]) == 0

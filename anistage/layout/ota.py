@@ -20,7 +20,9 @@ CAP_GAP    = 1200           # between two capacitors of one row
 CAP_CLEAR  = 1340           # capm to unrelated met3, from Magic's rules
 SUPPLY     = 1600           # met4 supply strap
 EDGE       = 2000           # from the outermost ring to the side supply straps
-PAIRS      = (("foldp", "foldn"), ("outp", "outn"), ("topp", "topn"), ("inp", "inn"))
+# lanes from the axis out; the supply lanes run the core's height and part the inputs from the outputs
+LANES      = (("foldp", "foldn"), ("outp", "outn"), ("topp", "topn"), ("vss", "vss"), ("inp", "inn"),
+              ("vdda", "vdda"))
 CAPACITORS = ("CS", "CR")                   # from the axis outwards
 SWITCHES   = ("xs2", "xr2", "xr1", "xs1")     # from the axis outwards
 CHANNEL    = ("phi2", "phi1", "vcmo", "rtn", "rbn", "sensen", "vbn", "sensep", "rbp", "rtp", "cmfb")
@@ -423,24 +425,21 @@ def draw_fdota(library, name, ota, labels=True):
                 tgate.drop(canvas, x, box)
         return served
 
-    # pairs mirrored in the middle, each half on its own side, then a supply column either side as a shield
+    # pairs mirrored in the middle, each half on its own side, the supplies as shields
+    core = min((trans * row.ring).bottom for row, trans in placed), core_top
     lanes = iter(range(PITCH // 2, 10 ** 9, PITCH))
-    for first, second in PAIRS:
+    for first, second in LANES:
         x = next(lanes)
-        shared = targets[first] + targets[second]
-        bottom, top = min(box.bottom for box in shared), max(box.top for box in shared)
+        if first == second:
+            bottom, top = core
+        else:
+            shared = targets[first] + targets[second]
+            bottom, top = min(box.bottom for box in shared), max(box.top for box in shared)
         for net, sign in ((first, -1), (second, 1)):
-            missed = [box for box in targets[net] if not reaches(box, sign * x)]
+            missed = [box for box in targets[net] if first != second and not reaches(box, sign * x)]
             if missed or not columns.free(net, sign * x, bottom, top):
                 raise OtaError(f"the lane of {net} at x = {sign * x} nm is blocked")
             serve(net, sign * x, bottom, top)
-    core = min((trans * row.ring).bottom for row, trans in placed), core_top
-    for net in ("vss", "vdda"):
-        x = next(lanes)
-        for sign in (-1, 1):
-            if not columns.free(net, sign * x, *core):
-                raise OtaError(f"the lane of {net} at x = {sign * x} nm is blocked")
-            serve(net, sign * x, *core)
     keep_out = next(lanes) - PITCH // 2
 
     # every other net on as few columns as reach all its buses, narrowest first

@@ -9,8 +9,10 @@ from pathlib import Path
 
 from .extracted import ExtractedError, _number
 
-PAIRS = (("outp", "outn"), ("foldp", "foldn"), ("inp", "inn"))
-LIMIT = 2.0     # percent of the pair's mean
+PAIRS    = (("outp", "outn"), ("foldp", "foldn"), ("inp", "inn"))
+LIMIT    = 2.0        # percent of the pair's mean
+COUPLED  = (("inp", "outp"), ("inn", "outn"), ("inp", "outn"), ("inn", "outp"))
+COUPLING = 0.7e-15    # F, 0.1 % of Cf
 
 
 def net_of(node):
@@ -51,13 +53,22 @@ def read_pairs(path, cell="fdota"):
     return dict(pairs)
 
 
-def read(path, cell="fdota"):
-    """Wiring capacitance in F of every net of one subcircuit: the sum of its capacitors to other nets."""
+def wiring_of(pairs):
+    """Wiring capacitance in F of every net: the sum of its capacitors to other nets."""
     wiring = collections.defaultdict(float)
-    for pair, value in read_pairs(path, cell).items():
+    for pair, value in pairs.items():
         for net in pair:
             wiring[net] += value
     return dict(wiring)
+
+
+def read(path, cell="fdota"):
+    return wiring_of(read_pairs(path, cell))
+
+
+def coupling(pairs, first, second):
+    """Capacitance in F between two nets, zero where the extraction holds none."""
+    return pairs.get(frozenset((first, second)), 0.0)
 
 
 def mismatch(wiring, first, second):
@@ -74,9 +85,12 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--cell", default="fdota")
     parser.add_argument("--limit", type=float, default=LIMIT, help="largest mismatch of a pair, percent")
+    parser.add_argument("--coupling", type=float, default=COUPLING * 1e15,
+                        help="largest capacitance from an input to an output, fF")
     args = parser.parse_args(argv)
     try:
-        wiring = read(args.netlist, args.cell)
+        pairs = read_pairs(args.netlist, args.cell)
+        wiring = wiring_of(pairs)
         found = [(first, second, mismatch(wiring, first, second)) for first, second in PAIRS]
     except ExtractedError as error:
         print(error, file=sys.stderr)
@@ -87,6 +101,13 @@ def main(argv=None):
         status = status if verdict == "pass" else 1
         print(f"{verdict}  {first:6s} {wiring[first] * 1e15:9.2f} fF  {second:6s} {wiring[second] * 1e15:9.2f} fF"
               f"  {percent:+6.2f} %")
+
+    # input to output, a parasitic feedback capacitor beside Cf
+    for first, second in COUPLED:
+        value = coupling(pairs, first, second) * 1e15
+        verdict = "pass" if value <= args.coupling else "FAIL"
+        status = status if verdict == "pass" else 1
+        print(f"{verdict}  {first:6s} to {second:6s} {value:9.3f} fF  (at most {args.coupling:.3f} fF)")
     return status
 
 

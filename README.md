@@ -360,17 +360,19 @@ On the design of 01:48, which a budget with this wiring sized first, the settle 
 
 ### 8.4 Offset and gain error
 
-The residue bench holds the whole mdac15, for which sign-off takes every cell's schematic, so it was run at tt from build/study/residue.spice, the bench deck with the stage renamed so that it is a subcircuit of the deck's own, through build/study_res_sch.toml and build/study_res_ext.toml, which take the residue deck from there and leave fdota unlisted and listed (signoff sims of 2026-12-22 that started at 18:22, on the landed design of 16:49). Every other drawn cell is extracted in both.
+The residue bench holds the whole mdac15, for which sign-off takes every cell's schematic, so it was run at tt from build/study/residue.spice, the bench deck with the stage renamed so that it is a subcircuit of the deck's own, through build/study_res_sch.toml and build/study_res_ext.toml, which take the residue deck from there and leave fdota unlisted and listed. Every other drawn cell is extracted in both. The schematic column and the first extracted column are the signoff sims that started on 2026-12-22 at 18:22, on the landed design of 16:49, and the last column is the signoff sim that started at 21:34 on the same design, with the OTA's lanes in their present order.
 
-| Figure | Schematic OTA | Extracted OTA |
-|---|---:|---:|
-| offset_mv | 0.0017 | −0.0108 |
-| dg_pct | −0.098 | −0.560 |
-| dc_pct | −0.0065 | −0.0068 |
-| swing_vpp | 2.997 | 2.983 |
-| fit_rms_mv | 0.144 | 0.127 |
+| Figure | Schematic OTA | Extracted OTA, inputs beside the pfet cascode lanes | Extracted OTA, inputs between the supply lanes |
+|---|---:|---:|---:|
+| offset_mv | 0.0017 | −0.0108 | −0.0107 |
+| dg_pct | −0.098 | −0.560 | −0.098 |
+| dc_pct | −0.0065 | −0.0068 | −0.0068 |
+| swing_vpp | 2.997 | 2.983 | 2.997 |
+| fit_rms_mv | 0.144 | 0.127 | 0.127 |
 
-The drawn OTA adds a systematic offset of about −0.012 mV at the residue, a twentieth of a 13-bit LSB of a 2 V full scale. Its dg_pct moves by 0.46 %, because each input is coupled to its own output and adds to Cf, as on the design of 01:48 (−0.098 and −0.558 %, signoff sims that ended at 02:04, anistage:miss:input_output_coupling).
+The drawn OTA adds a systematic offset of about −0.012 mV at the residue, a twentieth of a 13-bit LSB of a 2 V full scale.
+
+The met3 lanes of the paired nets run up the axis of the core, and in the first drawing each input lane lay 1.0 um from its own output lane for 89 um, beside the pfet cascode's lane, which runs only through the upper rows. Magic's extraction coupled each input to its own output by 4.03 fF and to the other output by 0.47 fF. For the differential residue the difference, 3.56 fF, acts as a feedback capacitor beside Cf, and its share of Cf, −0.47 %, agrees with the −0.46 % by which dg_pct moved. The lanes now run, from the axis out, the folding nodes, the outputs, the pfet cascode sources, vss, the inputs and vdda, so that the two supply lanes, which run the core's whole height, stand on either side of each input. Each input then couples 0.33 to 0.36 fF to either output (`make check-balance`, which fails above 0.7 fF, 0.1 % of Cf), and dg_pct with the extracted OTA equals the schematic's. The input-pair rows, and so their common centroid, are unchanged, and each input net carries 3.0 fF more wiring (85.3 against 82.3 fF), which the budget's 0.255 fF/um of input wiring leaves out.
 
 ### 8.5 Run times
 
