@@ -329,18 +329,18 @@ On the landed design fdota passes drc, lvs, pex and lef (the run of 17:28), and 
 
 ### 8.2 Node capacitances
 
-The table below sets the extracted wiring of the OTA's signal nodes beside the budget's node capacitances at tt (`make nodes` of 2026-12-22 at 16:53, on the design of 16:49). The half circuit sees each net's capacitance to every other net, and its coupling to the same net of the other half twice. The budget's nodes now hold the OTA's wiring by um of the widths on each node, at the per-um figures of the drawing of the design of 1.064 mA that the budget sized with the held noise before it took the wiring.
+The table below sets the extracted wiring of the OTA's signal nodes beside the budget's node capacitances at tt (`make nodes` of 2026-12-22 at 21:38, on the landed design of 16:49 with the OTA's lanes in their present order, Section 8.4). The half circuit sees each net's capacitance to every other net, and its coupling to the same net of the other half twice. The budget's nodes now hold the OTA's wiring by um of the widths on each node, at the per-um figures of the drawing of the design of 1.064 mA that the budget sized with the held noise before it took the wiring.
 
 | Node | Nets | Wiring, each net (fF) | Between the halves (fF) | Half circuit (fF) | Width on it (um) | Half circuit by width (fF/um) | Budget's figure (fF/um) | Budget term | Budget's node at tt (fF) |
 |---|---|---:|---:|---:|---:|---:|---:|---|---:|
-| summing node (OTA input) | inp inn | 82.3, 82.1 | 2.2 | 84.4 | 317.8 | 0.265 | 0.255 | cp | 410.9 |
-| folding node | foldp foldn | 427.0, 428.2 | 144.3 | 571.9 | 1451.9 | 0.394 | 0.381 | c_fold | 4159.4 |
-| OTA output | outp outn | 286.8, 286.8 | 88.2 | 375.0 | 990.7 | 0.379 | 0.369 | c_ota | 934.7 |
-| pfet cascode source | topp topn | 134.7, 136.5 | 45.7 | 181.3 | 271.2 | 0.668 | 0.681 | c_top | 453.0 |
+| summing node (OTA input) | inp inn | 85.3, 85.1 | 2.0 | 87.2 | 317.8 | 0.274 | 0.255 | cp | 410.9 |
+| folding node | foldp foldn | 427.2, 428.3 | 144.3 | 572.0 | 1451.9 | 0.394 | 0.381 | c_fold | 4159.4 |
+| OTA output | outp outn | 288.1, 288.1 | 88.0 | 376.1 | 990.7 | 0.380 | 0.369 | c_ota | 934.7 |
+| pfet cascode source | topp topn | 133.9, 135.7 | 45.7 | 180.5 | 271.2 | 0.665 | 0.681 | c_top | 453.0 |
 | CMFB sense (stage output) | sensep sensen | 63.0, 62.9 | 0.2 | 63.1 |  |  | 61.0 fF | c_out | 779.3 |
-| CMFB node | cmfb | 279.3 | | | | | | none | |
+| CMFB node | cmfb | 279.4 | | | | | | none | |
 
-The drawing of the landed design holds 1.9 to 3.9 % more wiring a um than the budget takes on the input, folding and output nodes and on the sense nets, and 1.9 % less on the pfet cascode's source, 3.4 fF at most on a node of hundreds. On the design of 2026-12-21 at 19:47, whose budget held none of this wiring, the wiring put as capacitors to vss on the schematic's nodes brought the loop bench's crossover within 1.9 % of the extracted OTA's at every corner, where the schematic alone read it 14 to 17 % fast (signoff sim of 2026-12-22 at 01:10). With the wiring of one node at a time, the output's lowered the crossover at tt by 6.2 %, the input's by 4.5 % and the folding node's by 0.5 % (signoff sims of 01:08).
+The drawing holds 3.0 to 3.4 % more wiring a um than the budget takes on the folding and output nodes and on the sense nets, 7.5 % more on the summing node, and 2.3 % less on the pfet cascode's source. The largest difference is 6.2 fF on the summing node, 1.5 % of the 410.9 fF that the budget holds there, and the budget's figures were not changed for it. On the design of 2026-12-21 at 19:47, whose budget held none of this wiring, the wiring put as capacitors to vss on the schematic's nodes brought the loop bench's crossover within 1.9 % of the extracted OTA's at every corner, where the schematic alone read it 14 to 17 % fast (signoff sim of 2026-12-22 at 01:10). With the wiring of one node at a time, the output's lowered the crossover at tt by 6.2 %, the input's by 4.5 % and the folding node's by 0.5 % (signoff sims of 01:08).
 
 ### 8.3 Figures at five corners
 
