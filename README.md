@@ -64,7 +64,7 @@ caparray holds the four capacitors of the stage, Cs and Cf of each half, as squa
 
 Every unit is drawn alike. The bottom plate (met3 around the capm) has a met3 tab into the channel to its left, where a via2 lands it on one of three met2 tracks (vss, Cs and Cf of the column's half). The top plate of each active unit joins the met4 strap of its column through a column of via3. The straps of half p run up to a met4 bus above the array and those of half n down to one below, and every strap ends halfway across the gap past the last core row, so that each active unit sees the same strap. The bottom-plate tracks of half p leave at the top, under their own summing node's bus, and those of half n at the bottom, so that no wiring of one half's summing node crosses the other half's plates. Each dummy ties its capm to its own plate through one via3 on the capm, one beside it and a met4 link, and its plate goes to the vss track. Ports are labelled on the buses, topp and topn on met4 and csp, cfp, csn, cfn and vss on met3. The cell holds no transistor and no substrate tap, and its parasitics are extracted as capacitance alone.
 
-The schematic draws one cap_mim_m3_1 instance a unit, the dummies with both plates on vss, so that Monte Carlo draws one mismatch sample a unit. The bench capmatch holds caparray alone, drives both summing nodes with 1 V of AC at 1 MHz and reads each capacitor from the current into its bottom plate. Its figures over 30 fixed-seed samples at tt are compared with the budget's σ(δC) below. A 30-sample estimate of σ lies within about ±26 % of the true value at 95 %, and every figure does. Before this change a capacitor of m units drew one sample for all its units, and its σ was √m too large. The CMFB capacitors of fdota are still drawn that way (anistage:miss:mim_mismatch_mult).
+The schematic draws one cap_mim_m3_1 instance a unit, the dummies with both plates on vss, so that Monte Carlo draws one mismatch sample a unit. The bench capmatch holds caparray alone, drives both summing nodes with 1 V of AC at 1 MHz and reads each capacitor from the current into its bottom plate. Its figures over 30 fixed-seed samples at tt are compared with the budget's σ(δC) below. A 30-sample estimate of σ lies within about ±26 % of the true value at 95 %, and every figure does. Before this change a capacitor of m units drew one sample for all its units, and its σ was √m too large. The CMFB capacitors of fdota are one instance a unit as well (Section 8.1). They were one instance of m units until fdota was listed, because with one a unit the noise run at tt, with the static case then in use, did not finish within 45 minutes in CI.
 
 | σ(δC) = σ((Cs − Cf)/Cf) | half p | half n | Run |
 |---|---:|---:|---|
@@ -97,7 +97,7 @@ The planted fault cs_unit_missing leaves the first unit of Cs of half p out of t
 
 `make tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the corners tt, ss, ff, sf and fs, one ngspice process a corner on one thread each, and writes build/gmid/CORNER_DEVICE.npz with a MATLAB file a temperature in the layout that the gm/ID starter kit reads. tt is swept at 27 °C and the other corners at −40 and 125 °C. One finger of W = 10 um is swept at 22 lengths from 0.5 to 4 um, over VGS and VDS from 0 to 3.3 V in 25 mV and 100 mV steps and VSB of 0, 0.5 and 1 V. pfet voltages are stored as magnitudes. Every quantity is stored per um of width: id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cgb, cdd (with the drain junction of one whole strip), css (with the source junction), cds (the drain's charge per volt at the source) and the thermal and flicker noise densities of the drain current. Noise is swept at VSB = 0 on VDS steps of 0.3 V, interpolated linearly in VDS and repeated at every VSB, because a noise point costs as much as a dc sweep row. A third table a corner, CORNER_switch.npz, holds the on-conductance and drain capacitance of both devices as 0.5 um switches over the signal level. Tables are never committed.
 
-The models of both devices are binned in L with edges at 0.6, 0.8, 1, 2 and 4 um, and id, gm and gds step by up to 16 %, 16 % and 21 % across an edge, so no interpolation across an edge can hold 2 %. The sweep therefore stores each edge from 0.6 to 2 um 0.1 nm short of it as well, and the look-ups fit a cubic spline of the logarithm of each quantity against 1/L through the lengths of one bin only, because the kit's bin parameters are linear in 1/L. Between the stored lengths this agrees with ngspice within 1.2 % in id and gm and 2.4 % in gds at every corner (gm/ID 3 to 20 1/V, VDS at least 0.1 V above vdsat), where linear interpolation over the earlier eleven lengths was off by up to 79 %, 78 % and 102 %. The tests hold 40 points at lengths between the stored ones, at ss −40 °C and ff 125 °C, to 2 % in id and gm and 5 % in gds against a direct ngspice operating point. The models are binned in W as well, and the tables hold fingers of the 7 to 15 um bin alone, so every analog finger of the design is drawn 7 to 15 um wide.
+The models of both devices are binned in L with edges at 0.6, 0.8, 1, 2 and 4 um, and id, gm and gds step by up to 16 %, 16 % and 21 % across an edge, so no interpolation across an edge can hold 2 %. The sweep therefore stores each edge from 0.6 to 2 um 0.1 nm short of it as well, and the look-ups fit a cubic spline of the logarithm of each quantity against 1/L through the lengths of one bin only, because the kit's bin parameters are linear in 1/L. Between the stored lengths this agrees with ngspice within 1.2 % in id and gm and 2.4 % in gds at every corner (gm/ID 3 to 20 1/V, VDS at least 0.1 V above vdsat), where linear interpolation over the earlier eleven lengths was off by up to 79 %, 78 % and 102 %. On the tables of 2026-12-20 the spline's worst errors between the stored lengths were 1.1 % in id, 1.0 % in gm and 2.3 % in gds. The tests hold 40 points at lengths between the stored ones, at ss −40 °C and ff 125 °C, to 2 % in id and gm and 5 % in gds against a direct ngspice operating point. The models are binned in W as well, and the tables hold fingers of the 7 to 15 um bin alone, so every analog finger of the design is drawn 7 to 15 um wide.
 
 Between stored VSB the look-ups compare the curves at the same overdrive: each stored VSB's curve is read at VGS − vth(VSB) plus its own threshold, vth(VSB) being the polynomial through every stored VSB, and the two nearest are blended linearly. The noise, swept at VSB = 0 alone, is read there at the same overdrive. A cascode in moderate inversion at VSB = 0.3 V sits where linear blending at one VGS put id 30 to 120 % high, and the look-up now holds id, gm and gmb within 3 % of a direct operating point (tests at VSB = 0.325 V for both devices).
 
@@ -133,7 +133,7 @@ The `make tables` run of 2026-12-21 at 13:45 on 8 cores took 54 s (tt 31 s, the 
 
 The budget starts from the residue of the flip-over stage, r = [2x(1 + N·δC/2) − D1(1 + N·δC)·Vref](1 + δg), and maps it onto three quantities: the capacitor size (kT/C with the summing-node parasitic, and MiM mismatch read from the kit's models), the OTA gain (static error from the loop gain at 10 Hz) and the settling time. Noise adds the sampled kT/C to the hold-phase noise of every device in the signal path. Each plate switch's Ron·C is held to 0.3 ns at ss_cold and 2.15 V, which sizes the transmission gates. The summing-node switch is held to 0.75 ns with both capacitors at vcmi, where it sits. Its channel charge divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it, and a switch sized like the others bent the residue by up to 4 mV from the fitted line (Section 7).
 
-The hold phase is evaluated as a small nodal network (anistage/budget/loop.py) rather than as a list of poles. Its summing, folding, output and pfet cascode source nodes carry the OTA's own wiring by um of the device widths on each node (0.255, 0.381, 0.369 and 0.681 fF/um) and each output 61 fF of CMFB sense wiring, from the half circuit of the drawn OTA's extraction (`make nodes`, Section 8.2). Every switch is its on-resistance, so the capacitor it feeds forms a pole-zero pair with it. The input pair's gate-drain capacitance couples the summing node to the folding node, whose swing multiplies it. The folding node keeps its own share of the signal current ahead of the cascode. Both cascodes sit on nodes of their own, the folding node and the pfet cascode's source node, each holding its cascode's source capacitance (css), and a swing of either node moves its cascode's channel charge, whose drain share (cds) reaches the output. Without that share the folding node's capacitance shunted its whole current above the node's pole, and the network's transfer to the output fell to a ninth of the bench's at 1.3 GHz. The phase margin and crossover are read from the return ratio at the OTA's output pin, from one voltage and one current injection as the loop bench does.
+The hold phase is evaluated as a small nodal network (anistage/budget/loop.py) rather than as a list of poles. Its summing, folding, output and pfet cascode source nodes carry the OTA's own wiring by um of the device widths on each node (0.255, 0.381, 0.369 and 0.681 fF/um) and each output 61 fF of CMFB sense wiring, from the half circuit of the drawn OTA's extraction (`make nodes`, Section 8.2). Every switch is its on-resistance, so the capacitor it feeds forms a pole-zero pair with it. The input pair's gate-drain capacitance couples the summing node to the folding node, whose swing multiplies it. The folding node keeps its own share of the signal current ahead of the cascode. Both cascodes sit on nodes of their own, the folding node and the pfet cascode's source node, each holding its cascode's source capacitance (css), and a swing of either node moves its cascode's channel charge, whose drain share (cds) reaches the output. Without that share the folding node's capacitance shunted its whole current above the node's pole. The network's transfer to the output then fell to a ninth of the bench's at 1.3 GHz, and the input pair's and the nfet source's noise read 14 % low. With it, the network's transfers match an AC injection in the bench within 5 % up to 1.3 GHz. The phase margin and crossover are read from the return ratio at the OTA's output pin, from one voltage and one current injection as the loop bench does.
 
 Settling starts from the worst sequence of the settle bench. After the opposite full-scale residue the next stage's plates hold that residue, and as phi2 closes they share their charge with the output, so the output travels the full-scale step plus that share of it (held_share, about 0.6 of a step). The difference slews on the mean of the two sides' currents, (min(I_tail/2, I_branch) + I_tail/2)/2 per side into C_L, and the branch is held at no less than half the tail, so that the nfet cascode never cuts off while the stage slews. The linear part that follows is the step response of the nodal network itself, computed from its modes, which catches the doublet that the next stage's summing-node switch forms with its capacitors. Until the network held the cascodes' charge, the one-pole loop at the crossover stood as a floor under it, and that floor read the fast corners 11 to 14 % slower than the settle bench where the network alone read them within 2.5 % (Section 7). The cascode gate levels at each corner come from the bias diodes that the sizing corner designs, so the sources' headroom at the other corners is the bias network's, not an assumed 100 mV.
 
@@ -182,7 +182,7 @@ The bias network (anistage/budget/bias.py) is sized from the same result, at tt.
 | vbn reference | 101.6 |
 | ibias | 10 |
 
-The CMFB senses each output on C1 (6 units of 4 × 4 um, 207 fF) to the control node, which drives every nfet source finger. C2 (4 units) is charged to vcmo − vbn in phi1 and put across C1 in phi2, so that each period it refreshes C2/(C1 + C2), 40 %, of C1's error. A transient bench starts its control node at the nfet source's gate level at tt, which at the slow and fast corners puts the output common mode hundreds of mV off (360 and 520 mV at ss_cold and ff_hot in the first period, on the design of the sizing of 14:01), and with C1 of 4 and C2 of 2 units, a third refreshed a period, the common mode was still 10.6 and 11.8 mV off at ss_cold and ff_hot where the benches read (signoff run of 2026-12-21 at 14:09). The CMFB gates are 1/0.5 um. Gates of 0.5 um shared C2's charge slowly enough to leave a tail that cost the settle bench 0.025 % at ss_hot with C2 of 3 units, and gates of 2 um injected enough charge into 2-unit capacitors to move the output common mode by 36 to 65 mV. Where the benches read, 40 ns into hold, the output common mode is still settling from a transient of the hold phase (anistage:miss:cm_accuracy), and in phi1 it sits about 9.5 mV above its level at the end of hold at tt (anistage:miss:cm_phi1_offset). Ten variants of C1, C2, the gates and the share of the nfet source on the control node were compared on one design (settle bench at ss_cold, ff_hot and tt, probes of 14:15 to 14:35 on the design of the sizing of 14:01), and the sizing does not choose them, because the budget has no model of the common-mode loop.
+The CMFB senses each output on C1 (6 units of 4 × 4 um, 207 fF) to the control node, which drives every nfet source finger. C2 (4 units) is charged to vcmo − vbn in phi1 and put across C1 in phi2, so that each period it refreshes C2/(C1 + C2), 40 %, of C1's error. A transient bench starts its control node at the nfet source's gate level at tt, which at the slow and fast corners puts the output common mode hundreds of mV off (360 and 520 mV at ss_cold and ff_hot in the first period, on the design of the sizing of 14:01), and with C1 of 4 and C2 of 2 units, a third refreshed a period, the common mode was still 10.6 and 11.8 mV off at ss_cold and ff_hot where the benches read (signoff run of 2026-12-21 at 14:09). The CMFB gates are 1/0.5 um. Gates of 0.5 um shared C2's charge slowly enough to leave a tail that cost the settle bench 0.025 % at ss_hot with C2 of 3 units, and gates of 2 um injected enough charge into 2-unit capacitors to move the output common mode by 36 to 65 mV. Where the benches read, 40 ns into hold, the output common mode is still settling from a transient of the hold phase (anistage:miss:cm_accuracy), and in phi1 it sits about 9.5 mV above its level at the end of hold at tt (anistage:miss:cm_phi1_offset). On the design of 08:03 the hold-phase transient was still about 4.5 mV at tt where the benches read. A C1 of 12 units, tried with the first attempt to retire the settling floor (Section 7.2), brought it to 1.7 mV, but the common-mode margin fell to 52 to 60° and the stage settled to 0.172 % at ss_hot, against 0.077 % with 4 units. Ten variants of C1, C2, the gates and the share of the nfet source on the control node were compared on one design (settle bench at ss_cold, ff_hot and tt, probes of 14:15 to 14:35 on the design of the sizing of 14:01), and the sizing does not choose them, because the budget has no model of the common-mode loop.
 
 ### 5.2 Planted sizing changes
 
@@ -193,7 +193,7 @@ The CMFB senses each output on C1 (6 units of 4 × 4 um, 207 fF) to the control 
 | ss_sized_from_ff | 71.52 (ss_hot) | 75.2 (ff_hot) | 0.110 (ss_hot) | 123.1 (ff_hot) | settling |
 | half_input_pair | 69.78 (ss_hot) | 76.2 (ff_hot) | 0.105 (ss_hot) | 128.1 (ff_hot) | settling |
 
-Both are predicted to cross the settling row, and their fault entries fail that row's schematic item. The settle bench, with the drawn switch cells, ctrl and array extracted, gives 0.0861 % (ss_sized_from_ff) and 0.0822 % (half_input_pair) at ss_hot on the faults' copies (signoff sims of 22:43 and 22:41), inside the 0.1 % row, so sign-off catches neither. The budget reads the unchanged design's error at ss_hot 0.0499 % against the bench's 0.0403 %, and the faults' errors high in the same way. On the design of 15:24 both were caught (0.130 and 0.129 %). Both faults stand as pending rows with these figures, and no design is made slower to catch them. The halved input pair is predicted to keep 69.78 dB of gain at ss_hot, above the 66 dB row that half_input_pair_gain names (anistage:miss:half_input_pair_gain_prediction).
+Both are predicted to cross the settling row, and their fault entries fail that row's schematic item. The settle bench, with the drawn switch cells, ctrl and array extracted, gives 0.0861 % (ss_sized_from_ff) and 0.0822 % (half_input_pair) at ss_hot on the faults' copies (signoff sims of 22:43 and 22:41), inside the 0.1 % row, so sign-off catches neither. The budget reads the unchanged design's error at ss_hot 0.0499 % against the bench's 0.0403 %, and the faults' errors high in the same way. On the design of 15:24 both were predicted to cross the row (0.112 % for ss_sized_from_ff and 0.105 % for half_input_pair at ss_hot) and were caught (0.130 and 0.129 %, signoff run of 15:24), and the halved pair, predicted at 69.8 dB, kept 71.3 dB on the schematic. Both faults stand as pending rows with these figures, and no design is made slower to catch them. The halved input pair is predicted to keep 69.78 dB of gain at ss_hot, above the 66 dB row that half_input_pair_gain names (anistage:miss:half_input_pair_gain_prediction).
 
 The budget takes the pfet input pair that the plan names as its default. An nfet input pair was not evaluated.
 
@@ -221,7 +221,7 @@ Every analog finger is 7 to 15 um wide, inside the model bin that the tables hol
 - Every transient other than startup starts from an .ic on the CMFB nodes from the sizing and on the outputs at vcmo, and runs 10 warm-up periods of alternating full-scale residues. The supply bench voids its figure when the output common mode in the last hold phase is more than 10 mV from vcmo, and the residue and settle benches when it is at any instant that they read.
 - The residue and settle decks drive every clock, input and digit as a pwl source from one sequence of cycles, and the next stage takes the digit of this stage's ideal residue of the cycle before. They write the outputs with wrdata, and a script of the standard library (anistage/measure, run by sign-off after each run) reads them at the read instants, which the deck marks with breakpoints. Every read instant of the residue and settle benches lies at least 5 ns from every edge of every clock, input and digit of both stages, and the generator refuses a sequence that breaks this (a test just inside and outside 5 ns on either side of an edge). The supply and startup benches read the common mode 30 to 41 ns after the last phi2 rises, 5.5 ns before the next stage's phi1e falls.
 - The residue is read 90 ns after phi2 rises, in cycles whose phi2 lasts 97.5 ns, where the settle bench's waveforms lie within 1 uV of their final values. Its fit is the residue equation with an offset, r = a·(2x − D1·Vref) + b·N·(x − D1·Vref) + c, which is linear in a = 1 + δg, b = δC·(1 + δg) and c, by least squares over the inner half of the ideal outputs in both swap states. swing_vpp is twice the largest |r| up to which every sample stays within 1 mV of the fit.
-- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle, whose phi2 lasts 1.01 us so that the final read lies 9 ns before the next stage's phi1e falls. time_ns is the last instant up to 50 ns after phi2 rises at which the error of a case still reaches 0.05 %, the worst case's, and slew_vus the steepest change a side over 2 ns from 4 ns after phi2 rises, the weakest case's. The trapezoidal rule over-damps a decay by about (h/τ)³/12 a step, so the figure read low at a coarse step (0.0532 % at a 2 ns step everywhere against 0.0582 % at 0.25 ns, at ss_hot on the design of 13:16). The settle deck therefore forces steps of at most 0.25 ns with breakpoints from 5 ns before phi2 rises to 50 ns after it in each measured case, and takes at most 5 ns elsewhere. `--at fine=1` halves both steps and reltol. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The residue and startup decks read only settled levels and take 5 ns. The supply, residue, settle and startup decks and the noise bench's static case set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options.
+- settle.error_pct is read at 40 ns after phi2 rises against the level 1 us after it, in the same cycle, whose phi2 lasts 1.01 us so that the final read lies 9 ns before the next stage's phi1e falls. time_ns is the last instant up to 50 ns after phi2 rises at which the error of a case still reaches 0.05 %, the worst case's, and slew_vus the steepest change a side over 2 ns from 4 ns after phi2 rises, the weakest case's. The trapezoidal rule over-damps a decay by about (h/τ)³/12 a step, so the figure read low at a coarse step (0.0532 % at a 2 ns step everywhere against 0.0582 % at 0.25 ns, at ss_hot on the design of 13:16). The settle deck therefore forces steps of at most 0.25 ns with breakpoints from 5 ns before phi2 rises to 50 ns after it in each measured case, and takes at most 5 ns elsewhere. `--at fine=1` halves both steps and reltol. `--at old_clocking=1` keeps the next stage sampling throughout, the clocking of the first benches. The residue and startup decks read only settled levels and take 5 ns. The supply, residue, settle and startup decks and the noise bench's static case set reltol to 1e-3 in place of the 1e-4 of sign-off's [spice] options, which halves their run time. Before the settle deck's fine steps, halving reltol and the step moved settle.error_pct at ss_hot from 0.0554 to 0.0590 % at 1e-4 (design of 03:09, signoff sim that ended 2026-12-21 at 03:16) and from 0.0573 to 0.0616 % at 1e-3 (design of 08:03, ngspice runs of the sign-off deck at 08:24 and 08:44), 0.0036 and 0.0043 % apart.
 
 Two limits of ngspice-45 shaped the static case. A random current source (trrandom on an I element) steps only while a random voltage source steps too, and then stops stepping partway through a run, so each group's current is 1 A/V of a random voltage of its own. And a deck keeps its first .option seed, which sign-off's header sets, so the command writes each run a copy of the header with that run's seed.
 
@@ -291,27 +291,33 @@ The next stage's sampling pole takes 7 to 12 % off the input-referred figure, an
 
 At the held voltage the nfet cascode's noise is a sixth of the hold-phase power, where at the pins it was near a third, because it reaches the output above the folding node's pole, which the next stage's pole cuts. The budget reads the nfet cascode 7 to 8 % low and the plate switches 12 to 19 % high, and the two nearly cancel.
 
-On the extracted OTA at tt the static case reads 98.30 uVrms from 200 values against the .noise figure of 98.81 uVrms, 0.5 % apart and inside its 15 % (signoff sim of signoff/mdac15.toml that started at 17:14, whose 8 runs read 40 values each, the first 25 of which are the case that CI runs). All 320 values give 96.50 uVrms, 2.3 % apart.
+On the extracted OTA at tt the static case reads 98.30 uVrms from 200 values against the .noise figure of 98.81 uVrms, 0.5 % apart and inside its 15 % (signoff sim of signoff/mdac15.toml that started at 17:14, whose 8 runs read 40 values each, the first 25 of which are the case that CI runs). All 320 values give 96.50 uVrms, 2.3 % apart. On the schematic OTA the case reads 99.71 against 97.97 uVrms (signoff sim that started at 17:25).
 
-The paragraphs below are from earlier runs, each named, on the designs of 15:24 and before.
+### 7.2 Earlier designs
 
-On the design of 15:24, in the signoff run of 15:24 on the schematic, the budget read the settling time within 3 % of the simulation at every corner, a little fast, and its slew rate within 4 %. At ss_hot the last 2.7 % of time was a 29 % larger error at 40 ns (0.0642 against 0.0499 %), inside the 0.1 % row. The budget's phase margin lay within 0.4° and its crossover within 2 % of the loop bench's, β within 1.3 %, the sampled kT/C within 3 % and the input-referred noise within 2.2 %.
+The paragraphs below are from earlier runs on earlier designs, each named.
 
-Until the network held the cascodes' charge, the budget's settling rested on the one-pole loop at the crossover as a floor. On the design of the sizing of 14:49, sized with that floor at 80 to 86° of margin, the floor read the fast corners 10.6 and 13.8 % slower than the settle bench (26.76 and 34.40 ns against 24.19 and 30.24 ns), while the network's own response read every corner within 2.5 % (signoff run of 14:55). Two earlier attempts to retire the floor, on a network without the cascodes' charge, moved the sizing to 72 to 77° where the network read 0.049 % at ss_hot and the bench 0.077 %, and, with the margin held at 80°, slowed the common-mode loop until the benches' 10 mV check failed. The floor is now gone and the margin kept at 75°, where the network holds within 3 %.
+On the design of the `make sizing` run of 2026-12-20 at 23:22 (signoff sims of 23:28 and 23:30 on the schematic) the budget read the gain 0.3 dB high to 1.0 dB low, the supply bench ended 0 to 6 mV from vcmo at every corner, and the noise bench left out 1 to 8 uVrms (left_out_uvrms).
 
-On the design of 15:24 the budget's hold-phase noise lay 3.1 % (tt) and 1.2 % (ff_hot) below the bench's, and by group the input pair and the nfet source agreed within 1 %, the cascodes read 7 to 11 % low and the plate switches 16 to 19 % high.
+The design of 15:24 drew 0.81 mA in the OTA and 1.043 mA in all. Its generic and near starts gave 1.1626 mA of budget current and the third 1.2229 mA. The sizing printed a static residue error of 0.065 %, a dynamic error of 0.050 % and a sum of 0.115 % at their worst corners, and a static error of 0.049 to 0.065 % over the corners, which the residue fit's δg of −0.074 to −0.108 % exceeds, because the fit takes every gain error and not only the OTA's.
 
-The first settle runs missed by far more, and each miss was corrected at its cause. In the design, the output short opened with phi1, and the OTA ran open loop through the 2 ns gap before phi2 and drove its outputs 1 V the wrong way (0.168 % at ss_hot). The short now follows the complement of phi2. In the budget, the step left out the next stage's held charge, the slew rate took both sides at the weaker one's current, a mean of the two let the branch fall to a quarter of half the tail until the cascode cut off while slewing, and the pole models could not see the doublet that the next stage's summing-node switch forms with its capacitors. The budget now takes the travel with the held charge, the mean slew rate with the branch at no less than half the tail, the step response of the nodal network itself, and the summing-node switch's resistance at vcmi.
+On the design of 15:24, in the signoff run of 15:24 on the schematic, the budget read the settling time within 3 % of the simulation at every corner, a little fast, and its slew rate within 4 %. At ss_hot the last 2.7 % of time was a 29 % larger error at 40 ns (0.0642 against 0.0499 %), inside the 0.1 % row. The budget's phase margin lay within 0.4° and its crossover within 2 % of the loop bench's, β within 1.3 %, the sampled kT/C within 3 % and the input-referred noise within 2.2 % (129.9 against 132.4 uVrms at ff_hot). The loop bench gave a common-mode margin of 67.7 to 77.3°. The budget read the gain 1.2 to 2.2 dB low, with the nfet cascode at gm/ID 15.8. On the design of 13:16 the look-up's blend of two stored VSB at one VGS had taken the nfet cascode's gm + gmb 19 % low at tt and the gain 1.0 to 1.3 dB low, and the look-up at the same overdrive (Section 4) brought the gain to 0.3 to 0.4 dB below the loop bench.
+
+Until the network held the cascodes' charge, the budget's settling rested on the one-pole loop at the crossover as a floor. On the design of the sizing of 14:49, sized with that floor at 80 to 86° of margin, the floor read the fast corners 10.6 and 13.8 % slower than the settle bench (26.76 and 34.40 ns against 24.19 and 30.24 ns), while the network's own response read every corner within 2.5 % (signoff run of 14:55). Two earlier attempts to retire the floor, on a network without the cascodes' charge, failed. The first moved the sizing to 72 to 77° and 0.87 mA, where the network read 0.049 % at ss_hot and the bench 0.077 % (0.172 % with a C1 of 12 units, Section 5.1). The second held the margin at 80° and settled to 0.058 % at ss_hot at 1.05 mA, but widened the nfet source, whose gate load slowed the common-mode loop until the benches' 10 mV check failed at ss_cold and ff_hot. On the design of 08:03 the simulated slew rate was 3 to 6 % below the budget's. The floor is now gone and the margin kept at 75°, where the network holds within 3 %.
+
+On the design of 15:24 the budget's hold-phase noise lay 3.1 % (tt, 4600 against 4747 uV²) and 1.2 % (ff_hot) below the bench's and within 3.5 % at every corner, and by group the input pair and the nfet source agreed within 1 %, the cascodes read 7 to 11 % low and the plate switches 16 to 19 % high.
+
+The first settle runs missed by far more, and each miss was corrected at its cause. In the design, the output short opened with phi1, and the OTA ran open loop through the 2 ns gap before phi2 and drove its outputs 1 V the wrong way (0.168 % at ss_hot). The short now follows the complement of phi2, after which the same design settled to 0.094 %. In the budget, the step left out the next stage's held charge, the slew rate took both sides at the weaker one's current, a mean of the two let the branch fall to a quarter of half the tail until the cascode cut off while slewing, and the pole models could not see the doublet that the next stage's summing-node switch forms with its capacitors. The budget now takes the travel with the held charge, the mean slew rate with the branch at no less than half the tail, the step response of the nodal network itself, and the summing-node switch's resistance at vcmi.
 
 The residue bench found that the summing-node switches, sized like the plate switches at 68.7 um, bent the residue by up to 4.3 mV from the fitted line. The channel charge of that switch divides between vcmi and the top plates as the plate switches' signal-dependent resistance lets it. Ideal summing-node switches or ideal plate switches took the bend away, and a switch of a seventh of the width left a straight line, so the summing-node switch is sized for 0.75 ns at vcmi. The fit at every corner now leaves 0.10 to 0.17 mV rms, δC reads within 0.0005 % of zero and δg reads −0.074 to −0.108 %, the static error of the settled residue (signoff run of 15:24). On the design of 13:16 the residue bench with every step and reltol halved moved the swing by under 0.0001 Vpp and δg by 0.2 to 2.3 % of itself (signoff sims of 13:35 and 13:37).
 
 The residue fit is held to a second simulation, a copy of the stage with one more Cs unit a side (`make residue-check`, which ended 2026-12-21 at 15:53 on the design of the sizing of 15:24). There δC is 1/10 = 10 % to first order. The residue equation is first order in δC, and with swap high the feedback capacitor's ratio is 10/11 rather than 1 − 1/10, so the fit over both swap states gives the mean of 1/10 and 1/11, 9.545 %. The bench read dc_pct = 9.554 % with the right sign, and fit_rms_mv = 1.58, the second-order term that the equation leaves out at this mismatch.
 
-On the design of the sizing of 15:24, at ss_hot, the settle bench gives 0.0642 % with the next stage in antiphase and 0.0223 % with the next stage always sampling (`--at old_clocking=1`, signoff sim that ended at 15:51), so the held charge triples the error. On the design of the sizing of 14:49 the figure at ss_hot read 0.04899 % with 0.5 ns windows, 0.04989 % with 0.25 ns and 0.04994 % with every step and reltol halved (`--at fine=1`, signoff sims of 14:50 to 14:53), so the signed figure moves by 0.1 % of itself, and by 0.00005 % of full scale, when its step is halved. On the design of 15:24 with fine=1 at every corner (signoff sim that ended at 15:56) the figure moves by 0.1 to 1.7 % of itself at tt, ss_hot, ff_cold and ff_hot, and by 4.6 % at ss_cold, where it is 0.0073 %, 14 times inside the row, so that the change is 0.0003 % of full scale. time_ns moves by under 0.5 % at every corner.
+On the design of the sizing of 15:24, at ss_hot, the settle bench gives 0.0642 % with the next stage in antiphase and 0.0223 % with the next stage always sampling (`--at old_clocking=1`, signoff sim that ended at 15:51), so the held charge triples the error, as it did on the design of 03:09 (0.0554 against 0.0186 %, signoff run of 03:13 and signoff sim that ended at 03:18). On the design of the sizing of 14:49 the figure at ss_hot read 0.04899 % with 0.5 ns windows, 0.04989 % with 0.25 ns and 0.04994 % with every step and reltol halved (`--at fine=1`, signoff sims of 14:50 to 14:53), so the signed figure moves by 0.1 % of itself, and by 0.00005 % of full scale, when its step is halved. On the design of 15:24 with fine=1 at every corner (signoff sim that ended at 15:56) the figure moves by 0.1 to 1.7 % of itself at tt, ss_hot, ff_cold and ff_hot, and by 4.6 % at ss_cold, where it is 0.0073 %, 14 times inside the row, so that the change is 0.0003 % of full scale. time_ns moves by under 0.5 % at every corner.
 
 Over 30 samples at tt (the signoff run of 15:24) the OTA gain is 74.27 to 76.28 dB and the stage settles to 0.0038 to 0.0079 %, every sample with a figure. Where the settle bench reads, the output common mode lies between −6.2 and +6.5 mV from vcmo over the samples and between −1.6 and +4.4 mV at the corners, against the benches' 10 mV check (anistage:miss:cm_accuracy). The startup bench ends 1.02 mV (ss_cold) and 3.05 mV (ff_hot) from vcmo.
 
-On the design of 15:24 the static case at tt held half the spread of its 800 residues at 90.3 uVrms against the .noise figure of 107.3 uVrms, 15.8 % apart, which voided input_uvrms at tt (signoff run of 15:24). With the next stage as bare capacitors the same case read 9.6 % low on the design of 13:16 (102.4 against 113.3 uVrms, signoff run of 13:17). The real next stage's switches isolate its capacitors at high frequency, and a third of the hold-phase noise power then lies above 250 MHz, the cascodes' almost whole, where the case's 2 ns random steps carry little, and its white source at the OTA input stands for the cascodes' noise at its 12.5 MHz level. The case reproduced about a third of the hold-phase noise power, and it was replaced by the static case of Section 6, which carries a random current at each device group and reads the charge that the next stage holds (Section 7.1).
+On the design of 15:24 the static case at tt held half the spread of its 800 residues at 90.3 uVrms against the .noise figure of 107.3 uVrms, 15.8 % apart, which voided input_uvrms at tt (signoff run of 15:24), and on the design of 2026-12-22 at 01:48 it read 15.8 % low with the schematic OTA and 15.6 % with the extracted one (signoff sims that started at 02:01). With the next stage as bare capacitors the same case read 9.6 % low on the design of 13:16 (102.4 against 113.3 uVrms, signoff run of 13:17). The real next stage's switches isolate its capacitors at high frequency, and a third of the hold-phase noise power then lies above 250 MHz, the cascodes' almost whole, where the case's 2 ns random steps carry little, and its white source at the OTA input stands for the cascodes' noise at its 12.5 MHz level. The case reproduced about a third of the hold-phase noise power, and it was replaced by the static case of Section 6, which carries a random current at each device group and reads the charge that the next stage holds (Section 7.1).
 
 ## 8. The extracted OTA against its schematic
 
@@ -356,7 +362,7 @@ The figures below are those of the loop, noise and supply benches on the landed 
 
 The extraction lowers the crossover by 12 to 15 % and β by 3.5 to 4.3 %, and the budget, which now takes the OTA's wiring, reads the extracted crossover 0.3 to 2.5 % fast and β 1.0 to 1.5 % low. The gain and phase margin move by under 0.1 dB and 1°. The common-mode phase margin rises by 4.2 to 4.8°, past the 3° that this comparison is held to, because the output and CMFB nodes slow the common-mode loop, and the budget has no model of that loop (anistage:miss:cm_margin_extraction). The noise rises by 0.8 to 0.9 %, and the budget reads it within 0.5 % of the schematic's and 0.9 % of the extracted OTA's at every corner (Section 7.1). The current does not move.
 
-On the design of 01:48, which a budget with this wiring sized first, the settle bench gave, as schematic / extracted, 0.0450 / 0.0893 % at ss_hot and time_ns of 39.53 / 42.85 ns, where the budget read 39.99 ns and 0.0499 %. The budget's settling time was 4.7 to 6.7 % fast against the extracted OTA at every corner, though its crossover and margin held. The output and sense wiring alone, put on the schematic, gave 42.49 ns at ss_hot and the folding node's alone 38.26 ns (signoff sims of 02:06), so the budget misses the output node's share, and the cause is not found (anistage:miss:settling_budget_output_wiring). The settle bench was not run with the extracted OTA on the landed design.
+On the design of 01:48 (1.165 mA), which a budget with this wiring sized first and whose extracted crossover it read within 2.2 % at every corner, the settle bench gave, as schematic / extracted, 0.0450 / 0.0893 % at ss_hot and time_ns of 39.53 / 42.85 ns, where the budget read 39.99 ns and 0.0499 %. The budget's settling time was 4.7 to 6.7 % fast against the extracted OTA at every corner, though its crossover and margin held. The output and sense wiring alone, put on the schematic, gave 42.49 ns at ss_hot and the folding node's alone 38.26 ns (signoff sims of 02:06), so the budget misses the output node's share, and the cause is not found (anistage:miss:settling_budget_output_wiring). The settle bench was not run with the extracted OTA on the landed design.
 
 ### 8.4 Offset and gain error
 
@@ -370,7 +376,7 @@ The residue bench holds the whole mdac15, for which sign-off takes every cell's 
 | swing_vpp | 2.997 | 2.983 |
 | fit_rms_mv | 0.144 | 0.127 |
 
-The drawn OTA adds a systematic offset of about −0.012 mV at the residue, a twentieth of a 13-bit LSB of a 2 V full scale. Its dg_pct moves by 0.46 %, because each input is coupled to its own output and adds to Cf, as on the design of 01:48 (−0.098 and −0.558 %, signoff sims that ended at 02:04, anistage:miss:input_output_coupling).
+The drawn OTA adds a systematic offset of about −0.012 mV at the residue, a twentieth of a 13-bit LSB of a 2 V full scale. Its dg_pct moves by 0.46 %, because each input is coupled to its own output and adds to Cf, as on the design of 01:48 (−0.098 and −0.558 %, signoff sims that ended at 02:04, anistage:miss:input_output_coupling). There each input was coupled to its own output by 4.0 fF, a parasitic feedback capacitor of 0.53 % of Cf, and a drawing with the input pair's lanes nearest the axis left 1.76 fF (probe of 02:12).
 
 ### 8.5 Run times
 
@@ -385,7 +391,7 @@ The wall time of each run a corner in the CI run of commit 608c590 (Section 9) i
 | settle | 108 | 96 | 91 | 87 | 96 |
 | startup | | 122 | | | 124 |
 
-The 30 samples at tt took 1,622 s of loop runs and 2,970 s of settle runs in all. The noise bench at tt started 1 min 48 s into the spec step, ran its deck for 97 s and its static runs for 5 min 51 s, and ended 9 min 16 s after the spec step's start. Alone on the machine it takes 4 min 6 s of wall time and 23.5 min of processor time (signoff sim of 2026-12-22 that started at 18:14), where the static case of 800 residues took 25 min of one core in CI on the schematic. The extracted OTA added 8 to 61 % to a loop run and about 8 % to a noise run on the design of 01:48 (signoff sims of 01:52 and 02:01). Once every cell is extracted, the supply, residue, settle and startup benches will simulate the extracted stage as the loop and noise benches do now, and at the 27 % that the extracted OTA added to a settle run on the design of 01:48, they would add about 1,200 s of runs, about 2.5 min of spec on 8 cores. The whole CI would then take about 35 min against the 60 minutes that it is allowed, before the stage's own top-level wiring.
+The 30 samples at tt took 1,622 s of loop runs and 2,970 s of settle runs in all. The noise bench at tt started 1 min 48 s into the spec step, ran its deck for 97 s and its static runs for 5 min 51 s, and ended 9 min 16 s after the spec step's start. Alone on the machine it takes 4 min 6 s of wall time and 23.5 min of processor time (signoff sim of 2026-12-22 that started at 18:14), where the static case of 800 residues took 25 min of one core in CI on the schematic. With the extracted OTA and the old static case, the noise run at tt took 37.5 min alone on the machine (signoff sim of 2026-12-22 that started at 02:45). The extracted OTA added 8 to 61 % to a loop run and about 8 % to a noise run on the design of 01:48 (signoff sims of 01:52 and 02:01). Once every cell is extracted, the supply, residue, settle and startup benches will simulate the extracted stage as the loop and noise benches do now, and at the 27 % that the extracted OTA added to a settle run on the design of 01:48, they would add about 1,200 s of runs, about 2.5 min of spec on 8 cores. The whole CI would then take about 35 min against the 60 minutes that it is allowed, before the stage's own top-level wiring.
 
 ## 9. CI times
 
