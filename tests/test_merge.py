@@ -52,6 +52,39 @@ def test_garbled_lines_are_refused(line, message):
         merge.merge(NETLIST.replace("Cw0", f"{line}\nCw0"), "tgplate")
 
 
+@pytest.mark.parametrize("line", [
+    "M9 a en b vss sky130_fd_pr__nfet_g5v0d10v5 w=9.54 l=0.5",
+    "X9 a b sky130_fd_pr__res_xhigh_po_0p35 l=10",
+    "D9 vss a sky130_fd_pr__diode_pw2nd_11v0 area=1 pj=4",
+    "X9 a en b sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=1 ps=10 w=9.54 l=0.5",
+    "X9 a en b vss sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=1 ps=10 w=9.54 l=0.5",
+    "X9 a en b vss nokit_nfet ad=1 pd=10 as=1 ps=10 w=9.54 l=0.5",
+    "%% a en b ## vss",
+    ".subckt inner a b",
+], ids=["m-card", "resistor", "diode", "no-body", "thin-oxide", "other-kit", "garbage", "subckt"])
+def test_lines_that_are_neither_transistor_nor_capacitor_are_refused(line):
+    with pytest.raises(merge.MergeError, match=r"line 8: (not a transistor|a transistor needs drain, gate)"):
+        merge.merge(NETLIST.replace("Cw0", f"{line}\nCw0"), "tgplate")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Cw9 a b", "a capacitor needs two nodes and a value"),
+    ("Cw9 a b 1f 2f", "a capacitor needs two nodes and a value"),
+    ("Cw9 a b 1q", "'1q' is not a capacitance"),
+    ("X9 a b sky130_fd_pr__cap_mim_m3_1 w=4", "a MiM unit needs two nets, its model, w and l"),
+    ("X9 a b c sky130_fd_pr__cap_mim_m3_1 w=4 l=4", "a MiM unit needs two nets, its model, w and l"),
+    ("X9 a b sky130_fd_pr__cap_mim_m3_1 w=4 l=four", "the w or l of a MiM unit is not a number"),
+])
+def test_garbled_capacitors_are_refused(line, message):
+    with pytest.raises(merge.MergeError, match=f"line 8: {message}"):
+        merge.merge(NETLIST.replace("Cw0", f"{line}\nCw0"), "tgplate")
+
+
+def test_capacitors_are_kept_as_they_are():
+    unit = "X9 a b sky130_fd_pr__cap_mim_m3_1 l=4 w=4"
+    assert unit in merge.merge(NETLIST.replace("Cw0", f"{unit}\nCw0"), "tgplate").splitlines()
+
+
 def test_missing_cell_or_end_or_devices_refused():
     with pytest.raises(merge.MergeError, match="no subcircuit ctrl"):
         merge.merge(NETLIST, "ctrl")
@@ -105,13 +138,36 @@ def test_a_device_the_schematic_lacks_is_refused(old, new):
         merge.merge(EXTRACTED, "pair", SCHEMATIC.replace(old, new))
 
 
-def test_end_dummies_stay_at_the_cell_level():
-    dummy = "X4 a a a vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=3 ps=30 w=9.54 l=0.5\n"
+@pytest.mark.parametrize("net, body, model", [("a", "vss", "nfet"), ("b", "vddd", "pfet")])
+def test_end_dummies_stay_at_the_cell_level(net, body, model):
+    dummy = f"X4 {net} {net} {net} {body} sky130_fd_pr__{model}_g5v0d10v5 ad=1 pd=10 as=3 ps=30 w=9.54 l=0.5\n"
     lines = merge.merge(EXTRACTED.replace("Cw0", dummy + "Cw0"), "pair", SCHEMATIC).splitlines()
     kept = [line for line in lines if line.startswith("xdummy")]
     assert len(kept) == 1
-    assert kept[0].split()[1:5] == ["a", "a", "a", "vss"]
+    assert kept[0].split()[1:6] == [net, net, net, body, f"sky130_fd_pr__{model}_g5v0d10v5"]
     assert lines.index(kept[0]) > lines.index(".subckt pair a b en vddd vss")
+
+
+# A dummy is a finger of its row: the model, body, width and length of the device beside it, whose drain or
+# source it is tied to. Each case differs from the nfet dummy on a in one of them.
+@pytest.mark.parametrize("line", [
+    "X4 a a a vss sky130_fd_pr__pfet_g5v0d10v5 ad=1 pd=10 as=3 ps=30 w=9.54 l=0.5",
+    "X4 a a a vddd sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=3 ps=30 w=9.54 l=0.5",
+    "X4 a a a vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=3 ps=30 w=9.55 l=0.5",
+    "X4 a a a vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=3 ps=30 w=9.54 l=1",
+    "X4 en en en vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=3 ps=30 w=9.54 l=0.5",
+    "X4 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=3 ps=30 w=9.54 l=0.5",
+], ids=["model", "body", "width", "length", "gate-net", "other-net"])
+def test_a_tied_device_unlike_its_row_is_no_dummy(line):
+    with pytest.raises(merge.MergeError, match="are no end dummy"):
+        merge.merge(EXTRACTED.replace("Cw0", f"{line}\nCw0"), "pair", SCHEMATIC)
+
+
+@pytest.mark.parametrize("removed, missing", [(("X3",), "xone.xmp"), (("X0", "X1", "X2"), "xone.xmn")])
+def test_a_schematic_device_the_extraction_lacks_is_refused(removed, missing):
+    text = "\n".join(line for line in EXTRACTED.splitlines() if line.split()[0] not in removed)
+    with pytest.raises(merge.MergeError, match=f"the extraction lacks 1 device\\(s\\) of the schematic: {missing}$"):
+        merge.merge(text, "pair", SCHEMATIC)
 
 
 def test_a_device_with_two_nets_is_no_dummy():
@@ -125,3 +181,15 @@ def test_scaled_numbers_are_read_by_their_letters():
     first = devices(merge.merge(text, "tgplate"))[0]
     # pd of the three fingers on a: 10, 10 and 1201
     assert first[10] == "pd=407"
+
+
+@pytest.mark.parametrize("units, status", [(1, "kept"), (0, "0 MiM units"), (2, "2 MiM units")])
+def test_mim_units_are_counted_against_the_schematic(units, status):
+    schematic = SCHEMATIC.replace("xone a b", "XC1 a b sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1\nxone a b")
+    unit = "X8 a b sky130_fd_pr__cap_mim_m3_1 l=4 w=4\n"
+    text = EXTRACTED.replace("Cw0", unit * units + "Cw0")
+    if units == 1:
+        assert unit.strip() in merge.merge(text, "pair", schematic).splitlines()
+    else:
+        with pytest.raises(merge.MergeError, match=f"{status} of 4 x 4 um between a and b, where the schematic has 1"):
+            merge.merge(text, "pair", schematic)
