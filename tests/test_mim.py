@@ -115,6 +115,8 @@ Cw1 csp topp 0.5e-15
 Cw2 topp vss 2e-15
 Cw3 topp untied_substrate 1e-15
 Cw4 csp cfp 3e-15
+Cw5 topn vss 3e-15
+Cw6 csn cfn 3e-15
 Rsubstrate untied_substrate 0 1m
 .ends caparray
 """
@@ -131,6 +133,7 @@ def test_reader_adds_wiring_between_a_capacitors_own_plates(tmp_path):
     assert wiring["topp"] == pytest.approx(3e-15)
     assert wiring["csp"] == pytest.approx(3e-15)
     assert wiring["cfp"] == pytest.approx(3e-15)
+    assert (wiring["topn"], wiring["csn"], wiring["cfn"]) == pytest.approx((3e-15, 3e-15, 3e-15))
 
 
 @pytest.mark.parametrize("line, message", [
@@ -143,6 +146,52 @@ def test_reader_refuses_garbled_lines(tmp_path, line, message):
     path.write_text(NETLIST.replace(".ends", f"{line}\n.ends"))
     with pytest.raises(extracted.ExtractedError, match=message):
         extracted.read(path)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("2t", 2e12), ("2g", 2e9), ("2meg", 2e6), ("2k", 2e3), ("2", 2.0), ("1mil", 25.4e-6), ("2m", 2e-3),
+    ("2u", 2e-6), ("2n", 2e-9), ("2p", 2e-12), ("2f", 2e-15), ("2a", 2e-18),
+    ("2MEG", 2e6), ("1Mil", 25.4e-6), ("2M", 2e-3), ("2pF", 2e-12), ("-1.5e-3k", -1.5), (".5u", 0.5e-6),
+])
+def test_every_spice_scale_letter_is_read(text, value):
+    assert extracted.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "k", "2x", "2e", "1.2.3", "2 p", "0x10"])
+def test_garbled_numbers_are_refused(text):
+    with pytest.raises(ValueError):
+        extracted.spice_number(text)
+
+
+def test_reader_takes_the_cell_among_other_subcircuits(tmp_path):
+    path = tmp_path / "caparray.spice"
+    other = ".subckt other a b\nCw0 a b 1f\n.ends other\n"
+    path.write_text(other + NETLIST + other)
+    assert extracted.read(path).count("topp", "csp") == 1
+
+
+@pytest.mark.parametrize("removed, missing", [
+    ("topn", "no MiM unit between topn and csn, topn and cfn"),
+    ("cfp", "no MiM unit between topp and cfp"),
+])
+def test_a_capacitor_without_units_fails(tmp_path, capsys, removed, missing):
+    path = tmp_path / "caparray.spice"
+    path.write_text("\n".join(line for line in NETLIST.splitlines()
+                              if not (line.startswith("X") and removed in line.split()[1:3])))
+    with pytest.raises(extracted.ExtractedError, match=missing):
+        extracted.capacitors(extracted.read(path), lambda w, l: 1e-15 * w * l)
+    assert extracted.main([str(path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert missing in captured.err
+
+
+def test_a_net_without_wiring_fails(tmp_path):
+    path = tmp_path / "caparray.spice"
+    path.write_text(NETLIST.replace("Cw5 topn vss 3e-15\n", ""))
+    with pytest.raises(extracted.ExtractedError, match="no wiring capacitance on topn$"):
+        extracted.parasitics(extracted.read(path))
+    assert extracted.main([str(path)]) == 2
 
 
 def test_reader_refuses_a_missing_netlist_or_cell(tmp_path):

@@ -13,7 +13,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 SUBSTRATE = "untied_substrate"
 HALVES = {"p": {"top": "topp", "s": "csp", "f": "cfp"}, "n": {"top": "topn", "s": "csn", "f": "cfn"}}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class ExtractedError(RuntimeError):
@@ -39,13 +40,16 @@ class Array:
 
 
 def spice_number(text):
-    """The value of a SPICE number with its scale letters (1.201k is 1201, 2meg is 2e6); ValueError if none."""
+    """The value of a SPICE number with its scale letters (1.201k is 1201, 2meg is 2e6, 1mil is 25.4e-6), any
+    letters after them ignored as SPICE does (1pF is 1e-12); ValueError if none."""
     match = VALUE.match(text)
-    suffix = match.group(2).lower() if match else ""
-    scale = 1e6 if suffix.startswith("meg") else SCALE.get(suffix[:1])
-    if not match or scale is None:
+    if not match:
         raise ValueError(text)
-    return float(match.group(1)) * scale
+    suffix = match.group(2).lower()
+    letters = suffix[:3] if suffix[:3] in ("meg", "mil") else suffix[:1]
+    if letters not in SCALE:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALE[letters]
 
 
 def _number(text, line):
@@ -69,7 +73,8 @@ def read(path, cell="caparray"):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            inside = found = len(words) > 1 and words[1] == cell
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
             continue
         if head.startswith(".ends"):
             inside = False
@@ -95,13 +100,18 @@ def read(path, cell="caparray"):
 
 
 def capacitors(array, unit):
-    """Cs and Cf of each half in F: units at unit(w, l) each, plus the wiring between their own plates."""
-    found = {}
+    """Cs and Cf of each half in F, with their unit counts: units at unit(w, l) each, plus the wiring between their
+    own plates. A capacitor without units is refused."""
+    found, missing = {}, []
     for half, nets in HALVES.items():
         for plate in ("s", "f"):
             pair = (nets["top"], nets[plate])
             sizes = array.units.get(pair, [])
+            if not sizes:
+                missing.append(" and ".join(pair))
             found[f"c{plate}_{half}"] = (sum(unit(w, l) for w, l in sizes) + array.coupling(*pair), len(sizes))
+    if missing:
+        raise ExtractedError(f"no MiM unit between {', '.join(missing)}")
     return found
 
 
@@ -115,6 +125,9 @@ def parasitics(array):
         for plate in ("s", "f"):
             others = {net for name, net in nets.items() if name not in ("top", plate)} | set(other.values())
             found[nets[plate]] = array.grounded(nets[plate], quiet | others)
+    missing = [net for net, value in found.items() if value <= 0.0]
+    if missing:
+        raise ExtractedError(f"no wiring capacitance on {', '.join(missing)}")
     return found
 
 
@@ -125,15 +138,17 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--corner", default="nom", help="passive corner of the kit's MiM model")
     args = parser.parse_args(argv)
+    model = mim(args.corner)
     try:
         array = read(args.netlist)
+        found = capacitors(array, lambda w, l: model.density * (w + model.grow) * (l + model.grow))
+        wiring = parasitics(array)
     except ExtractedError as error:
         print(error, file=sys.stderr)
         return 2
-    model = mim(args.corner)
-    for name, (value, count) in capacitors(array, lambda w, l: model.density * (w + model.grow) * (l + model.grow)).items():
+    for name, (value, count) in found.items():
         print(f"{name}_ff = {value * 1e15:.3f}   ({count} units)")
-    for net, value in parasitics(array).items():
+    for net, value in wiring.items():
         print(f"{net}_wiring_ff = {value * 1e15:.3f}")
     return 0
 
