@@ -8,18 +8,25 @@ from anistage.measure import balance
 from anistage.measure.extracted import ExtractedError
 
 
-def netlist(outp=100.0, outn=100.0, extra=""):
-    """An extracted OTA whose paired nets carry the given wiring in fF, the rest equal."""
+NETS = ("outp", "outn", "foldp", "foldn", "inp", "inn")
+PAIRS = [("outp", "outn"), ("foldp", "foldn"), ("inp", "inn")]
+
+
+def netlist(extra="", **wiring):
+    """An extracted OTA whose paired nets carry the given wiring in fF, 100 fF where none is given."""
+    values = {net: 100.0 for net in NETS} | wiring
     return f"""* fdota, extracted by Magic
 .subckt fdota inp inn outp outn vss
 Rw0 outp outp__n1 12.5
-Cw0 outp__n1 vss {outp}f
-Cw1 outn__n4 vss {outn / 2}f
-Cw2 outn vss__label3 {outn / 2}f
-Cw3 foldp__a_1_2n3 vss 50f
-Cw4 foldn__a_5_6n7 vss 50f
+Cw0 outp__n1 vss {values['outp']}f
+Cw1 outn__n4 vss {values['outn'] / 2}f
+Cw2 outn vss__label3 {values['outn'] / 2}f
+Cw3 foldp__a_1_2n3 vss {values['foldp']}f
+Cw4 foldn__a_5_6n7 vss {values['foldn']}f
 Cw5 inp inn 10f
 Cw6 inp__n2 inp__n9 3f
+Cw7 inp vss {values['inp'] - 10}f
+Cw8 inn__n3 vss {values['inn'] - 10}f
 {extra}.ends fdota
 """
 
@@ -30,28 +37,56 @@ def write(tmp_path, text):
     return path
 
 
+def verdicts(output):
+    """(verdict, first net, second net, percent) of each line of the command's output."""
+    return [(words[0], words[1], words[4], float(words[7])) for words in map(str.split, output.splitlines())]
+
+
 def test_wiring_sums_every_node_of_a_net(tmp_path):
-    wiring = balance.read(write(tmp_path, netlist(100.0, 80.0)))
+    wiring = balance.read(write(tmp_path, netlist(outn=80.0)))
     assert wiring["outn"] == pytest.approx(80e-15)
-    assert wiring["vss"] == pytest.approx(280e-15)
+    assert wiring["vss"] == pytest.approx(560e-15)
     # a capacitor inside one net is not wiring to another
-    assert wiring["inp"] == pytest.approx(10e-15)
+    assert wiring["inp"] == pytest.approx(100e-15)
 
 
 def test_equal_pairs_pass(tmp_path, capsys):
     assert balance.main([str(write(tmp_path, netlist()))]) == 0
-    assert capsys.readouterr().out.count("pass") == 3
+    assert [line[:3] for line in verdicts(capsys.readouterr().out)] == [("pass", *pair) for pair in PAIRS]
 
 
-@pytest.mark.parametrize("outp, outn", [(102.1, 100.0), (100.0, 102.1)], ids=["greater", "smaller"])
-def test_mismatch_just_past_the_limit_fails_either_way(tmp_path, outp, outn):
-    path = write(tmp_path, netlist(outp, outn))
-    assert abs(balance.mismatch(balance.read(path), "outp", "outn")) > balance.LIMIT
+@pytest.mark.parametrize("pair", PAIRS, ids=[first for first, _ in PAIRS])
+@pytest.mark.parametrize("order", ["greater", "smaller"])
+def test_each_pair_just_past_the_limit_fails_either_way(tmp_path, capsys, pair, order):
+    first, second = pair
+    wide = first if order == "greater" else second
+    path = write(tmp_path, netlist(**{wide: 102.1}))
+    assert abs(balance.mismatch(balance.read(path), first, second)) > balance.LIMIT
     assert balance.main([str(path)]) == 1
+    found = verdicts(capsys.readouterr().out)
+    assert [line[:3] for line in found] == [("FAIL" if other == pair else "pass", *other) for other in PAIRS]
+    percent = next(line[3] for line in found if line[0] == "FAIL")
+    assert percent == pytest.approx(2.08 if order == "greater" else -2.08)
 
 
-def test_mismatch_just_inside_the_limit_passes(tmp_path):
-    assert balance.main([str(write(tmp_path, netlist(102.0, 100.0)))]) == 0
+@pytest.mark.parametrize("pair", PAIRS, ids=[first for first, _ in PAIRS])
+@pytest.mark.parametrize("order", ["greater", "smaller"])
+def test_each_pair_just_inside_the_limit_passes(tmp_path, capsys, pair, order):
+    wide = pair[0] if order == "greater" else pair[1]
+    assert balance.main([str(write(tmp_path, netlist(**{wide: 102.0})))]) == 0
+    assert all(line[0] == "pass" for line in verdicts(capsys.readouterr().out))
+
+
+def test_a_net_compared_with_itself_is_refused():
+    with pytest.raises(ExtractedError, match="foldp is compared with itself"):
+        balance.mismatch({"foldp": 1.0, "foldn": 2.0}, "foldp", "foldp")
+
+
+def test_another_subcircuit_after_the_cell_is_passed_over(tmp_path):
+    other = ".subckt other a b\nCw0 a b 1f\n.ends other\n"
+    path = write(tmp_path, other + netlist() + other)
+    assert balance.read(path)["outp"] == pytest.approx(100e-15)
+    assert balance.main([str(path)]) == 0
 
 
 def test_sign_follows_the_order():
@@ -61,7 +96,8 @@ def test_sign_follows_the_order():
 
 
 def test_net_without_wiring_refused(tmp_path):
-    text = netlist().replace("Cw3 foldp__a_1_2n3 vss 50f\n", "")
+    text = netlist().replace("Cw3 foldp__a_1_2n3 vss 100.0f\n", "")
+    assert "foldp" not in text
     with pytest.raises(ExtractedError, match="no wiring capacitance on foldp"):
         balance.mismatch(balance.read(write(tmp_path, text)), "foldp", "foldn")
     assert balance.main([str(tmp_path / "fdota.spice")]) == 2
@@ -69,7 +105,7 @@ def test_net_without_wiring_refused(tmp_path):
 
 def test_garbled_value_refused(tmp_path):
     path = write(tmp_path, netlist(extra="Cw9 outp vss 4q\n"))
-    with pytest.raises(ExtractedError, match="line 11: '4q' is not a value"):
+    with pytest.raises(ExtractedError, match="line 13: '4q' is not a value"):
         balance.read(path)
     assert balance.main([str(path)]) == 2
 

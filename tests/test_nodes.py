@@ -96,6 +96,15 @@ def test_missing_net_garbled_value_and_missing_files_fail(tmp_path, capsys):
     assert "no design file" in capsys.readouterr().err
 
 
+def test_extraction_without_a_cmfb_net_fails(tmp_path, capsys):
+    text = netlist().replace("Ccm cmfb vss 20f\n", "")
+    assert "cmfb" not in text
+    assert nodes.main([str(write(tmp_path, text)), "--design", str(design(tmp_path))]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no wiring capacitance on cmfb" in captured.err
+
+
 def test_design_without_budget_nodes_fails(tmp_path):
     path = design(tmp_path)
     found = json.loads(path.read_text())

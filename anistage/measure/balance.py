@@ -31,7 +31,8 @@ def read_pairs(path, cell="fdota"):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            inside = found = len(words) > 1 and words[1] == cell
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
             continue
         if head.startswith(".ends"):
             inside = False
@@ -62,6 +63,8 @@ def read(path, cell="fdota"):
 
 def mismatch(wiring, first, second):
     """(first - second) over their mean, in percent."""
+    if first == second:
+        raise ExtractedError(f"{first} is compared with itself")
     missing = [net for net in (first, second) if wiring.get(net, 0.0) <= 0.0]
     if missing:
         raise ExtractedError(f"no wiring capacitance on {', '.join(missing)}")

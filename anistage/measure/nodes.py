@@ -40,6 +40,14 @@ def half_circuit(pairs, first, second):
     return totals[0], totals[1], coupling, (totals[0] + totals[1]) / 2.0 + coupling
 
 
+def wiring(pairs, net):
+    """Capacitance in F of net to every other net, refused where there is none."""
+    total = sum(value for pair, value in pairs.items() if net in pair)
+    if total <= 0.0:
+        raise ExtractedError(f"no wiring capacitance on {net}")
+    return total
+
+
 def table(pairs, design):
     """One row of figures a node: the extraction's half circuit, by um of the widths on it, and the budget's
     capacitance of the node at tt, which holds the OTA wiring that its per-um figures give."""
@@ -83,10 +91,11 @@ def main(argv=None):
     try:
         pairs = read_pairs(args.netlist)
         rows = table(pairs, sizing.read_design(args.design))
+        cmfb = wiring(pairs, "cmfb")
     except (ExtractedError, ValueError, KeyError, FileNotFoundError) as error:
         print(f"nodes: {error}", file=sys.stderr)
         return 2
-    print(markdown(rows, sum(value for pair, value in pairs.items() if "cmfb" in pair)))
+    print(markdown(rows, cmfb))
     return 0
 
 
