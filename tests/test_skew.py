@@ -107,6 +107,20 @@ def test_spread_just_past_limit_fails():
     assert "tt.swap0_up.rise.spread_pct = 10.02" in "\n".join(lines)
 
 
+@pytest.mark.parametrize("slower", ["f_out", "s_up"])
+@pytest.mark.parametrize("delay, passed", [(1.1e-9, True), (1.1000001e-9, False)], ids=["at", "past"])
+def test_spread_at_the_limit_passes_and_just_past_fails(slower, delay, passed):
+    # delays of exactly 1.0 and 1.1 ns read back as a spread of 10.000000000000066 %
+    delays = {"f_out": (1.0e-9, 1.0e-9), "s_up": (1.0e-9, 1.0e-9)} | {slower: (delay, delay)}
+    rise, fall = edges(delays)
+    assert 100 * rise.spread > skew.LIMIT_PCT
+    assert 100 * rise.spread == pytest.approx(10.0 if passed else 10.00001, abs=1e-9)
+    assert rise.passed() == fall.passed() == passed
+    lines, everything = skew.figures("tt", [rise, fall])
+    assert everything == passed
+    assert "tt.swap0_up.rise.spread_pct = 10.000" in lines
+
+
 @pytest.mark.parametrize("first, second", [(1.0e-9, 1.3e-9), (1.3e-9, 1.0e-9)])
 def test_spread_takes_slowest_over_fastest_in_either_order(first, second):
     rise, _ = edges({"f_out": (first, 1.0e-9), "s_up": (second, 1.0e-9)})
@@ -144,6 +158,25 @@ def test_enable_that_switches_unexpectedly_fails():
     assert [edge.extra for edge in found] == [("f_up",), ("f_up",)]
     _, passed = skew.figures("tt", found)
     assert not passed
+
+
+@pytest.mark.parametrize("stays, failed", [
+    (lambda time: VDD, ("rise", "fall")),
+    (lambda time: 0.5 * VDD + 1e-3, ("rise", "fall")),
+    (lambda time: 0.5 * VDD - 1e-3, ()),
+    (lambda time: VDD if time < skew.RISE - 1e-9 else 0.0, ("rise",)),
+    (lambda time: VDD if time > skew.FALL + 10e-9 else 0.0, ("fall",)),
+], ids=["vddd", "just-above-half", "just-below-half", "high-before-phi2", "high-after-phi2"])
+def test_enable_that_should_stay_low_and_is_high_fails(stays, failed):
+    times, vectors = run({"f_out": (1.0e-9, 1.0e-9), "s_up": (1.0e-9, 1.0e-9)})
+    vectors["v(swap0_up_f_up)"] = [stays(time) for time in times]
+    found = skew.measure(times, vectors, VDD, states=[(0, "up")])
+    assert [edge.high for edge in found] == [("f_up",) if edge.edge in failed else () for edge in found]
+    assert all(edge.extra == () for edge in found)
+    lines, passed = skew.figures("tt", found)
+    assert passed == (not failed)
+    for edge in failed:
+        assert f"tt.swap0_up.{edge}.spread_pct = failed, f_up should stay low and is high" in lines
 
 
 def test_missing_vector_refused():
@@ -218,7 +251,14 @@ def test_deck_refuses_other_ports(tmp_path):
 
 
 def test_ngspice_error_fails(tmp_path):
-    with pytest.raises(MeasureError, match="ngspice"):
+    with pytest.raises(MeasureError, match="ngspice stopped with status 1"):
+        skew.simulate((CASES / "skew_broken.spice").read_text(), tmp_path)
+    assert "Could not find include file /nonexistent/nokit/models.spice" in (tmp_path / "ngspice.log").read_text()
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasureError, match="ngspice is not on PATH"):
         skew.simulate((CASES / "skew_broken.spice").read_text(), tmp_path)
 
 

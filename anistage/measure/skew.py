@@ -189,6 +189,7 @@ class Edge:
     delays: dict            # enable: s from phi2 at 50 % to the enable at 50 %
     missing: tuple          # expected enables that did not switch
     extra: tuple            # enables that switched and were not expected
+    high: tuple = ()        # enables that should stay low, above vdd/2 without switching
 
     @property
     def spread(self):
@@ -201,7 +202,8 @@ class Edge:
         return (slowest - fastest) / fastest
 
     def passed(self, limit_pct=LIMIT_PCT):
-        return not self.missing and not self.extra and 100 * self.spread <= limit_pct
+        # rounded to 1e-6 points, so that delays exactly limit_pct apart pass whatever their float rounding
+        return not self.missing and not self.extra and not self.high and round(100 * self.spread, 6) <= limit_pct
 
 
 def vector(vectors, name):
@@ -224,6 +226,9 @@ def measure(times, vectors, vdd, states=STATES):
         if start is None:
             raise MeasureError(f"phi2 does not {edge} through {level:g} V")
     ends = {"rise": windows["fall"][0], "fall": times[-1] + 1}
+    # the level of the enables that should stay low is checked from the start of the run, and not only after
+    # the rise of phi2, as an enable that is high from the start never crosses
+    spans = {"rise": (times[0], ends["rise"]), "fall": (windows["fall"][0], ends["fall"])}
 
     found = []
     for swap, digit in states:
@@ -237,7 +242,11 @@ def measure(times, vectors, vdd, states=STATES):
                     delays[name] = time - start
             missing = tuple(name for name in PLATES if name in wanted and name not in delays)
             extra = tuple(name for name in PLATES if name in delays and name not in wanted)
-            found.append(Edge(state, edge, delays, missing, extra))
+            first, last = spans[edge]
+            high = tuple(name for name in PLATES if name not in wanted and name not in delays
+                         and any(value > level for time, value in zip(times, vector(vectors, f"{state}_{name}"))
+                                 if first <= time < last))
+            found.append(Edge(state, edge, delays, missing, extra, high))
     return found
 
 
@@ -252,6 +261,8 @@ def figures(corner, edges, limit_pct=LIMIT_PCT):
             lines.append(f"{prefix}.spread_pct = failed, {', '.join(edge.missing)} did not switch")
         elif edge.extra:
             lines.append(f"{prefix}.spread_pct = failed, {', '.join(edge.extra)} switched and should not have")
+        elif edge.high:
+            lines.append(f"{prefix}.spread_pct = failed, {', '.join(edge.high)} should stay low and is high")
         else:
             lines.append(f"{prefix}.spread_pct = {100 * edge.spread:.3f}")
         passed = passed and edge.passed(limit_pct)
