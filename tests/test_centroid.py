@@ -249,6 +249,16 @@ def test_layout_without_capm_is_an_error(tmp_path):
         centroid.check(cases.no_capm(tmp_path))
 
 
+def test_layout_without_a_rectangular_capm_is_an_error(tmp_path, capsys):
+    path = cases.no_rectangle(tmp_path)
+    with pytest.raises(centroid.NoUnit, match="bent.gds: no MiM unit found in bent .no capm shape is a rectangle"):
+        centroid.check(path)
+    assert centroid.main([str(path)]) == centroid.ERROR
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "capm at (10.000, 5.000) um is not a rectangle; capm at (50.000, 10.000) um is not a rectangle" in err
+
+
 def test_top_cell_must_be_found_and_single(tmp_path):
     path = cases.two_tops(tmp_path)
     with pytest.raises(gds.TopCellError, match="several top cells"):

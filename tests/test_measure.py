@@ -152,6 +152,16 @@ def test_short_or_odd_waveform_is_an_error(tmp_path, text, reason):
         waveform.read_waveform(path)
 
 
+@pytest.mark.parametrize("header, count", [("time v(voutp) v(voutp)", 3), ("time v(a) v(b) v(a)", None),
+                                           ("time time v(a)", None)])
+def test_repeated_vector_name_is_an_error(tmp_path, header, count):
+    path = tmp_path / "run.txt"
+    width = len(header.split())
+    path.write_text(f"{header}\n" + "".join(f"{time} " + " 1.6" * (width - 1) + "\n" for time in (0, 1e-9)))
+    with pytest.raises(MeasureError, match="run.txt line 1 repeats a vector name"):
+        waveform.read_table(path, count)
+
+
 def test_two_rows_are_enough(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text("time v(voutp) v(voutn)\n0 1.6 1.7\n0 1.7 1.6\n")

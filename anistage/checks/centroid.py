@@ -210,6 +210,9 @@ def survey(path, top=None):
             failures.append(f"capm at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um is not a rectangle")
             continue
         units.append(Unit(box, (box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu))
+    if not units:
+        raise NoUnit(f"{path}: no MiM unit found in {cell.name} (no capm shape is a rectangle: "
+                     f"{'; '.join(failures)})")
 
     sizes = collections.Counter((unit.box.width(), unit.box.height()) for unit in units)
     (width, height), _ = sizes.most_common(1)[0]

@@ -178,6 +178,18 @@ def no_capm(folder):
     return draw.write(layout, canvas.cell, Path(folder) / "bare.gds")
 
 
+def no_rectangle(folder):
+    """Two capm shapes, an L and a frame, neither of them a rectangle."""
+    layout = draw.new_layout()
+    canvas = draw.Canvas(layout, "bent")
+    canvas.box("capm", 0, 0, SIDE, SIDE)
+    canvas.box("capm", SIDE, 0, 2 * SIDE, SIDE // 2)
+    frame = db.Region(db.Box(4 * SIDE, 0, 6 * SIDE, 2 * SIDE)) - db.Region(db.Box(4 * SIDE + 2000, 2000, 6 * SIDE - 2000,
+                                                                                  2 * SIDE - 2000))
+    canvas.region("capm", frame)
+    return draw.write(layout, canvas.cell, Path(folder) / "bent.gds")
+
+
 def two_tops(folder):
     layout = draw.new_layout()
     for name in ("first", "second"):
