@@ -54,7 +54,7 @@ The switch and logic cells are drawn from the same MOS and transmission-gate gen
 
 Each logic gate has one column a input, nfet below and pfet above, and every input and y is a vertical met3 strap reaching the top edge. vss and vddd are met2 rails along the rings, which join when gates abut. ctrl places its 23 gates in one row in the schematic's order and routes them in a met2 channel above, where nets that don't overlap share a track, with its ports on met3 at the top edge.
 
-The plate enables of Cs and Cf must change together. `make ctrl-skew` (part of `make test`) extracts ctrl with `signoff extract`, loads each plate enable with the en pins of two tgplate cells and short with one, drives phi2 with the benches' edges, and runs every state of swap and the digit at tt and ss_cold (anistage/measure/skew.py). For each state and phi2 edge it takes each switching enable's delay from phi2 at 50 % and fails when the slowest is more than 10 % later than the fastest, or when an enable switches that should not. The worst spread is 4.58 % at tt and 4.53 % at ss_cold, both on the falling edge of phi2 with swap 0 and digit 0, where f_out follows in 0.962 ns and s_zero in 1.007 ns at tt (`make ctrl-skew`, 2026-12-21 20:52). The nand2 before f_out against the nand3 before s_zero sets the spread.
+The plate enables of Cs and Cf must change together. `make ctrl-skew` (part of `make test`) extracts ctrl with `signoff extract`, loads each plate enable with the en pins of two tgplate cells and short with one, drives phi2 with the benches' edges, and runs every state of swap and the digit at tt and ss_cold (anistage/measure/skew.py). For each state and phi2 edge it takes each switching enable's delay from phi2 at 50 % and fails when the slowest is more than 10 % later than the fastest, or when an enable switches that should not or is above half the supply where it should stay low. A spread is compared with the limit to 1e-6 percentage points, so that delays exactly 10 % apart pass. The worst spread is 4.58 % at tt and 4.53 % at ss_cold, both on the falling edge of phi2 with swap 0 and digit 0, where f_out follows in 0.962 ns and s_zero in 1.007 ns at tt (`make ctrl-skew`, 2026-12-21 20:52). The nand2 before f_out against the nand3 before s_zero sets the spread.
 
 fdota is drawn by anistage/layout/ota.py and rows.py in interleaved rows, each in its own ring with a dummy at each end: the input pair in two rows with the halves swapped between them, the other groups as mirrored pairs of the two halves, the bias slices at the ends of the rows that they copy, and the CMFB's capacitors and tgcm switches below, with a met2 channel between them. signoff/mdac15.toml lists it, so CI runs sign-off's drc, lvs, pex and lef on it with the other cells, and the loop and noise benches simulate its extraction wherever sign-off takes the drawn cells (Section 8). Each CMFB capacitor is one MiM instance a unit. Its extracted wiring on outp and outn, foldp and foldn, and inp and inn agrees within 2 % between the halves (`make check-balance`, part of `make test`).
 
@@ -317,7 +317,7 @@ On the design of 15:24 the static case at tt held half the spread of its 800 res
 
 ### 8.1 Extraction
 
-fdota is extracted as capacitance alone, like the switch and logic cells, and simulated with each device's fingers merged (`make merged`). Magic's resistance extraction of it holds 72,783 resistors, 85 % of them in the tap rings of vss and vdda, and the loop bench at tt on it had not found its operating point after 31 min, when it was stopped (signoff sim of 2026-12-22 that started at 00:53), where the same bench takes 18 to 29 s on the capacitance alone. The OTA's wiring resistance is therefore in no bench (anistage:miss:ota_wiring_resistance). The end dummies, whose drain, gate and source share one net and which the schematic leaves out, are kept as devices of their own at the cell's level where their junctions load a net (five on each folding node and one on each output on the landed drawing), and the merge refuses any other device that the schematic lacks.
+fdota is extracted as capacitance alone, like the switch and logic cells, and simulated with each device's fingers merged (`make merged`). Magic's resistance extraction of it holds 72,783 resistors, 85 % of them in the tap rings of vss and vdda, and the loop bench at tt on it had not found its operating point after 31 min, when it was stopped (signoff sim of 2026-12-22 that started at 00:53), where the same bench takes 18 to 29 s on the capacitance alone. The OTA's wiring resistance is therefore in no bench (anistage:miss:ota_wiring_resistance). The end dummies, whose drain, gate and source share one net and which the schematic leaves out, are kept as devices of their own at the cell's level where their junctions load a net (five on each folding node and one on each output on the landed drawing). A device is taken for a dummy only where a device of its model, body and finger size has the dummy's net on its drain or source, as the finger beside a dummy at the end of a row has. The merge refuses any other device that the schematic lacks, any device or MiM unit of the schematic that the extraction lacks, and any line that is neither a transistor of the kit's thick-oxide models nor a capacitor.
 
 signoff/mdac15.toml lists fdota with its merged extraction, and CI runs sign-off's drawn checks on it with the other cells. Until mdac15 is drawn, sign-off holds each row on its schematic item. `signoff sim signoff/mdac15.toml BENCH` without --schematic simulates the extracted OTA with every other drawn cell extracted, and the comparisons below set it beside build/study_sch.toml, which is signoff/mdac15.toml with fdota unlisted, so that only the OTA differs.
 
