@@ -323,7 +323,7 @@ On the design of 15:24 the static case at tt held half the spread of its 800 res
 
 ### 8.1 Extraction
 
-fdota is extracted as capacitance alone, like the switch and logic cells, and simulated with each device's fingers merged (`make merged`). Magic's resistance extraction of it holds 72,783 resistors, 85 % of them in the tap rings of vss and vdda, and the loop bench at tt on it had not found its operating point after 31 min, when it was stopped (signoff sim of 2026-12-22 that started at 00:53), where the same bench takes 18 to 29 s on the capacitance alone. The OTA's wiring resistance is therefore in no bench (anistage:miss:ota_wiring_resistance). The end dummies, whose drain, gate and source share one net and which the schematic leaves out, are kept as devices of their own at the cell's level where their junctions load a net (five on each folding node and one on each output on the landed drawing). A device is taken for a dummy only where a device of its model, body and finger size has the dummy's net on its drain or source, as the finger beside a dummy at the end of a row has. The merge refuses any other device that the schematic lacks, any device or MiM unit of the schematic that the extraction lacks, and any line that is neither a transistor of the kit's thick-oxide models nor a capacitor.
+fdota is extracted as capacitance alone, like the switch and logic cells, and simulated with each device's fingers merged (`make merged`). Magic's resistance extraction of it holds 72,783 resistors, 85 % of them in the tap rings of vss and vdda, and the loop bench at tt on it had not found its operating point after 31 min, when it was stopped (signoff sim of 2026-12-22 that started at 00:53), where the same bench takes 18 to 29 s on the capacitance alone. The OTA's wiring resistance is therefore in no bench (anistage:miss:ota_wiring_resistance). The end dummies, whose drain, gate and source share one net and which the schematic leaves out, are kept as devices of their own at the cell's level where their junctions load a net (two on each folding node and two on each output on the present drawing, extraction of 2026-12-22 at 21:30). A device is taken for a dummy only where a device of its model, body and finger size has the dummy's net on its drain or source, as the finger beside a dummy at the end of a row has. The merge refuses any other device that the schematic lacks, any device or MiM unit of the schematic that the extraction lacks, and any line that is neither a transistor of the kit's thick-oxide models nor a capacitor.
 
 signoff/mdac15.toml lists fdota with its merged extraction, and CI runs sign-off's drawn checks on it with the other cells. Until mdac15 is drawn, sign-off holds each row on its schematic item. `signoff sim signoff/mdac15.toml BENCH` without --schematic simulates the extracted OTA with every other drawn cell extracted, and the comparisons below set it beside build/study_sch.toml, which is signoff/mdac15.toml with fdota unlisted, so that only the OTA differs.
 
