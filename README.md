@@ -362,6 +362,8 @@ The figures below are those of the loop, noise and supply benches on the landed 
 
 The extraction lowers the crossover by 12 to 15 % and β by 3.5 to 4.3 %, and the budget, which now takes the OTA's wiring, reads the extracted crossover 0.3 to 2.5 % fast and β 1.0 to 1.5 % low. The gain and phase margin move by under 0.1 dB and 1°. The common-mode phase margin rises by 4.2 to 4.8°, past the 3° that this comparison is held to, because the output and CMFB nodes slow the common-mode loop, and the budget has no model of that loop (anistage:miss:cm_margin_extraction). The noise rises by 0.8 to 0.9 %, and the budget reads it within 0.5 % of the schematic's and 0.9 % of the extracted OTA's at every corner (Section 7.1). The current does not move.
 
+With the lanes in their present order (Section 8.4), the extracted OTA's crossover fell by a further 0.2 to 0.3 %, β by 0.5 to 0.7 % and the phase margin by 0.2°, the noise rose by 0.1 %, and the gain and common-mode margin moved by under 0.01 dB and 0.03° at every corner (signoff sims of signoff/mdac15.toml that started between 21:38 and 21:54, on the landed design). At tt it reads 38.93 MHz, β 0.3747, 76.91° and 98.90 uVrms.
+
 On the design of 01:48 (1.165 mA), which a budget with this wiring sized first and whose extracted crossover it read within 2.2 % at every corner, the settle bench gave, as schematic / extracted, 0.0450 / 0.0893 % at ss_hot and time_ns of 39.53 / 42.85 ns, where the budget read 39.99 ns and 0.0499 %. The budget's settling time was 4.7 to 6.7 % fast against the extracted OTA at every corner, though its crossover and margin held. The output and sense wiring alone, put on the schematic, gave 42.49 ns at ss_hot and the folding node's alone 38.26 ns (signoff sims of 02:06), so the budget misses the output node's share, and the cause is not found (anistage:miss:settling_budget_output_wiring). The settle bench was not run with the extracted OTA on the landed design.
 
 ### 8.4 Offset and gain error
