@@ -10,7 +10,7 @@ import klayout.db as db
 
 from .. import cells
 from ..budget import sizing
-from . import draw, logic, mim, mos, ota, tech, tgate
+from . import draw, logic, mim, mos, ota, stage, tech, tgate
 
 
 def draw_cell(name, cell, kit="sky130A"):
@@ -28,6 +28,8 @@ def draw_cell(name, cell, kit="sky130A"):
         drawn = logic.draw_cell(library, name, cell)
     elif isinstance(cell, ota.Ota):
         drawn = ota.draw_fdota(library, name, cell)
+    elif isinstance(cell, stage.Stage):
+        drawn = stage.draw_mdac15(library, name, cell)
     else:
         raise TypeError(f"no layout generator for a {type(cell).__name__}")
     box = drawn.cell.bbox()
@@ -42,7 +44,7 @@ def sized(design, kit="sky130A"):
     if units != capacitors["units"]:
         raise cells.ParameterError(f"{capacitors['units']} MiM units a capacitor is not a whole number")
     return {**cells.switches(design, kit), "caparray": cells.mim_array(units, float(capacitors["unit_side_um"])),
-            "fdota": ota.Ota(design)}
+            "fdota": ota.Ota(design), "mdac15": stage.Stage(design)}
 
 
 def main(argv=None):
