@@ -32,8 +32,8 @@ build: tables sizing schematics netlists layouts views merged
 
 tables: build/gmid/complete
 
-# The switch length and strip width of the sweep come from the cell parameters and the layout rules.
-build/gmid/complete: anistage/gmid/sweep.py anistage/gmid/sweep.sp.j2 anistage/cells.py anistage/layout/mos.py \
+# The switch length of the sweep comes from the shared parameters, and its strip width from the layout rules.
+build/gmid/complete: anistage/gmid/sweep.py anistage/gmid/sweep.sp.j2 anistage/parameters.py anistage/layout/mos.py \
                      anistage/layout/tech.py | $(VENV)/installed
 	rm -f $@
 	$(RUN) -m anistage.gmid.sweep --out build/gmid

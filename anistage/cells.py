@@ -6,8 +6,7 @@ import dataclasses
 import math
 
 from .layout import tech
-
-DEVICES = {"n": "nfet_g5v0d10v5", "p": "pfet_g5v0d10v5"}
+from .parameters import DEVICES, SWITCH_L, fingers
 
 
 class ParameterError(ValueError):
@@ -141,7 +140,7 @@ def gates(kit="sky130A"):
 # Catalogue
 # ---------------------------------------------------------------------------
 
-def tgate(w=10.0, l=0.5, fingers=2, kit="sky130A"):
+def tgate(w=10.0, l=SWITCH_L, fingers=2, kit="sky130A"):
     driver = Inverter(Mos("n", 1.0, 0.5, 1, kit), Mos("p", 2.0, 0.5, 1, kit))
     return TGate(Mos("n", w, l, fingers, kit), Mos("p", w, l, fingers, kit), driver)
 
@@ -166,14 +165,11 @@ DRIVER_PER_UM = 1 / 16  # um of driver nfet for each um of switch device
 PLATE_THROWS  = ("vin", "out", "vrefp", "vrefn", "vcm")
 
 
-def switch(width, length=0.5, kit="sky130A"):
+def switch(width, length=SWITCH_L, kit="sky130A"):
     """The transmission gate of a stage switch: nfet and pfet of one width, fingered as the sizing does, and a
     driver sized to them."""
-    # imported here, because the sizing's gm/ID sweep imports this module
-    from .budget import sizing
-
     def device(kind, total, l):
-        count, finger = sizing.fingers(total)
+        count, finger = fingers(total)
         return Mos(kind, round(count * finger, 4), l, count, kit, dummies=False)
 
     driver = max(DRIVER_N, round(width * DRIVER_PER_UM, 2))

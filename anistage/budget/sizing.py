@@ -23,6 +23,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from ..gmid import lookup
+from ..parameters import GRID, fingers
 from . import bias, loop, ota, residue, stage as stage_module
 from .mim import mim
 
@@ -237,19 +238,6 @@ def optimise(stage, limits, corners, tables, start, fixed_units=None, iterations
                       constraints=[{"type": "ineq", "fun": lambda unit: evaluation(unit)[1] - INSIDE}],
                       options={"maxiter": iterations, "ftol": 1e-5, "eps": 1e-4})
     return design_of(result.x), result
-
-
-GRID   = 0.01          # um, drawn lengths and finger widths
-FINGER = (7.0, 10.0)   # um, finger widths inside one model bin of both devices, as the tables' 10 um is
-
-
-def fingers(width, count=None):
-    """(count, finger width) of a total width, on the grid; fingers are kept within FINGER where they can be."""
-    if count is None:
-        count = max(1, math.ceil(width / FINGER[1] - 1e-9))
-        if count > 1 and width / count < FINGER[0]:
-            count -= 1
-    return count, round(width / count / GRID) * GRID
 
 
 def drawn(widths, counts=None):

@@ -19,8 +19,8 @@ import numpy as np
 import scipy.io
 from spicelib import RawRead
 
-from .. import cells
 from ..layout import mos, tech
+from ..parameters import SWITCH_L
 
 KIT      = "sky130A"
 LIBRARY  = "libs.tech/combined/sky130.lib.spice"
@@ -67,7 +67,7 @@ FINGERS = 1
 STRIP = mos.strip_width(tech.rules(KIT)) / 1000  # um
 
 # Transmission-gate switches at the length of the primitive cells, gate at the rail
-SWITCH_LENGTH = cells.tgate().n.l  # um
+SWITCH_LENGTH = SWITCH_L            # um
 SWITCH_STEP   = 1e-3                # V across a switch for its on-conductance
 
 # ngspice operating-point vectors saved for every device

@@ -5,7 +5,7 @@
 import math
 
 from .. import cells as primitives
-from ..budget import sizing
+from ..parameters import SWITCH_L, fingers
 from .xschem import Cell, Instance, SchematicError
 
 NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
@@ -22,7 +22,7 @@ def mos(name, symbol, d, g, s, b, width, length, count=None):
     """A transistor of total width in fingers, each finger a parallel device; count fixes the fingers."""
     if width <= 0 or length <= 0 or (count is not None and count < 1):
         raise SchematicError(f"{name}: W = {width} um, L = {length} um and {count} fingers are not a device")
-    count, finger = sizing.fingers(width, count)
+    count, finger = fingers(width, count)
     return Instance(name, symbol, {"D": d, "G": g, "S": s, "B": b},
                     {"L": round(length, 3), "W": round(finger, 3), "nf": 1, "mult": count, "model": MODEL[symbol],
                      "spiceprefix": "X"})
@@ -55,7 +55,7 @@ def sub(name, cell, pins):
 TG_PORTS = [("a", "inout"), ("b", "inout"), ("en", "in"), ("vddd", "inout"), ("vss", "inout")]
 
 
-def tgate(name, width, length=0.5, about="Transmission gate with its driver"):
+def tgate(name, width, length=SWITCH_L, about="Transmission gate with its driver"):
     """nfet and pfet of one width between a and b, en high closes it, driver on vddd."""
     gate = primitives.switch(width, length)
 
