@@ -4,12 +4,15 @@
 
 PYTHON ?= python3
 VENV   := .venv
-# one thread for BLAS, so that sizing gives the same result on every machine
+# one thread for BLAS, so that the sizing does not depend on the thread count
 RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python
 CONFIG := signoff/mdac15.toml
+# Every view is built from the committed design file. The sizing writes its own, which check-design holds to it.
+DESIGN := design/mdac15.json
+SIZED  := build/design/mdac15.json
 
-.PHONY: all build test unit drawn tables sizing design predictions schematics layouts netlists views check-layout signoff clean \
-        check-centroid residue-check ctrl-skew merged check-balance nodes
+.PHONY: all build test unit drawn tables sizing design design-file check-design predictions schematics layouts \
+        netlists views check-layout signoff clean check-centroid residue-check ctrl-skew merged check-balance nodes
 
 all: $(VENV)/installed
 	$(MAKE) build
@@ -40,15 +43,20 @@ build/gmid/complete: anistage/gmid/sweep.py anistage/gmid/sweep.sp.j2 anistage/p
 	touch $@
 
 sizing: build/gmid/complete
-	$(RUN) -m anistage.budget.sizing --out build/design/mdac15.json
+	$(RUN) -m anistage.budget.sizing --out $(SIZED)
 
-# a design file for the targets that need one, sized only where there is none or the tables are newer
-build/design/mdac15.json: build/gmid/complete
+# a fresh sizing for check-design, sized only where there is none or the tables are newer
+$(SIZED): build/gmid/complete
 	$(RUN) -m anistage.budget.sizing --out $@
 
-# The design file written again from its own design, sized nothing: the narrowest build of a change to the writer
+# The committed design file replaced by a fresh sizing
+design-file: sizing
+	cp $(SIZED) $(DESIGN)
+
+# The committed design file written again from its own design, sized nothing: the narrowest build of a change to
+# the writer
 design: build/gmid/complete
-	$(RUN) -m anistage.budget.sizing --rewrite build/design/mdac15.json --out build/design/mdac15.json
+	$(RUN) -m anistage.budget.sizing --rewrite $(DESIGN) --out $(DESIGN)
 
 # Each planted sizing fault is applied to a copy under build/predict, built there and evaluated here.
 predictions: build/gmid/complete
@@ -56,14 +64,14 @@ predictions: build/gmid/complete
 
 # xschem schematics and symbols of the stage and its benches, their netlists and the bench decks
 schematics: | $(VENV)/installed
-	$(RUN) -m anistage.schematic.generate --design build/design/mdac15.json --out build/xschem \
+	$(RUN) -m anistage.schematic.generate --design $(DESIGN) --out build/xschem \
 		--netlist build/netlist --benches build/bench
 
 netlists: schematics
 	$(RUN) -m anistage.schematic.spice --out build/netlist
 
 layouts: | $(VENV)/installed
-	$(RUN) -m anistage.layout.build --gds build/gds --design build/design/mdac15.json
+	$(RUN) -m anistage.layout.build --gds build/gds --design $(DESIGN)
 
 views: layouts
 	$(RUN) -m anistage.layout.lef --out build/lef build/gds/*.gds
@@ -92,14 +100,18 @@ check-layout: layouts
 check-centroid: layouts
 	$(RUN) -m anistage.checks.centroid build/gds/caparray.gds
 
-# The budget's tests read the gm/ID tables, so they are built first. The drawn tests and the layout checks read
-# the sized layouts, so CI runs the unit tests beside the sizing and these after it.
-test: unit drawn
+# The budget's tests read the gm/ID tables, so they are built first. check-design reads a fresh sizing, so CI
+# runs the unit tests beside the sizing and the rest of the tests after it.
+test: unit check-design drawn
 
 unit: $(VENV)/installed build/gmid/complete
 	$(RUN) -m pytest -q -m "not drawn"
 
-drawn: $(VENV)/installed build/design/mdac15.json layouts netlists
+# A fresh sizing against the committed design file, within the tolerances of anistage/budget/reproduce.py
+check-design: $(SIZED)
+	$(RUN) -m anistage.budget.reproduce $(SIZED) $(DESIGN)
+
+drawn: $(VENV)/installed layouts netlists
 	$(RUN) -m pytest -q -m drawn
 	$(MAKE) check-layout check-centroid ctrl-skew check-balance
 
@@ -111,8 +123,8 @@ check-balance: merged
 	$(RUN) -m anistage.measure.balance build/merged/fdota.spice
 
 # The half circuit's wiring of the OTA's signal nodes beside the budget's node capacitances
-nodes: merged build/design/mdac15.json
-	$(RUN) -m anistage.measure.nodes build/merged/fdota.spice --design build/design/mdac15.json
+nodes: merged
+	$(RUN) -m anistage.measure.nodes build/merged/fdota.spice --design $(DESIGN)
 
 # Delays of ctrl's extracted plate enables from phi2, under their tgplate loads, at tt and ss_cold
 ctrl-skew: merged
@@ -122,16 +134,15 @@ ctrl-skew: merged
 # The residue fit on a copy of the stage whose Cs has one more unit than its Cf, so that dC is 1/units to first order
 CHECK := build/check
 residue-check: schematics
-	rm -rf $(CHECK) && mkdir -p $(CHECK)/build/design
+	rm -rf $(CHECK) && mkdir -p $(CHECK)
 	git ls-files --cached --others --exclude-standard | tar -cf - -T - | tar -xf - -C $(CHECK)
-	cp build/design/mdac15.json $(CHECK)/build/design/
 	ln -s $(CURDIR)/$(VENV) $(CHECK)/$(VENV)
 	patch -p1 -d $(CHECK) < tests/cases/cs_unit_extra.patch
 	$(MAKE) -C $(CHECK) schematics
 	@# the swing row misses at this mismatch, which stops signoff sim with an error after it prints the fit
 	-cd $(CHECK) && signoff sim $(CONFIG) residue --corner tt --schematic --samples 0
 	@# first order 1/units; the equation fitted over both swap states to exact ratios gives their mean
-	@$(RUN) -c 'import json; units = json.load(open("build/design/mdac15.json"))["capacitors"]["units"]; \
+	@$(RUN) -c 'import json; units = json.load(open("$(DESIGN)"))["capacitors"]["units"]; \
 	    print(f"hand value: dc_pct = {100 / units:.3f} to first order, {50 / units + 50 / (units + 1):.3f} fitted")'
 
 clean:

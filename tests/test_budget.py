@@ -427,6 +427,23 @@ def test_copy_whose_sizing_fails_fails(tmp_path):
                         stage_module.LIMITS)
 
 
+def test_copy_built_by_an_unknown_goal_fails(tmp_path):
+    with pytest.raises(predict.PredictionError, match="no make goal layouts"):
+        predict.build_copy(tmp_path, lookup.ROOT, predict.ROOT / ".venv", tmp_path / "copy.log", "layouts")
+
+
+def test_design_goal_evaluates_the_copys_committed_file_written_again(tmp_path):
+    fault, goal = predict.FAULTS["half_input_pair"]
+    assert goal == "design"
+    found = predict.predict("half_input_pair", predict.ROOT / fault, tmp_path, lookup.ROOT, predict.ROOT / ".venv",
+                            stage_module.LIMITS, goal)
+    written = json.loads((tmp_path / "half_input_pair" / sizing.DESIGN_FILE).read_text())
+    committed = json.loads((predict.ROOT / sizing.DESIGN_FILE).read_text())
+    assert written["devices"]["in"]["w_um"] == pytest.approx(committed["devices"]["in"]["w_um"] / 2)
+    landed = sizing.evaluate_file(predict.ROOT / sizing.DESIGN_FILE)
+    assert found["figures"]["tt"]["gain_db"] < landed["figures"]["tt"]["gain_db"] - 1
+
+
 def test_evaluation_of_a_design_file_matches_the_sizing(tmp_path, tables):
     design = sizing.start_design()
     found = sizing.evaluate(STAGE, design, tables, CORNERS)

@@ -11,6 +11,7 @@ import klayout.db as db
 import pytest
 
 from anistage import cells
+from anistage.budget import sizing
 from anistage.budget.mim import mim
 from anistage.layout import build, mim as mim_layout, tech, tgate
 from anistage.measure import extracted
@@ -161,7 +162,7 @@ def test_reader_refuses_a_missing_netlist_or_cell(tmp_path):
 @pytest.mark.drawn
 def test_extracted_capacitors_match_area_and_perimeter_by_hand():
     """Cs and Cf of the drawn array from sign-off's extraction, against ca·(w + dw)·(l + dw) a unit at tt."""
-    design = json.loads((ROOT / "build" / "design" / "mdac15.json").read_text())
+    design = json.loads((ROOT / sizing.DESIGN_FILE).read_text())
     for built in ("build/gds/caparray.gds", "build/netlist/caparray.spice"):
         assert (ROOT / built).is_file(), f"{built} is made by make layouts netlists"
     assert shutil.which("signoff"), "signoff is not on PATH"

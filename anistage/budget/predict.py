@@ -20,6 +20,8 @@ FAULTS = {
     "ss_sized_from_ff": ("tests/faults/ss_sized_from_ff.patch", "sizing"),
     "half_input_pair":  ("tests/faults/half_input_pair.patch", "design"),
 }
+# the design file that each target writes: a fresh sizing, or the committed file written again
+WRITES = {"sizing": sizing.SIZED_FILE, "design": sizing.DESIGN_FILE}
 KEPT_OUT = {".git", ".venv", "build", "__pycache__", ".pytest_cache"}
 
 
@@ -48,31 +50,29 @@ def apply_patch(patch, target):
                               f"{(result.stdout + result.stderr).strip()}")
 
 
-def build_copy(target, tables, venv, log, goal="sizing", design=None):
-    """The copy's design file, built by the make goal on the product's tables, from the product's design file."""
+def build_copy(target, tables, venv, log, goal="sizing"):
+    """The design file that the make goal writes in the copy, on the product's tables."""
+    if goal not in WRITES:
+        raise PredictionError(f"no make goal {goal}; the goals are {', '.join(WRITES)}")
+    written = target / WRITES[goal]
     (target / "build").mkdir(exist_ok=True)
     (target / "build" / "gmid").symlink_to(Path(tables).resolve(), target_is_directory=True)
-    if design is not None:
-        if not Path(design).is_file():
-            raise PredictionError(f"no design file {design} to build the copy from; run `make sizing`")
-        (target / sizing.DESIGN_FILE).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(design, target / sizing.DESIGN_FILE)
     command = ["make", "--no-print-directory", "-C", str(target), "-o", "build/gmid/complete",
                f"VENV={Path(venv).resolve()}", goal]
     with open(log, "w") as stream:
         result = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1"))
-    if result.returncode != 0 or not (target / sizing.DESIGN_FILE).is_file():
+    if result.returncode != 0 or not written.is_file():
         tail = " | ".join(log.read_text(errors="replace").strip().splitlines()[-3:])
         raise PredictionError(f"the {goal} of the copy failed (exit {result.returncode}), see {log}: {tail}")
-    return target / sizing.DESIGN_FILE
+    return written
 
 
-def predict(name, patch, work, tables, venv, limits, goal="sizing", design=None):
+def predict(name, patch, work, tables, venv, limits, goal="sizing"):
     target = work / name
     copy_project(ROOT, target)
     apply_patch(patch, target)
-    design = build_copy(target, tables, venv, work / f"{name}.log", goal, design)
+    design = build_copy(target, tables, venv, work / f"{name}.log", goal)
     try:
         return sizing.evaluate_file(design, tables, limits)
     except (ValueError, FileNotFoundError, lookup.TableError, ota.BudgetError, loop.LoopError) as error:
@@ -114,7 +114,7 @@ def main(argv=None):
     found, failed = {}, []
     with ThreadPoolExecutor(max_workers=len(args.faults)) as pool:
         jobs = {name: pool.submit(predict, name, ROOT / FAULTS[name][0], args.work, args.tables, args.venv,
-                                  args.limits, FAULTS[name][1], ROOT / sizing.DESIGN_FILE)
+                                  args.limits, FAULTS[name][1])
                 for name in args.faults}
         for name, job in jobs.items():
             try:

@@ -360,7 +360,12 @@ def crossed(figures, limits, stage):
 # Design file
 # ---------------------------------------------------------------------------
 
-DESIGN_FILE = Path("build/design/mdac15.json")
+# Every view is built from the committed design file, so that no view follows the optimiser's last bits, which
+# differ between processors and libraries. A fresh sizing goes to build/design and is held to it.
+DESIGN_FILE = Path("design/mdac15.json")
+SIZED_FILE  = Path("build/design/mdac15.json")
+REGENERATE  = ("make design-file: python -m anistage.budget.sizing writes build/design/mdac15.json, copied to "
+               "design/mdac15.json")
 SHOWN = ("gain_db", "phase_deg", "settle_pct", "settle_ns", "slewing_ns", "static_pct", "noise_uv", "sampled_uv",
          "swing_low", "swing_high", "unity_mhz", "crossover_mhz", "slew_vus", "beta", "cp_ff", "load_ff", "gm_in_ms",
          "current_ma", "hold_uv2", "nodes_ff")
@@ -411,6 +416,7 @@ def document(stage, limits, corners, found, digest, tables):
     unit = {passive: mim(passive).capacitance(ota.UNIT_SIDE) for passive in ("low", "nom", "high")}
     return rounded({
         "generator": "anistage.budget.sizing",
+        "regenerate": REGENERATE,
         "tables": digest,
         "devices": {group: {"device": ota.DEVICE[group], "w_um": found.sizes[group], "l_um": design.length[group],
                             "fingers": plan.get(group, fingers(found.sizes[group])[0]),
@@ -436,7 +442,8 @@ def read_design(path=DESIGN_FILE):
     """The sizing result, refused when missing or garbled."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"no design file {path}; run `make sizing`")
+        raise FileNotFoundError(f"no design file {path}; `make sizing` writes {SIZED_FILE} and `make design-file` "
+                                f"copies it to {DESIGN_FILE}")
     try:
         found = json.loads(path.read_text())
     except json.JSONDecodeError as error:
@@ -546,7 +553,7 @@ def main(argv=None):
                                      description="Size the OTA of the stage for least current over every corner, "
                                                  "or evaluate a sized design file.")
     parser.add_argument("--tables", type=Path, default=None, help="gm/ID table folder (build/gmid)")
-    parser.add_argument("--out", type=Path, default=DESIGN_FILE)
+    parser.add_argument("--out", type=Path, default=SIZED_FILE)
     parser.add_argument("--limits", type=Path, default=stage_module.LIMITS)
     parser.add_argument("--evaluate", type=Path, metavar="FILE", help="evaluate this design file and size nothing")
     parser.add_argument("--rewrite", type=Path, metavar="FILE",

@@ -11,7 +11,7 @@ Two commands are the whole set-up. Both create the Python environment in .venv o
 | `make` | builds everything up to views (`make build`), then runs sign-off once |
 | `make test` | runs pytest and the project's own layout checks: the guard ring on every built cell, the common centroid of the capacitor array, the skew of ctrl's enables and the balance of the OTA's paired nets |
 
-`make test` is `make unit`, the tests that read only the gm/ID tables, and `make drawn`, the tests and checks that read the sized layouts and netlists, which it builds from the design file first. `make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts`, `make views` and `make merged`. `make design` writes the design file again from its own design without sizing, the narrowest build of a change to what the sizing writes. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are not part of `make build` or CI, and each figure of theirs in this file names its run.
+`make test` is `make unit`, the tests that read only the gm/ID tables, `make check-design`, which holds a fresh sizing to the committed design file (Section 5), and `make drawn`, the tests and checks that read the sized layouts and netlists, which it builds from the committed design file first. `make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts`, `make views` and `make merged`. `make design` writes the committed design file again from its own design without sizing, the narrowest build of a change to what the sizing writes, and `make design-file` replaces it with a fresh sizing. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are not part of `make build` or CI, and each figure of theirs in this file names its run.
 
 `make signoff` runs the whole sign-off of the stage through signoff/mdac15.toml, whose verdict is the project's. The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
 
@@ -139,7 +139,9 @@ Settling starts from the worst sequence of the settle bench. After the opposite 
 
 The hold-phase noise takes the drain noise of each device group (input pair, nfet source, nfet cascode, pfet cascode and pfet source, thermal and flicker from the tables at their own bias) and 4kT/Ron of each closed plate switch through its own transfer in the closed network to the voltage that the next stage holds, its bottom plates less its summing node, integrated from 12.5 kHz to 10 GHz as the noise bench integrates it. The next stage's switches and capacitors form a pole near 180 MHz at tt between the output and that voltage, which the integral thus takes in. A cascode's noise is degenerated below its node's pole and reaches the output through the node's capacitance above it, and the pfet source's noise passes its cascode with the pfet source node's own loss. The switches take their resistance at mid-scale, where the noise bench holds them. The tail's noise is common to both halves and leaves the differential output.
 
-`make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. SLSQP finds a local optimum that depends on where it starts, so the sizing starts from a fixed list of three (the plan's generic start of gm/ID 10 and L = 1 um everywhere, a start of strong sources and a weak cascode, and one near an earlier optimum), each in a process of its own on one thread, prints each start's result and keeps the least current. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up to an even number (Section 2.1) and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes and each start's current, and the same tables give the same file. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
+`make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. SLSQP finds a local optimum that depends on where it starts, so the sizing starts from a fixed list of three (the plan's generic start of gm/ID 10 and L = 1 um everywhere, a start of strong sources and a weak cascode, and one near an earlier optimum), each in a process of its own on one thread, prints each start's result and keeps the least current. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up to an even number (Section 2.1) and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes and each start's current. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
+
+The same tables give the same file only on the same numpy, scipy and processor type. On this machine a repeat of the landed sizing gave the file bit for bit, but with OpenBLAS's Sandy Bridge kernels (OPENBLAS_CORETYPE=Sandybridge) or with numpy's AVX2 paths switched off (NPY_DISABLE_CPU_FEATURES=X86_V3), every start ended just outside a margin (settling 40.02 ns against 40, gain 68.99 dB against 69, phase margin 74.96° against 75) and the sizing gave no design (runs of 2026-12-22 from 21:34). Every view is therefore built from the committed design/mdac15.json, the landed sizing's file, which names its generator and how it is regenerated: `make design-file` sizes afresh and copies build/design/mdac15.json over it. CI still runs the sizing, and `make check-design` holds the fresh file to the committed one. Every finger and unit count, device name and key must be equal, and every other sized value (widths, lengths, gm/ID, currents, capacitances, bias levels and vcmi) must lie within 1e-5 relative, or the check fails at the first key outside this. The file keeps six significant digits, so an arithmetic difference along the optimiser's own path can show as one unit in the sixth digit, up to 1e-5 of the value, while a sizing on another path moves far more or finds no design. The figures, constraints, each start's result and the table digests are not compared. A sizing that fails the check is a new design, which `make design-file` commits with the views built from it.
 
 The table below is from the `make sizing` run of 2026-12-22 that ended at 16:49 (about 5 min on a loaded machine) on the tables of the `make tables` run of 15:59. It is the first to take the OTA's own wiring and the noise at the held voltage. Only the start of strong sources and a weak cascode meets every constraint, at 1.2957 mA of budget current. The generic start ends 0.05 ns past the settling limit at ss_hot and the near start 0.04 dB short of the gain margin there, so the sizing stops on both without a design.
 
@@ -186,7 +188,7 @@ The CMFB senses each output on C1 (6 units of 4 × 4 um, 207 fF) to the control 
 
 ### 5.2 Planted sizing changes
 
-`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target (`make sizing` for ss_sized_from_ff, `make design` for half_input_pair) on the product's tables, and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. The table below is from the `make predictions` run of 2026-12-21 that ended at 23:17, on the design of 19:47.
+`make predictions` applies each planted change, a patch in tests/faults, to a copy of the project under build/predict, builds the copy with the narrowest make target on the product's tables (`make sizing` for ss_sized_from_ff, which writes the copy's own sizing, and `make design` for half_input_pair, which writes the copy's committed design file again), and evaluates the changed design file with the product's evaluation (`python -m anistage.budget.sizing --evaluate FILE`) and the right tables. A patch that does not apply, or a copy whose build fails, stops it with a message. Sign-off builds half_input_pair with `make design` as well, and ss_sized_from_ff with `make sizing design-file`, so that the fault's own sizing becomes the design file of its copy and every view that its benches simulate. The table below is from the `make predictions` run of 2026-12-21 that ended at 23:17, on the design of 19:47.
 
 | Planted change | Least gain (dB) | Least PM (deg) | Largest settling error (%) | Largest noise (uVrms) | Rows crossed |
 |---|---:|---:|---:|---:|---|
@@ -199,7 +201,7 @@ The budget takes the pfet input pair that the plan names as its default. An nfet
 
 ## 6. Schematics and benches
 
-`make schematics` writes xschem schematics and symbols of every cell and bench with jinja2 from build/design/mdac15.json (anistage/schematic), netlists each signed-off cell with xschem in batch and the kit's xschemrc as its LVS reference (build/netlist), and netlists each bench as its deck (build/bench). The generated .sch and .sym files are committed under xschem/ and sign-off holds them equal to the built ones. The primitives of Section 2 keep their SPICE writer as their one schematic source.
+`make schematics` writes xschem schematics and symbols of every cell and bench with jinja2 from the committed design file, design/mdac15.json (anistage/schematic), netlists each signed-off cell with xschem in batch and the kit's xschemrc as its LVS reference (build/netlist), and netlists each bench as its deck (build/bench). The generated .sch and .sym files are committed under xschem/ and sign-off holds them equal to the built ones. The primitives of Section 2 keep their SPICE writer as their one schematic source.
 
 Every analog finger is 7 to 15 um wide, inside the model bin that the tables hold, and the replicas of the bias network are slices of the main devices' own fingers. The benches are listed below. Each prints its figures as "name = value", and `signoff sim signoff/mdac15.toml BENCH --schematic --corner NAME --samples 0` runs one on the schematic.
 
@@ -389,7 +391,7 @@ The 30 samples at tt took 1,622 s of loop runs and 2,970 s of settle runs in all
 
 ## 9. CI times
 
-.ci/run installs what it needs, builds the gm/ID tables, runs `make unit` with `make sizing` beside it (the unit tests read only the tables, and the sizing's three starts run on one thread each), then `make -o unit test`, the drawn tests and layout checks on the sized layouts, then `make -o sizing build` and `make signoff`, which together are `make` with the sizing just run, and prints its own processor time and signoff/pending. The steps below were timed on a clean clone of commit 608c590 with an empty HOME, on this machine's 8 cores, in a CI run that started on 2026-12-22 at 17:33, while no other run used the machine.
+.ci/run installs what it needs, builds the gm/ID tables, runs `make unit` with `make sizing` beside it (the unit tests read only the tables, and the sizing's three starts run on one thread each), then `make -o unit test`, which holds the fresh sizing to the committed design file and runs the drawn tests and layout checks on that file's layouts, then `make -o sizing build` and `make signoff`, which together are `make` with the sizing just run and build every view from the committed design file, and prints its own processor time and signoff/pending. The steps below were timed on a clean clone of commit 608c590 with an empty HOME, on this machine's 8 cores, in a CI run that started on 2026-12-22 at 17:33, while no other run used the machine.
 
 | Step | 8 cores |
 |---|---|
