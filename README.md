@@ -141,7 +141,7 @@ The hold-phase noise takes the drain noise of each device group (input pair, nfe
 
 `make sizing` minimises the supply current with scipy's SLSQP over gm/ID and L of each device group, the tail and branch currents, the MiM unit count and vcmi, with every constraint evaluated at every corner from that corner's own tables. SLSQP finds a local optimum that depends on where it starts, so the sizing starts from a fixed list of three (the plan's generic start of gm/ID 10 and L = 1 um everywhere, a start of strong sources and a weak cascode, and one near an earlier optimum), each in a process of its own on one thread, prints each start's result and keeps the least current. Each group's L stays inside one model bin, because the models step at the bin edges. The unit count is sized as a real number first, then rounded up to an even number (Section 2.1) and the rest sized again, and lengths and finger widths are then put on the 10 nm grid. The result is written to build/design/mdac15.json, with the figures of the drawn sizes and each start's current. Each margin is stated once, with its reason, in anistage/budget/sizing.py.
 
-The same tables give the same file only on the same numpy, scipy and processor type. On this machine a repeat of the landed sizing gave the file bit for bit, as did one on OpenBLAS's Zen kernels. With its Sandy Bridge or Nehalem kernels (OPENBLAS_CORETYPE), or with numpy's AVX2 paths switched off (NPY_DISABLE_CPU_FEATURES=X86_V3), every start ended just outside a margin (settling 40.02 ns against 40, gain 68.99 dB against 69, phase margin 74.96° against 75 with the Sandy Bridge kernels) and the sizing gave no design (runs of 2026-12-22 from 21:34 to 22:20). Every view is therefore built from the committed design/mdac15.json, the landed sizing's file, which names its generator and how it is regenerated: `make design-file` sizes afresh and copies build/design/mdac15.json over it. CI still runs the sizing, and `make check-design` holds the fresh file to the committed one. Every finger and unit count, device name and key must be equal, and every other sized value (widths, lengths, gm/ID, currents, capacitances, bias levels and vcmi) must lie within 1e-5 relative, or the check fails at the first key outside this. The file keeps six significant digits, so an arithmetic difference along the optimiser's own path can show as one unit in the sixth digit, up to 1e-5 of the value, while a sizing on another path moves far more or finds no design. The figures, constraints, each start's result and the table digests are not compared. A sizing that fails the check is a new design, which `make design-file` commits with the views built from it.
+The same tables give the same file only on the same numpy, scipy and processor type. On this machine a repeat of the landed sizing gave the file bit for bit, as did one on OpenBLAS's Zen kernels. With its Sandy Bridge or Nehalem kernels (OPENBLAS_CORETYPE), or with numpy's AVX2 paths switched off (NPY_DISABLE_CPU_FEATURES=X86_V3), every start ended just outside a margin (settling 40.02 ns against 40, gain 68.99 dB against 69, phase margin 74.96° against 75 with the Sandy Bridge kernels) and the sizing gave no design (runs of 2026-12-22 from 21:34 to 22:12). Every view is therefore built from the committed design/mdac15.json, the landed sizing's file, which names its generator and how it is regenerated: `make design-file` sizes afresh and copies build/design/mdac15.json over it. CI still runs the sizing, and `make check-design` holds the fresh file to the committed one. Every finger and unit count, device name and key must be equal, and every other sized value (widths, lengths, gm/ID, currents, capacitances, bias levels and vcmi) must lie within 1e-5 relative, or the check fails at the first key outside this. The file keeps six significant digits, so an arithmetic difference along the optimiser's own path can show as one unit in the sixth digit, up to 1e-5 of the value, while a sizing on another path moves far more or finds no design. The figures, constraints, each start's result and the table digests are not compared. A sizing that fails the check is a new design, which `make design-file` commits with the views built from it.
 
 The table below is from the `make sizing` run of 2026-12-22 that ended at 16:49 (about 5 min on a loaded machine) on the tables of the `make tables` run of 15:59. It is the first to take the OTA's own wiring and the noise at the held voltage. Only the start of strong sources and a weak cascode meets every constraint, at 1.2957 mA of budget current. The generic start ends 0.05 ns past the settling limit at ss_hot and the near start 0.04 dB short of the gain margin there, so the sizing stops on both without a design.
 
