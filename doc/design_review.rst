@@ -40,6 +40,8 @@ title.
    landed, and the landed design of 16:49"
    "R44 to R51","Third review, of the noise where the next stage holds the residue, and its repairs","2026-12-22, the
    design of 16:49 (1.158 mA), the first with the OTA's wiring and the held noise"
+   "R52 to R66","Third review, of the drawn OTA's coupling, the project's own checks, the import circle, the look-up
+   and the committed views, and their repairs","2026-12-22, the landed design of 16:49, now the committed design file"
 
 Every finding is listed in the table below. Plan sections refer to *anistage: 1.5-bit MDAC stage on SKY130
 thick-oxide devices*, and S1 to S9 and M1 to M6 are Sections 1 and 2 of *Design review of the stage plan*.
@@ -355,3 +357,65 @@ thick-oxide devices*, and S1 to S9 and M1 to M6 are Sections 1 and 2 of *Design 
    rndseed or setseed moves the random sources, so the eight static runs repeated one sequence.","Serious","Each run
    includes a copy of the header with its own seed.","test_seeded_header_replaces_the_seed_or_adds_one and
    test_runs_of_two_seeds_differ_and_of_one_seed_repeat (test_noise.py).","11","Built."
+   "R52","Each input of the drawn OTA coupled 4.03 fF to its own output, beside the pfet cascode's lane, a parasitic
+   feedback capacitor that moved the residue bench's dg_pct from −0.098 % with the schematic OTA to −0.560 % with the
+   extracted one.","Serious","The OTA's lanes run the folding nodes, outputs, pfet cascode sources, vss, inputs and vdda
+   from the axis out, so that a supply lane stands on either side of each input. Each input couples 0.33 to 0.36 fF to
+   either output, and dg_pct with the extracted OTA is −0.098 %.","make check-balance, which fails above 0.7 fF, with
+   test_coupling_just_past_the_limit_fails and test_coupling_at_the_limit_passes (test_balance.py), and the residue
+   bench at tt on the extracted OTA (signoff sim of 21:34).","7","Built. README 8.4 Offset and gain error."
+   "R53","The merge kept unchecked any line that is not a transistor or a capacitor: an M card, a resistor subcircuit, a
+   diode, a transistor missing its body net or a line of garbage.","Serious","Only transistors of the kit's thick-oxide
+   models with four nets and capacitors are taken, and any other line is
+   refused.","test_lines_that_are_neither_transistor_nor_capacitor_are_refused and test_garbled_lines_are_refused
+   (test_merge.py).","7","Built."
+   "R54","A schematic device or MiM unit that the extraction lacked disappeared from the merged netlist with no
+   error.","Serious","Every schematic device must be found, and MiM units are counted against the
+   schematic.","test_a_schematic_device_the_extraction_lacks_is_refused and
+   test_mim_units_are_counted_against_the_schematic (test_merge.py).","7","Built."
+   "R55","Any device with drain, gate and source on one net was taken for an end dummy, whatever its model and
+   size.","Minor","A tied device is a dummy only where a device of its model, body, width and length has the tied net on
+   its drain or source, as the finger beside a row's end dummy has.","test_end_dummies_stay_at_the_cell_level,
+   test_a_tied_device_unlike_its_row_is_no_dummy and test_a_device_with_two_nets_is_no_dummy
+   (test_merge.py).","7","Built. README 8.1 Extraction."
+   "R56","test_balance.py unbalanced only outp against outn, and passed with foldp and inn compared with
+   themselves.","Minor","Each pair is unbalanced in both orders, and a net compared with itself is
+   refused.","test_each_pair_just_past_the_limit_fails_either_way, test_each_pair_just_inside_the_limit_passes and
+   test_a_net_compared_with_itself_is_refused (test_balance.py).","7","Built."
+   "R57","make nodes reported 0.0 fF and exited 0 for an extraction with no cmfb net.","Minor","A net without wiring
+   fails with exit 2.","test_extraction_without_a_cmfb_net_fails (test_nodes.py).","7","Built."
+   "R58","With one half's MiM units missing, the array's extraction read Cs of that half as 0.000 with 0 units and
+   exited 0.","Serious","A capacitor without units, or a net without wiring, fails with exit
+   2.","test_a_capacitor_without_units_fails (test_mim.py).","6","Built."
+   "R59","The SPICE number reader read 1mil as 1e-3 and refused 2a, and only k had a test.","Minor","Every scale letter
+   of SPICE is read, each with a test.","test_every_spice_scale_letter_is_read (test_mim.py).","7","Built."
+   "R60","The skew measurement passed an enable that should stay low but sat at vddd for the whole run, because it
+   looked only for crossings.","Serious","An enable that should stay low fails once it rises past vdd/2 at any time of
+   the run.","test_enable_that_should_stay_low_and_is_high_fails (test_skew.py).","5","Built."
+   "R61","Lesser gaps: balance.py and extracted.py failed when another subcircuit followed the cell, centroid.py crashed
+   with an IndexError when no capm shape was a rectangle, test_skew's ngspice-error case passed without ngspice, the
+   waveform reader's repeated-name check had no test, and skew's 10 % bound failed a spread of 10.000000000000066
+   %.","Minor","Each is mended, and the spread is compared after rounding to 1e-6 of a percentage
+   point.","test_another_subcircuit_after_the_cell_is_passed_over (test_balance.py),
+   test_reader_takes_the_cell_among_other_subcircuits (test_mim.py), test_layout_without_a_rectangular_capm_is_an_error
+   (test_centroid.py), test_ngspice_error_fails and test_missing_ngspice_fails,
+   test_spread_at_the_limit_passes_and_just_past_fails (test_skew.py), test_repeated_vector_name_is_an_error
+   (test_measure.py).","7","Built."
+   "R62","The code had an import circle: cells.py took fingers and rows from the sizing, the table sweep took switch and
+   gate parameters from cells.py, and the budget read the tables.","Minor","anistage/parameters.py holds what both need
+   and imports nothing of the project, and a check finds any import circle.","test_project_has_no_import_circle and
+   test_planted_circle_is_found (test_imports.py).","8","Built."
+   "R64","The committed schematics and symbols followed `make sizing`, whose file is bit-exact only on one numpy, scipy
+   and processor type, so the rebuilt check could fail on another machine with nothing changed. With other OpenBLAS
+   kernels or numpy paths the sizing found no design at all.","Serious","Every view is built from the committed
+   design/mdac15.json, which names its generator, and `make check-design` holds a fresh sizing to it within 1e-5
+   relative, with counts exact.","test_width_current_and_capacitance_just_past_the_tolerance_fail,
+   test_counts_are_held_exactly and test_committed_file_names_its_generator (test_reproduce.py), and make check-design
+   in CI.","8, 10","Built. README 5 Budget and sizing."
+   "R65","This review had grown to about 1,000 lines, most of them run details in the table's cells.","Minor","Each row
+   holds its case, severity, fix and covering test or run in a sentence or two, and the run details stand in the README
+   sections that hold the figures.","This document.","15","Built."
+   "R66","ngspice's .options klu, a possible lever for CI's time, takes more time steps and runs several times longer
+   than the default solver on the settle deck.","Minor","It is not used. On the settle deck at ff_hot it had simulated
+   1.81 us of the run's 5.25 us after 32 min, where the default solver ran the whole deck in 3 min 23 s beside
+   it.","Probe runs of 2026-12-22 from 21:45.","12","Not adopted. README 9 CI times."

@@ -416,3 +416,5 @@ The 30 samples at tt took 1,622 s of loop runs and 2,970 s of settle runs in all
 | Whole .ci/run | 31 min 49 s, 162 min of processor time (159.8 min user, 2.4 min system) |
 
 It ended in SIGNOFF OPEN. The spec step took 15.3 min where it took 27 min with the old static case (CI run of commit 5460374 on 2026-12-21 at 23:20), and the noise bench at tt ended 9 min 16 s after its start. The fault ss_sized_from_ff now fails to build, because its sizing finds no design inside the budget's margins (gain 68.98 dB at ss_hot against 69 dB with its margin), which sign-off counts as no catch (mdac15:faults:ss_sized_from_ff). A run of the same commit on two of the cores (taskset -c 0,1), on a clean clone with an empty HOME, started at 18:21 and took 67 min 20 s and 130 min of processor time: make tables 212 s, the unit tests beside make sizing 385 s, the sizing after them 91 s, the rest of make test 58 s, and the rest of make build and make signoff 3295 s, of which spec took 45.6 min. It ended in SIGNOFF OPEN. For most of its time another CI run used six of the other cores. There the noise bench at tt ran its static runs two at a time and ended 19.6 min after the spec step's start. On 2 cores CI thus takes past the 60 minutes that it is allowed and within the 120 minutes after which a run does not land, and the noise bench at tt ends past the 10 minutes that it is held to.
+
+ngspice's KLU solver (.options klu) is not used. On the settle deck at ff_hot, from a copy of a signoff run's deck, it had simulated 1.81 us of the deck's 5.25 us after 32 min, where the same deck with the default solver, run beside it, ended in 3 min 23 s (probe runs of 2026-12-22 from 21:45).
