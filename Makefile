@@ -76,16 +76,16 @@ layouts: | $(VENV)/installed
 views: layouts
 	$(RUN) -m anistage.layout.lef --out build/lef build/gds/*.gds
 
-# Magic's extraction of the switch and logic cells and of the OTA, each set of parallel fingers made one device,
+# Magic's extraction of the switch and logic cells, the OTA and the stage, each set of parallel fingers made one device,
 # which the benches simulate in place of one device a finger
 MERGED := tgplate tgtop tgcm platesw ctrl inv nand2 nand3 nor2
 
 # The configuration names these files as the cells' extraction, so Magic's own is taken with a copy that does not.
 merged: layouts netlists
 	sed '/^extracted /d' $(CONFIG) > build/extract.toml
-	signoff extract build/extract.toml $(MERGED) fdota
+	signoff extract build/extract.toml $(MERGED) fdota mdac15
 	$(RUN) -m anistage.layout.merge --out build/merged --schematics build/netlist \
-		$(MERGED:%=build/extracted/%.spice) build/extracted/fdota.spice
+		$(MERGED:%=build/extracted/%.spice) build/extracted/fdota.spice build/extracted/mdac15.spice
 
 # ---------------------------------------------------------------------------
 # Checks and sign-off
@@ -118,9 +118,10 @@ drawn: $(VENV)/installed layouts netlists
 signoff:
 	signoff run $(CONFIG)
 
-# The wiring of the OTA's paired nets, within 2 % between the halves
+# The wiring of the OTA's and the stage's paired nets, within 2 % between the halves
 check-balance: merged
 	$(RUN) -m anistage.measure.balance build/merged/fdota.spice
+	$(RUN) -m anistage.measure.balance build/merged/mdac15.spice --cell mdac15
 
 # The half circuit's wiring of the OTA's signal nodes beside the budget's node capacitances
 nodes: merged

@@ -156,3 +156,47 @@ def test_coupling_adds_every_node_of_both_nets(tmp_path):
 def test_coupling_limit_follows_the_option(tmp_path):
     path = write(tmp_path, netlist(extra=INPUTS + "Cw9 inp outp 0.71f\n"))
     assert balance.main([str(path), "--coupling", "0.75"]) == 0
+
+
+# ---------------------------------------------------------------------------
+# The stage
+# ---------------------------------------------------------------------------
+
+STAGE_NETS = ("voutp", "voutn", "xp", "xn", "csp", "csn", "cfp", "cfn")
+
+
+def stage_netlist(extra="", **wiring):
+    """An extracted stage whose paired nets carry the given wiring in fF, 100 fF where none is given."""
+    values = {net: 100.0 for net in STAGE_NETS} | wiring
+    lines = "".join(f"Cw{index} {net} vss {values[net]}f\n" for index, net in enumerate(STAGE_NETS))
+    return f"* mdac15, extracted by Magic\n.subckt mdac15 vinp vinn voutp voutn vss\n{lines}{extra}.ends mdac15\n"
+
+
+def test_stage_pairs_pass_when_equal(tmp_path, capsys):
+    path = write(tmp_path, stage_netlist())
+    assert balance.main([str(path), "--cell", "mdac15"]) == 0
+    assert [line[:3] for line in verdicts(capsys.readouterr().out)] == [("pass", *pair)
+                                                                         for pair in balance.STAGE_PAIRS]
+
+
+@pytest.mark.parametrize("pair", balance.STAGE_PAIRS, ids=lambda pair: pair[0])
+@pytest.mark.parametrize("order", [0, 1], ids=["first higher", "second higher"])
+def test_each_stage_pair_just_past_the_limit_fails(tmp_path, capsys, pair, order):
+    path = write(tmp_path, stage_netlist(**{pair[order]: 102.1}))
+    assert balance.main([str(path), "--cell", "mdac15"]) == 1
+    failed = [line for line in verdicts(capsys.readouterr().out) if line[0] == "FAIL"]
+    assert [line[1:3] for line in failed] == [pair]
+
+
+@pytest.mark.parametrize("first, second", balance.STAGE_COUPLED)
+def test_stage_coupling_just_past_the_limit_fails(tmp_path, capsys, first, second):
+    extra = "Cw20 xp vss 400f\nCw21 xn vss 400f\nCw22 voutp vss 400f\nCw23 voutn vss 400f\n"
+    path = write(tmp_path, stage_netlist(extra=extra + f"Cw24 {second} {first}__n2 0.71f\n"))
+    assert balance.main([str(path), "--cell", "mdac15"]) == 1
+    failed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("FAIL")]
+    assert len(failed) == 1 and f"{first:6s} to {second}" in failed[0]
+
+
+def test_unknown_cell_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        balance.main([str(write(tmp_path, stage_netlist())), "--cell", "nocell"])

@@ -16,7 +16,7 @@ LANE      = 1200            # met3 lane pitch
 GAP       = 2000            # between cells of the switch row
 SUPPLY    = ota.SUPPLY      # met4 strap width
 TOP_WIDE  = 1000            # met4 summing-node runs
-ZONE      = {"vcmi": 1500, "out": 3000, "sum": 5500, "array": 8500}   # above the OTA's top edge
+ZONE      = {"out": 1500, "vcmi": 3000, "sum": 6000, "array": 9000}   # above the OTA's top edge
 LOW       = 2000            # the far plate's run below the switch row
 ROW_SPACE = 4500            # array top to switch row
 SWITCH_GAP = 4000           # between the two switches of a half, room for the gate supply lanes
@@ -24,13 +24,14 @@ EDGE      = 2000            # outermost lane or column to the supply trunk
 
 # switch row from the axis out on each side, and the channel's tracks from the switch row up
 ROW        = ("xsws", "xswf")
-CHANNEL    = ("vrefp", "voutp", "voutn", "vrefn", "vinp", "vinn", "vcm", "vcmi", "vcmo", "ibias",
+CHANNEL    = ("vrefp", "voutp", "voutn", "vrefn", "vinp", "vinn", "vcm", "vcmi", "ibias", "vcmo",
               "phi1", "phi1e", "phi2", "s_out", "s_up", "s_dn", "s_zero", "f_out", "f_up", "f_dn", "f_zero",
               "short", "swap", "dp", "dm")
-# lanes beside the stage from the channel down, inner first
-LANES      = {-1: ("voutp", "vcmi", "phi1e", "vcmo", "phi1", "phi2"), 1: ("voutn", "vcmi", "phi1e", "ibias")}
+# lanes beside the stage from the channel down, inner first. The bias input is a node of high impedance, so that a
+# clock beside it moves every current of the OTA: it runs between quiet nets, in the channel, its lane and its port.
+LANES      = {-1: ("voutp", "vcmi", "ibias", "vcmo", "phi1e", "phi1", "phi2"), 1: ("voutn", "vcmi", "phi1e")}
 # columns from the channel up to the top edge, inner first
-TOP_PORTS  = {-1: ("phi2", "swap", "dp", "dm", "phi1", "phi1e"), 1: ("vrefp", "vrefn", "vcm", "vcmi", "vcmo", "ibias")}
+TOP_PORTS  = {-1: ("phi2", "swap", "dp", "dm", "phi1", "phi1e", "vcmo", "ibias"), 1: ("vrefp", "vrefn", "vcm", "vcmi")}
 SIDE_PORTS = {-1: ("vinp", "vinn"), 1: ("voutp", "voutn")}
 PARTNERS   = {"vinp": "vinn", "vinn": "vinp", "voutp": "voutn", "voutn": "voutp"}
 
@@ -348,10 +349,10 @@ def draw_mdac15(library, name, stage, labels=True):
 
     # ibias, raised on met4 inside the OTA, reached on met4 from its lane
     metal, box = amp.terminal("ibias")
-    lane = lanes[(1, "ibias")]
+    lane = lanes[(-1, "ibias")]
     wires.via3(lane, box.center().y)
     wires.horizontal("met4", box.center().y, box.center().x, lane, WIRE + 2 * canvas.rules.m4_via3)
-    ends[(1, "ibias")] = box.center().y
+    ends[(-1, "ibias")] = box.center().y
 
     for (side, net_name), x in lanes.items():
         low = ends.get((side, net_name), ends.get(net_name))

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# balance.py  Wiring capacitance of the OTA's paired nets, extracted
+# balance.py  Wiring capacitance of paired nets, extracted
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -13,6 +13,11 @@ PAIRS    = (("outp", "outn"), ("foldp", "foldn"), ("inp", "inn"))
 LIMIT    = 2.0        # percent of the pair's mean
 COUPLED  = (("inp", "outp"), ("inn", "outn"), ("inp", "outn"), ("inn", "outp"))
 COUPLING = 0.7e-15    # F, 0.1 % of Cf
+
+# the stage's outputs, summing nodes and bottom plates, and its summing nodes to its outputs
+STAGE_PAIRS   = (("voutp", "voutn"), ("xp", "xn"), ("csp", "csn"), ("cfp", "cfn"))
+STAGE_COUPLED = (("xp", "voutp"), ("xn", "voutn"), ("xp", "voutn"), ("xn", "voutp"))
+CELLS = {"fdota": (PAIRS, COUPLED), "mdac15": (STAGE_PAIRS, STAGE_COUPLED)}
 
 
 def net_of(node):
@@ -86,15 +91,16 @@ def mismatch(wiring, first, second):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m anistage.measure.balance")
     parser.add_argument("netlist", type=Path)
-    parser.add_argument("--cell", default="fdota")
+    parser.add_argument("--cell", default="fdota", choices=sorted(CELLS))
     parser.add_argument("--limit", type=float, default=LIMIT, help="largest mismatch of a pair, percent")
     parser.add_argument("--coupling", type=float, default=COUPLING * 1e15,
                         help="largest capacitance from an input to an output, fF")
     args = parser.parse_args(argv)
     try:
+        paired, coupled = CELLS[args.cell]
         pairs = read_pairs(args.netlist, args.cell)
         wiring = wiring_of(pairs)
-        found = [(first, second, mismatch(wiring, first, second)) for first, second in PAIRS]
+        found = [(first, second, mismatch(wiring, first, second)) for first, second in paired]
     except ExtractedError as error:
         print(error, file=sys.stderr)
         return 2
@@ -106,7 +112,7 @@ def main(argv=None):
               f"  {percent:+6.2f} %")
 
     # input to output, a parasitic feedback capacitor beside Cf
-    for first, second in COUPLED:
+    for first, second in coupled:
         value = coupling(pairs, first, second) * 1e15
         verdict = "pass" if value <= args.coupling else "FAIL"
         status = status if verdict == "pass" else 1
