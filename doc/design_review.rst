@@ -405,6 +405,13 @@ thick-oxide devices*, and S1 to S9 and M1 to M6 are Sections 1 and 2 of *Design 
    gate parameters from cells.py, and the budget read the tables.","Minor","anistage/parameters.py holds what both need
    and imports nothing of the project, and a check finds any import circle.","test_project_has_no_import_circle and
    test_planted_circle_is_found (test_imports.py).","8","Built."
+   "R63","Look-ups in weak inversion at a stored L and VSB (about 10 pA on 10 um of the pfet at ss and −40 °C) read gds
+   up to 20.5 % high at VDS = 0.1625 V and the budget's VGS 2.2 mV low at 1.65 V. The tables of f7ef1ce read these
+   points alike, and the budget reads the landed design's source gds up to 29 % high for the same
+   reason.","Serious","Tables in 25 mV steps of VDS up to 0.5 V, read through a PCHIP of the logarithm, hold the points
+   within 0.007 %, but on them the sizing finds no design, so they stand on branch lookup (0a262c4) and the case is a
+   listed miss.","test_weak_inversion_look_ups_match_operating_point (test_gmid.py), an expected failure.","9,
+   10","Open: anistage:miss:weak_inversion_lookup. README 4 gm/ID tables."
    "R64","The committed schematics and symbols followed `make sizing`, whose file is bit-exact only on one numpy, scipy
    and processor type, so the rebuilt check could fail on another machine with nothing changed. With other OpenBLAS
    kernels or numpy paths the sizing found no design at all.","Serious","Every view is built from the committed

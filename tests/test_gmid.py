@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 import scipy.io
 
-from anistage.budget import ota
+from anistage.budget import ota, stage
 from anistage.gmid import lookup, sweep
 from anistage.layout import tech
 
@@ -288,13 +288,14 @@ def built_table(corner, device):
 
 
 def operating_points(folder, corner, cases, bias=None, names=WITHIN):
-    """{case: {name: value}} of one ngspice .op, every case a device of its own, at the corner's extremes or at
-    bias (temperature, VDS, VSB)."""
-    temp, vds, vsb = bias or EXTREMES[corner]
+    """{case: {name: value}} of one ngspice .op, every case (device, L, VGS) a device of its own, at the corner's
+    extremes or at bias (temperature, VDS, VSB). A case (device, L, VGS, VDS, VSB) takes its own VDS and VSB."""
+    temp, shared_vds, shared_vsb = bias or EXTREMES[corner]
     geometry = (f"ad={sweep.WIDTH * sweep.STRIP:g} as={sweep.WIDTH * sweep.STRIP:g} "
                 f"pd={2 * (sweep.WIDTH + sweep.STRIP):g} ps={2 * (sweep.WIDTH + sweep.STRIP):g}")
     devices, prints = [], []
-    for index, (device, l, vgs) in enumerate(cases):
+    for index, (device, l, vgs, *own) in enumerate(cases):
+        vds, vsb = own or (shared_vds, shared_vsb)
         sign = 1 if device.startswith("nfet") else -1
         devices += [f"vg{index} g{index} 0 dc {sign * vgs:g}",
                     f"vd{index} d{index} 0 dc {sign * vds:g}",
@@ -315,10 +316,10 @@ def operating_points(folder, corner, cases, bias=None, names=WITHIN):
     # carries up to half as much again as impact-ionisation current to the bulk,
     # so the device's own id is compared and not i(vd).
     points = {}
-    for index, (device, l, vgs) in enumerate(cases):
-        vectors = {name: f"@m.x{index}.msky130_fd_pr__{device}[{name}]" for name in names}
+    for index, case in enumerate(cases):
+        vectors = {name: f"@m.x{index}.msky130_fd_pr__{case[0]}[{name}]" for name in names}
         assert all(vector in found for vector in vectors.values()), result.stdout
-        points[device, l, vgs] = {name: found[vector] for name, vector in vectors.items()}
+        points[tuple(case)] = {name: found[vector] for name, vector in vectors.items()}
     return points
 
 
@@ -522,3 +523,57 @@ def test_sweep_command_fails_on_failed_corner(tmp_path, fake_ngspice, capsys):
 def test_sweep_command_refuses_wrong_kit(tmp_path, capsys):
     assert sweep.main(["--out", str(tmp_path), "--kit", "nokit"]) == 2
     assert "kit 'nokit' is not supported" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Weak inversion
+# ---------------------------------------------------------------------------
+
+# About 10 pA on 10 um of a pfet at ss and -40 C, at a stored L and VSB, each VGS halfway between two stored
+# ones and each VDS between two stored ones, low and high. On 0.1 V steps of VDS read linearly, and through a
+# PCHIP of the values in VGS, gds reads 18.9 and 20.5 % high at VDS = 0.1625 V.
+WEAK = {"corner": "ss", "device": "pfet_g5v0d10v5", "temp": -40.0, "l": 1.0}
+WEAK_BIAS = [(vds, vsb) for vds in (0.1625, 1.65) for vsb in (0.0, 0.5)]
+WEAK_CURRENT = 1e-12  # A/um
+WEAK_WITHIN = {"id": 5e-4, "gm": 5e-4, "gds": 1e-3}
+
+
+def weak_gate(table, vds, vsb):
+    """The VGS halfway between the two stored VGS whose id at the nearest stored VDS brackets WEAK_CURRENT."""
+    t = table.temperature_index(WEAK["temp"])
+    index = [int(np.argmin(np.abs(table.data[axis] - value))) for axis, value in
+             (("L", WEAK["l"]), ("VDS", vds), ("VSB", vsb))]
+    current = table.data["id"][t, index[0], :, index[1], index[2]]
+    step = int(np.nonzero((current[:-1] <= WEAK_CURRENT) & (current[1:] > WEAK_CURRENT))[0][-1])
+    return round(float(table.data["VGS"][step:step + 2].mean()), 4)
+
+
+@pytest.fixture(scope="module")
+def weak_points(tmp_path_factory):
+    table = built_table(WEAK["corner"], WEAK["device"])
+    cases = [(WEAK["device"], WEAK["l"], weak_gate(table, vds, vsb), vds, vsb) for vds, vsb in WEAK_BIAS]
+    found = operating_points(tmp_path_factory.mktemp("weak"), WEAK["corner"], cases, bias=(WEAK["temp"], 0, 0),
+                             names=WEAK_WITHIN)
+    return [(case, {name: abs(value) for name, value in found[case].items()}) for case in cases]
+
+
+@pytest.mark.xfail(reason="anistage:miss:weak_inversion_lookup", raises=AssertionError, strict=True)
+@pytest.mark.parametrize("index", range(len(WEAK_BIAS)))
+def test_weak_inversion_look_ups_match_operating_point(weak_points, budget_tables, index):
+    (device, l, vgs, vds, vsb), reference = weak_points[index]
+    table = built_table(WEAK["corner"], device)
+    for axis, value in (("L", l), ("VSB", vsb)):
+        assert np.min(np.abs(table.data[axis] - value)) < 1e-9
+    for axis, value in (("VGS", vgs), ("VDS", vds)):
+        assert np.min(np.abs(table.data[axis] - value)) > 0.005
+    assert 0.3 < reference["id"] / (WEAK_CURRENT * table.width) < 3
+    for name, within in WEAK_WITHIN.items():
+        value = table.value(name, l, vgs, vds, vsb, WEAK["temp"]) * table.width
+        assert value == pytest.approx(reference[name], rel=within), f"lookup {name}"
+
+    # the budget's reading of one device that carries the simulated current
+    corner = stage.Corner("ss_cold", WEAK["corner"], WEAK["temp"], "nom")
+    point = ota.at_current(budget_tables, corner, "in", l, table.width, reference["id"], vds, vsb)
+    assert point.vgs == pytest.approx(vgs, abs=2e-5)
+    for name, within in WEAK_WITHIN.items():
+        assert point.values[name] * table.width == pytest.approx(reference[name], rel=within), f"ota {name}"

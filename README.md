@@ -103,6 +103,8 @@ Between stored VSB the look-ups compare the curves at the same overdrive: each s
 
 The look-ups in anistage.gmid.lookup interpolate any quantity at (L, VGS, VDS, VSB) at a stored temperature, and find VGS, ID/W, gm/gds, fT and every other quantity at a given gm/ID on the branch above the last gm/ID peak. A table point agrees with a separate ngspice operating point within 1 % in id, gm and gds, and the switch conductance with a direct current measurement, in the tests. Note that at high VDS the kit's pfet carries impact-ionisation current to its bulk (7 uA of 21 uA at ss, −40 °C, VSD 3 V, VBS 1 V) that the tables' id and gds leave out.
 
+The look-ups are less exact in weak inversion. At about 10 pA on 10 um of the pfet at ss and −40 °C, with L and VSB on stored values and VGS and VDS halfway between stored steps, the look-up reads gds 18.9 and 20.5 % high at VDS = 0.1625 V, because it reads VDS linearly across steps of 0.1 V where gds falls by a factor of e every 20 mV. At VDS = 1.65 V the budget reads VGS 2.2 mV low, because it reads id linearly in VGS where id doubles every 25 mV (test_weak_inversion_look_ups_match_operating_point, a listed miss). The tables and look-ups of commit f7ef1ce read these points alike. At the landed design's own operating points the budget reads the gds of the nfet and pfet sources up to 27 and 29 % high for the same reason, which puts its gain on the low side (anistage:miss:gain_budget_low). Tables with VDS in 25 mV steps up to 0.5 V, and look-ups through a PCHIP of the logarithm of each positive quantity along VGS and VDS, hold these points within 0.001 % in id and gm and 0.007 % in gds, and the budget then reads the landed design's gain at ss_hot as 72.04 dB rather than 71.26 dB (branch lookup at commit 0a262c4, with its `make tables` of 2026-12-22 at 22:11). With them the sizing finds no design. Its three starts end near 1.169 mA of budget current, past the margins by hundredths once lengths and widths are put on the 10 nm grid (phase margin 74.95 against 75°, gain 68.99 against 69 dB, settling 40.03 against 40 ns), and the bias network finds no finger plan for their much wider nfet source. That change is therefore not merged (anistage:miss:weak_inversion_lookup).
+
 The curves below are from `python -m anistage.gmid.lookup --curve tt DEVICE --l 1`, on the tables of the `make tables` run of 2026-12-20, which the run of 2026-12-21 repeats at VSB = 0, at 27 °C, L = 1 um, VDS = 1.65 V and VSB = 0.
 
 | nfet VGS (V) | gm/ID (1/V) | ID/W (uA/um) | gm/gds | fT (GHz) |
