@@ -12,9 +12,9 @@ of the plan came before design work and drew only on the requirements and the pl
 normal operation, through limits, errors and mode changes, and recomputed the budgets.
 
 Today the design holds its primitive cells with their layouts, the budget and sizing, and the generated schematics
-of the stage and its cells with their benches, run on the schematic at every corner and over 30 samples at tt. The
-capacitor array, the stage's switch cells and the OTA are drawn and signed off as cells. The stage has no layout
-yet, so no row is met after extraction. Each part that a fix still needs stands as a row of the open-items list
+of the stage and its cells with their benches. The capacitor array, the switch cells, the OTA and the whole stage are
+drawn and signed off, and every row is judged on the extracted stage at every corner and over 30 samples at tt.
+Each part that a fix still needs stands as a row of the open-items list
 (signoff/pending) until it is built, and the findings name that row. The OTA's rows are ota_gain, ota_gain_mc,
 phase_margin, cm_phase_margin and noise, read by the loop and noise benches, and current, read by the supply bench.
 
@@ -42,6 +42,7 @@ title.
    design of 16:49 (1.158 mA), the first with the OTA's wiring and the held noise"
    "R52 to R66","Third review, of the drawn OTA's coupling, the project's own checks, the import circle, the look-up
    and the committed views, and their repairs","2026-12-22, the landed design of 16:49, now the committed design file"
+   "R67 to R71","Drawing the stage and judging its rows on its extraction","2026-12-22, the committed design file"
 
 Every finding is listed in the table below. Plan sections refer to *anistage: 1.5-bit MDAC stage on SKY130
 thick-oxide devices*, and S1 to S9 and M1 to M6 are Sections 1 and 2 of *Design review of the stage plan*.
@@ -426,3 +427,26 @@ thick-oxide devices*, and S1 to S9 and M1 to M6 are Sections 1 and 2 of *Design 
    than the default solver on the settle deck.","Minor","It is not used. On the settle deck at ff_hot it had simulated
    1.81 us of the run's 5.25 us after 32 min, where the default solver ran the whole deck in 3 min 23 s beside
    it.","Probe runs of 2026-12-22 from 21:45.","12","Not adopted. README 9 CI times."
+   "R67","In the first drawing of the stage the bias input's lane ran beside phi1e's and its track beside phi1's (6.2 fF
+   to phi1e), and the supply bench at ss_hot read the output common mode 17.5 mV below vcmo on the extracted stage,
+   where removing only the bias input's couplings left 3.6 mV.","Serious","ibias runs between vcmi and vcmo in the
+   channel and on its lane, and its port column lies outermost beside vcmo's. The supply bench at ss_hot reads 3.57
+   mV.","test_bias_input_runs_beside_no_clock (test_stage.py) and the supply bench on the extracted stage.","7","Built.
+   README 10 The drawn stage."
+   "R68","In the first drawing of the stage the array's vss buses, which tie its dummies, were not reached, and LVS
+   passed, because it drops MiM units with both plates on one net.","Serious","The stage finds each vss bus of the
+   turned array and carries it to the switch row's vss strap. The merge refuses MiM units that the schematic lacks,
+   which is how the floating dummies were seen.","test_mim_units_are_counted_against_the_schematic (test_merge.py) and
+   make merged on the stage.","6, 7","Built."
+   "R69","The outputs' runs of 0.4 um carried the feedback current to Cf through about 80 Ω of met2 and met3 between the
+   OTA and the switch row.","Minor","The outputs' run above the OTA, their lanes and their tracks are 1.2 um wide,
+   narrowed only under the summing node's column, where the coupling to the summing node stays within 0.7 fF.","make
+   check-balance on the stage.","7","Built. README 10 The drawn stage."
+   "R70","The extracted stage settles to 0.131 % at ss_hot, against 0.0245 % on its schematic and the 0.1 %
+   row.","Serious","None yet. Each output carries 485 fF of wiring, 288 fF of it in the OTA, where the budget holds 30
+   fF of the stage's, and the study of the extracted stage finds the node that moves the figure.","The settle bench in
+   CI.","3, 7","Open: mdac15:spec:settling. README 10.1 Rows on the extracted stage."
+   "R71","In 4 of the 30 samples at tt the extracted stage's output common mode sits 10.5 to 12.2 mV from vcmo where the
+   settle bench reads it, past the bench's 10 mV check, so those runs give no value.","Serious","None yet. The
+   common-mode error adds the OTA's own 3.6 mV to the reference's mismatch with the halves.","The settle bench over 30
+   samples in CI.","4, 11","Open: mdac15:spec:settling_mc, anistage:miss:cm_accuracy."

@@ -13,6 +13,7 @@ from . import draw, logic, mim, mos, ota, tgate
 WIRE      = tgate.STRAP     # met2 track and met3 lane width
 TRACK     = 1200            # met2 channel pitch
 LANE      = 1200            # met3 lane pitch
+OUTPUT    = 1200            # width of the outputs' own runs, which carry the feedback current to Cf
 GAP       = 2000            # between cells of the switch row
 SUPPLY    = ota.SUPPLY      # met4 strap width
 TOP_WIDE  = 1000            # met4 summing-node runs
@@ -34,6 +35,7 @@ LANES      = {-1: ("voutp", "vcmi", "ibias", "vcmo", "phi1e", "phi1", "phi2"), 1
 TOP_PORTS  = {-1: ("phi2", "swap", "dp", "dm", "phi1", "phi1e", "vcmo", "ibias"), 1: ("vrefp", "vrefn", "vcm", "vcmi")}
 SIDE_PORTS = {-1: ("vinp", "vinn"), 1: ("voutp", "voutn")}
 PARTNERS   = {"vinp": "vinn", "vinn": "vinp", "voutp": "voutn", "voutn": "voutp"}
+OUTPUTS    = ("voutp", "voutn")
 
 
 class StageError(ValueError):
@@ -84,9 +86,9 @@ class Wiring:
     def horizontal(self, metal, y, x0, x1, width=WIRE):
         return self.canvas.box(metal, min(x0, x1), y - width // 2, max(x0, x1), y + width // 2)
 
-    def via2(self, x, y):
+    def via2(self, x, y, width=WIRE, height=WIRE):
         x, y = x - x % 5, y - y % 5
-        return self.canvas.via2(db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2))
+        return self.canvas.via2(db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2))
 
     def via3(self, x, y):
         ota.via3(self.canvas, x, y)
@@ -196,8 +198,12 @@ def draw_mdac15(library, name, stage, labels=True):
     # Channel above the switch row, control logic above it, turned over so that its pins face down
     # -----------------------------------------------------------------------
     channel_bottom = row_top + GAP
-    track = {net: channel_bottom + index * TRACK + WIRE // 2 for index, net in enumerate(CHANNEL)}
-    channel_top = channel_bottom + len(CHANNEL) * TRACK
+    width = {net: OUTPUT if net in OUTPUTS else WIRE for net in CHANNEL}
+    track, y = {}, channel_bottom
+    for net_name in CHANNEL:
+        track[net_name] = y + width[net_name] // 2
+        y += width[net_name] + TRACK - WIRE
+    channel_top = y
     control = drawn["ctrl"]
     flipped = db.Trans(db.Trans.M0)
     control_extent = flipped * control.extent
@@ -206,8 +212,12 @@ def draw_mdac15(library, name, stage, labels=True):
     logic_extent = logic_part.extent
 
     # lanes and columns outside the switch row and the control logic
-    lane_x = {side: [side * (max(-row_left, row_right) + 3 * LANE + index * LANE) for index in range(len(nets))]
-              for side, nets in LANES.items()}
+    lane_x = {}
+    for side, nets in LANES.items():
+        x, lane_x[side] = max(-row_left, row_right) + 3 * LANE - WIRE // 2, []
+        for net_name in nets:
+            lane_x[side].append(side * (x + width[net_name] // 2))
+            x += width[net_name] + LANE - WIRE
     beyond = max(abs(x) for xs in lane_x.values() for x in xs) + LANE
     port_x = {side: [side * (beyond + index * LANE) for index in range(len(nets))] for side, nets in TOP_PORTS.items()}
     outer = max(abs(x) for xs in port_x.values() for x in xs) + EDGE
@@ -229,7 +239,7 @@ def draw_mdac15(library, name, stage, labels=True):
             if metal != "met3":
                 raise StageError(f"{instance}.{pin} is on {metal}, not met3")
             x = box.center().x
-            wires.column(net_name, x, box.bottom, track[net_name] + WIRE // 2)
+            wires.column(net_name, x, box.bottom, track[net_name] + width[net_name] // 2)
             taps[net_name].append(x)
 
     # -----------------------------------------------------------------------
@@ -240,7 +250,7 @@ def draw_mdac15(library, name, stage, labels=True):
             continue
         metal, box = logic_part.terminal(pin)
         x = box.center().x
-        wires.column(net_name, x, track[net_name] - WIRE // 2, box.top)
+        wires.column(net_name, x, track[net_name] - width[net_name] // 2, box.top)
         taps[net_name].append(x)
 
     # -----------------------------------------------------------------------
@@ -302,11 +312,14 @@ def draw_mdac15(library, name, stage, labels=True):
         column = amp.terminal(pin)[1]
         x = column.center().x
         net_name = net("xota", pin)
-        wires.column(net("xota", pin), x, column.bottom, output_y + WIRE)
+        wires.column(net("xota", pin), x, column.bottom, output_y + WIRE // 2)
         wires.via2(x, output_y)
         lane = lanes[(side, net_name)]
-        wires.horizontal("met2", output_y, x, lane)
-        wires.via2(lane, output_y)
+        # narrow where it passes under the summing node's column, wide beyond it
+        inner = amp.terminal({"outp": "inp", "outn": "inn"}[pin])[1].center().x + side * 2 * WIRE
+        wires.horizontal("met2", output_y, x, inner)
+        wires.horizontal("met2", output_y, inner, lane, OUTPUT)
+        wires.via2(lane, output_y, OUTPUT, OUTPUT)
 
     # vcmi at the OTA's pin, joined to both vcmi lanes
     column = amp.terminal("vcmi")[1]
@@ -358,7 +371,7 @@ def draw_mdac15(library, name, stage, labels=True):
         low = ends.get((side, net_name), ends.get(net_name))
         if low is None:
             raise StageError(f"the lane of {net_name} on side {side} reaches nothing")
-        wires.column(net_name, x, low - WIRE // 2, track[net_name] + WIRE // 2)
+        wires.column(net_name, x, low - WIRE // 2, track[net_name] + width[net_name] // 2, width[net_name])
 
     # -----------------------------------------------------------------------
     # Top-edge columns
@@ -366,7 +379,7 @@ def draw_mdac15(library, name, stage, labels=True):
     terminals = {}
     for side, nets in TOP_PORTS.items():
         for net_name, x in zip(nets, port_x[side]):
-            column = wires.column(net_name, x, track[net_name] - WIRE // 2, top)
+            column = wires.column(net_name, x, track[net_name] - width[net_name] // 2, top)
             taps[net_name].append(x)
             terminals[net_name] = ("met3", db.Box(column.left, top - 2 * WIRE, column.right, top))
 
@@ -387,15 +400,14 @@ def draw_mdac15(library, name, stage, labels=True):
             low = left_edge
         if net_name in SIDE_PORTS[1]:
             high = right_edge
-        wires.horizontal("met2", track[net_name], low - WIRE // 2, high + WIRE // 2)
+        run = wires.horizontal("met2", track[net_name], low - WIRE // 2, high + WIRE // 2, width[net_name])
         for x in xs:
-            wires.via2(x, track[net_name])
+            lane = (-1, net_name) in lanes and lanes[(-1, net_name)] == x or (1, net_name) in lanes and lanes[(1, net_name)] == x
+            wires.via2(x, track[net_name], width[net_name] if lane else WIRE, width[net_name])
         if net_name in SIDE_PORTS[-1]:
-            terminals[net_name] = ("met2", db.Box(low, track[net_name] - WIRE // 2, low + 2 * WIRE,
-                                                  track[net_name] + WIRE // 2))
+            terminals[net_name] = ("met2", db.Box(run.left, run.bottom, run.left + 2 * WIRE, run.top))
         if net_name in SIDE_PORTS[1]:
-            terminals[net_name] = ("met2", db.Box(high - 2 * WIRE, track[net_name] - WIRE // 2, high,
-                                                  track[net_name] + WIRE // 2))
+            terminals[net_name] = ("met2", db.Box(run.right - 2 * WIRE, run.bottom, run.right, run.top))
 
     # -----------------------------------------------------------------------
     # Supplies: vss trunk on the left, vddd trunk on the right, a met4 strap along each region's rails

@@ -329,7 +329,7 @@ On the design of 15:24 the static case at tt held half the spread of its 800 res
 
 fdota is extracted as capacitance alone, like the switch and logic cells, and simulated with each device's fingers merged (`make merged`). Magic's resistance extraction of it holds 72,783 resistors, 85 % of them in the tap rings of vss and vdda, and the loop bench at tt on it had not found its operating point after 31 min, when it was stopped (signoff sim of 2026-12-22 that started at 00:53), where the same bench takes 18 to 29 s on the capacitance alone. The OTA's wiring resistance is therefore in no bench (anistage:miss:ota_wiring_resistance). The end dummies, whose drain, gate and source share one net and which the schematic leaves out, are kept as devices of their own at the cell's level where their junctions load a net (two on each folding node and two on each output on the present drawing, extraction of 2026-12-22 at 21:30). A device is taken for a dummy only where a device of its model, body and finger size has the dummy's net on its drain or source, as the finger beside a dummy at the end of a row has. The merge refuses any other device that the schematic lacks, any device or MiM unit of the schematic that the extraction lacks, and any line that is neither a transistor of the kit's thick-oxide models nor a capacitor.
 
-signoff/mdac15.toml lists fdota with its merged extraction, and CI runs sign-off's drawn checks on it with the other cells. Until mdac15 is drawn, sign-off holds each row on its schematic item. `signoff sim signoff/mdac15.toml BENCH` without --schematic simulates the extracted OTA with every other drawn cell extracted, and the comparisons below set it beside build/study_sch.toml, which is signoff/mdac15.toml with fdota unlisted, so that only the OTA differs.
+signoff/mdac15.toml lists fdota with its merged extraction, and CI runs sign-off's drawn checks on it with the other cells. The comparisons of this section were made before mdac15 was drawn (Section 10), when sign-off held each row on its schematic item and `signoff sim signoff/mdac15.toml BENCH` without --schematic simulated the extracted OTA with every other drawn cell extracted. They set it beside build/study_sch.toml, which is signoff/mdac15.toml with fdota unlisted, so that only the OTA differs.
 
 Each CMFB capacitor of fdota is one cap_mim_m3_1 instance a unit, as the array's are, so that Monte Carlo draws one sample a unit. With one instance of m units, the kit's model takes the mismatch of one unit for the whole capacitor, √m times too large.
 
@@ -420,3 +420,56 @@ The 30 samples at tt took 1,622 s of loop runs and 2,970 s of settle runs in all
 It ended in SIGNOFF OPEN. The spec step took 15.3 min where it took 27 min with the old static case (CI run of commit 5460374 on 2026-12-21 at 23:20), and the noise bench at tt ended 9 min 16 s after its start. The fault ss_sized_from_ff now fails to build, because its sizing finds no design inside the budget's margins (gain 68.98 dB at ss_hot against 69 dB with its margin), which sign-off counts as no catch (mdac15:faults:ss_sized_from_ff). A run of the same commit on two of the cores (taskset -c 0,1), on a clean clone with an empty HOME, started at 18:21 and took 67 min 20 s and 130 min of processor time: make tables 212 s, the unit tests beside make sizing 385 s, the sizing after them 91 s, the rest of make test 58 s, and the rest of make build and make signoff 3295 s, of which spec took 45.6 min. It ended in SIGNOFF OPEN. For most of its time another CI run used six of the other cores. There the noise bench at tt ran its static runs two at a time and ended 19.6 min after the spec step's start. On 2 cores CI thus takes past the 60 minutes that it is allowed and within the 120 minutes after which a run does not land, and the noise bench at tt ends past the 10 minutes that it is held to.
 
 ngspice's KLU solver (.options klu) is not used. On the settle deck at ff_hot, from a copy of a signoff run's deck, it had simulated 1.81 us of the deck's 5.25 us after 32 min, where the same deck with the default solver, run beside it, ended in 3 min 23 s (probe runs of 2026-12-22 from 21:45).
+
+## 10. The drawn stage
+
+mdac15 is drawn by anistage/layout/stage.py from the signed-off cells, in one layout with them. The OTA lies at the bottom, with its inputs, outputs and vcmi at the middle of its top edge. The capacitor array stands above it, turned so that half p leaves on the left and half n on the right, and its top-plate buses (met4) run down to 6 um above the OTA and across on met4 to the OTA's input columns, which rise 5.7 um on met3 to meet them. Each top-plate switch stands beside the array, its summing-node pin reached across the array's bottom-plate buses on met4. Above the array the switch row holds the two plate-switch sets of each half, mirrored, and the output short between the halves. Above the row a channel of 25 met2 tracks joins the switch row, the control logic, turned over so that its pins face down, the met3 lanes that run down both sides of the stage to the OTA and the top-plate switches, and the columns of the top-edge ports. No clock, enable or digital net runs beside or across a summing node. vss runs on a met4 trunk along the left edge and vddd along the right, each joined to a met4 strap along the OTA's, the switch row's and the control logic's rails, and the top-plate switches take their rails from the switch row's straps on two met3 lanes each. vdda is the OTA's own strap.
+
+The ports lie on the edges in the order of a pipeline: vinp and vinn on met2 at the left edge, voutp and voutn on met2 at the right edge, and vrefp, vrefn, vcm, vcmi, vcmo, ibias, phi1, phi1e, phi2, dp, dm and swap on met3 along the top edge. The two halves' input tracks, and their output tracks, span the same length of the channel, so that the tracks of each pair carry equal wiring. The outputs carry the feedback current to Cf, so their run above the OTA, their lanes and their tracks are 1.2 um wide, narrowed to 0.4 um only where the run passes under the summing node's column.
+
+The bias input is a node of high impedance, on which a clock beside it moves every current of the OTA. In the first drawing its lane ran beside phi1e's and its track beside phi1's, with 6.2 fF to phi1e, and the supply bench at ss_hot read the output common mode 17.5 mV below vcmo on the extracted stage, where Magic's own flat extraction gave 17.8 mV. With every coupling between two signal nets of the stage outside the OTA removed it read 3.6 mV, the OTA's own share (Section 8.1), and with only those of ibias removed 3.6 mV again (signoff sims of 2026-12-22 that ended between 22:31 and 22:39, on copies of the merged extraction). ibias now runs between vcmi and vcmo in the channel and on its lane, and its port column lies outermost beside vcmo's, so that the supply bench at ss_hot reads 3.57 mV (signoff sim that ended at 22:41).
+
+The regions' areas are given below, each from the bounding box of its cells.
+
+| Region | Size (um) | Area (um²) |
+|---|---|---:|
+| OTA | 175.46 × 230.71 | 40,480 |
+| Capacitor array and top-plate switches | 89.60 × 95.50 | 8,557 |
+| Switch row | 253.23 × 31.17 | 7,893 |
+| Control logic | 179.86 × 21.15 | 3,804 |
+| Stage | 304.83 × 432.89 | 131,960 |
+
+The stage is 32 % over the 0.1 mm² of its stretch row, most of it the lanes and channel that the edge ports need and the OTA's own width.
+
+The summing nodes, outputs and bottom plates of the two halves carry equal wiring within 2 % (`make check-balance`, on the merged extraction of 2026-12-22 at 23:27), and each summing node couples at most 0.64 fF to an output, against the 0.7 fF that the check holds it to.
+
+| Nets | Wiring, each net (fF) | Difference |
+|---|---|---:|
+| voutp, voutn | 503.0, 506.3 | −0.66 % |
+| xp, xn | 155.4, 153.6 | +1.12 % |
+| csp, csn | 171.7, 172.0 | −0.17 % |
+| cfp, cfn | 167.0, 167.1 | −0.07 % |
+
+Each summing node carries 155.4 fF of wiring, of which the array's top-plate bus holds 53.8 fF, the OTA's input net 85.3 fF and the stage's own wiring between them 16.3 fF. Of the 155.4 fF, 29.2 fF couples the node to its own half's bottom plates. The budget's cp of 410.9 fF at tt holds 127.0 fF of wiring: 20 fF of stage wiring a side, 26 fF of array wiring (2.6 fF a unit) and the OTA's 81.0 fF (0.255 fF/um of input pair width), beside the input pair's and the top-plate switch's own capacitance. The drawn stage thus holds 3.7 fF less wiring to ground on each summing node than the budget takes.
+
+### 10.1 Rows on the extracted stage
+
+Sign-off judges every row on the extracted stage now that every cell of its benches is drawn. The table below gives the worst figure of each row at the five corners and over 30 samples at tt (`signoff run signoff/mdac15.toml --only spec` on the stage's branch, 2026-12-22 from 22:43, 33 min beside a CI run).
+
+| Row | Limit | Extracted stage | Corner |
+|---|---|---:|---|
+| ota_gain | ≥ 66 dB | 72.62 dB | ss_hot |
+| phase_margin | ≥ 60° | 75.35° | ff_hot |
+| settling | ≤ 0.1 % | 0.131 % (missed) | ss_hot |
+| swing | ≥ 2 V | 2.995 V | ff_hot |
+| noise | ≤ 150 uVrms | 124.36 uVrms | ff_hot |
+| current | ≤ 2 mA | 1.173 mA | ss_hot |
+| ota_gain_mc | ≥ 66 dB | 73.91 dB | tt, sample 25 |
+| settling_mc | ≤ 0.1 % | 0.0230 % in 26 samples, 4 stopped on the common-mode check | tt |
+| cm_phase_margin | ≥ 45° | 79.56° | ss_hot |
+| startup | ≤ 10 mV | 3.57 mV | ss_cold |
+
+The settle bench gives, by corner, 0.0146 % (tt), 0.0215 % (ss_cold), 0.131 % (ss_hot), 0.0030 % (ff_cold) and 0.0141 % (ff_hot), against 0.0245 % at ss_hot on the schematic (signoff sim with --schematic of 2026-12-22 at 22:30). At ss_hot the residue reaches 0.1 % at 44.83 ns, past the 40 ns of the hold phase's window. Each output carries 485 fF of wiring, 288 fF of it inside the OTA, where the budget holds the OTA's wiring and 30 fF of the stage's, and the study of the extracted stage that follows finds the node that moves the figure (mdac15:spec:settling). In 4 of the 30 samples at tt the output common mode sits 10.5 to 12.2 mV from vcmo where the settle bench reads it, past the bench's 10 mV check, so that these runs give no value (mdac15:spec:settling_mc, anistage:miss:cm_accuracy).
+
+The stage is extracted as capacitance alone, as its cells are: Magic's resistance extraction of it holds 109,405 resistors, most of them in tap rings, and the OTA's alone found no operating point in 31 min (Section 8.1). The resistance of the summing-node and output runs that the stage adds was therefore estimated from the drawn lengths and widths and the kit's sheet and via resistances (met2 0.125 Ω, met3 and met4 0.047 Ω a square, 3.41 Ω a via2 or via3 cut). Between each OTA output and the channel it is 24.0 Ω, and on along the channel 29.5 Ω to voutp's port and 2.3 Ω to voutn's, and each summing node's run to the OTA's input is 5.7 Ω. With these put in series in a copy of the merged extraction, every capacitor of the two nets left beyond them, the settle bench at ss_hot reads 0.1394 % (45.08 ns to 0.1 %), against 0.1345 % (44.97 ns) without them (signoff sims of 2026-12-22 that ended at 23:34, on the drawing with the outputs' runs 1.2 um wide). With the outputs' runs 0.4 um wide, as first drawn, the same estimate gave about 77 Ω between the OTA output and the cfp switch, beside the plate switch's 140 Ω.
+
