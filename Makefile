@@ -7,6 +7,7 @@ VENV   := .venv
 # one thread for BLAS, so that the sizing does not depend on the thread count
 RUN    := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python
 CONFIG := signoff/mdac15.toml
+STAGE_CONFIG := signoff/stage.toml
 # Every view is built from the committed design file. The sizing writes its own, which check-design holds to it.
 DESIGN := design/mdac15.json
 SIZED  := build/design/mdac15.json
@@ -83,7 +84,9 @@ MERGED := tgplate tgtop tgcm platesw ctrl inv nand2 nand3 nor2
 # The configuration names these files as the cells' extraction, so Magic's own is taken with a copy that does not.
 merged: layouts netlists
 	sed '/^extracted /d' $(CONFIG) > build/extract.toml
-	signoff extract build/extract.toml $(MERGED) fdota mdac15
+	sed '/^extracted /d' $(STAGE_CONFIG) > build/extract_stage.toml
+	signoff extract build/extract.toml $(MERGED) fdota
+	signoff extract build/extract_stage.toml mdac15
 	$(RUN) -m anistage.layout.merge --out build/merged --schematics build/netlist \
 		$(MERGED:%=build/extracted/%.spice) build/extracted/fdota.spice build/extracted/mdac15.spice
 
@@ -115,7 +118,9 @@ drawn: $(VENV)/installed layouts netlists
 	$(RUN) -m pytest -q -m drawn
 	$(MAKE) check-layout check-centroid ctrl-skew check-balance
 
+# The stage's drawn checks first, as the stage's configuration keeps its benches on the schematic
 signoff:
+	signoff run $(STAGE_CONFIG) --only drc,lvs,pex,lef
 	signoff run $(CONFIG)
 
 # The wiring of the OTA's and the stage's paired nets, within 2 % between the halves

@@ -13,8 +13,8 @@ normal operation, through limits, errors and mode changes, and recomputed the bu
 
 Today the design holds its primitive cells with their layouts, the budget and sizing, and the generated schematics
 of the stage and its cells with their benches. The capacitor array, the switch cells, the OTA and the whole stage are
-drawn and signed off, and every row is judged on the extracted stage at every corner and over 30 samples at tt.
-Each part that a fix still needs stands as a row of the open-items list
+drawn and pass their drawn checks in CI. CI holds every row on the stage's schematic, and the rows on the extracted
+stage come from a sign-off run outside CI. Each part that a fix still needs stands as a row of the open-items list
 (signoff/pending) until it is built, and the findings name that row. The OTA's rows are ota_gain, ota_gain_mc,
 phase_margin, cm_phase_margin and noise, read by the loop and noise benches, and current, read by the supply bench.
 
@@ -42,7 +42,7 @@ title.
    design of 16:49 (1.158 mA), the first with the OTA's wiring and the held noise"
    "R52 to R66","Third review, of the drawn OTA's coupling, the project's own checks, the import circle, the look-up
    and the committed views, and their repairs","2026-12-22, the landed design of 16:49, now the committed design file"
-   "R67 to R71","Drawing the stage and judging its rows on its extraction","2026-12-22, the committed design file"
+   "R67 to R72","Drawing the stage and judging its rows on its extraction","2026-12-22, the committed design file"
 
 Every finding is listed in the table below. Plan sections refer to *anistage: 1.5-bit MDAC stage on SKY130
 thick-oxide devices*, and S1 to S9 and M1 to M6 are Sections 1 and 2 of *Design review of the stage plan*.
@@ -438,15 +438,25 @@ thick-oxide devices*, and S1 to S9 and M1 to M6 are Sections 1 and 2 of *Design 
    turned array and carries it to the switch row's vss strap. The merge refuses MiM units that the schematic lacks,
    which is how the floating dummies were seen.","test_mim_units_are_counted_against_the_schematic (test_merge.py) and
    make merged on the stage.","6, 7","Built."
-   "R69","The outputs' runs of 0.4 um carried the feedback current to Cf through about 80 Ω of met2 and met3 between the
-   OTA and the switch row.","Minor","The outputs' run above the OTA, their lanes and their tracks are 1.2 um wide,
-   narrowed only under the summing node's column, where the coupling to the summing node stays within 0.7 fF.","make
-   check-balance on the stage.","7","Built. README 10 The drawn stage."
+   "R69","The outputs' runs of 0.4 um carried the feedback current to Cf through about 77 Ω of met2, met3 and vias
+   between the OTA and the cfp switch, from the drawn lengths and the kit's sheet resistances, beside the plate switch's
+   140 Ω.","Minor","The outputs' run above the OTA, their lanes and their tracks are 1.2 um wide, narrowed only under
+   the summing node's column, which leaves about 28 Ω, and the coupling to the summing node stays within 0.7 fF.","make
+   check-balance on the stage, and the settle bench at ss_hot with the estimated resistances put in the merged
+   extraction.","7","Built. README 10 The drawn stage."
    "R70","The extracted stage settles to 0.131 % at ss_hot, against 0.0245 % on its schematic and the 0.1 %
    row.","Serious","None yet. Each output carries 485 fF of wiring, 288 fF of it in the OTA, where the budget holds 30
-   fF of the stage's, and the study of the extracted stage finds the node that moves the figure.","The settle bench in
-   CI.","3, 7","Open: mdac15:spec:settling. README 10.1 Rows on the extracted stage."
+   fF of the stage's, and the study of the extracted stage finds the node that moves the figure.","The settle bench on
+   the extracted stage (signoff run of the stage's spec from 22:43).","3, 7","Open: mdac15:spec:settling. README 10.1
+   Rows on the extracted stage."
    "R71","In 4 of the 30 samples at tt the extracted stage's output common mode sits 10.5 to 12.2 mV from vcmo where the
    settle bench reads it, past the bench's 10 mV check, so those runs give no value.","Serious","None yet. The
    common-mode error adds the OTA's own 3.6 mV to the reference's mismatch with the halves.","The settle bench over 30
-   samples in CI.","4, 11","Open: mdac15:spec:settling_mc, anistage:miss:cm_accuracy."
+   samples on the extracted stage (signoff run of the stage's spec from 22:43).","4, 11","Open: mdac15:spec:settling_mc,
+   anistage:miss:cm_accuracy."
+   "R72","With the stage's layout listed, its spec step took 33 min and 154 min of processor time beside another run,
+   and the faults' clean reference runs every corner row of the extracted stage on one core (27 min for its loop,
+   settle, residue, noise and supply runs), which takes CI past its 60 minutes.","Serious","signoff/stage.toml runs the
+   stage's drawn checks in CI, and signoff/mdac15.toml keeps the benches on the stage's schematic until the benches are
+   fast enough.","signoff run --only faults of 23:34 on the stage's branch.","12","Open: anistage:layout:stage. README
+   10.1 Rows on the extracted stage."

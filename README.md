@@ -454,7 +454,7 @@ Each summing node carries 155.4 fF of wiring, of which the array's top-plate bus
 
 ### 10.1 Rows on the extracted stage
 
-Sign-off judges every row on the extracted stage now that every cell of its benches is drawn. The table below gives the worst figure of each row at the five corners and over 30 samples at tt (`signoff run signoff/mdac15.toml --only spec` on the stage's branch, 2026-12-22 from 22:43, 33 min beside a CI run).
+CI runs the stage's drc, lvs, pex and lef from signoff/stage.toml, and signoff/mdac15.toml does not list its layout yet, so that CI still holds every row on the stage's schematic. With the layout listed, sign-off judges every row on the extracted stage, and on this machine that took CI past its 60 minutes: the spec step took 33 min of wall time and 154 min of processor time beside a CI run, and the clean reference of the faults' step runs every corner row of the extracted stage one after the other on one core, which had run 27 min when its loop, settle, residue, noise and supply runs were done (`signoff run --only faults` of 2026-12-22 from 23:34). The table below gives the worst figure of each row on the extracted stage at the five corners and over 30 samples at tt, from a sign-off run that listed the layout (`signoff run signoff/mdac15.toml --only spec` on the stage's branch, 2026-12-22 from 22:43, on the drawing with the outputs' runs 0.4 um wide).
 
 | Row | Limit | Extracted stage | Corner |
 |---|---|---:|---|
