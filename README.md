@@ -9,11 +9,11 @@ Two commands are the whole set-up. Both create the Python environment in .venv o
 | Command | Does |
 |---|---|
 | `make` | builds everything up to views (`make build`), then runs sign-off once |
-| `make test` | runs pytest and the project's own layout checks: the guard ring on every built cell, the common centroid of the capacitor array, the skew of ctrl's enables and the balance of the OTA's paired nets |
+| `make test` | runs pytest and the project's own layout checks: the guard ring on every built cell, the common centroid of the capacitor array, the skew of ctrl's enables and the balance of the OTA's and the stage's paired nets |
 
 `make test` is `make unit`, the tests that read only the gm/ID tables, `make check-design`, which holds a fresh sizing to the committed design file (Section 5), and `make drawn`, the tests and checks that read the sized layouts and netlists, which it builds from the committed design file first. `make build` runs, in order, `make tables`, `make sizing`, `make schematics`, `make netlists`, `make layouts`, `make views` and `make merged`. `make design` writes the committed design file again from its own design without sizing, the narrowest build of a change to what the sizing writes, and `make design-file` replaces it with a fresh sizing. `make predictions` (Section 5.2) and `make residue-check` (Section 7) are not part of `make build` or CI, and each figure of theirs in this file names its run.
 
-`make signoff` runs the whole sign-off of the stage through signoff/mdac15.toml, whose verdict is the project's. The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
+`make signoff` runs the stage's drawn checks through signoff/stage.toml, then the whole sign-off of the stage through signoff/mdac15.toml, whose verdict is the project's. The project needs `signoff`, the machine's sign-off command, on PATH, with the SKY130 PDK under `$PDK_ROOT` and Magic, Netgen, KLayout and ngspice. Sign-off judges the build against the locked specification in signoff/mdac15.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which CI prints.
 
 ## 2. Cells
 
