@@ -403,21 +403,24 @@ The 30 samples at tt took 1,622 s of loop runs and 2,970 s of settle runs in all
 
 ## 9. CI times
 
-.ci/run installs what it needs, builds the gm/ID tables, runs `make unit` with `make sizing` beside it (the unit tests read only the tables, and the sizing's three starts run on one thread each), then `make -o unit test`, which holds the fresh sizing to the committed design file and runs the drawn tests and layout checks on that file's layouts, then `make -o sizing build` and `make signoff`, which together are `make` with the sizing just run and build every view from the committed design file, and prints its own processor time and signoff/pending. The steps below were timed on a clean clone of commit e98648b with an empty HOME, on this machine's 8 cores, in a CI run that started on 2026-12-22 at 22:43. For its first 33 min a sign-off spec run of the stage's branch (Section 10.1), of 154 min of processor time, shared the machine, so each step took longer than it would alone. The run of commit 608c590, which started at 17:33 while no other run used the machine, is given beside it.
+.ci/run installs what it needs, builds the gm/ID tables, runs `make unit` with `make sizing` beside it (the unit tests read only the tables, and the sizing's three starts run on one thread each), then `make -o unit test`, which holds the fresh sizing to the committed design file and runs the drawn tests and layout checks on that file's layouts, then `make -o sizing build` and `make signoff`, which together are `make` with the sizing just run and build every view from the committed design file, and prints its own processor time and signoff/pending. The steps below were timed on clean clones with an empty HOME, on this machine's 8 cores, while no other run used the machine: commit 09e7475 in a CI run that started on 2026-12-23 at 00:07, and commit 608c590 in one that started on 2026-12-22 at 17:33.
 
-| Step | e98648b, shared | 608c590, alone |
+| Step | 09e7475 | 608c590 |
 |---|---|---|
-| make tables | 226 s | 149 s |
-| make unit beside make sizing | 691 s (660 tests, 4 expected failures) | 240 s (538 tests) |
-| make sizing after the unit tests | 83 s | 93 s |
-| the rest of make test (check-design, drawn tests, guard-ring, centroid, skew and balance checks) | 91 s | 63 s |
-| the rest of make build, and make signoff | 1576 s | 1364 s |
-| of which signoff drc, lvs, pex and lef on the 15 drawn cells | 74, 28, 26 and 6 s | 42, 22, 21 and 3 s |
-| of which signoff spec (loop, noise, supply, residue and settle at five corners, 30 samples of loop and settle at tt, startup at ss_cold and ff_hot, the static noise case at tt) | 1194 s | 918 s |
-| of which signoff faults (cs_unit_missing, guard_ring_removed, half_input_pair_gain and _settling, ss_sized_from_ff with its own sizing) | 349 s | 422 s |
-| Whole .ci/run | 44 min 27 s, 166 min of processor time (163.9 min user, 2.4 min system) | 31 min 49 s, 162 min of processor time |
+| make tables | 107 s | 149 s |
+| make unit beside make sizing | 203 s (682 tests, 4 expected failures) | 240 s (538 tests) |
+| make sizing after the unit tests | 80 s | 93 s |
+| the rest of make test (check-design, drawn tests, guard-ring, centroid, skew and balance checks) | 74 s | 63 s |
+| the rest of make build, and make signoff | 1278 s | 1364 s |
+| of which the stage's drc, lvs, pex and lef (signoff/stage.toml) | 30, 19, 18 and 3 s | |
+| of which signoff drc, lvs, pex and lef on the 15 drawn cells | 36, 15, 15 and 3 s | 42, 22, 21 and 3 s |
+| of which signoff spec (loop, noise, supply, residue and settle at five corners, 30 samples of loop and settle at tt, startup at ss_cold and ff_hot, the static noise case at tt) | 866 s | 918 s |
+| of which signoff faults (cs_unit_missing, guard_ring_removed, half_input_pair_gain and _settling, ss_sized_from_ff with its own sizing) | 342 s | 422 s |
+| Whole .ci/run | 29 min 1 s, 153.5 min of processor time (151.5 min user, 2.0 min system) | 31 min 49 s, 162 min of processor time |
 
-Both ended in SIGNOFF OPEN. The fault ss_sized_from_ff fails to build, because its sizing finds no design inside the budget's margins (gain 68.98 dB at ss_hot against 69 dB with its margin), which sign-off counts as no catch (mdac15:faults:ss_sized_from_ff). A run of commit 608c590 on two of the cores (taskset -c 0,1), on a clean clone with an empty HOME, started at 18:21 and took 67 min 20 s and 130 min of processor time: make tables 212 s, the unit tests beside make sizing 385 s, the sizing after them 91 s, the rest of make test 58 s, and the rest of make build and make signoff 3295 s, of which spec took 45.6 min. It ended in SIGNOFF OPEN. For most of its time another CI run used six of the other cores. There the noise bench at tt ran its static runs two at a time and ended 19.6 min after the spec step's start. On 2 cores CI thus takes past the 60 minutes that it is allowed and within the 120 minutes after which a run does not land, and the noise bench at tt ends past the 10 minutes that it is held to.
+The CI run of commit e98648b, which started on 2026-12-22 at 22:43 and shared the machine for its first 33 min with a sign-off spec run of the extracted stage (Section 10.1), took 44 min 27 s and 166 min of processor time.
+
+Each ended in SIGNOFF OPEN. The fault ss_sized_from_ff fails to build, because its sizing finds no design inside the budget's margins (gain 68.98 dB at ss_hot against 69 dB with its margin), which sign-off counts as no catch (mdac15:faults:ss_sized_from_ff). A run of commit 608c590 on two of the cores (taskset -c 0,1), on a clean clone with an empty HOME, started at 18:21 and took 67 min 20 s and 130 min of processor time: make tables 212 s, the unit tests beside make sizing 385 s, the sizing after them 91 s, the rest of make test 58 s, and the rest of make build and make signoff 3295 s, of which spec took 45.6 min. It ended in SIGNOFF OPEN. For most of its time another CI run used six of the other cores. There the noise bench at tt ran its static runs two at a time and ended 19.6 min after the spec step's start. On 2 cores CI thus takes past the 60 minutes that it is allowed and within the 120 minutes after which a run does not land, and the noise bench at tt ends past the 10 minutes that it is held to.
 
 ngspice's KLU solver (.options klu) is not used. On the settle deck at ff_hot, from a copy of a signoff run's deck, it had simulated 1.81 us of the deck's 5.25 us after 32 min, where the same deck with the default solver, run beside it, ended in 3 min 23 s (probe runs of 2026-12-22 from 21:45).
 
