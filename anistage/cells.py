@@ -190,6 +190,15 @@ def switches(design, kit="sky130A"):
     }
 
 
+def sized(design, kit="sky130A"):
+    """The switch cells and the capacitor array of a sizing result, by name."""
+    capacitors = design["capacitors"]
+    units = int(capacitors["units"])
+    if units != capacitors["units"]:
+        raise ParameterError(f"{capacitors['units']} MiM units a capacitor is not a whole number")
+    return {**switches(design, kit), "caparray": mim_array(units, float(capacitors["unit_side_um"]))}
+
+
 # ---------------------------------------------------------------------------
 # MiM array
 # ---------------------------------------------------------------------------

@@ -39,12 +39,7 @@ def draw_cell(name, cell, kit="sky130A"):
 
 def sized(design, kit="sky130A"):
     """The stage's cells whose parameters come from the sizing: its switches, the capacitor array and the OTA."""
-    capacitors = design["capacitors"]
-    units = int(capacitors["units"])
-    if units != capacitors["units"]:
-        raise cells.ParameterError(f"{capacitors['units']} MiM units a capacitor is not a whole number")
-    return {**cells.switches(design, kit), "caparray": cells.mim_array(units, float(capacitors["unit_side_um"])),
-            "fdota": ota.Ota(design), "mdac15": stage.Stage(design)}
+    return {**cells.sized(design, kit), "fdota": ota.Ota(design), "mdac15": stage.Stage(design)}
 
 
 def main(argv=None):

@@ -494,10 +494,7 @@ def draw_fdota(library, name, ota, labels=True):
     straps["vddd"] = canvas.box("met4", extent.left, y_vddd - SUPPLY // 2, extent.right, y_vddd + SUPPLY // 2)
     for part, _ in switches:
         for net, y in (("vss", y_vss), ("vddd", y_vddd)):
-            # on the driver's side of the ring, clear of the enable strap above it and of the ring's corner
-            local = part.drawn.terminals[net][1]
-            x = (part.trans * db.Point(local.left + 1000, local.center().y)).x
-            stack(canvas, x, y, "met4")
+            stack(canvas, part.tie(net).x, y, "met4")
     vss_top = straps["vss"].top
     for sign in (-1, 1):
         x = sign * (reach - SUPPLY // 2)

@@ -52,12 +52,7 @@ class Stage:
         return circuits.cells_of(self.design)["mdac15"]
 
     def parts(self, kit="sky130A"):
-        capacitors = self.design["capacitors"]
-        switches = cells.switches(self.design, kit)
-        return {"fdota": ota.Ota(self.design), "caparray": cells.mim_array(int(capacitors["units"]),
-                                                                          float(capacitors["unit_side_um"])),
-                "platesw": switches["platesw"], "tgtop": switches["tgtop"], "tgplate": switches["tgplate"],
-                "ctrl": logic.control(kit)}
+        return {**cells.sized(self.design, kit), "fdota": ota.Ota(self.design), "ctrl": logic.control(kit)}
 
 
 # ---------------------------------------------------------------------------
@@ -100,10 +95,6 @@ class Wiring:
 
 def snap(value):
     return value - value % 5
-
-
-def centre(box):
-    return box.center().x, box.center().y
 
 
 # ---------------------------------------------------------------------------
@@ -401,9 +392,10 @@ def draw_mdac15(library, name, stage, labels=True):
         if net_name in SIDE_PORTS[1]:
             high = right_edge
         run = wires.horizontal("met2", track[net_name], low - WIRE // 2, high + WIRE // 2, width[net_name])
+        lane_xs = {lanes[(side, net_name)] for side in LANES if (side, net_name) in lanes}
         for x in xs:
-            lane = (-1, net_name) in lanes and lanes[(-1, net_name)] == x or (1, net_name) in lanes and lanes[(1, net_name)] == x
-            wires.via2(x, track[net_name], width[net_name] if lane else WIRE, width[net_name])
+            # a lane lands across its whole width, a column across its own
+            wires.via2(x, track[net_name], width[net_name] if x in lane_xs else WIRE, width[net_name])
         if net_name in SIDE_PORTS[-1]:
             terminals[net_name] = ("met2", db.Box(run.left, run.bottom, run.left + 2 * WIRE, run.top))
         if net_name in SIDE_PORTS[1]:
@@ -440,9 +432,7 @@ def draw_mdac15(library, name, stage, labels=True):
         y = snap(ys.pop())
         rails[net_name] = y
         for part in row:
-            local = part.drawn.terminals[net_name][1]
-            x = (part.trans * db.Point(local.left + 1000, local.center().y)).x
-            wires.stack(x, y)
+            wires.stack(part.tie(net_name).x, y)
         reach = row_right if net_name == "vss" else row_left
         strap_to_trunk(net_name, y, reach)
 
@@ -464,8 +454,7 @@ def draw_mdac15(library, name, stage, labels=True):
         part = tops[instance]
         for offset, net_name in ((side * LANE // 2, "vss"), (-side * LANE // 2, "vddd")):
             x = snap(middle + offset)
-            local = part.drawn.terminals[net_name][1]
-            point = part.trans * db.Point(local.left + 1000, local.center().y)
+            point = part.tie(net_name)
             wires.via3(x, rails[net_name])
             wires.column(net_name, x, point.y - WIRE // 2, rails[net_name])
             wires.stack(point.x, point.y, "met3")

@@ -39,6 +39,12 @@ class Placed:
         metal, box = self.drawn.terminals[net]
         return metal, self.trans * box
 
+    def tie(self, net):
+        """Where a rail of a gate's ring takes a via stack: on the driver's side, clear of the enable strap above
+        it and of the ring's corner."""
+        local = self.drawn.terminals[net][1]
+        return self.trans * db.Point(local.left + 1000, local.center().y)
+
     @property
     def ring(self):
         return self.trans * self.drawn.ring
