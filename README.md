@@ -1,6 +1,6 @@
 # anistage
 
-anistage designs one stage of a pipelined ADC on the SKY130 open PDK: a fully differential, flip-over 1.5-bit MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and Cs/Cf swap switches for background calibration. It runs at 10 MS/s from 3.3 V and uses only the thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1. The stage is sized by gm/ID in Python, starting from its residue equation, drawn in klayout.db and judged after extraction over corners and mismatch.
+anistage designs one stage of a pipelined ADC on the SKY130 open PDK: a fully differential, flip-over 1.5-bit MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and Cs/Cf swap switches for background calibration. It runs at 10 MS/s from 3.3 V. Every figure holds at 3.3 V on vdda and vddd. At a supply 10 % low the stage fails at ss_hot, where the OTA's gain at full-scale output falls below the 66 dB of the specification. It uses only the thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1. The stage is sized by gm/ID in Python, starting from its residue equation, drawn in klayout.db and judged after extraction over corners and mismatch.
 
 ## 1. Set-up
 
@@ -42,7 +42,7 @@ The stage's own cells are generated as xschem schematics from the sizing result 
 | ctrl | static CMOS decode of phi2, swap, dp and dm into the eight phase-2 enables and the output short, dp = dm = 1 taken as 0 | drawn | 3804.0 |
 | caparray | Cs and Cf of both halves and the dummy units, from cap_mim_m3_1 | drawn | 6031.8 |
 | fdota | folded-cascode OTA with its bias network and switched-capacitor CMFB, pins sensep, sensen and cmfb | drawn | 40480 |
-| mdac15 | the stage, with the ports of the plan's Section 1.2 | not yet | |
+| mdac15 | the stage, at vrefp 2.15 V and vrefn 1.15 V (full scale ±1 V differential), vcm, vcmi and vcmo 1.65 V and 10 uA into ibias, the levels of every figure | drawn (Section 10) | 131,960 |
 
 Sign-off's drawn checks took 25 s of drc, 7 s of lvs, 8 s of pex and 2 s of lef on all 14 drawn cells together in the signoff run of 21:04, and the planted fault cs_unit_missing was caught by lvs there (XCSP0 of 360 um² in the schematic against 324 um² in the layout). With fdota listed and extracted as capacitance, all 15 drawn cells took 60 s of drc, 27 s of lvs, 26 s of pex and 5 s of lef (the run of 2026-12-22 at 17:28, with other runs sharing the machine).
 
